@@ -11,7 +11,7 @@ MP0 Y Y_N VDD VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=1
 MP1 Y_N Y VDD VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=1
 MN0 Y Y_N S VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MN1 Y_N Y S_N VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
-MN2 S VDD S_N VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1
+MN2 S VDD S_N VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 * DPDN: Y falls on (A & B) | (A_N & B_N), Y_N on (A & B_N) | (A_N & B)
 MNB0 S B DA VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MNB1 S_N B_N DA VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1

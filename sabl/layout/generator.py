@@ -34,6 +34,8 @@ class Column:
     net: str
     low: float
     high: float
+    left: tuple = None
+    right: tuple = None
 
 
 @dataclass
@@ -96,6 +98,7 @@ class Builder:
         self.origin = float(placement["origin"])
         self.tracks = {key: float(value) for key, value in placement.get("tracks", {}).items()}
         self.mirror = placement.get("mirror", {})
+        self.axis = placement.get("axis")
         self.drawn = {}
 
     def x(self, index):
@@ -135,10 +138,9 @@ class Builder:
                 high = round(low + width, 3)
                 if not position:
                     columns.append(Column(index, left, low, high))
-                else:
-                    columns[-1].low = min(columns[-1].low, low)
-                    columns[-1].high = max(columns[-1].high, high)
+                columns[-1].right = (low, high)
                 columns.append(Column(index + 2, right, low, high))
+                columns[-1].left = (low, high)
                 placed.append(Placed(device, index + 1, width, low, high))
                 self.drawn.setdefault(device.name, []).append(placed[-1])
                 index += 2
@@ -157,10 +159,21 @@ class Builder:
             self.cell.anchors[f"g:{part.device.name}#{len(self.drawn[part.device.name])}"] = part.gate
         for column in columns:
             x = self.x(column.index)
-            self.cell.add("Activ", "", x - CONTACT_REACH, column.low, x + CONTACT_REACH, column.high)
+            spans = [span for span in (column.left, column.right) if span]
+            left = column.left or column.right
+            right = column.right or column.left
+            step = x
+            if left != right:
+                # a width step sits Act.c past the wider gate and Gat.d short of the narrower one
+                wider = 1 if (left[1] - left[0]) > (right[1] - right[0]) else -1
+                step = x + wider * (RULES["Act.c"] + RULES["Gat.a"] / 2 - HALF_PITCH)
+            self.cell.add("Activ", "", x - CONTACT_REACH, left[0], step, left[1])
+            self.cell.add("Activ", "", step, right[0], x + CONTACT_REACH, right[1])
+            column.low = max(span[0] for span in spans)
+            column.high = min(span[1] for span in spans)
             low = max(column.low + RULES["Cnt.c"], contact_low if contact_low is not None else -1)
             high = min(column.high - RULES["Cnt.c"], contact_high if contact_high is not None else 99)
-            count = int((high - low + RULES["Cnt.b"]) // (RULES["Cnt.a"] + RULES["Cnt.b"]) + 1e-9)
+            count = int((high - low + RULES["Cnt.b"]) / (RULES["Cnt.a"] + RULES["Cnt.b"]) + 1e-6)
             if count < 1:
                 raise PlacementError(f"no room for a contact at column {column.index}")
             y = low
@@ -205,7 +218,10 @@ class Builder:
 
     def place_x(self, value, flipped):
         x = self.point_x(value)
-        return round(self.cell.width - x, 4) if flipped else x
+        if not flipped:
+            return x
+        axis = self.point_x(self.axis) if self.axis is not None else self.cell.width / 2
+        return round(2 * axis - x, 4)
 
     # WIRES
     def build_routes(self):
@@ -233,7 +249,7 @@ class Builder:
                 net = self.flip_net(source["net"]) if flipped else source["net"]
                 x = self.place_x(source["at"][0], flipped)
                 y = self.point_y(source["at"][1])
-                self.via(net, x, y)
+                self.via(net, x, y, source.get("metal"))
 
     def poly_pad(self, net, x, y, metal):
         half = PAD / 2
@@ -242,12 +258,16 @@ class Builder:
         self.cell.add("Cont", net, x - contact, y - contact, x + contact, y + contact)
         self.cell.add("Metal1", net, x - metal[0] / 2, y - metal[1] / 2, x + metal[0] / 2, y + metal[1] / 2)
 
-    def via(self, net, x, y):
+    def via(self, net, x, y, metal=None):
         cut = RULES["V1.a"] / 2
         self.cell.add("Via1", net, x - cut, y - cut, x + cut, y + cut)
-        for layer, end, side in (("Metal1", RULES["V1.c1"], RULES["V1.c"]),
-                                 ("Metal2", RULES["M2.c1"], RULES["M2.c1"])):
-            self.cell.add(layer, net, x - cut - end, y - cut - side, x + cut + end, y + cut + side)
+        if metal:
+            self.cell.add("Metal1", net, x - metal[0] / 2, y - metal[1] / 2, x + metal[0] / 2, y + metal[1] / 2)
+        else:
+            self.cell.add("Metal1", net, x - cut - RULES["V1.c1"], y - cut - RULES["V1.c"],
+                          x + cut + RULES["V1.c1"], y + cut + RULES["V1.c"])
+        self.cell.add("Metal2", net, x - cut - RULES["M2.c1"], y - cut - RULES["M2.c"],
+                      x + cut + RULES["M2.c1"], y + cut + RULES["M2.c"])
 
     # PINS
     def build_pins(self):
