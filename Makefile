@@ -1,0 +1,51 @@
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+LCVENV := build/lcvenv
+CELLS := sabl_buf_1 sabl_xor2n_1
+
+export PYTHONPATH := $(CURDIR)
+export OMP_NUM_THREADS := 1
+
+.PHONY: all venv layouts lef check test signoff lclayout-trial clean
+
+all: layouts
+
+# ENVIRONMENT
+# The venv sees the system site packages because klayout comes with $(PYTHON_EXE).
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest==8.3.4
+	touch $@
+
+venv: $(VENV)/.done
+
+# LAYOUTS AND LEF
+layouts: $(VENV)/.done
+	$(PYTHON) -m sabl.layout.generator $(addprefix cells/,$(CELLS)) --gds build/gds --lef build/lef
+
+lef: layouts
+	cp build/lef/*.lef lef/
+
+# CHECKS
+test: $(VENV)/.done
+	$(PYTHON) -m pytest -q tests
+
+signoff: layouts
+	signoff run signoff/sabl.toml
+
+check: test signoff
+
+# LCLAYOUT TRIAL
+# Not part of check: it needs klayout below 0.30 in a venv of its own and takes minutes.
+$(LCVENV)/.done:
+	python3 -m venv $(LCVENV)
+	$(LCVENV)/bin/pip install --quiet lclayout==0.0.18 klayout==0.29.12
+	touch $@
+
+lclayout-trial: $(LCVENV)/.done
+	$(LCVENV)/bin/python sabl/layout/lclayout_run.py sabl_buf_1
+	$(LCVENV)/bin/python sabl/layout/lclayout_run.py sabl_xor2n_1
+
+clean:
+	rm -rf build
