@@ -1,4 +1,4 @@
-PYTHON_EXE ?= /opt/eda/bin/python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 LCVENV := build/lcvenv

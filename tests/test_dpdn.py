@@ -25,6 +25,11 @@ def floating(path):
     return dpdn.floating(dpdn.network(cdl.read(path)))
 
 
+def without(*devices):
+    return [line for line in XOR.read_text().splitlines(keepends=True)
+            if line.split()[:1] and line.split()[0] in devices]
+
+
 def xor_variant(tmp_path, name, *edits):
     text = XOR.read_text().replace("sabl_xor2n_1", name)
     for old, new in edits:
@@ -135,8 +140,7 @@ def test_no_pin_directions(tmp_path):
 
 
 def test_no_foot(tmp_path):
-    path = xor_variant(tmp_path, "xor_footless",
-                       ("MNF Z CLK VSS VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=1\n", ""))
+    path = xor_variant(tmp_path, "xor_footless", *((line, "") for line in without("MNF")))
     cannot_run(path, "no foot")
 
 
@@ -147,9 +151,7 @@ def test_two_foot_nodes(tmp_path):
 
 
 def test_one_top_node(tmp_path):
-    path = xor_variant(tmp_path, "xor_one_top",
-                       ("MN1 Y_N Y S_N VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1\n", ""),
-                       ("MN2 S VDD S_N VSS sg13_lv_nmos m=1 w=0.15u l=0.13u ng=1\n", ""))
+    path = xor_variant(tmp_path, "xor_one_top", *((line, "") for line in without("MN1", "MN2")))
     cannot_run(path, "1 top nodes (S)")
 
 

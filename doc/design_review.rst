@@ -1,0 +1,208 @@
+Design review cases
+===================
+
+We build a small library of Sense Amplifier Based Logic (SABL) cells for IHP SG13G2, in
+which every cell's differential pull-down network discharges all of its internal nodes in
+every cycle so that the energy drawn does not depend on the data. This note lists the cases
+of the design review of the plan (rows 1 to 17) and of a second review of the plan (S1 to
+S3), with the fix and the test or run that covers each.
+
+The second review read the plan alone; nothing was simulated for S1 to S3. "Not built yet"
+marks a test that belongs to a part we have not started; those parts hold a row each in
+signoff/pending until they land.
+
+Cases
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 24 12
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 1
+     - A Liberty form such as ``!CLK | f`` drops one rail as CLK rises, while the
+       transistors keep both rails at the spacer until the inputs arrive.
+     - blocks the library
+     - Write each rail as its own DPDN branch; the Verilog decides only once a branch
+       conducts.
+     - not built yet (characteriser and Liberty)
+     - open, on signoff/pending
+   * - 2
+     - At the falling edge the flip-flop's first stage samples D while D's driver is
+       already precharging.
+     - wrong result
+     - Balanced inverter-pair delay inside the cell, as in the paper's section III.B.2.
+     - not built yet (flip-flop)
+     - open, on signoff/pending
+   * - 3
+     - At the rising edge the second stage evaluates while the first predischarges, and
+       neither Q rail falls.
+     - blocks the library
+     - Weak, late first-stage predischarge; Q buffered through an inverter pair (RZ).
+     - not built yet (flip-flop)
+     - open, on signoff/pending
+   * - 4
+     - The flip-flop's legal expression admits D = D_N = 1, for which Liberty and
+       transistors disagree; setup and hold were filed as a permanent pending row.
+     - blocks the release
+     - Legal ``D ^ D_N``, next_state ``D``; setup, hold and late D in our own bench, with
+       no pending row.
+     - not built yet (flip-flop)
+     - open, on signoff/pending
+   * - 5
+     - Comparing mean energy with extracted wire capacitance times VDD squared misses a
+       correct cell by 4 times and lets a factor of 2 through.
+     - wrong result
+     - Add 5 fF to both rails; the mean energy must rise by 5 fF times VDD squared within
+       10 %.
+     - not built yet (energy bench)
+     - open, on signoff/pending
+   * - 6
+     - On 2 cores the planned steps exceed the CI budget; characterisation alone is about
+       320 ngspice runs.
+     - blocks the library
+     - One batched ngspice run per cell and corner; measured step times replace the
+       budget table.
+     - the .ci/run timings; a whole run held to two cores: not built yet
+     - timings built; two-core run and measured budget open
+   * - 7
+     - Swapping both input pairs of the XOR leaves its function unchanged, so the fault
+       is never caught.
+     - blocks CI
+     - Swap A and A_N only, so the cell becomes an XNOR and fails logic.
+     - not built yet (comes with the energy and logic work)
+     - open, on signoff/pending
+   * - 8
+     - Pair pins on adjacent tracks are not mirror images under the sense stage's mirror,
+       so one rail's wire is longer, over the 2 % mismatch limit.
+     - wrong result
+     - Pin region symmetric about the line between the two tracks: equal wires from the
+       sense nodes, nets of the same kind on the tracks beyond.
+     - layout: the XOR's placement description puts Y on 2.10 um and Y_N on 1.68 um over
+       the same x span, each fed from its sense node by a wire of the same length, with
+       the cross-coupled gate pads placed point-symmetrically; wire-capacitance mismatch
+       spec row: not built yet (energy bench)
+     - XOR layout built; sabl_buf_1's output pins not yet symmetric; spec rows open, on
+       signoff/pending
+   * - 9
+     - Site and Metal2 pitches differ, so a short pin can lose access points at some
+       offsets; the outermost tracks cannot hold a Via1 landing.
+     - wrong result
+     - Pins at least 1.1 um long on the six tracks from 0.84 to 2.94 um; count access at
+       all seven offsets in each orientation.
+     - the generator's pin checks and the pin pairs in the placement descriptions; pin
+       access report: not built yet
+     - pin rules built; access count open, on signoff/pending
+   * - 10
+     - Moving the AND-NAND's repositioned device back floats node W at A = B = 0 but
+       barely moves NED, so the NED row may miss it.
+     - blocks the library
+     - Dummy devices balance X, Y and the input rails; the fault gets a second entry run
+       by the DPDN floating-node test; an uncaught NED entry is a listed miss.
+     - tests/test_dpdn.py: the moved-device case floats W at A=0 B=0 only; AND-NAND NED
+       row and both fault entries: not built yet (AND-NAND)
+     - floating-node case built; rest open, on signoff/pending
+   * - 11
+     - The block's core is smaller than the stock power grid allows, which stops with
+       PDN-0185.
+     - blocks the routed check
+     - Our own power-grid script with a strap pitch that fits the core.
+     - not built yet (block)
+     - open, on signoff/pending
+   * - 12
+     - An RO pair on the flip-flop's D turns both first-stage pull-ups off at the
+       sampling edge and the capture stalls.
+     - blocks the library
+     - D takes an RZ pair; hold is D's valid rail returning to the spacer.
+     - not built yet (flip-flop)
+     - open, on signoff/pending
+   * - 13
+     - Leakage from a DC operating point lands an evaluated XOR on its metastable point.
+     - wrong result
+     - Measure leakage in each state after a transient evaluation.
+     - not built yet (characteriser)
+     - open, on signoff/pending
+   * - 14
+     - A pass gate on the Z side raises the AND-NAND's NED and splits B and B_N pin
+       capacitance, unbalancing the driver.
+     - wrong result
+     - Both rails of an input pair drive the same number of drains onto X and Y; a check
+       holds input pin pairs within 2 %.
+     - not built yet (characteriser, AND-NAND)
+     - open, on signoff/pending
+   * - 15
+     - dont_touch set at the power-grid step is too late; an earlier repair can buffer one
+       rail of a pair.
+     - wrong result
+     - dont_touch on instances and pair nets before the floorplan's repairs; port
+       buffering, pin swap and timing repair off.
+     - not built yet (block)
+     - open, on signoff/pending
+   * - 16
+     - The router treats Y and Y_N as unrelated nets and nothing compares routed pairs.
+     - wrong result
+     - Report each routed pair's capacitance mismatch from the block's parasitics.
+     - not built yet (block)
+     - open, on signoff/pending
+   * - 17
+     - Walking the spacer in the switch-graph test floats every DPDN node, so every cell
+       would fail.
+     - blocks CI
+     - Walk complete differential inputs only.
+     - tests/test_dpdn.py: CVSL AND-NAND case fails at W for A=0 B=0, XOR passes, spacer
+       not walked
+     - built
+   * - S1
+     - sabl_dff_1's Liberty times Q only from the rising edge, so the hold race of a
+       skewed downstream flip-flop sampling Q on its way back to the spacer after CLK
+       falls is never checked.
+     - wrong result
+     - CLK-falling arcs for Q and Q_N returning low; hold check of the routed block with
+       propagated clocks at every corner.
+     - not built yet (flip-flop, block)
+     - open, on signoff/pending
+   * - S2
+     - The weak first-stage predischarge needs a least CLK high time that no view states;
+       a short high phase at the slow corner leaves residual charge that biases the next
+       capture and makes the energy data-dependent.
+     - wrong result
+     - Measure the least CLK high and low times with alternating data and residual charge
+       at each corner; write min_pulse_width.
+     - not built yet (flip-flop)
+     - open, on signoff/pending
+   * - S3
+     - With A_N high and B at the spacer no path of the enhanced AND-NAND's false branch
+       conducts, but the planned ``Y = !(CLK & (A_N | B_N))`` says Y falls.
+     - blocks the library
+     - ``Y = !(CLK & ((A_N & (B | B_N)) | (B_N & (A | A_N))))`` in both views; arcs to Y
+       from all four input rails.
+     - not built yet (AND-NAND)
+     - open, on signoff/pending
+
+Severities of rows 1 to 17 are those of the design review of the plan. S1 to S3 are graded
+on the same scale: S3 fails signoff's logic check the way row 1 does.
+
+Rules for the parts not built yet
+---------------------------------
+
+- sabl_dff_1, Liberty (S1): besides the clock-to-output arcs from the rising edge, give Q
+  and Q_N arcs from the falling edge of CLK for their return low to the spacer.
+- Routed block (S1): run a hold check with propagated clocks at every corner, using those
+  falling-edge arcs.
+- sabl_dff_1, characteriser (S2): the first-stage predischarge is deliberately weak (the
+  plan, section "Circuits"), so measure the least CLK high and low times at each corner
+  with alternating data and residual charge left from the cycle before, and write them as
+  min_pulse_width.
+- sabl_and2n_1, Liberty and Verilog (S3): write each rail from its branches in the
+  schematic, keeping every pass gate's ``(P | P_N)`` term. For the enhanced DPDN of the
+  paper "A Dynamic and Differential CMOS Logic Style to Resist Power and Timing Attacks on
+  Security IC's", section III, Y is ``!(CLK & ((A_N & (B | B_N)) | (B_N & (A | A_N))))``
+  and Y_N is ``!(CLK & A & B)``. The form ``!(CLK & (A_N | B_N))`` in the plan, section
+  "Verilog and Liberty", holds for complete inputs only and must not be used.
+- sabl_and2n_1, arcs (S3): Y has arcs from A, A_N, B and B_N, since A and A_N drive the
+  pass gate.
