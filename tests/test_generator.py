@@ -100,8 +100,7 @@ def test_pin_track(track, passes):
     placement = buffer_placement()
     pin_entry(placement, "A_N")["track"] = track
     if passes:
-        x1, x2, y = pin_bars(build_buffer(placement))["A_N"][0]
-        assert y == track
+        assert [y for _, _, y in pin_bars(build_buffer(placement))["A_N"]] == [track]
     else:
         refused(placement, f"pin A_N is off the pin tracks at y = {track}")
 

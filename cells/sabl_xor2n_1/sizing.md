@@ -10,10 +10,10 @@ The cell is the n-type SABL sense stage with the XOR DPDN (sabl_xor2n_1.cdl): pr
 | MP0, MP1 | 0.60 | Keep the losing rail static once the decision is made. 0.30 was 3 to 4 % faster and cheaper, but 0.60 keeps one PMOS width in the cell. |
 | MN0, MN1 | 0.60 | In the discharge stack with the DPDN; as wide as the DPDN so the stack has one width. |
 | MNB0..MNB3, MNA, MNA_N | 0.60 | Smallest DPDN that kept CLK-to-Y near 300 ps at slow: with every 0.60 device at 0.50 it was 348 ps, and the falling rail was still at 0.42 V when a late evaluation ended. Wider devices load the driving buffer and add internal node charge. |
-| MN2 | 0.15 | Minimum width. It only has to tie S and S_N so both discharge in every cycle; at 0.30 the cell was slower and drew more energy, with no other gain. L stays 0.13 um. |
+| MN2 | 0.30 | It only has to tie S and S_N so both discharge in every cycle, and 0.15 would do electrically (309 against 315 ps at slow, 0.3 fJ less). The layout needs 0.30: a contact with its Activ enclosure does not fit a 0.15 um device without a dog-bone, which the generator does not draw. L stays 0.13 um. |
 | MNF | 0.90 | Row limit for NMOS. The drawn 1.00 um was over the limit; 0.60 cost 34 ps at slow. |
 
-Three distinct widths: 0.15, 0.60 and 0.90 um.
+Three distinct widths: 0.30, 0.60 and 0.90 um.
 
 ## Bench
 
@@ -41,16 +41,18 @@ Command: `$PYTHON_EXE cells/sabl_xor2n_1/sizing/xor2n_bench.py` (decks `xor2n_tt
 
 | figure | tt | ss |
 |---|---|---|
-| CLK to Y, ready inputs | 202.5 ps | 309.2 ps |
-| CLK to Y_N, ready inputs | 194.8 ps | 296.9 ps |
-| Y / Y_N fall time, ready inputs | 379 / 373 ps | 600 / 590 ps |
-| last input to falling rail, late, alate, blate | 239 to 264 ps | 343 to 372 ps |
-| least voltage of the rail that must stay high, all copies | 1.122 V (93.5 %) | 1.010 V (93.5 %) |
-| precharge, all copies | 297 ps | 425 ps |
-| energy per cycle, Y falls / Y_N falls, ready | 35.85 / 35.56 fJ | 27.21 / 27.02 fJ |
-| falling rail at CLK fall, alate and blate | 0.030 V | 0.31 V |
-| falling rail at CLK fall, chain | 0.45 V | 0.53 V |
-| CLK to falling rail, chain | 891 ps | 996 ps |
+| CLK to Y, ready inputs | 204.7 ps | 314.6 ps |
+| CLK to Y_N, ready inputs | 197.2 ps | 301.8 ps |
+| Y / Y_N fall time, ready inputs | 382 / 376 ps | 606 / 595 ps |
+| last input to falling rail, late, alate, blate | 242 to 266 ps | 348 to 378 ps |
+| least voltage of the rail that must stay high, all copies | 1.121 V (93.4 %) | 1.006 V (93.1 %) |
+| precharge, all copies | 216 to 299 ps | 216 to 428 ps |
+| energy per cycle, Y falls / Y_N falls, ready | 36.20 / 35.90 fJ | 27.48 / 27.29 fJ |
+| falling rail at CLK fall, alate and blate | 0.027 to 0.033 V | 0.27 to 0.32 V |
+| falling rail at CLK fall, chain | 0.46 V | 0.54 V |
+| CLK to falling rail, chain | 892 ps | 1000 ps |
+
+These figures are from the run with MN2 at 0.30 um, the width in the CDL. The sweep below was run before that change, with MN2 at 0.15 um.
 
 - The decision is right in every copy at both corners, and the losing rail stays above 93 % of VDD.
 - A late decision costs completeness: at slow, inputs finishing 550 ps after CLK leave the falling rail at 0.31 V and the sense nodes near 0.19 V when precharge starts, and the cycle draws about 21.5 fJ instead of 27 fJ. The chain copy decides only 4 ps before CLK falls. At slow and 500 MHz a second n-type level behind a buffer does not finish in one evaluation.
@@ -62,7 +64,7 @@ Same command with width overrides, for example `$PYTHON_EXE cells/sabl_xor2n_1/s
 
 | change from the chosen sizes | CLK to out | losing rail least | precharge | energy |
 |---|---|---|---|---|
-| none | 309 ps | 1.010 V | 425 ps | 27.0 to 27.2 fJ |
+| none (MN2 at 0.15) | 309 ps | 1.010 V | 425 ps | 27.0 to 27.2 fJ |
 | every 0.60 device at 0.50 | 348 ps | 1.007 V | 474 ps | 25.2 to 25.4 fJ |
 | PMOS at 0.50 | 303 ps | 1.006 V | 496 ps | 26.5 to 26.7 fJ |
 | MN0, MN1 at 0.90, DPDN at 0.50 | 320 ps | 1.004 V | 429 ps | 27.1 to 27.2 fJ |
