@@ -58,13 +58,13 @@ def value_um(text, where):
     return float(match.group(1)) * SUFFIX[match.group(2)] * 1e6
 
 
-def logical_lines(text):
+def logical_lines(text, source):
     merged = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.rstrip()
         if line.startswith("+"):
             if not merged:
-                raise CdlError(f"line {number}: continuation with nothing before it")
+                raise CdlError(f"{source}:{number}: continuation with nothing before it")
             merged[-1] = (merged[-1][0], merged[-1][1] + " " + line[1:])
         elif line.startswith("*.PININFO") or (line.strip() and not line.startswith("*")):
             merged.append((number, line))
@@ -74,7 +74,7 @@ def logical_lines(text):
 def parse(text, source="<cdl>"):
     cells = {}
     current = None
-    for number, line in logical_lines(text):
+    for number, line in logical_lines(text, source):
         where = f"{source}:{number}"
         words = line.split()
         head = words[0].upper()
@@ -125,11 +125,17 @@ def device_line(words, where):
     for key in ("w", "l"):
         if key not in params:
             raise CdlError(f"{where}: {name} has no {key}")
-    multiplier = int(params.get("m", "1"))
-    if int(params.get("ng", "1")) != 1:
+    multiplier = whole(params.get("m", "1"), "m", where)
+    if whole(params.get("ng", "1"), "ng", where) != 1:
         raise CdlError(f"{where}: {name}: fingers are drawn as separate devices, ng must be 1")
     return Device(name, drain, gate, source, bulk, model,
                   value_um(params["w"], where), value_um(params["l"], where), multiplier)
+
+
+def whole(text, key, where):
+    if not text.isdigit():
+        raise CdlError(f"{where}: {key}={text} is not a whole number")
+    return int(text)
 
 
 def read(path, cell=None):

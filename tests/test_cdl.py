@@ -57,7 +57,7 @@ def test_continuation_joins_parameters(tmp_path):
 @pytest.mark.parametrize("old, new, words", [
     (DEVICE, "MN0 Y A VSS", "small.cdl:3: a MOS needs drain"),
     ("sg13_lv_nmos", "nokit_nmos", "small.cdl:3: unknown model 'nokit_nmos'"),
-    (".SUBCKT", "+ w=0.60u\n.SUBCKT", "line 1: continuation with nothing before it"),
+    (".SUBCKT", "+ w=0.60u\n.SUBCKT", "small.cdl:1: continuation with nothing before it"),
     (".ENDS\n", "", "small.cdl: small has no .ENDS"),
     ("ng=1", "ng=2", "small.cdl:3: MN0: fingers are drawn as separate devices"),
     ("w=0.60u", "w=0.60x", "small.cdl:3: cannot read the value '0.60x'"),
@@ -81,8 +81,6 @@ def test_subcircuit_not_in_file(tmp_path):
         cdl.read(renamed)
 
 
-@pytest.mark.xfail(strict=True, reason="int() on m and ng is unguarded: 'm=two' escapes as "
-                                       "ValueError, which the generator command does not catch")
 def test_garbled_multiplier(tmp_path):
     with pytest.raises(CdlError, match="small.cdl:3"):
         cdl.read(small(tmp_path, "m=1", "m=two"))

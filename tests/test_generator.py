@@ -105,8 +105,6 @@ def test_pin_track(track, passes):
         refused(placement, f"pin A_N is off the pin tracks at y = {track}")
 
 
-@pytest.mark.xfail(strict=True, reason="build_pins compares the track's y to PIN_TRACKS exactly: "
-                                       "'rail_high-1.26' is 2.52 less a rounding error and is refused")
 def test_pin_track_given_by_offset():
     placement = buffer_placement()
     pin_entry(placement, "Y_N")["track"] = "rail_high-1.26"

@@ -275,7 +275,7 @@ class Builder:
             for source, flipped in self.mirrored(entry):
                 net = self.flip_net(source["net"]) if flipped else source["net"]
                 xs = sorted(self.place_x(value, flipped) for value in source["x"])
-                y = self.point_y(source["track"])
+                y = round(self.point_y(source["track"]), 3)
                 if y not in template.PIN_TRACKS:
                     raise PlacementError(f"pin {net} is off the pin tracks at y = {y}")
                 if xs[1] - xs[0] < TEMPLATE["pin_length_least"] - 1e-9:
