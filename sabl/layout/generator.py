@@ -9,7 +9,7 @@ import klayout.db as db
 
 from sabl import cdl
 from sabl.layout import lef, template
-from sabl.tech import RULES, TEMPLATE, nm, snap
+from sabl.tech import RULES, TEMPLATE, snap
 
 HALF_PITCH = (RULES["Cnt.a"] + 2 * RULES["Cnt.f"] + RULES["Gat.a"]) / 2
 CONTACT_REACH = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
