@@ -68,8 +68,9 @@ Cases
      - blocks the library
      - One batched ngspice run per cell and corner; measured step times replace the
        budget table.
-     - the .ci/run timings; a whole run held to two cores: not built yet
-     - timings built; two-core run and measured budget open
+     - the .ci/run timings; one whole .ci/run held to two cores with taskset took 53 s
+       (install 11 s, layouts 1 s, tests 1 s, signoff 40 s) with the first two cells
+     - timings built; the budget table is replaced as characterisation and the block land
    * - 7
      - Swapping both input pairs of the XOR leaves its function unchanged, so the fault
        is never caught.
