@@ -13,7 +13,7 @@ Both halves are equal. The input presents 1.6 um of gate per rail, less than one
 
 ## Bench
 
-`cells/sabl_buf_1/sizing/buf_bench.py` writes `buf_tt.sp` and `buf_ss.sp` beside itself and runs `ngspice -b buf_CORNER.sp` in `build/sizing/sabl_buf_1/CORNER/`. It reuses the clock, input sequence and CDL conversion of `cells/sabl_xor2n_1/sizing/xor2n_bench.py`.
+`cells/sabl_buf_1/sizing/buf_bench.py` writes `buf_tt.sp` and `buf_ss.sp` beside itself and runs `ngspice -b buf_CORNER.sp` in `build/sizing/sabl_buf_1/CORNER/`. It shares the clock, input sequence, CDL conversion and ngspice run with the XOR bench through `sabl/sizing.py`.
 
 - Driver: the sized sabl_xor2n_1, so the buffer sees the gate's real slow falling edge and the dip of its losing rail.
 - Loads: each XOR output carries the buffer and three sg13g2_inv_1, four gate loads as in the XOR's own bench. Each buffer output carries four sg13g2_inv_1.
