@@ -1,0 +1,27 @@
+# sabl_xor2n_1 layout
+
+Our klayout.db generator draws this cell from sabl_xor2n_1.cdl and sabl_xor2n_1.toml (`make layouts`). LibreCell's lclayout placed it at the 0.48 um gate pitch but could not route it ("Net 'S_N' has no routing terminal."), and its single gate pitch cannot meet Cnt.f beside shared contacts in the template (doc/lclayout.md).
+
+| item | value |
+|---|---|
+| width | 22 sites, 10.56 um (the kit's sg13g2_xor2_1 is 8) |
+| NMOS row | DPDN and foot on the left (columns 0 to 18), sense stage on the right (columns 26 to 36) |
+| mirror | the sense stage about gate column 31 (MN2), with Y and Y_N swapped |
+| pins | B/B_N and A_N/A on 2.52/2.94 um over one span each, CLK on 2.52 um, Y_N/Y on 1.68/2.10 um over one span |
+| Metal2 | S at 0.63 um and S_N at 1.04 um, each 29 half pitches (7.4 um) long, under OBS in the LEF |
+
+- The DPDN joins S and S_N to both DA and DA_N. In one row that is a crossing, so S and S_N leave the row on Metal2 at two heights, with wires of equal length; everything else stays on Metal1 and GatPoly. The Metal2 sits low in the cell (0.53 to 1.14 um), away from the pin tracks, but the router cannot run Metal2 through that band over the cell.
+- The cross-coupled gates meet their sense nodes through pads placed point-symmetrically about the middle of the output pin pair, so Y and Y_N have wires of the same length and the same kind of neighbour on each side.
+- CLK reaches the foot and both precharge devices through one GatPoly line above the PMOS, at y = 3.42 to 3.55 um.
+- MN2 is 0.30 um wide, not the 0.15 um the sizing preferred: a contact and its Activ enclosure need 0.30 um, and the generator draws no dog-bone.
+
+Summed capacitors of the netlist that `signoff run signoff/sabl.toml` extracts (its pex check, build/signoff/sabl/netlists/sabl_xor2n_1.spice):
+
+| pair | first | second | mismatch |
+|---|---|---|---|
+| Y / Y_N | 1.144 fF | 1.134 fF | 0.9 % |
+| S / S_N | 2.618 fF | 2.623 fF | 0.2 % |
+| A / A_N | 0.767 fF | 0.746 fF | 2.7 % |
+| B / B_N | 1.044 fF | 1.095 fF | 4.7 % |
+
+These are wiring only; the balance bench that judges the specification's 2 % row is not built yet.
