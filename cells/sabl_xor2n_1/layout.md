@@ -8,7 +8,7 @@ Our klayout.db generator draws this cell from sabl_xor2n_1.cdl and sabl_xor2n_1.
 | NMOS row | DPDN and foot on the left (columns 0 to 18), sense stage on the right (columns 26 to 36) |
 | mirror | the sense stage about gate column 31 (MN2), with Y and Y_N swapped |
 | pins | B/B_N and A_N/A on 2.52/2.94 um over one span each, CLK on 2.52 um, Y_N/Y on 1.68/2.10 um over one span |
-| Metal2 | S at 0.63 um and S_N at 1.04 um, each 29 half pitches (7.4 um) long, under OBS in the LEF |
+| Metal2 | S at 0.63 um and S_N at 1.04 um, each 30 half pitches (7.65 um) long, under OBS in the LEF |
 
 - The DPDN joins S and S_N to both DA and DA_N. In one row that is a crossing, so S and S_N leave the row on Metal2 at two heights, with wires of equal length; everything else stays on Metal1 and GatPoly. The Metal2 sits low in the cell (0.53 to 1.14 um), away from the pin tracks, but the router cannot run Metal2 through that band over the cell.
 - The cross-coupled gates meet their sense nodes through pads placed point-symmetrically about the middle of the output pin pair, so Y and Y_N have wires of the same length and the same kind of neighbour on each side.
