@@ -26,17 +26,19 @@ Command: `$PYTHON_EXE cells/sabl_buf_1/sizing/buf_bench.py` (decks `buf_tt.sp`, 
 
 | figure | tt | ss |
 |---|---|---|
-| XOR Y_N to buffer Y rising | 169.5 ps | 275.7 ps |
-| XOR Y to buffer Y_N rising | 171.3 ps | 278.7 ps |
-| output rise time, 10 % to 90 % | 222 to 223 ps | 339 to 342 ps |
+| XOR Y_N to buffer Y rising | 169.7 ps | 276.3 ps |
+| XOR Y to buffer Y_N rising | 171.5 ps | 279.4 ps |
+| output rise time, 10 % to 90 % | 222 to 224 ps | 339 to 343 ps |
 | highest voltage on the output that must stay low | 0.001 V | 0.001 V |
-| return to zero | 348 ps | 523 ps |
+| return to zero | 347 to 350 ps | 500 to 526 ps |
 | energy per cycle, Y rises / Y_N rises, ready copy | 24.62 / 24.63 fJ | 18.96 / 18.96 fJ |
-| energy per cycle, late copy | 24.62 to 24.63 fJ | 18.85 to 18.87 fJ |
+| energy per cycle, late copy | 24.62 fJ | 18.83 to 18.85 fJ |
+
+The figures are from the run with the driving XOR's MN2 at 0.30 um, as its CDL has it now.
 
 - The XOR's losing rail dips to 93 % of VDD; that leaves the buffer's PMOS off and the quiet output at 1 mV.
 - The delay is set mostly by the XOR's falling edge (about 380 ps at typical, 600 ps at slow): the buffer follows its input. A wider PMOS is not available in the row.
-- From CLK rising, the RZ output reaches 50 % after about 372 ps at typical (202.5 + 169.5) and 588 ps at slow (309.2 + 278.7).
+- From CLK rising, the RZ output reaches 50 % after about 374 ps at typical (204.7 + 169.7) and 594 ps at slow (314.6 + 279.4).
 
 ## Sweep
 
