@@ -279,8 +279,8 @@ minimum_enclosure = {
     (l_metal1, l_via1): nm(RULES["V1.c1"]),
     (l_metal2, l_via1): nm(RULES["M2.c1"]),
     (l_nwell, l_pdiffusion): nm(RULES["NW.c"]),
-    (l_pplus, l_pdiff_contact): nm(RULES["Cnt.g1"]),
-    (l_nplus, l_ndiff_contact): nm(RULES["Cnt.g2"]),
+    (l_pplus, l_pdiff_contact): nm(RULES["Cnt.g2"]),
+    (l_nplus, l_ndiff_contact): nm(RULES["Cnt.g1"]),
 }
 
 minimum_notch = {
