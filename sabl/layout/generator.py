@@ -144,11 +144,9 @@ class Builder:
                 placed.append(Placed(device, index + 1, width, low, high))
                 self.drawn.setdefault(device.name, []).append(placed[-1])
                 index += 2
-            self.draw_island(kind, placed, columns, contact_low, contact_high)
-            for column in columns:
-                self.cell.anchors.setdefault(f"{kind}:{column.net}", []).append(column.index)
+            self.draw_island(placed, columns, contact_low, contact_high)
 
-    def draw_island(self, kind, placed, columns, contact_low, contact_high):
+    def draw_island(self, placed, columns, contact_low, contact_high):
         for part in placed:
             x = self.x(part.gate)
             self.cell.add("Activ", "", self.x(part.gate - 1), part.low, self.x(part.gate + 1), part.high)
@@ -156,7 +154,6 @@ class Builder:
             cap = RULES["Gat.c"]
             self.cell.add("GatPoly", part.device.gate, x - half, part.low - cap, x + half, part.high + cap)
             self.cell.anchors.setdefault(f"g:{part.device.name}", part.gate)
-            self.cell.anchors[f"g:{part.device.name}#{len(self.drawn[part.device.name])}"] = part.gate
         for column in columns:
             x = self.x(column.index)
             spans = [span for span in (column.left, column.right) if span]
@@ -195,8 +192,6 @@ class Builder:
         match = re.fullmatch(r"c(-?\d+)([+-]\d*\.?\d+)?", value)
         if match:
             return self.x(int(match.group(1))) + float(match.group(2) or 0)
-        if value == "right":
-            return self.cell.width
         raise PlacementError(f"cannot read the x anchor '{value}'")
 
     def point_y(self, value):
