@@ -94,6 +94,43 @@ def test_shared_diffusion_needs_a_common_net():
     refused(placement, "MN1: Y_N cannot share diffusion with VSS")
 
 
+def test_placed_width_matches_the_schematic():
+    placement = buffer_placement()
+    placement["nmos"]["islands"][0]["devices"] = ["MN0*1/2", "MN0~*1/2"]
+    build_buffer(placement)
+    placement["nmos"]["islands"][0]["devices"] = ["MN0*1/2"]
+    refused(placement, "MN0: placed width 0.3 differs from the schematic's 0.6")
+
+
+def test_garbled_device_entry():
+    placement = buffer_placement()
+    placement["nmos"]["islands"][0]["devices"] = ["MN0**2"]
+    refused(placement, "cannot read the device entry 'MN0\\*\\*2'")
+
+
+def test_garbled_anchor():
+    placement = buffer_placement()
+    placement["route"][0]["path"][0][0] = "q2"
+    refused(placement, "cannot read the x anchor 'q2'")
+
+
+def test_slanted_segment():
+    placement = buffer_placement()
+    placement["route"][0]["path"] = [["c2", 0.6], ["c3", "rail_low"]]
+    refused(placement, "is not straight")
+
+
+@pytest.mark.parametrize("contacts, passes", [([0.55, 0.71], True), ([0.55, 0.70], False)],
+                         ids=["one-contact", "just-short"])
+def test_contact_room(contacts, passes):
+    placement = buffer_placement()
+    placement["nmos"]["contacts"] = contacts
+    if passes:
+        build_buffer(placement)
+    else:
+        refused(placement, "no room for a contact at column 0")
+
+
 @pytest.mark.parametrize("track, passes", [
     (0.42, False), (0.84, True), (1.47, False), (2.94, True), (3.36, False)])
 def test_pin_track(track, passes):

@@ -43,18 +43,21 @@ def tie_contacts(cell, width, y_center):
         x += TEMPLATE["tie_contact_pitch"]
 
 
+def rails(width):
+    half = TEMPLATE["rail_width"] / 2
+    return {"VSS": (0.0, -half, width, half), "VDD": (0.0, HEIGHT - half, width, HEIGHT + half)}
+
+
 def draw_frame(cell, sites):
     width = round(sites * SITE, 3)
-    rail = TEMPLATE["rail_width"] / 2
     tie = TEMPLATE["tie_height"] / 2
     add(cell, "prBoundary", 0, 0, width, HEIGHT)
 
     # rails
-    for y in (0.0, HEIGHT):
-        add(cell, "Metal1", 0, y - rail, width, y + rail)
-        add(cell, "Metal1.pin", 0, y - rail, width, y + rail)
-    label(cell, "Metal1.text", "VSS", width / 2, 0.0)
-    label(cell, "Metal1.text", "VDD", width / 2, HEIGHT)
+    for net, rail in rails(width).items():
+        add(cell, "Metal1", *rail)
+        add(cell, "Metal1.pin", *rail)
+        label(cell, "Metal1.text", net, width / 2, (rail[1] + rail[3]) / 2)
 
     # substrate tie under VSS
     add(cell, "Activ", 0, -tie, width, tie)
@@ -76,9 +79,3 @@ def draw_pmos_implant(cell, width):
     over = TEMPLATE["psd_overhang"]
     add(cell, "pSD", -over, TEMPLATE["psd_pmos_bottom"], width + over, TEMPLATE["psd_pmos_top"])
 
-
-def draw_pin(cell, net, x1, x2, track_y):
-    half = RULES["M1.a"] / 2
-    add(cell, "Metal1", x1, track_y - half, x2, track_y + half)
-    add(cell, "Metal1.pin", x1, track_y - half, x2, track_y + half)
-    label(cell, "Metal1.text", net, (x1 + x2) / 2, track_y)
