@@ -7,6 +7,11 @@ CELLS := sabl_buf_1 sabl_xor2n_1
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
+# STEP TIMES
+# $(call timed,STEP,COMMAND) echoes the command, prints its wall time and exits with its status.
+timed = @echo "=== $(1)"; echo '$(2)'; start=$$(date +%s); $(2); status=$$?; \
+	echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
 .PHONY: all venv layouts lef check test signoff lclayout-trial clean
 
 all: layouts
@@ -14,25 +19,24 @@ all: layouts
 # ENVIRONMENT
 # The venv sees the system site packages because klayout comes with $(PYTHON_EXE).
 $(VENV)/.done: pyproject.toml
-	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest==8.3.4
-	touch $@
+	$(call timed,install,$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest==8.3.4 && touch $@)
 
 venv: $(VENV)/.done
 
 # LAYOUTS AND LEF
 layouts: $(VENV)/.done
-	$(PYTHON) -m sabl.layout.generator $(addprefix cells/,$(CELLS)) --gds build/gds --lef build/lef
+	$(call timed,layouts,$(PYTHON) -m sabl.layout.generator $(addprefix cells/,$(CELLS)) --gds build/gds --lef build/lef)
 
 lef: layouts
 	cp build/lef/*.lef lef/
 
 # CHECKS
 test: $(VENV)/.done
-	$(PYTHON) -m pytest -q tests
+	$(call timed,tests,$(PYTHON) -m pytest -q tests)
 
 signoff: layouts
-	signoff run signoff/sabl.toml
+	$(call timed,signoff,signoff run signoff/sabl.toml)
 
 check: test signoff
 
