@@ -24,8 +24,6 @@ class Network:
 
 
 def data_inputs(subckt):
-    if not subckt.directions:
-        raise DpdnError("no *.PININFO, so the data inputs are unknown")
     rails = [port for port in subckt.ports
              if subckt.directions.get(port) == "I" and port not in CLOCKS]
     for rail in rails:
@@ -89,10 +87,12 @@ def reached(devices, levels, starts):
 
 
 def floating(net):
+    # The foot is walked like an inner node: a node hung only on Z is reached through the
+    # branch that conducts, and an input at which no branch conducts leaves Z open too.
     found = []
     for levels in differential_inputs(net.inputs):
         seen = reached(net.devices, levels, net.top)
-        found.extend((node, levels) for node in net.internal if node not in seen)
+        found.extend((node, levels) for node in net.internal + [net.foot] if node not in seen)
     return found
 
 
@@ -110,7 +110,7 @@ def check(path):
     cases = 2 ** len(net.inputs)
     if not faults:
         internal = " ".join(net.internal) or "none"
-        return 0, (f"{net.cell}: pass: internal nodes {internal} reach "
+        return 0, (f"{net.cell}: pass: internal nodes {internal} and foot {net.foot} reach "
                    f"{net.top[0]} or {net.top[1]} at all {cases} inputs")
     by_node = {}
     for node, levels in faults:
@@ -122,7 +122,7 @@ def check(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m sabl.dpdn",
-        description="Fail when an internal DPDN node connects to neither top node "
+        description="Fail when an internal DPDN node or the foot connects to neither top node "
                     "for a complete differential input.")
     parser.add_argument("cdl", nargs="+", help="cell schematic")
     args = parser.parse_args(argv)

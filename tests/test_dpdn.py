@@ -74,6 +74,28 @@ def test_dummy_device_is_left_out(tmp_path):
     assert dpdn.check(path)[0] == 0
 
 
+# NODES AT THE FOOT
+# A node joined only to Z by a device pair on both rails of an input passes: at every complete
+# input one device of the pair joins it to Z, and Z reaches S or S_N through the branch that
+# conducts. Without that branch Z and everything behind it are open, and the check fails.
+FOOT_PAIR = ("* foot", "MNQ Q A Z VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1\n"
+                       "MNQ_N Q A_N Z VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1\n* foot")
+
+
+def test_node_behind_the_foot_passes(tmp_path):
+    path = xor_variant(tmp_path, "xor_foot_pair", FOOT_PAIR)
+    assert dpdn.network(cdl.read(path)).internal == ["DA", "DA_N", "Q"]
+    assert dpdn.check(path) == (0, "xor_foot_pair: pass: internal nodes DA DA_N Q and foot Z "
+                                   "reach S or S_N at all 4 inputs")
+
+
+def test_input_with_no_conducting_branch_leaves_the_foot_open(tmp_path):
+    path = xor_variant(tmp_path, "xor_foot_open", FOOT_PAIR, *((line, "") for line in without("MNB3")))
+    # A=0 B=0 is the one input whose branch ran through MNB3; DA_N also loses it at A=1 B=0
+    assert dpdn.check(path) == (1, "xor_foot_open: FAIL: DA_N floats at A=0 B=0, A=1 B=0; "
+                                   "Q floats at A=0 B=0; Z floats at A=0 B=0")
+
+
 # FLOATING NODES
 
 def test_cvsl_and_nand_floats_w_at_a_b_low():
@@ -92,7 +114,8 @@ def test_every_floating_input_is_named(tmp_path):
     assert line in text
     path = tmp_path / "and2_open.cdl"
     path.write_text(text.replace(line, ""))
-    assert dpdn.check(path) == (1, "and2_open: FAIL: W floats at A=0 B=0, A=0 B=1")
+    # at A=0 B=1 no branch conducts at all, so the foot is open as well
+    assert dpdn.check(path) == (1, "and2_open: FAIL: W floats at A=0 B=0, A=0 B=1; Z floats at A=0 B=1")
 
 
 @pytest.mark.parametrize("name", FUNCTIONS)
@@ -136,7 +159,13 @@ def test_complement_without_true_rail(tmp_path):
 def test_no_pin_directions(tmp_path):
     path = xor_variant(tmp_path, "xor_bare",
                        ("*.PININFO A:I A_N:I B:I B_N:I CLK:I Y:O Y_N:O VDD:B VSS:B\n", ""))
-    cannot_run(path, "no *.PININFO")
+    cannot_run(path, "no *.PININFO direction for A A_N B B_N CLK Y Y_N VDD VSS")
+
+
+def test_input_pair_missing_from_pin_directions(tmp_path):
+    # review case: without B and B_N in *.PININFO the check once passed on A alone
+    path = xor_variant(tmp_path, "xor_no_b", (" B:I B_N:I", ""))
+    cannot_run(path, "no *.PININFO direction for B B_N")
 
 
 def test_no_foot(tmp_path):
