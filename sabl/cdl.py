@@ -87,6 +87,9 @@ def parse(text, source="<cdl>"):
         elif head == ".ENDS":
             if current is None:
                 raise CdlError(f"{where}: .ENDS without .SUBCKT")
+            undirected = [port for port in current.ports if port not in current.directions]
+            if undirected:
+                raise CdlError(f"{where}: {current.name}: no *.PININFO direction for {' '.join(undirected)}")
             cells[current.name] = current
             current = None
         elif head == "*.PININFO":
@@ -94,8 +97,12 @@ def parse(text, source="<cdl>"):
                 raise CdlError(f"{where}: *.PININFO outside a subcircuit")
             for item in words[1:]:
                 pin, _, direction = item.partition(":")
-                if pin not in current.ports or direction not in ("I", "O", "B"):
+                if pin not in current.ports:
+                    raise CdlError(f"{where}: pin entry '{item}' names no port of {current.name}")
+                if direction not in ("I", "O", "B"):
                     raise CdlError(f"{where}: bad pin entry '{item}'")
+                if pin in current.directions:
+                    raise CdlError(f"{where}: {pin} has a second pin entry")
                 current.directions[pin] = direction
         elif head.startswith("M"):
             if current is None:

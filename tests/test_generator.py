@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import tomllib
@@ -6,15 +7,15 @@ from pathlib import Path
 import pytest
 
 from sabl import cdl
+from sabl.cdl import CdlError
 from sabl.layout import lef
-from sabl.layout.generator import PlacementError, build, load
+from sabl.layout.generator import PlacementError, build, load, main
 
 ROOT = Path(__file__).resolve().parents[1]
 BUFFER = ROOT / "cells" / "sabl_buf_1"
 XOR = ROOT / "cells" / "sabl_xor2n_1"
 PIN_TRACKS = [0.84, 1.26, 1.68, 2.10, 2.52, 2.94]
 PAIRS = [("A", "A_N"), ("B", "B_N"), ("Y", "Y_N")]
-METALS = ("Metal1", "Metal2")
 
 
 def buffer_placement():
@@ -102,6 +103,25 @@ def test_placed_width_matches_the_schematic():
     refused(placement, "MN0: placed width 0.3 differs from the schematic's 0.6")
 
 
+def test_multiplier_is_refused(tmp_path):
+    schematic = cdl.read(BUFFER / "sabl_buf_1.cdl")
+    schematic.device("MN0").m = 2
+    with pytest.raises(PlacementError, match="MN0: m=2; give each parallel device its own line"):
+        build(schematic, buffer_placement())
+
+
+def test_multiplier_in_the_cdl_fails_the_command(tmp_path, capsys):
+    folder = tmp_path / "sabl_buf_1"
+    shutil.copytree(BUFFER, folder)
+    schematic = folder / "sabl_buf_1.cdl"
+    line = "MN0 Y A_N VSS VSS sg13_lv_nmos m=1 w=0.60u"
+    assert line in schematic.read_text()
+    schematic.write_text(schematic.read_text().replace(line, line.replace("m=1", "m=2")))
+    assert main([str(folder), "--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")]) == 1
+    assert "MN0: m=2" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists()
+
+
 def test_garbled_device_entry():
     placement = buffer_placement()
     placement["nmos"]["islands"][0]["devices"] = ["MN0**2"]
@@ -142,10 +162,11 @@ def test_pin_track(track, passes):
         refused(placement, f"pin A_N is off the pin tracks at y = {track}")
 
 
-def test_pin_track_given_by_offset():
+@pytest.mark.parametrize("track, y", [("rail_high-1.26", 2.52), ("rail_high-2.52", 1.26), ("y+0.42", 2.52)])
+def test_pin_track_given_by_offset(track, y):
     placement = buffer_placement()
-    pin_entry(placement, "Y_N")["track"] = "rail_high-1.26"
-    build_buffer(placement)
+    pin_entry(placement, "Y_N")["track"] = track
+    assert [bar_y for _, _, bar_y in pin_bars(build_buffer(placement))["Y_N"]] == [y]
 
 
 @pytest.mark.parametrize("x, passes", [
@@ -188,16 +209,78 @@ def test_buffer_lef_macro():
     assert "  CLASS CORE ;" in lines
     assert "  SYMMETRY X Y ;" in lines
     assert [line for line in lines if "SITE" in line] == ["  SITE CoreSite ;"]
-    blocks = dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S))
+    blocks = {name: block for name, block in lef_blocks(text).items() if name != "OBS"}
     assert sorted(blocks) == sorted(schematic.ports)
     assert all(text.count(f"  PIN {port}\n") == 1 for port in schematic.ports)
     for port, block in blocks.items():
         assert ("SHAPE ABUTMENT ;" in block) == (port in ("VDD", "VSS")), port
 
 
+def lef_blocks(text):
+    blocks = dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S))
+    obstruction = re.search(r"^  OBS\n(.*?)^  END$", text, re.M | re.S)
+    blocks["OBS"] = obstruction.group(1) if obstruction else ""
+    return blocks
+
+
+def layer_rects(block):
+    found = set()
+    layer = None
+    for line in block.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            found.add((layer, tuple(float(value) for value in words[1:5])))
+    return found
+
+
+def kit_lef_layers(kinds):
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    found = re.findall(r"^LAYER (\S+)\s+TYPE\s+(\w+)", path.read_text(), re.M)
+    assert found, path
+    return {name for name, kind in found if kind in kinds}
+
+
 @pytest.mark.parametrize("folder, internal", [(BUFFER, False), (XOR, True)], ids=["buffer", "xor"])
 def test_lef_obstruction_exactly_for_internal_metal(folder, internal):
     text, cell, schematic = lef_text(folder)
-    drawn = any(shape.layer in METALS and shape.net not in schematic.ports for shape in cell.shapes)
+    drawn = any(shape.layer in lef.LAYERS and shape.net not in schematic.ports for shape in cell.shapes)
     assert drawn == internal
     assert ("  OBS" in text.splitlines()) == internal
+
+
+@pytest.mark.parametrize("folder", [BUFFER, XOR], ids=["buffer", "xor"])
+def test_lef_writes_every_routing_and_cut_shape(folder):
+    text, cell, schematic = lef_text(folder)
+    drawn = {shape.layer for shape in cell.shapes}
+    assert drawn & kit_lef_layers({"ROUTING", "CUT"}) - {"Cont"} <= set(lef.LAYERS)
+    blocks = {name: layer_rects(block) for name, block in lef_blocks(text).items()}
+    for shape in cell.shapes:
+        if shape.layer in lef.LAYERS:
+            owner = shape.net if shape.net in schematic.ports else "OBS"
+            assert (shape.layer, shape.box) in blocks[owner], (shape.net, shape.layer, shape.box)
+
+
+def test_xor_lef_covers_its_via1_cuts():
+    text, cell, _ = lef_text(XOR)
+    cuts = {("Via1", shape.box) for shape in cell.shapes if shape.layer == "Via1"}
+    assert len(cuts) == 5
+    assert cuts <= layer_rects(lef_blocks(text)["OBS"])
+
+
+def test_via_on_a_port_net_goes_into_its_pin():
+    schematic, placement = load(BUFFER)
+    placement["via"] = [{"net": "Y", "at": ["c0", 1.5]}]
+    cell = build(schematic, placement)
+    blocks = lef_blocks(lef.text(cell, schematic))
+    assert "Via1" in blocks["Y"]
+    assert blocks["OBS"] == ""
+
+
+def test_lef_refuses_a_port_without_direction():
+    schematic, placement = load(BUFFER)
+    cell = build(schematic, placement)
+    del schematic.directions["A_N"]
+    with pytest.raises(CdlError, match="sabl_buf_1: port A_N has no direction in the schematic"):
+        lef.text(cell, schematic)

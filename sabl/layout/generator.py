@@ -115,6 +115,8 @@ class Builder:
         for name, parts in self.drawn.items():
             total = sum(part.width for part in parts)
             device = self.schematic.device(name)
+            if device.m != 1:
+                raise PlacementError(f"{name}: m={device.m}; give each parallel device its own line in the schematic")
             if abs(total - device.w) > 1e-6:
                 raise PlacementError(f"{name}: placed width {total} differs from the schematic's {device.w}")
 

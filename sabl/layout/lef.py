@@ -1,18 +1,26 @@
+from sabl.cdl import CdlError
 from sabl.layout import template
 
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
-METALS = ("Metal1", "Metal2")
+# Cont is left out, as in the kit's cells: the router places none, and each one lies under Metal1 written here.
+LAYERS = ("Metal1", "Via1", "Metal2")
 
 
 def rect(box):
     return "      RECT " + " ".join(f"{value:.3f}" for value in box) + " ;"
 
 
+def direction(schematic, port):
+    if port not in schematic.directions:
+        raise CdlError(f"{schematic.name}: port {port} has no direction in the schematic")
+    return schematic.directions[port]
+
+
 def text(cell, schematic):
     signals = [port for port in schematic.ports if port not in ("VDD", "VSS")]
     by_net = {}
     for shape in cell.shapes:
-        if shape.layer in METALS:
+        if shape.layer in LAYERS:
             by_net.setdefault((shape.net, shape.layer), []).append(shape.box)
     for net, box in template.rails(cell.width).items():
         by_net.setdefault((net, "Metal1"), []).append(box)
@@ -32,27 +40,27 @@ def text(cell, schematic):
     ]
     for port in signals + ["VDD", "VSS"]:
         lines.append(f"  PIN {port}")
-        lines.append(f"    DIRECTION {DIRECTION[schematic.directions.get(port, 'B')]} ;")
+        lines.append(f"    DIRECTION {DIRECTION[direction(schematic, port)]} ;")
         if port in ("VDD", "VSS"):
             lines.append(f"    USE {'POWER' if port == 'VDD' else 'GROUND'} ;")
             lines.append("    SHAPE ABUTMENT ;")
         else:
             lines.append("    USE SIGNAL ;")
         lines.append("    PORT")
-        for layer in METALS:
+        for layer in LAYERS:
             boxes = by_net.get((port, layer), [])
             if boxes:
                 lines.append(f"      LAYER {layer} ;")
                 lines.extend(rect(box) for box in boxes)
         lines.append("    END")
         lines.append(f"  END {port}")
-    obstruction = {layer: [] for layer in METALS}
+    obstruction = {layer: [] for layer in LAYERS}
     for (net, layer), boxes in sorted(by_net.items()):
         if net not in schematic.ports:
             obstruction[layer].extend(boxes)
     if any(obstruction.values()):
         lines.append("  OBS")
-        for layer in METALS:
+        for layer in LAYERS:
             if obstruction[layer]:
                 lines.append(f"      LAYER {layer} ;")
                 lines.extend(rect(box) for box in obstruction[layer])
