@@ -177,15 +177,24 @@ def simulate(corner, deck_path, workdir, netlists, wanted):
                             capture_output=True, text=True)
     (workdir / "ngspice.out").write_text(result.stdout + result.stderr)
     values = measurements(result.stdout)
-    missing = sorted(wanted - set(values))
-    if result.returncode != 0 or missing:
-        raise SystemExit(f"{corner}: ngspice rc {result.returncode}, missing {missing[:8]}; "
-                         f"see {workdir}/ngspice.out")
+    judge(corner, result.returncode, values, wanted, workdir / "ngspice.out")
     return values
 
 
-def wanted_measurements(kinds, copies):
-    return {f"{kind}_{copy}_{cycle}" for copy, *_ in copies for cycle in REPORTED for kind in kinds}
+def judge(corner, returncode, values, wanted, log):
+    missing = sorted(wanted - set(values))
+    if returncode != 0 or missing:
+        raise SystemExit(f"{corner}: ngspice rc {returncode}, missing {len(missing)} measurements "
+                         f"({' '.join(missing[:8])}); see {log}")
+
+
+def wanted_measurements(kinds, copies, may_miss):
+    names = [copy for copy, *_ in copies]
+    for copy, figures in may_miss.items():
+        if copy not in names or not set(figures) <= set(kinds):
+            raise SystemExit(f"may-miss entry {copy}: {' '.join(figures)} names no copy or kind of the bench")
+    return {f"{kind}_{copy}_{cycle}" for copy in names for cycle in REPORTED for kind in kinds
+            if kind not in may_miss.get(copy, ())}
 
 
 # REPORT
@@ -202,11 +211,12 @@ def table(corner, heading, copies, values, row):
 
 
 # CORNERS
-def sweep(corners, deck_folder, stem, deck, workdir, netlists, copies, kinds, heading, row):
+def sweep(corners, deck_folder, stem, deck, workdir, netlists, copies, kinds, may_miss, heading, row):
+    wanted = wanted_measurements(kinds, copies, may_miss)
     for corner in corners:
         if corner not in CORNERS:
             raise SystemExit(f"unknown corner '{corner}'")
         deck_path = deck_folder / f"{stem}_{corner}.sp"
         deck_path.write_text(deck(corner))
-        values = simulate(corner, deck_path, Path(workdir) / corner, netlists, wanted_measurements(kinds, copies))
+        values = simulate(corner, deck_path, Path(workdir) / corner, netlists, wanted)
         table(corner, heading, copies, values, row)

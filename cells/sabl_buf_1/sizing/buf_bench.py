@@ -5,7 +5,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
 from sabl import sizing  # noqa: E402
-from sabl.sizing import CORNERS, clock_fall, clock_rise, picoseconds  # noqa: E402
+from sabl.sizing import CORNERS, clock_fall, clock_rise  # noqa: E402
 
 CELL = "sabl_buf_1"
 DRIVER = "sabl_xor2n_1"
@@ -16,7 +16,8 @@ DRIVER_LOADS = LOADS - 1
 
 COPIES = [copy for copy in sizing.COPIES if copy[0] in ("ready", "late")]
 
-KINDS = ("delay", "wrong", "pre", "charge")
+KINDS = ("delay", "slew", "wrong", "pre", "charge")
+MAY_MISS = {}
 
 
 def rising_output(a, b):
@@ -67,7 +68,7 @@ HEADING = (f"{'copy':6} {'cyc':>3} {'A B':>4} {'rise':>4} {'in->out ps':>10} {'s
 
 def row(values, a, b, tag, energy):
     return (f"{rising_output(a, b):>4} {values[f'delay_{tag}'] * 1e12:10.1f} "
-            f"{picoseconds(values.get(f'slew_{tag}')):>7} {values[f'wrong_{tag}']:11.3f} "
+            f"{values[f'slew_{tag}'] * 1e12:7.1f} {values[f'wrong_{tag}']:11.3f} "
             f"{values[f'pre_{tag}'] * 1e12:9.1f} {energy:6.2f}")
 
 
@@ -77,7 +78,7 @@ def main(argv=None):
         DRIVER: sizing.cell_netlist(DRIVER, {}),
         CELL: sizing.cell_netlist(CELL, sizing.parse_overrides(args.set)),
     }
-    sizing.sweep(args.corners, HERE, "buf", deck, args.work, netlists, COPIES, KINDS, HEADING, row)
+    sizing.sweep(args.corners, HERE, "buf", deck, args.work, netlists, COPIES, KINDS, MAY_MISS, HEADING, row)
 
 
 if __name__ == "__main__":

@@ -10,8 +10,11 @@ from sabl.sizing import COPIES, CORNERS, clock_fall, clock_rise, picoseconds  # 
 CELL = "sabl_xor2n_1"
 LOADS = 4
 
-# Times are printed as "none" when the rail never reaches the level, as a late input can cause.
-KINDS = ("hold", "low", "inner", "charge")
+KINDS = ("clk", "data", "slew", "hold", "low", "pre", "inner", "charge")
+
+# Inputs this late leave the falling rail above 10 % of VDD when precharge starts, so the fall
+# time can be missing; it prints as "none". Every other figure must be there.
+MAY_MISS = {"alate": ("slew",), "blate": ("slew",), "chain": ("slew",)}
 
 
 def falling_rail(a, b):
@@ -63,16 +66,16 @@ HEADING = (f"{'copy':6} {'cyc':>3} {'A B':>4} {'fall':>4} {'clk->out ps':>11} {'
 
 
 def row(values, a, b, tag, energy):
-    return (f"{falling_rail(a, b):>4} {picoseconds(values.get(f'clk_{tag}')):>11} "
-            f"{picoseconds(values.get(f'data_{tag}')):>12} {picoseconds(values.get(f'slew_{tag}')):>7} "
-            f"{values[f'hold_{tag}']:10.3f} {values[f'low_{tag}']:9.3f} {picoseconds(values.get(f'pre_{tag}')):>8} "
+    return (f"{falling_rail(a, b):>4} {picoseconds(values[f'clk_{tag}']):>11} "
+            f"{picoseconds(values[f'data_{tag}']):>12} {picoseconds(values.get(f'slew_{tag}')):>7} "
+            f"{values[f'hold_{tag}']:10.3f} {values[f'low_{tag}']:9.3f} {picoseconds(values[f'pre_{tag}']):>8} "
             f"{values[f'inner_{tag}']:7.3f} {energy:6.2f}")
 
 
 def main(argv=None):
     args = sizing.arguments(CELL, argv)
     netlists = {CELL: sizing.cell_netlist(CELL, sizing.parse_overrides(args.set))}
-    sizing.sweep(args.corners, HERE, "xor2n", deck, args.work, netlists, COPIES, KINDS, HEADING, row)
+    sizing.sweep(args.corners, HERE, "xor2n", deck, args.work, netlists, COPIES, KINDS, MAY_MISS, HEADING, row)
 
 
 if __name__ == "__main__":
