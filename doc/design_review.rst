@@ -4,10 +4,11 @@ Design review cases
 We build a small library of Sense Amplifier Based Logic (SABL) cells for IHP SG13G2, in
 which every cell's differential pull-down network discharges all of its internal nodes in
 every cycle so that the energy drawn does not depend on the data. This note lists the cases
-of the design review of the plan (rows 1 to 17) and of a second review of the plan (S1 to
-S3), with the fix and the test or run that covers each.
+of the design review of the plan, its first round (rows 1 to 17) and its second round (rows
+18 to 21), and of a later review of the plan (S1 to S3), with the fix and the test or run that
+covers each.
 
-The second review read the plan alone; nothing was simulated for S1 to S3. "Not built yet"
+The later review read the plan alone; nothing was simulated for S1 to S3. "Not built yet"
 marks a test that belongs to a part we have not started; those parts hold a row each in
 signoff/pending until they land.
 
@@ -60,8 +61,8 @@ Cases
      - wrong result
      - Add 5 fF to both rails; the mean energy must rise by 5 fF times VDD squared within
        10 %.
-     - not built yet (energy bench)
-     - open, on signoff/pending
+     - not built yet (energy bench's cross-check test)
+     - open, on signoff/pending (plan:check:energy_crosschecks)
    * - 6
      - On 2 cores the planned steps exceed the CI budget; characterisation alone is about
        320 ngspice runs.
@@ -86,10 +87,13 @@ Cases
        sense nodes, nets of the same kind on the tracks beyond.
      - layout: the XOR's placement description puts Y on 2.10 um and Y_N on 1.68 um over
        the same x span, each fed from its sense node by a wire of the same length, with
-       the cross-coupled gate pads placed point-symmetrically; wire-capacitance mismatch
+       the cross-coupled gate pads placed point-symmetrically; sabl_buf_1 has a VSS bar
+       below A_N and a VDD bar above Y_N, so each pin of a pair has the same kind of
+       neighbour on both sides. ``python -m sabl.wiring`` on the netlists of signoff's pex
+       check gives Y/Y_N 0.93 % (XOR) and 1.16 % (buffer), and 9.19 % on a copy of the
+       buffer without the bars (cells/sabl_buf_1/layout.md). Wire-capacitance mismatch
        spec row: not built yet (energy bench)
-     - XOR layout built; sabl_buf_1's output pins not yet symmetric; spec rows open, on
-       signoff/pending
+     - layout of both cells built; spec rows open, on signoff/pending
    * - 9
      - Site and Metal2 pitches differ, so a short pin can lose access points at some
        offsets; the outermost tracks cannot hold a Via1 landing.
@@ -105,7 +109,11 @@ Cases
      - blocks the library
      - Dummy devices balance X, Y and the input rails; the fault gets a second entry run
        by the DPDN floating-node test; an uncaught NED entry is a listed miss.
-     - tests/test_dpdn.py: the moved-device case floats W at A=0 B=0 only; AND-NAND NED
+     - tests/test_dpdn.py: the moved-device case floats W at A=0 B=0 only. The check
+       walks the foot Z like an inner node: a node hung on Z by a device pair on both
+       rails of an input is accepted, since at every complete input the conducting branch
+       joins Z to a sense node, and the same cell with one branch device removed fails
+       at the input that branch served, naming Z and the nodes behind it. AND-NAND NED
        row and both fault entries: not built yet (AND-NAND)
      - floating-node case built; rest open, on signoff/pending
    * - 11
@@ -149,15 +157,57 @@ Cases
      - wrong result
      - Report each routed pair's capacitance mismatch from the block's parasitics.
      - not built yet (block)
-     - open, on signoff/pending
+     - open, on signoff/pending (plan:check:routed_pairs)
    * - 17
      - Walking the spacer in the switch-graph test floats every DPDN node, so every cell
        would fail.
      - blocks CI
      - Walk complete differential inputs only.
      - tests/test_dpdn.py: CVSL AND-NAND case fails at W for A=0 B=0, XOR passes, spacer
-       not walked
+       not walked; the CDL reader refuses a port without a direction, so no input pair
+       can drop out of the walk (tests/test_cdl.py, tests/test_dpdn.py)
      - built
+   * - 18
+     - One shared p-stage cannot carry both the gates' predischarge device and the
+       flip-flop's weak one: with the first the flip-flop's second stage loses its race,
+       with the second sabl_xor2p_1's outputs take 1.44 ns to return at ss.
+     - blocks the library
+     - The shared stage takes each device's W and L from the cell's CDL and widens a
+       column for a long gate; the flip-flop's first stage is a variant of it.
+     - not built yet (shared sense stage, flip-flop): LVS of sabl_dff_1 against its CDL
+       and its logic at both corners
+     - open, on signoff/pending (plan:layout:sense_stage, plan:cell:sabl_dff_1)
+   * - 19
+     - Judging the worst of the output and sense-node pairs at 2 % fails the AND-NAND on
+       S against S_N (three DPDN drains against one), a pair whose charge is the same in
+       every cycle.
+     - blocks the library
+     - mismatch_pct judges the output pair only; sense and inner pairs are printed, and
+       the rail split and NED judge what they cost.
+     - not built yet (energy bench's balance output). Until then ``python -m sabl.wiring``
+       prints every pair we name: on sabl_xor2n_1, DA/DA_N is 47.71 % apart in wiring
+       while Y/Y_N is 0.93 %
+     - open, on signoff/pending (sabl:spec:mismatch_*)
+   * - 20
+     - Comparing an output's extracted capacitance with its drawn area and perimeter
+       cannot tell a factor of 2: the XOR's Y extracts 1.144 fF against about 0.5 fF from
+       area and perimeter, because coupling dominates.
+     - wrong result
+     - Compare the capacitance to substrate with area and perimeter, and lengthen one wire
+       by 2 um in open space in a copy, which must add that length's capacitance within
+       10 %.
+     - not built yet (energy bench's cross-check test)
+     - open, on signoff/pending (plan:check:energy_crosschecks)
+   * - 21
+     - A routed-pair report of summed capacitance misses couplings that cancel in the sum
+       but not in energy: 0.2 fF from Y to CLK and 0.2 fF from Y_N to VSS raised a
+       schematic XOR's NED from 0.005 to 0.017 at ss.
+     - wrong result
+     - Report each rail's coupling to clock nets and to other pairs apart, flag
+       differences above 0.03 fF, keep clock nets one track from pair pins, print each
+       pair's rail split in the block study.
+     - not built yet (routed-pair report, block energy study)
+     - open, on signoff/pending (plan:check:routed_pairs, plan:block:adder4)
    * - S1
      - sabl_dff_1's Liberty times Q only from the rising edge, so the hold race of a
        skewed downstream flip-flop sampling Q on its way back to the spacer after CLK
@@ -185,7 +235,7 @@ Cases
      - not built yet (AND-NAND)
      - open, on signoff/pending
 
-Severities of rows 1 to 17 are those of the design review of the plan. S1 to S3 are graded
+Severities of rows 1 to 21 are those of the design review of the plan. S1 to S3 are graded
 on the same scale: S3 fails signoff's logic check the way row 1 does.
 
 Rules for the parts not built yet

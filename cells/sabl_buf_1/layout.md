@@ -12,11 +12,11 @@ Our klayout.db generator draws this cell from sabl_buf_1.cdl and sabl_buf_1.toml
 - Each gate column jogs in GatPoly to its pad in the middle of the cell, clear of the drain straps.
 - The supply bars give the lower pin of each pair the same kind of neighbour that its partner has: A sees Y above, so A_N sees VSS below; Y sees A below, so Y_N sees VDD above.
 
-Summed capacitors of the netlist that `signoff run signoff/sabl.toml` extracts (build/signoff/sabl/netlists/sabl_buf_1.spice):
+Extracted wiring: `make signoff` writes the netlist of signoff's pex check to build/signoff/sabl/netlists/sabl_buf_1.spice, and `python -m sabl.wiring build/signoff/sabl/netlists/sabl_buf_1.spice Y:Y_N A:A_N` sums every capacitor on each net and prints the mismatch |C1 - C2| / max(C1, C2). Device capacitance is not in these sums.
 
 | pair | first | second | mismatch |
 |---|---|---|---|
-| Y / Y_N | 0.794 fF | 0.803 fF | 1.2 % |
-| A / A_N | 0.736 fF | 0.748 fF | 1.6 % |
+| Y / Y_N | 0.794 fF | 0.803 fF | 1.16 % |
+| A / A_N | 0.736 fF | 0.748 fF | 1.62 % |
 
-Without the bars the same extraction gave 9.2 % on Y/Y_N and 12.9 % on A/A_N.
+A copy of sabl_buf_1.toml without the two supply bars, through `signoff run signoff/sabl.toml --only pex` and the same command, gave 9.19 % on Y/Y_N (0.784 against 0.712 fF) and 12.85 % on A/A_N (0.734 against 0.640 fF).

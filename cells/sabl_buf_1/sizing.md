@@ -7,7 +7,7 @@ The cell is two static inverters, Y = !A_N and Y_N = !A, turning the RO pair of 
 | devices | W (um) | reason |
 |---|---|---|
 | MP0, MP1 | 1.00 | Drive the evaluation edge; row limit for PMOS. At 0.60 the rising output came 40 ps later at typical and 62 ps later at slow. |
-| MN0, MN1 | 0.60 | Return to zero in precharge, 519 ps after CLK falls at slow; 0.30 needed 681 ps. 0.60 is a width the XOR already uses. |
+| MN0, MN1 | 0.60 | Return to zero in precharge, 500 to 526 ps after CLK falls at slow (Results); 0.30 needed 681 ps in the sweep. 0.60 is a width the XOR already uses. |
 
 Both halves are equal. The input presents 1.6 um of gate per rail, less than one sg13g2_inv_1 (1.86 um).
 
@@ -22,7 +22,7 @@ Both halves are equal. The input presents 1.6 um of gate per rail, less than one
 
 ## Results
 
-Command: `$PYTHON_EXE cells/sabl_buf_1/sizing/buf_bench.py` (decks `buf_tt.sp`, `buf_ss.sp`). The delay runs from the falling XOR rail at 50 % to the rising buffer output at 50 %; the return time from CLK falling at 50 % to the output below 10 % of VDD.
+Command: `$PYTHON_EXE cells/sabl_buf_1/sizing/buf_bench.py` (decks `buf_tt.sp`, `buf_ss.sp`). The delay runs from the falling XOR rail at 50 % to the rising buffer output at 50 %; the return time from CLK falling at 50 % to the output below 10 % of VDD. The bench stops with an error when ngspice misses any figure of either copy. The figures below were printed again, unchanged, by the bench with that rule.
 
 | figure | tt | ss |
 |---|---|---|

@@ -15,13 +15,14 @@ Our klayout.db generator draws this cell from sabl_xor2n_1.cdl and sabl_xor2n_1.
 - CLK reaches the foot and both precharge devices through one GatPoly line above the PMOS, at y = 3.42 to 3.55 um.
 - MN2 is 0.30 um wide, not the 0.15 um the sizing preferred: a contact and its Activ enclosure need 0.30 um, and the generator draws no dog-bone.
 
-Summed capacitors of the netlist that `signoff run signoff/sabl.toml` extracts (its pex check, build/signoff/sabl/netlists/sabl_xor2n_1.spice):
+Extracted wiring: `make signoff` writes the netlist of signoff's pex check to build/signoff/sabl/netlists/sabl_xor2n_1.spice, and `python -m sabl.wiring build/signoff/sabl/netlists/sabl_xor2n_1.spice Y:Y_N S:S_N A:A_N B:B_N DA:DA_N` sums every capacitor on each net and prints the mismatch |C1 - C2| / max(C1, C2).
 
 | pair | first | second | mismatch |
 |---|---|---|---|
-| Y / Y_N | 1.144 fF | 1.134 fF | 0.9 % |
-| S / S_N | 2.618 fF | 2.623 fF | 0.2 % |
-| A / A_N | 0.767 fF | 0.746 fF | 2.7 % |
-| B / B_N | 1.044 fF | 1.095 fF | 4.7 % |
+| Y / Y_N | 1.144 fF | 1.134 fF | 0.93 % |
+| S / S_N | 2.618 fF | 2.623 fF | 0.19 % |
+| A / A_N | 0.767 fF | 0.746 fF | 2.74 % |
+| B / B_N | 1.044 fF | 1.095 fF | 4.67 % |
+| DA / DA_N | 1.387 fF | 0.725 fF | 47.71 % |
 
-These are wiring only; the balance bench that judges the specification's 2 % row is not built yet.
+These are wiring only, without the devices' own capacitance. The balance bench that judges the specification's 2 % row on the output pair is not built yet.

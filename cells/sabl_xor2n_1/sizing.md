@@ -6,11 +6,11 @@ The cell is the n-type SABL sense stage with the XOR DPDN (sabl_xor2n_1.cdl): pr
 
 | devices | W (um) | reason |
 |---|---|---|
-| MPC0, MPC1 | 0.60 | Precharge ends 425 ps after CLK falls at slow, well inside the 1 ns half period. At 0.40 it took 611 ps and the wrong rail dipped further. |
+| MPC0, MPC1 | 0.60 | Precharge ends at most 428 ps after CLK falls at slow (Results), well inside the 1 ns half period. At 0.40 it took 611 ps in the sweep and the wrong rail dipped further. |
 | MP0, MP1 | 0.60 | Keep the losing rail static once the decision is made. 0.30 was 3 to 4 % faster and cheaper, but 0.60 keeps one PMOS width in the cell. |
 | MN0, MN1 | 0.60 | In the discharge stack with the DPDN; as wide as the DPDN so the stack has one width. |
 | MNB0..MNB3, MNA, MNA_N | 0.60 | Smallest DPDN that kept CLK-to-Y near 300 ps at slow: with every 0.60 device at 0.50 it was 348 ps, and the falling rail was still at 0.42 V when a late evaluation ended. Wider devices load the driving buffer and add internal node charge. |
-| MN2 | 0.30 | It only has to tie S and S_N so both discharge in every cycle, and 0.15 would do electrically (309 against 315 ps at slow, 0.3 fJ less). The layout needs 0.30: a contact with its Activ enclosure does not fit a 0.15 um device without a dog-bone, which the generator does not draw. L stays 0.13 um. |
+| MN2 | 0.30 | It only has to tie S and S_N so both discharge in every cycle, and 0.15 would do electrically (309 against 315 ps at slow in the sweep, 0.3 fJ less). The layout needs 0.30: a contact with its Activ enclosure does not fit a 0.15 um device without a dog-bone, which the generator does not draw. L stays 0.13 um. |
 | MNF | 0.90 | Row limit for NMOS. The drawn 1.00 um was over the limit; 0.60 cost 34 ps at slow. |
 
 Three distinct widths: 0.30, 0.60 and 0.90 um.
@@ -33,11 +33,11 @@ Three distinct widths: 0.30, 0.60 and 0.90 um.
 | blate | at CLK | 400 ps after CLK | 300 ps |
 | chain | 600 ps after CLK | 600 ps after CLK | 400 ps |
 
-Arrival is the input's 50 % point against CLK's 50 % point. The chain copy stands for a second n-type level behind sabl_buf_1 at the slow corner: 309 ps for this cell plus 279 ps for the buffer (see cells/sabl_buf_1/sizing.md).
+Arrival is the input's 50 % point against CLK's 50 % point. The chain copy stands for a second n-type level behind sabl_buf_1 at the slow corner: 314.6 ps for this cell plus 279.4 ps for the buffer, the slow figures of the ready copies in both Results tables (see cells/sabl_buf_1/sizing.md).
 
 ## Results
 
-Command: `$PYTHON_EXE cells/sabl_xor2n_1/sizing/xor2n_bench.py` (decks `xor2n_tt.sp`, `xor2n_ss.sp`). Delays are 50 % to 50 %, the fall time 90 % to 10 %, precharge from CLK falling to the fallen rail back at 90 % of VDD.
+Command: `$PYTHON_EXE cells/sabl_xor2n_1/sizing/xor2n_bench.py` (decks `xor2n_tt.sp`, `xor2n_ss.sp`). Delays are 50 % to 50 %, the fall time 90 % to 10 %, precharge from CLK falling to the fallen rail back at 90 % of VDD. The bench stops with an error when ngspice misses any figure of any copy, except the fall time of the alate, blate and chain copies, whose rail may not reach 10 % of VDD before precharge (printed as none; at slow it is missing in all three). The figures below were printed again, unchanged, by the bench with that rule.
 
 | figure | tt | ss |
 |---|---|---|
