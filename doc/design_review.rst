@@ -69,8 +69,9 @@ Cases
      - blocks the library
      - One batched ngspice run per cell and corner; measured step times replace the
        budget table.
-     - the .ci/run timings; one whole .ci/run held to two cores with taskset took 53 s
-       (install 11 s, layouts 1 s, tests 1 s, signoff 40 s) with the first two cells
+     - the step times that ``make check`` prints in .ci/run; one whole .ci/run on a fresh
+       clone held to two cores with taskset took 41 s (install 10 s, tests 2 s, layouts
+       1 s, signoff 28 s) with the first two cells
      - timings built; the budget table is replaced as characterisation and the block land
    * - 7
      - Swapping both input pairs of the XOR leaves its function unchanged, so the fault
