@@ -11,7 +11,7 @@ class WiringError(Exception):
 
 
 def farads(text, where):
-    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([afpnum]?)f?", text.lower())
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([afpnum]?)f?", text.lower())
     if not match:
         raise WiringError(f"{where}: cannot read the value '{text}'")
     return float(match.group(1)) * SUFFIX[match.group(2)]
@@ -39,8 +39,8 @@ def capacitors(text, source="<netlist>"):
 def net_total(found, net):
     net = net.lower()
     touching = [value for first, second, value in found if net in (first, second) and first != second]
-    if not touching:
-        raise WiringError(f"no capacitor touches net {net}")
+    if not touching or sum(touching) <= 0:
+        raise WiringError(f"no capacitance on net {net}")
     return sum(touching)
 
 

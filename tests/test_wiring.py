@@ -56,10 +56,17 @@ def test_larger_side_changes_with_the_netlist(tmp_path):
     ("Cw2 VSS Y 0.3f", "Cw2 VSS Y", "variant.spice:8: a capacitor needs two nets and a value"),
     ("Cw2 VSS Y 0.3f", "Cw2 VSS Y 0.3f m=2", "variant.spice:8: a capacitor needs two nets and a value"),
     (".ends wiring_pair", ".ends wiring_pair\n.subckt other A\n.ends other", "2 subcircuits"),
-], ids=["garbled-value", "no-value", "extra-word", "two-subcircuits"])
+    ("Cw2 VSS Y 0.3f", "Cw2 VSS Y -0.3f", "variant.spice:8: cannot read the value '-0.3f'"),
+], ids=["garbled-value", "no-value", "extra-word", "two-subcircuits", "negative"])
 def test_refused_netlist(tmp_path, old, new, words):
     with pytest.raises(WiringError, match=words):
         wiring.report(variant(tmp_path, old, new), ["Y:Y_N"])
+
+
+def test_net_with_zero_capacitance(tmp_path):
+    path = variant(tmp_path, "Cw6 s VDD 4e-16", "Cw6 s VDD 0")
+    with pytest.raises(WiringError, match="no capacitance on net s$"):
+        wiring.report(path, ["S:S_N"])
 
 
 def test_netlist_without_capacitors(tmp_path):
@@ -69,7 +76,7 @@ def test_netlist_without_capacitors(tmp_path):
         wiring.report(path, ["A:A"])
 
 
-@pytest.mark.parametrize("pair, words", [("Y:CLK", "no capacitor touches net clk"), ("Y", "a pair is NET:NET"),
+@pytest.mark.parametrize("pair, words", [("Y:CLK", "no capacitance on net clk"), ("Y", "a pair is NET:NET"),
                                          ("Y:", "a pair is NET:NET"), ("Y:Y_N:S", "a pair is NET:NET")])
 def test_refused_pair(pair, words):
     with pytest.raises(WiringError, match=words):
