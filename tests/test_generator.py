@@ -103,7 +103,7 @@ def test_placed_width_matches_the_schematic():
     refused(placement, "MN0: placed width 0.3 differs from the schematic's 0.6")
 
 
-def test_multiplier_is_refused(tmp_path):
+def test_multiplier_is_refused():
     schematic = cdl.read(BUFFER / "sabl_buf_1.cdl")
     schematic.device("MN0").m = 2
     with pytest.raises(PlacementError, match="MN0: m=2; give each parallel device its own line"):
