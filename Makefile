@@ -3,6 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 LCVENV := build/lcvenv
 CELLS := sabl_buf_1 sabl_xor2n_1
+JOBS ?= $(shell nproc)
 
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
@@ -12,9 +13,10 @@ export OMP_NUM_THREADS := 1
 timed = @echo "=== $(1)"; echo '$(2)'; start=$$(date +%s); $(2); status=$$?; \
 	echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv layouts lef check test signoff lclayout-trial clean
+.PHONY: all venv layouts lef extract characterise liberty lib verilog views check test signoff \
+	lclayout-trial clean
 
-all: layouts
+all: layouts liberty verilog
 
 # ENVIRONMENT
 # The venv sees the system site packages because klayout comes with $(PYTHON_EXE).
@@ -31,11 +33,34 @@ layouts: $(VENV)/.done
 lef: layouts
 	cp build/lef/*.lef lef/
 
+# CHARACTERISATION, LIBERTY AND VERILOG
+# Liberty comes from the netlists that signoff extract writes, as signoff's own runs use them.
+# The Verilog models take their specify delays from the committed typical Liberty, so after
+# make lib run make views.
+extract: layouts
+	$(call timed,extract,signoff extract signoff/sabl.toml)
+
+characterise: extract
+	$(call timed,characterise,$(PYTHON) -m sabl.characterise --jobs $(JOBS))
+
+liberty: characterise
+	$(call timed,liberty,$(PYTHON) -m sabl.liberty)
+
+lib: liberty
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+
+verilog: $(VENV)/.done
+	$(call timed,verilog,$(PYTHON) -m sabl.verilog)
+
+views: verilog
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
 # CHECKS
 test: $(VENV)/.done
 	$(call timed,tests,$(PYTHON) -m pytest -q tests)
 
-signoff: layouts
+signoff: layouts liberty verilog
 	$(call timed,signoff,signoff run signoff/sabl.toml)
 
 check: test signoff

@@ -31,8 +31,10 @@ Cases
      - blocks the library
      - Write each rail as its own DPDN branch; the Verilog decides only once a branch
        conducts.
-     - not built yet (characteriser and Liberty)
-     - open, on signoff/pending
+     - signoff's logic check on sabl_xor2n_1 at both corners with ``precharge = "!CLK"``
+       and the spacer-legal ``!(A & A_N) & !(B & B_N)`` (58 steps each, passes);
+       tests/test_characterise.py checks the Liberty functions ``!(CLK & branch)``
+     - fixed for sabl_xor2n_1; the other gates follow with their cells
    * - 2
      - At the falling edge the flip-flop's first stage samples D while D's driver is
        already precharging.
@@ -135,8 +137,11 @@ Cases
      - Leakage from a DC operating point lands an evaluated XOR on its metastable point.
      - wrong result
      - Measure leakage in each state after a transient evaluation.
-     - not built yet (characteriser)
-     - open, on signoff/pending
+     - python -m sabl.characterise holds each state for 60 ns and averages the last 5 ns;
+       signoff's arcs check, which simulates three states of sabl_buf_1 and two of
+       sabl_xor2n_1's three at each corner, agrees on every one, and python -m
+       sabl.crosscheck repeats all six in single-cell decks (doc/characterisation.md)
+     - fixed
    * - 14
      - A pass gate on the Z side raises the AND-NAND's NED and splits B and B_N pin
        capacitance, unbalancing the driver.

@@ -49,7 +49,8 @@ def test_ci_fails_without_signoff(tmp_path):
 @pytest.mark.parametrize("status", [0, 1])
 def test_make_signoff_keeps_the_status_of_signoff(tmp_path, status):
     stand_in(tmp_path, "signoff", status)
-    result = run(tmp_path, "make", "--no-print-directory", "-o", "layouts", "signoff")
+    result = run(tmp_path, "make", "--no-print-directory", "-o", "layouts", "-o", "liberty", "-o", "verilog",
+                 "signoff")
     assert (result.returncode == 0) == (status == 0), result.stdout + result.stderr
     assert (tmp_path / "calls").read_text() == "signoff run signoff/sabl.toml\n"
     assert "=== signoff: " in result.stdout

@@ -1,0 +1,205 @@
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from sabl import cdl
+
+STYLES = ("n-type", "static")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([&|!^()]))")
+
+
+class FunctionError(Exception):
+    pass
+
+
+# EXPRESSIONS
+def python_expression(text, names):
+    """Liberty-style boolean text (& | ! ^ and parentheses) as a Python expression over names."""
+    pieces = []
+    position = 0
+    text = text.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise FunctionError(f"cannot read '{text[position:].strip()}' in '{text}'")
+        name, symbol = match.groups()
+        if name:
+            if name not in names:
+                raise FunctionError(f"'{text}' names {name}, which is not an input of the cell")
+            pieces.append(f"state[{name!r}]")
+        else:
+            pieces.append({"&": " and ", "|": " or ", "!": " not ", "^": " != "}.get(symbol, symbol))
+        position = match.end()
+    if not pieces:
+        raise FunctionError("empty expression")
+    python = "".join(pieces).strip()
+    try:
+        compile(python, "<expression>", "eval")
+    except SyntaxError:
+        raise FunctionError(f"cannot read '{text}'") from None
+    return python
+
+
+class Expression:
+    def __init__(self, text, names):
+        self.text = text
+        self.code = compile(python_expression(text, names), "<expression>", "eval")
+
+    def __call__(self, state):
+        return bool(eval(self.code, {"__builtins__": {}}, {"state": state}))
+
+
+# ARCS
+@dataclass(frozen=True)
+class Arc:
+    output: str
+    related: str
+    sense: str
+    edges: tuple          # output edges the arc times: "fall", "rise"
+    side_states: tuple    # each a tuple of (port, level) for the other inputs
+
+
+def state_text(state):
+    return " ".join(f"{port}={level}" for port, level in state)
+
+
+class CellFunction:
+    def __init__(self, cell, ports, description):
+        self.cell = cell
+        self.ports = ports
+        self.style = description.get("style")
+        if self.style not in STYLES:
+            raise FunctionError(f"{cell}: style must be one of {', '.join(STYLES)}")
+        self.inputs = [port for port, direction in ports.items() if direction == "I"]
+        self.outputs = [port for port, direction in ports.items() if direction == "O"]
+        self.clock = description.get("clock")
+        if self.style == "n-type":
+            if self.clock not in self.inputs:
+                raise FunctionError(f"{cell}: an n-type cell needs its clock input named")
+            table = description.get("branches", {})
+        else:
+            if self.clock is not None:
+                raise FunctionError(f"{cell}: a static cell has no clock")
+            table = description.get("functions", {})
+        self.data = [port for port in self.inputs if port != self.clock]
+        if set(table) != set(self.outputs):
+            raise FunctionError(f"{cell}: logic is given for {', '.join(sorted(table)) or 'no output'}, "
+                                f"the schematic's outputs are {', '.join(self.outputs)}")
+        self.texts = dict(table)
+        self.logic = {output: Expression(text, self.data) for output, text in table.items()}
+        if "legal" not in description:
+            raise FunctionError(f"{cell}: no legal expression")
+        self.legal_text = description["legal"]
+        self.legal = Expression(self.legal_text, self.data)
+
+    # LIBERTY FUNCTIONS
+    def liberty_function(self, output):
+        if self.style == "n-type":
+            return f"!({self.clock} & ({self.texts[output]}))"
+        return self.texts[output]
+
+    def level(self, output, state, clock=1):
+        """Settled level of an output: n-type rails stay high unless clocked and their branch conducts."""
+        if self.style == "n-type":
+            return 0 if clock and self.logic[output](state) else 1
+        return int(self.logic[output](state))
+
+    # STATES
+    def legal_states(self):
+        for levels in itertools.product((0, 1), repeat=len(self.data)):
+            state = dict(zip(self.data, levels))
+            if self.legal(state):
+                yield state
+
+    def complete(self, state):
+        """Every input pair holds one high rail."""
+        pairs = {port for port in self.data if f"{port}_N" in self.data}
+        return all(state[port] + state[f"{port}_N"] == 1 for port in pairs)
+
+    def evaluated_states(self, output):
+        return [state for state in self.legal_states()
+                if self.complete(state) and self.logic[output](state)]
+
+    # ARCS
+    def arcs(self):
+        found = []
+        for output in self.outputs:
+            if self.style == "n-type":
+                sides = self.evaluated_states(output)
+                found.append(Arc(output, self.clock, "negative_unate", ("fall", "rise"),
+                                 tuple(tuple(sorted(state.items())) for state in sides)))
+            for port in self.data:
+                sides = self.switching_sides(output, port)
+                if sides:
+                    edges = ("fall",) if self.style == "n-type" else ("fall", "rise")
+                    found.append(Arc(output, port, self.sense(output, port, sides), edges, sides))
+        return found
+
+    def switching_sides(self, output, port):
+        """Side states in which a rising port moves the output, with the port low and high both legal."""
+        sides = []
+        for state in self.legal_states():
+            if state[port]:
+                continue
+            raised = dict(state, **{port: 1})
+            if not self.legal(raised):
+                continue
+            if self.style == "n-type" and not self.complete(raised):
+                continue
+            if self.level(output, state) != self.level(output, raised):
+                sides.append(tuple(sorted((key, value) for key, value in state.items() if key != port)))
+        return tuple(sides)
+
+    def sense(self, output, port, sides):
+        senses = set()
+        for side in sides:
+            state = dict(side)
+            low = self.level(output, dict(state, **{port: 0}))
+            high = self.level(output, dict(state, **{port: 1}))
+            senses.add("positive_unate" if high > low else "negative_unate")
+        if len(senses) != 1:
+            return "non_unate"
+        return senses.pop()
+
+    # LEAKAGE AND PIN CAPACITANCE STATES
+    def leakage_states(self):
+        """Input levels with the clock, as (name, state) pairs; n-type: precharge, then each rail evaluated."""
+        if self.style == "static":
+            return [(None, state) for state in self.legal_states()]
+        spacer = {port: 0 for port in self.data}
+        states = [("precharge", dict(spacer, **{self.clock: 0}))]
+        for output in self.outputs:
+            states.append((f"{output} low", dict(self.evaluated_states(output)[0], **{self.clock: 1})))
+        return states
+
+    def capacitance_side(self, port):
+        """Other inputs while a port's capacitance is measured: the spacer, or for a static cell the
+        first legal state in which the port may move."""
+        if self.style == "n-type":
+            return {other: 0 for other in self.data if other != port}
+        for state in self.legal_states():
+            if state[port] and self.legal(dict(state, **{port: 0})):
+                return {other: level for other, level in state.items() if other != port}
+        raise FunctionError(f"{self.cell}: {port} cannot move in any legal state")
+
+
+def when_text(state):
+    return " & ".join(port if level else f"!{port}" for port, level in state.items())
+
+
+def load(cell_dir):
+    cell_dir = Path(cell_dir)
+    name = cell_dir.name
+    schematic = cdl.read(cell_dir / f"{name}.cdl")
+    path = cell_dir / "function.toml"
+    if not path.is_file():
+        raise FunctionError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        try:
+            description = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise FunctionError(f"{path}: {error}") from None
+    ports = {port: schematic.directions[port] for port in schematic.ports}
+    return CellFunction(name, ports, description)

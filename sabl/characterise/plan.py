@@ -1,0 +1,142 @@
+from dataclasses import dataclass
+
+from sabl.characterise import deck
+from sabl.characterise.deck import Copy
+from sabl.characterise.function import state_text
+
+# SCHEDULE (ns)
+# Every grid point is one copy that runs the whole sequence of cycles, one arc and side state a
+# cycle, with RZ inputs returning to zero in each precharge. Times are 50 % points.
+FIRST_EDGE = 2.0
+HIGH = 2.4
+LOW = 2.4
+EARLY = 1.0      # inputs valid before CLK rises
+RETURN = 0.5     # inputs fall after CLK falls
+# In a data cycle the other inputs arrive 0.5 ns after CLK rises and the timed one at 2 ns, as in a
+# block whose gates all evaluate together. Inputs that rise while CLK is high couple the floating
+# outputs above VDD (to 1.26 V at typ), which makes the late arc up to 10 % slower than with the
+# other inputs valid before CLK.
+SIDE = 0.5
+LATE = 2.0
+DATA_HIGH = 3.8
+
+
+@dataclass(frozen=True)
+class Cycle:
+    index: int
+    kind: str            # clock, data (n-type) or static
+    output: str
+    related: str
+    side: tuple          # (port, level) of the other inputs
+    edge: float          # 50 % time of CLK rising, or of a static input leaving the spacer
+    measured: bool = True
+
+    @property
+    def high(self):
+        return DATA_HIGH if self.kind == "data" else HIGH
+
+    @property
+    def second_edge(self):
+        return self.edge + self.high
+
+    @property
+    def end(self):
+        return self.second_edge + LOW
+
+    @property
+    def arrival(self):
+        return self.edge + LATE if self.kind == "data" else self.edge
+
+    @property
+    def label(self):
+        return f"{self.related} to {self.output}, {state_text(self.side)}"
+
+
+def cycles(function):
+    found = []
+    for arc in function.arcs():
+        kind = "static" if function.style == "static" else \
+            ("clock" if arc.related == function.clock else "data")
+        for side in arc.side_states:
+            if not found:
+                found.append(Cycle(0, kind, arc.output, arc.related, side, FIRST_EDGE, measured=False))
+            found.append(Cycle(len(found), kind, arc.output, arc.related, side, round(found[-1].end, 6)))
+    return found
+
+
+def end_time(sequence):
+    return sequence[-1].end
+
+
+# INPUT EDGES
+def ntype_edges(function, sequence, slew):
+    edges = {port: [] for port in function.inputs}
+    for cycle in sequence:
+        # A data cycle's clock edges are sharp, so the late input starts after CLK is high.
+        clock_slew = deck.QUIET_SLEW if cycle.kind == "data" else slew
+        edges[function.clock] += [(cycle.edge, 1, clock_slew), (cycle.second_edge, 0, clock_slew)]
+        high = dict(cycle.side)
+        if cycle.kind == "data":
+            high[cycle.related] = 1
+            arrivals = {port: cycle.edge + SIDE for port in high}
+            arrivals[cycle.related] = cycle.arrival
+        else:
+            arrivals = {port: cycle.edge - EARLY for port in high}
+        for port, level in high.items():
+            if level:
+                edges[port] += [(arrivals[port], 1, slew), (cycle.second_edge + RETURN, 0, slew)]
+    return edges, {port: 0 for port in function.inputs}
+
+
+def static_edges(function, sequence, slew):
+    # RO inputs: both rails high in the spacer; the related rail falls and comes back.
+    start = {port: 1 for port in function.inputs}
+    edges = {port: [] for port in function.inputs}
+    for cycle in sequence:
+        for port, level in cycle.side:
+            if not level:
+                raise ValueError(f"{function.cell}: static side state {state_text(cycle.side)} "
+                                 f"leaves the RO spacer")
+        edges[cycle.related] += [(cycle.edge, 0, slew), (cycle.second_edge, 1, slew)]
+    return edges, start
+
+
+def arc_copies(function):
+    sequence = cycles(function)
+    make = ntype_edges if function.style == "n-type" else static_edges
+    copies = []
+    for slew in deck.SLEWS:
+        for load in deck.LOADS:
+            edges, start = make(function, sequence, slew)
+            copies.append(Copy(f"k{len(copies)}", "arcs", slew=slew, load=load, start=start, edges=edges,
+                               label=f"slew {slew} ns, load {load} pF"))
+    return sequence, copies
+
+
+# LEAKAGE AND PIN CAPACITANCE COPIES
+def state_copies(function):
+    copies = []
+    for label, state in function.leakage_states():
+        start = {port: state.get(port, 0) for port in function.inputs}
+        edges = {}
+        if function.clock and state.get(function.clock):
+            start[function.clock] = 0
+            edges[function.clock] = [(deck.CLOCK_RISE, 1, deck.QUIET_SLEW)]
+        copies.append(Copy(f"k{len(copies)}", "leakage", side=tuple(sorted(state.items())),
+                           start=start, edges=edges,
+                           label=f"leakage, {label or state_text(sorted(state.items()))}"))
+    for port in function.inputs:
+        move = [(deck.PIN_MOVE, 1, deck.QUIET_SLEW), (deck.PIN_BACK, 0, deck.QUIET_SLEW)]
+        if port == function.clock:
+            start = {other: 0 for other in function.inputs}
+            edges = {port: move}
+        elif function.style == "n-type":
+            # CLK high and the other pairs at the spacer, so no branch conducts.
+            start = dict(function.capacitance_side(port), **{port: 0, function.clock: 0})
+            edges = {function.clock: [(deck.CLOCK_RISE, 1, deck.QUIET_SLEW)], port: move}
+        else:
+            start = dict(function.capacitance_side(port), **{port: 1})
+            edges = {port: [(time, 1 - level, slew) for time, level, slew in move]}
+        copies.append(Copy(f"k{len(copies)}", "capacitance", related=port, start=start, edges=edges,
+                           label=f"capacitance of {port}"))
+    return copies

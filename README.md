@@ -6,8 +6,8 @@ Sense Amplifier Based Logic (SABL) cells for IHP SG13G2. Every cell is a dynamic
 
 | cell | function in evaluation | sites | layout | sign-off now |
 |---|---|---|---|---|
-| sabl_buf_1 | Y = !A_N, Y_N = !A (RO pair in, RZ pair out) | 6 | klayout.db generator | drc, abutment, lvs, pex, lef, original, rebuilt |
-| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator | drc, abutment, lvs, pex, lef, original, rebuilt |
+| sabl_buf_1 | Y = !A_N, Y_N = !A (RO pair in, RZ pair out) | 6 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
+| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt; arcs but for two data arcs on signoff/pending |
 
 The kit's sg13g2_xor2_1 is 8 sites. Everything else the plan asks for stands on signoff/pending.
 
@@ -16,7 +16,7 @@ The kit's sg13g2_xor2_1 is 8 sites. Everything else the plan asks for stands on 
 Two commands:
 
 ```
-make          # builds the venv and every cell's GDS and LEF from source, into build/
+make          # builds the venv, every cell's GDS and LEF, the Liberty and the Verilog, into build/
 make check    # unit tests, then the whole sign-off
 ```
 
@@ -24,7 +24,7 @@ make check    # unit tests, then the whole sign-off
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen (used by signoff), and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sabl.toml` is signed off; `SIGNOFF OPEN` means every failure stands on signoff/pending.
 
-`make lef` copies the rebuilt LEF views into lef/, which signoff's rebuilt check compares with the committed ones. `make lclayout-trial` reruns the LibreCell trial of doc/lclayout.md in a venv of its own (lclayout 0.0.18 with klayout 0.29.12); it is not part of `make check`.
+`make lef` copies the rebuilt LEF views into lef/, `make lib` the rebuilt Liberty into lib/ and `make views` the rebuilt Verilog models into cells/NAME/; signoff's rebuilt check compares each committed view with the one rebuilt. The Verilog takes its specify delays from the committed typical Liberty, so run `make lib` before `make views`. `make lclayout-trial` reruns the LibreCell trial of doc/lclayout.md in a venv of its own (lclayout 0.0.18 with klayout 0.29.12); it is not part of `make check`.
 
 ## Layout
 
@@ -36,13 +36,21 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 - `python -m sabl.dpdn CDL` walks every complete differential input through a cell's DPDN and fails when an inner node or the foot Z reaches neither sense node. A node hung only on Z passes, because the branch that conducts joins Z to a sense node; an input at which no branch conducts leaves Z open and fails.
 - `python -m sabl.wiring NETLIST Y:Y_N ...` sums the extracted capacitors on each net of a pair and prints |C1 - C2| / max(C1, C2), wiring only. It reads the netlists that signoff's pex check leaves in build/signoff/sabl/netlists/.
 
+## Characterisation and models
+
+- `cells/NAME/function.toml` gives each cell's logic: an n-type cell's DPDN branch per rail (its Liberty function is `!(CLK & branch)`), a static cell's function per output, and the legal input expression, which equals the `legal` key of signoff/sabl.toml.
+- `python -m sabl.characterise` runs ngspice on the netlists of `signoff extract` (build/extracted/) at each corner of the limits file: one run a cell and corner holds the 25 grid points (5 slews by 5 loads) as copies that go through every arc and side state in turn, and a second run holds the leakage states and pin capacitances. Runs go in parallel up to `--jobs`.
+- `python -m sabl.liberty` writes lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib and refuses a missing, garbled or non-positive figure. `python -m sabl.verilog` writes the models; `python -m sabl.verilog --check` compares every specify delay with its Liberty entry.
+- doc/characterisation.md gives the conditions, the figures, the kit comparison, the run times and what signoff's arcs check found.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| sabl/ | technology module, CDL reader, DPDN check, wiring sums, layout generator and LEF writer, sizing bench code |
-| cells/ | schematics, placement descriptions and sizing notes with their benches |
+| sabl/ | technology module, CDL reader, DPDN check, wiring sums, layout generator and LEF writer, sizing bench code, characteriser, Liberty and Verilog writers |
+| cells/ | schematics, placement descriptions, logic descriptions, Verilog models, sizing notes with their benches |
 | lef/ | committed LEF views, written by the generator |
+| lib/ | committed Liberty, written by python -m sabl.liberty |
 | signoff/ | sabl.toml, the locked limits and the pending list |
 | tests/ | unit tests; cases/ holds our own inputs |
-| doc/ | design review table and the lclayout trial report |
+| doc/ | design review table, the characterisation note and the lclayout trial report |

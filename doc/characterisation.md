@@ -1,0 +1,81 @@
+# Characterisation, Liberty and Verilog
+
+We characterise every cell on the netlist that `signoff extract signoff/sabl.toml` writes (build/extracted/NAME.spice), with the kit's models at the corners of signoff/sabl.limits.toml. `python -m sabl.characterise` writes one JSON of tables per cell and corner into build/characterise/, `python -m sabl.liberty` turns them into build/lib/sabl_CORNER.lib, and `make lib` copies those to lib/. `python -m sabl.verilog` writes the Verilog models from each cell's function.toml and the committed typical Liberty; `make views` copies them to cells/NAME/NAME.v. signoff's rebuilt check compares the committed Liberty and Verilog with the ones rebuilt in CI.
+
+## Conditions
+
+| item | value |
+|---|---|
+| grid | input slew 0.02, 0.05, 0.12, 0.25, 0.5 ns (20 to 80 %, straight ramp) by load 1, 2.5, 5, 11.5, 20 fF; 11.5 fF is four sg13g2_inv_1 inputs |
+| thresholds | delay at 50 %, transitions 20 to 80 %, as the kit's Liberty |
+| loads | both output rails carry the table load, as a block's pairs do |
+| ngspice | one thread, gear, reltol 1e-4, 10 ps maximum step |
+| copies | one copy of the cell a grid point, each with its own VDD source, inputs and loads: 25 copies in one run per cell and corner |
+| n-type sequence | 13 cycles: one for history, then every arc and side state in turn. A clock cycle is 2.4 ns high and 2.4 ns low, with the inputs valid 1 ns before CLK rises and falling 0.5 ns after it falls (RZ). A data cycle holds CLK high 3.8 ns; the other inputs arrive 0.5 ns and the timed one 2 ns after CLK rises, with sharp CLK edges |
+| static sequence | 3 cycles: the related RO rail falls and rises again, 2.4 ns apart |
+| worst case | each table entry is the largest over the arc's side states (for CLK to Y: A = B = 1 and A_N = B_N = 1) |
+| energy | VDD times the charge from the copy's VDD source: fall_power over the evaluation (CLK rise to CLK fall), rise_power over the following precharge less the load's C VDD squared; static cells per input edge the same way |
+| leakage | a second run of 60 ns per cell and corner: each state is held (n-type states are evaluated at 1 ns) and leakage is the mean power of every source over the last 5 ns, never a DC operating point |
+| pin capacitance | charge from the pin's source over a full swing, divided by VDD, with the other pairs at the spacer (n-type: CLK high) |
+
+The Verilog model of an n-type cell precharges both rails while CLK is low and, while CLK is high, drops the rail whose branch conducts first and holds that decision until CLK falls. Its specify delays are the typical Liberty's entries at the second slew and the fourth load (0.05 ns, 11.5 fF); tests/test_verilog.py checks each of them against the committed Liberty.
+
+## Figures
+
+From lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib at input slew 0.05 ns and 11.5 fF on each rail.
+
+| figure | typical | slow |
+|---|---|---|
+| sabl_xor2n_1, CLK rise to Y fall (evaluation) | 226.9 ps | 363.8 ps |
+| sabl_xor2n_1, CLK fall to Y rise (precharge) | 137.4 ps | 202.8 ps |
+| sabl_xor2n_1, late data input to Y or Y_N fall | 204.0 to 228.9 ps | 329.1 to 369.3 ps |
+| sabl_xor2n_1, energy per cycle beyond the load (rise_power + fall_power, CLK to Y) | 16.7 fJ | 13.1 fJ |
+| sabl_xor2n_1, leakage: precharge / Y low / Y_N low | 22.4 / 191.6 / 191.6 pW | 33.9 / 613.9 / 613.9 pW |
+| sabl_xor2n_1, pin capacitance A, A_N, B, B_N, CLK | 1.53, 1.50, 2.02, 2.10, 3.97 fF | 1.49, 1.46, 2.00, 2.08, 3.84 fF |
+| sabl_buf_1, A_N to Y rise / fall | 66.8 / 63.4 ps | 93.7 / 91.8 ps |
+| sabl_buf_1, leakage: one rail high / spacer | 98.8 / 136.0 pW | 523.9 / 848.5 pW |
+
+Against the kit, read from its own Liberty at the same slew and load (linear between its grid points):
+
+| corner | sabl_xor2n_1 CLK to Y (evaluation) | sg13g2_xor2_1 A to X, slowest state | ratio |
+|---|---|---|---|
+| typical | 226.9 ps | 149.3 ps (rise, B low) | 1.52 |
+| slow | 363.8 ps | 225.1 ps (rise, B low) | 1.62 |
+
+The SABL gate is 22 sites against the kit's 8, and its energy does not follow the data; that comparison belongs to the energy bench.
+
+## signoff's models checks
+
+`signoff run` re-simulates the cells (logic, liberty, arcs). On the committed views logic and liberty pass at both corners, and arcs passes 98 of 100 items: every leakage state it simulates (three of sabl_buf_1, two of sabl_xor2n_1's three), every pin capacitance and energy, every buffer arc and every XOR clock arc. Two XOR data arcs at the typical corner and 2.5 fF are slower in signoff's runs than in our tables (B to Y 154.5 against 144.1 ps, B_N to Y_N 111.3 against 101.9 ps); both stand on signoff/pending.
+
+The cause, read from signoff's decks rerun with the sense nodes saved: signoff starts those runs from a DC operating point, where the sense nodes S and S_N sit at 1.08 V (1.11 V once CLK is high), as after a clock held low for microseconds. In our running clock they start near 0.84 V whatever the precharge, 2.4 to 12 ns (a sweep of the precharge time moved B_N to Y_N by 0.3 ps). The MN0 and MN1 pull-ups precharge S and S_N only to VDD less a threshold and then creep up in subthreshold. The same effect is larger on the clock arc: in signoff's deck at the typical corner with 20 fF, CLK to Y took 525 ps from the DC point and 293 to 298 ps after one cycle of history. signoff accepts a clock arc anywhere in that range; it judges these two data arcs by the DC runs alone.
+
+So the Liberty describes a running clock. The first evaluation after CLK has been held low for long is slower than the tables say: a block that stops its clock should stop it high (evaluated), or give the first cycle after a restart more time.
+
+## Unequal loads on the rails
+
+signoff's arcs decks load the other rail with 0 or 1 fF while the timed one carries the table load. At the slow corner with 20 fF on Y and none on Y_N, from a DC start, Y_N fell for inputs that pull Y low. Our own runs of sabl_xor2n_1 (A_N = B_N = 1, so Y should fall; 4.8 ns cycle; the second evaluation observed):
+
+| Y load | Y_N load | typical | slow |
+|---|---|---|---|
+| 5 fF | none | right | right |
+| 8 fF | none | wrong (Y_N falls) | wrong |
+| 11.5 fF | none | wrong | wrong |
+| 20 fF | 2 fF | wrong | wrong |
+| 11.5 fF | 5.75 fF | right | right |
+| 20 fF | 11.5 fF | right | right |
+
+The lighter rail discharges through S_N, the always-on MN2 and the conducting branch faster than the loaded rail through its own path, and the cross-coupled pair latches on the wrong side. A rail that drives at least one gate input against a sibling of four decides right; a nearly unloaded rail beside a loaded one does not. The least load and the largest ratio are not in the views yet (signoff/pending, plan:check:rail_load_limit).
+
+## Run time
+
+One run per cell and corner for the arcs and one for leakage and pin capacitance, in parallel up to `--jobs` (the Makefile gives the machine's core count).
+
+| cell | corner | arcs | leakage and capacitance |
+|---|---|---|---|
+| sabl_buf_1 | typical | 6.0 s | 3.1 s |
+| sabl_buf_1 | slow | 6.5 s | 2.2 s |
+| sabl_xor2n_1 | typical | 96.7 s | 13.1 s |
+| sabl_xor2n_1 | slow | 103.2 s | 14.1 s |
+
+Measured with four runs in parallel on the 8-core machine (`python -m sabl.characterise --jobs 4`). Each step's wall time in CI is printed by `make check`.
