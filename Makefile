@@ -3,7 +3,6 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 LCVENV := build/lcvenv
 CELLS := sabl_buf_1 sabl_xor2n_1
-JOBS ?= $(shell nproc)
 
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
@@ -13,7 +12,7 @@ export OMP_NUM_THREADS := 1
 timed = @echo "=== $(1)"; echo '$(2)'; start=$$(date +%s); $(2); status=$$?; \
 	echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv layouts lef extract characterise liberty lib verilog views check test signoff \
+.PHONY: all venv layouts lef extract characterise liberty lib verilog views crosscheck check test signoff \
 	lclayout-trial clean
 
 all: layouts liberty verilog
@@ -40,8 +39,10 @@ lef: layouts
 extract: layouts
 	$(call timed,extract,signoff extract signoff/sabl.toml)
 
+# The runs take every core this process may use, unless JOBS says otherwise. nproc is no guide
+# here: it follows OMP_NUM_THREADS, which is 1 for ngspice.
 characterise: extract
-	$(call timed,characterise,$(PYTHON) -m sabl.characterise --jobs $(JOBS))
+	$(call timed,characterise,$(PYTHON) -m sabl.characterise $(if $(JOBS),--jobs $(JOBS)))
 
 liberty: characterise
 	$(call timed,liberty,$(PYTHON) -m sabl.liberty)
@@ -56,6 +57,12 @@ verilog: $(VENV)/.done
 views: verilog
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
+# SECOND SIMULATION
+# Single-cell decks of every leakage state and of one arc's energy against the committed Liberty.
+crosscheck: extract
+	$(call timed,crosscheck,$(PYTHON) -m sabl.crosscheck && \
+		$(PYTHON) -m sabl.crosscheck --corner slow_1p08V_125C)
+
 # CHECKS
 test: $(VENV)/.done
 	$(call timed,tests,$(PYTHON) -m pytest -q tests)
@@ -63,7 +70,7 @@ test: $(VENV)/.done
 signoff: layouts liberty verilog
 	$(call timed,signoff,signoff run signoff/sabl.toml)
 
-check: test signoff
+check: test crosscheck signoff
 
 # LCLAYOUT TRIAL
 # Not part of check: it needs klayout below 0.30 in a venv of its own and takes minutes.

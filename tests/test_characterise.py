@@ -224,3 +224,19 @@ def test_missing_grid_point_fails():
     figures[(copies[0].name, cycles[0].index)] = {}
     with pytest.raises(runner.CharacteriseError, match="lacks grid points"):
         runner.worst_tables(cycles, copies, figures)
+
+
+# LEVEL LIMITS
+
+@pytest.mark.parametrize("high, level, fails", [
+    (True, 0.9 * 1.2 - 1e-6, True), (True, 0.9 * 1.2 + 1e-6, False),
+    (False, 0.1 * 1.2 + 1e-6, True), (False, 0.1 * 1.2 - 1e-6, False),
+])
+def test_rail_levels_just_past_their_limits(high, level, fails):
+    time = numpy.array([0.0, 1.0, 2.0])
+    wave = numpy.full_like(time, level)
+    if fails:
+        with pytest.raises(MeasureError, match="at 1.0"):
+            measure.require_level(time, wave, 1.0, high, 1.2, "case", "the rail")
+    else:
+        measure.require_level(time, wave, 1.0, high, 1.2, "case", "the rail")

@@ -115,3 +115,13 @@ def test_committed_libraries_hold_both_cells_at_their_corner():
         library = verilog.parse_liberty((ROOT / "lib" / f"sabl_{corner}.lib").read_text())
         assert library.attributes["nom_voltage"] == vdd
         assert {cell.names[0] for cell in library.find("cell")} == {"sabl_buf_1", "sabl_xor2n_1"}
+
+
+@pytest.mark.parametrize("value, fails", [(0.0, True), (1e-9, False)])
+def test_delay_just_above_zero_is_the_limit(value, fails):
+    result = damaged(lambda r: r["arcs"][0]["tables"]["cell_fall"][0].__setitem__(0, value))
+    if fails:
+        with pytest.raises(LibertyError, match="not above zero"):
+            text_of(result)
+    else:
+        assert "1e-09" in text_of(result)

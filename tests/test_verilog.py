@@ -106,3 +106,12 @@ def test_check_command_fails_on_a_mismatched_copy(tmp_path):
     bad = subprocess.run([sys.executable, "-m", "sabl.verilog", "--check", "--liberty", str(copy)],
                          cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1 and "differ" in bad.stdout and "in specify" in bad.stderr
+
+
+@pytest.mark.parametrize("shift, fails", [(0.00004, False), (0.00006, True)])
+def test_specify_tolerance_is_half_a_written_digit(library, shift, fails):
+    text = model("sabl_buf_1")
+    match = re.search(r"\(A => Y_N\) = \((\d+\.\d+)", text)
+    entry = verilog.liberty_delays(library, "sabl_buf_1")[("A", "Y_N")]["rise"]
+    planted = text[:match.start(1)] + f"{entry + shift:.5f}" + text[match.end(1):]
+    assert bool(verilog.specify_mismatches(planted, library, "sabl_buf_1")) == fails

@@ -1,7 +1,6 @@
 import argparse
 import json
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -176,7 +175,8 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", choices=sorted(all_corners))
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--out", default="build/characterise")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="runs at once; default: the cores this process may use")
     args = parser.parse_args(argv)
     cells = args.cells or library_cells()
     names = args.corner or list(all_corners)

@@ -100,10 +100,10 @@ class CellFunction:
             return f"!({self.clock} & ({self.texts[output]}))"
         return self.texts[output]
 
-    def level(self, output, state, clock=1):
-        """Settled level of an output: n-type rails stay high unless clocked and their branch conducts."""
+    def level(self, output, state):
+        """Settled level of an output while clocked: an n-type rail falls only if its branch conducts."""
         if self.style == "n-type":
-            return 0 if clock and self.logic[output](state) else 1
+            return 0 if self.logic[output](state) else 1
         return int(self.logic[output](state))
 
     # STATES

@@ -1,0 +1,661 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+
+CORNERS = {
+    "typ_1p20V_25C": {"process": "tt", "vdd": 1.2, "temp": 25},
+    "slow_1p08V_125C": {"process": "ss", "vdd": 1.08, "temp": 125},
+}
+CELLS = ("sabl_buf_1", "sabl_xor2n_1")
+CLOCK = "CLK"
+SUPPLIES = ("VDD", "VSS")
+
+# LIMITS
+LEAKAGE_LIMIT = 0.10
+CYCLE_LIMIT = 0.15
+HALF_LIMIT = 0.25
+HAND_FACTOR = 1.6
+
+# LEAKAGE RUNS (ns)
+# Evaluated states are clocked at 1 ns and measured long after, because the sense nodes settle for
+# tens of ns; a DC operating point would leave an evaluated XOR on its metastable point.
+LEAKAGE_CLOCK = 1.0
+LEAKAGE_CLOCK_RAMP = 0.05
+LEAKAGE_END = 60.0
+LEAKAGE_WINDOW = 5.0
+
+# ARC UNDER CHECK (ns, pF)
+# The Liberty entry is the larger of the two input states that make Y fall, taken from RZ inputs in a
+# sequence of other arcs' cycles. Here one state is held, so this run may sit below the table by as
+# much as the cell's energy depends on the previous cycle.
+ARC_CELL = "sabl_xor2n_1"
+ARC_OUTPUT = "Y"
+ARC_STATE = {"A": 1, "A_N": 0, "B": 1, "B_N": 0}
+ARC_SLEW = 0.05
+ARC_LOAD = 0.0115
+PERIOD = 4.8
+HIGH = 2.4
+FIRST_RISE = 1.0
+MEASURED_CYCLE = 1
+SLEW_SPAN = 0.6
+
+# A run that steps at exactly 10 ps and stops on that grid ends on "timestep too small", so every
+# stop time lies 3 ps past the grid.
+MAX_STEP = "10p"
+STOP_PAST = 0.003
+
+SUFFIX = {"meg": 1e6, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+class CrosscheckError(Exception):
+    pass
+
+
+# LIBERTY READER
+@dataclass
+class Group:
+    kind: str
+    name: str
+    line: int
+    attributes: dict = field(default_factory=dict)
+    lists: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def children(self, kind, name=None):
+        return [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
+
+    def child(self, kind, name, where):
+        found = self.children(kind, name)
+        if len(found) != 1:
+            raise CrosscheckError(f"{where}: {len(found)} {kind} ({name}) groups, one expected")
+        return found[0]
+
+    def attribute(self, key, where):
+        if key not in self.attributes:
+            raise CrosscheckError(f"{where}: no {key}")
+        return self.attributes[key]
+
+
+STATEMENT = re.compile(r"""(?:
+      (?P<kind>\w+)\s*\((?P<arguments>[^()]*)\)\s*(?P<end>[{;])
+    | (?P<key>\w+)\s*:\s*(?P<value>"[^"]*"|[^;"{}()]*?)\s*;
+    | (?P<close>\})
+    )""", re.X)
+
+
+def blank_comments(text):
+    # Comments and line continuations become blanks, so positions keep their line numbers.
+    text = re.sub(r"/\*.*?\*/", lambda match: re.sub(r"[^\n]", " ", match.group(0)), text, flags=re.S)
+    return re.sub(r"\\[ \t]*\n", " \n", text)
+
+
+SPACE = re.compile(r"\s*")
+
+
+def arguments(text, where):
+    quoted = re.findall(r'"([^"]*)"', text)
+    if not quoted:
+        return [word.strip() for word in text.split(",") if word.strip()]
+    if re.sub(r'"[^"]*"', "", text).strip(", \n\t"):
+        raise CrosscheckError(f"{where}: text between the quoted values")
+    return quoted
+
+
+def parse_liberty(text, source="<liberty>"):
+    text = blank_comments(text)
+    root = Group("file", "", 0)
+    stack = [root]
+    position = 0
+    while True:
+        position = SPACE.match(text, position).end()
+        if position == len(text):
+            break
+        match = STATEMENT.match(text, position)
+        line = text.count("\n", 0, position) + 1
+        if not match:
+            snippet = text[position:].splitlines()[0][:60]
+            raise CrosscheckError(f"{source}:{line}: cannot read '{snippet}'")
+        if match.group("close"):
+            if len(stack) == 1:
+                raise CrosscheckError(f"{source}:{line}: a closing brace without a group")
+            stack.pop()
+        elif match.group("key"):
+            if match.group("key") in stack[-1].attributes:
+                raise CrosscheckError(f"{source}:{line}: a second {match.group('key')} in one group")
+            stack[-1].attributes[match.group("key")] = match.group("value").strip('"')
+        elif match.group("end") == "{":
+            group = Group(match.group("kind"), match.group("arguments").strip().strip('"'), line)
+            stack[-1].groups.append(group)
+            stack.append(group)
+        else:
+            if match.group("kind") in stack[-1].lists:
+                raise CrosscheckError(f"{source}:{line}: a second {match.group('kind')} in one group")
+            stack[-1].lists[match.group("kind")] = arguments(match.group("arguments"), f"{source}:{line}")
+        position = match.end()
+    if len(stack) != 1:
+        raise CrosscheckError(f"{source}: group {stack[-1].kind} ({stack[-1].name}) of line "
+                              f"{stack[-1].line} is not closed")
+    libraries = root.children("library")
+    if len(libraries) != 1 or len(root.groups) != 1:
+        raise CrosscheckError(f"{source}: {len(root.groups)} top groups, one library expected")
+    return libraries[0]
+
+
+def read_liberty(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CrosscheckError(f"{path}: no such file")
+    return parse_liberty(path.read_text(), str(path))
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CrosscheckError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise CrosscheckError(f"{where}: '{text}' is not a number")
+    return value
+
+
+def numbers(text, where):
+    return [number(word.strip(), where) for word in text.split(",")]
+
+
+# LIBRARY FIGURES
+def check_library(library, corner, source):
+    if library.name != f"sabl_{corner}":
+        raise CrosscheckError(f"{source}: library {library.name}, sabl_{corner} expected")
+    units = {"leakage_power_unit": "1pW", "time_unit": "1ns", "voltage_unit": "1V"}
+    for key, unit in units.items():
+        if library.attribute(key, source) != unit:
+            raise CrosscheckError(f"{source}: {key} is {library.attributes[key]}, we compare in {unit}")
+    if [word.lower() for word in library.lists.get("capacitive_load_unit", [])] != ["1", "pf"]:
+        raise CrosscheckError(f"{source}: capacitive_load_unit is not (1,pf)")
+    for key, wanted in (("nom_voltage", CORNERS[corner]["vdd"]), ("nom_temperature", CORNERS[corner]["temp"])):
+        if number(library.attribute(key, source), f"{source}: {key}") != wanted:
+            raise CrosscheckError(f"{source}: {key} is {library.attributes[key]}, {corner} has {wanted}")
+
+
+def pins(library, cell):
+    group = library.child("cell", cell, f"library {library.name}")
+    found = {}
+    for pin in group.children("pin"):
+        found[pin.name] = pin.attribute("direction", f"{cell} pin {pin.name}")
+    return found
+
+
+def leakage_states(library, cell):
+    """(when, value in pW) for every leakage_power group of the cell."""
+    group = library.child("cell", cell, f"library {library.name}")
+    states = []
+    for entry in group.children("leakage_power"):
+        where = f"{cell} leakage_power of line {entry.line}"
+        value = number(entry.attribute("value", where), where)
+        states.append((entry.attribute("when", where), value))
+    if not states:
+        raise CrosscheckError(f"{cell}: no leakage_power groups")
+    return states
+
+
+def state_levels(when, inputs, where):
+    levels = {}
+    for term in when.split("&"):
+        match = re.fullmatch(r"\s*(!?)\s*(\w+)\s*", term)
+        if not match or match.group(2) not in inputs or match.group(2) in levels:
+            raise CrosscheckError(f"{where}: cannot read the term '{term.strip()}' of \"{when}\"")
+        levels[match.group(2)] = 0 if match.group(1) else 1
+    if set(levels) != set(inputs):
+        raise CrosscheckError(f"{where}: \"{when}\" leaves {' '.join(sorted(set(inputs) - set(levels)))} open")
+    return levels
+
+
+def energy_entry(library, cell, pin, related, kind, slew, load):
+    """One entry of an internal_power table in pJ, at grid indices that must match exactly."""
+    where = f"{cell} pin {pin} internal_power related {related} {kind}"
+    pin_group = library.child("cell", cell, f"library {library.name}").child("pin", pin, cell)
+    groups = [group for group in pin_group.children("internal_power")
+              if group.attributes.get("related_pin") == related]
+    if len(groups) != 1:
+        raise CrosscheckError(f"{where}: {len(groups)} internal_power groups, one expected")
+    tables = groups[0].children(kind)
+    if len(tables) != 1:
+        raise CrosscheckError(f"{where}: {len(tables)} tables, one expected")
+    table = tables[0]
+    indices = []
+    for index in ("index_1", "index_2"):
+        if index in table.lists:
+            words = table.lists[index]
+        else:
+            template = library.child("power_lut_template", table.name, where)
+            words = template.lists.get(index)
+            if words is None:
+                raise CrosscheckError(f"{where}: template {table.name} has no {index}")
+        indices.append(numbers(",".join(words), f"{where} {index}"))
+    rows = [numbers(row, f"{where} values") for row in table.lists.get("values", [])]
+    if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
+        raise CrosscheckError(f"{where}: the values are not {len(indices[0])} by {len(indices[1])}")
+    if slew not in indices[0] or load not in indices[1]:
+        raise CrosscheckError(f"{where}: slew {slew} ns or load {load} pF is not a grid point")
+    return rows[indices[0].index(slew)][indices[1].index(load)]
+
+
+# EXTRACTED NETLIST
+def si_value(text, where):
+    match = re.fullmatch(r"([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[afpnumk]?)", text.lower())
+    if not match:
+        raise CrosscheckError(f"{where}: cannot read the value '{text}'")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+@dataclass
+class Netlist:
+    ports: list
+    devices: list        # (name, [drain, gate, source, bulk], model, {parameter: value})
+    capacitors: list     # (first net, second net, farads)
+
+
+def read_netlist(text, cell, source="<netlist>"):
+    # Nets fold to lower case as SPICE reads them; Magic writes the inner nets in lower case.
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise CrosscheckError(f"{source}: no .subckt {cell}")
+    first_line = text.count("\n", 0, match.start(2)) + 1
+    netlist = Netlist(match.group(1).split(), [], [])
+    for line_number, line in enumerate(match.group(2).splitlines()[1:], first_line + 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{source}:{line_number}"
+        if words[0][0] in "xX":
+            if len(words) < 6 or any("=" in word for word in words[1:6]):
+                raise CrosscheckError(f"{where}: a device needs four nets and a model")
+            parameters = {}
+            for word in words[6:]:
+                key, _, value = word.partition("=")
+                parameters[key.lower()] = si_value(value, where) if key.lower() in ("w", "l", "ad", "as",
+                                                                                      "pd", "ps") else value
+            netlist.devices.append((words[0], [net.lower() for net in words[1:5]], words[5], parameters))
+        elif words[0][0] in "cC":
+            if len(words) != 4:
+                raise CrosscheckError(f"{where}: a capacitor needs two nets and a value")
+            netlist.capacitors.append((words[1].lower(), words[2].lower(), si_value(words[3], where)))
+        else:
+            raise CrosscheckError(f"{where}: cannot read '{line.strip()}'")
+    if not netlist.devices:
+        raise CrosscheckError(f"{source}: .subckt {cell} has no devices")
+    return netlist
+
+
+# HAND COUNT
+# Zero-bias values of the kit's PSP cards (sg13g2_moslv_parm.lib): oxide 3.9 eps0 / toxo, junction
+# cjorbot per area, cjorsti per isolation edge, cjorgat per gate edge. The drawn W * L stands for
+# the channel and both overlaps, since lov equals lap in both cards. Zero bias overstates the
+# junctions, which see up to VDD in reverse.
+EPSILON0 = 8.854e-12
+DEVICE_CAPACITANCE = {
+    "sg13_lv_nmos": {"oxide": 3.9 * EPSILON0 / 2.2404e-9, "bottom": 0.97636e-3,
+                     "isolation": 2.5279e-11, "gate_edge": 3e-11},
+    "sg13_lv_pmos": {"oxide": 3.9 * EPSILON0 / 1.9704e-9, "bottom": 0.86306e-3,
+                     "isolation": 3.1915e-11, "gate_edge": 2.7474e-11},
+}
+
+
+def hand_count(netlist, falling_output):
+    """Capacitance (F) per net that one cycle charges from VDD, for an input state that evaluates the
+    falling output.
+
+    We count the falling output and every inner net (sense nodes, DPDN nodes, foot): in SABL the
+    conducting DPDN joins all of them, so each one falls in evaluation and is charged again in
+    precharge. Per net: extracted wiring to any net outside that set (wiring between two nets of the
+    set carries no charge, as both ends move together), gate capacitance of the devices it drives and
+    junction capacitance of the diffusions on it. The inner nets only rise to about VDD - Vt, so
+    charging them at VDD squared overstates their share; the cell's load, the other output (which
+    stays high) and the CLK gates (the clock source charges them) are left out.
+    """
+    ports = [port.lower() for port in netlist.ports]
+    nets = {net for _, nodes, _, _ in netlist.devices for net in nodes}
+    nets |= {net for first, second, _ in netlist.capacitors for net in (first, second)}
+    charged = [falling_output.lower()] + sorted(nets - set(ports))
+    totals = dict.fromkeys(charged, 0.0)
+    for first, second, value in netlist.capacitors:
+        if (first in totals) != (second in totals):
+            totals[first if first in totals else second] += value
+    for name, (drain, gate, source, _), model, parameters in netlist.devices:
+        if model not in DEVICE_CAPACITANCE:
+            raise CrosscheckError(f"device {name}: no hand-count figures for model {model}")
+        card = DEVICE_CAPACITANCE[model]
+        width, length = parameters.get("w"), parameters.get("l")
+        if not width or not length:
+            raise CrosscheckError(f"device {name}: no w or l")
+        if gate in totals:
+            totals[gate] += card["oxide"] * width * length
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            if net not in totals:
+                continue
+            if area not in parameters or perimeter not in parameters:
+                raise CrosscheckError(f"device {name}: no {area} or {perimeter}")
+            totals[net] += card["bottom"] * parameters[area] + card["gate_edge"] * width + \
+                card["isolation"] * max(parameters[perimeter] - width, 0.0)
+    return totals
+
+
+# DECKS
+def ramp(slew):
+    """0 to 100 % time of a straight ramp whose 20 to 80 % time is the slew."""
+    return slew / SLEW_SPAN
+
+
+def deck_header(title, corner, netlist_path):
+    setting = CORNERS[corner]
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CrosscheckError("PDK_ROOT is not set")
+    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    return [f"* {title}", f".lib {models} mos_{setting['process']}", f".include {Path(netlist_path).resolve()}",
+            f".temp {setting['temp']}", ""]
+
+
+def instance(cell, ports):
+    nodes = ["0" if port == "VSS" else port.lower() for port in ports]
+    return f"Xcell {' '.join(nodes)} {cell}"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def leakage_deck(cell, corner, netlist_path, ports, levels, when):
+    vdd = CORNERS[corner]["vdd"]
+    lines = deck_header(f"{cell} leakage at {corner}, {when}", corner, netlist_path)
+    lines += [instance(cell, ports), f"Vvdd vdd 0 {vdd}"]
+    for port, level in levels.items():
+        if port == CLOCK and level:
+            half = LEAKAGE_CLOCK_RAMP / 2
+            wave = pwl([(0, 0), (LEAKAGE_CLOCK - half, 0), (LEAKAGE_CLOCK + half, vdd)])
+        else:
+            wave = f"{level * vdd}"
+        lines.append(f"V{port.lower()} {port.lower()} 0 {wave}")
+    begin, end = LEAKAGE_END - LEAKAGE_WINDOW, LEAKAGE_END
+    lines += ["", f".tran {MAX_STEP} {LEAKAGE_END + STOP_PAST:.6g}n 0 {MAX_STEP}"]
+    for source in ["vdd"] + [port.lower() for port in levels]:
+        lines.append(f".meas tran current_{source} avg i(v{source}) from={begin:g}n to={end:g}n")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def clock_rise(cycle):
+    return FIRST_RISE + cycle * PERIOD
+
+
+def arc_windows():
+    """Evaluation, precharge and cycle windows (ns) of the measured cycle, from the start of one CLK
+    ramp to the start of the next, as the Liberty energies are split."""
+    half = ramp(ARC_SLEW) / 2
+    rise = clock_rise(MEASURED_CYCLE) - half
+    fall = clock_rise(MEASURED_CYCLE) + HIGH - half
+    following = clock_rise(MEASURED_CYCLE + 1) - half
+    return {"evaluation": (rise, fall), "precharge": (fall, following), "cycle": (rise, following)}
+
+
+def arc_deck(corner, netlist_path, ports, outputs):
+    vdd = CORNERS[corner]["vdd"]
+    half = ramp(ARC_SLEW) / 2
+    clock = [(0, 0)]
+    for cycle in range(MEASURED_CYCLE + 2):
+        rise, fall = clock_rise(cycle), clock_rise(cycle) + HIGH
+        clock += [(rise - half, 0), (rise + half, vdd), (fall - half, vdd), (fall + half, 0)]
+    windows = arc_windows()
+    stop = clock_rise(MEASURED_CYCLE + 1) + STOP_PAST
+    state = " ".join(f"{port}={level}" for port, level in ARC_STATE.items())
+    lines = deck_header(f"{ARC_CELL} CLK to {ARC_OUTPUT} internal energy at {corner}, {state} held",
+                        corner, netlist_path)
+    lines += [instance(ARC_CELL, ports), f"Vvdd vdd 0 {vdd}", f"Vclk clk 0 {pwl(clock)}"]
+    lines += [f"V{port.lower()} {port.lower()} 0 {level * vdd}" for port, level in ARC_STATE.items()]
+    lines += [f"Cload_{port.lower()} {port.lower()} 0 {ARC_LOAD}p" for port in outputs]
+    lines += ["", f".tran {MAX_STEP} {stop:.6g}n 0 {MAX_STEP}"]
+    for name, (begin, end) in windows.items():
+        lines.append(f".meas tran charge_{name} integ i(vvdd) from={begin:.6g}n to={end:.6g}n")
+    # output levels of the measured cycle
+    output, other = ARC_OUTPUT.lower(), [port.lower() for port in outputs if port != ARC_OUTPUT][0]
+    begin, end = windows["cycle"]
+    lines += [f".meas tran output_before find v({output}) at={begin:.6g}n",
+              f".meas tran output_evaluated find v({output}) at={windows['evaluation'][1]:.6g}n",
+              f".meas tran output_after find v({output}) at={end:.6g}n",
+              f".meas tran other_lowest min v({other}) from={begin:.6g}n to={end:.6g}n"]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+# NGSPICE
+def read_measurements(text, wanted, source="ngspice log"):
+    for line in text.splitlines():
+        if line.lower().startswith("error") or "timestep too small" in line.lower():
+            raise CrosscheckError(f"{source}: {line.strip()}")
+    values = {}
+    for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M):
+        name = match.group(1).lower()
+        if name in wanted:
+            values[name] = number(match.group(2), f"{source}: {name}")
+    missing = sorted(set(wanted) - set(values))
+    if missing:
+        raise CrosscheckError(f"{source}: no result for {' '.join(missing)}")
+    return values
+
+
+def simulate(workdir, deck_text, wanted):
+    workdir.mkdir(parents=True, exist_ok=True)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CrosscheckError("PDK_ROOT is not set")
+    if not shutil.which("ngspice"):
+        raise CrosscheckError("ngspice is not on PATH")
+    spiceinit = (Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    (workdir / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
+    (workdir / "deck.sp").write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=env, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise CrosscheckError(f"{workdir}/ngspice.log: ngspice exit {result.returncode}")
+    return read_measurements(log, wanted, f"{workdir}/ngspice.log")
+
+
+# COMPARISONS
+def within_fraction(figure, reference, fraction):
+    return reference > 0 and abs(figure - reference) <= fraction * reference
+
+
+def within_factor(figure, reference, factor):
+    return figure > 0 and reference > 0 and max(figure / reference, reference / figure) <= factor
+
+
+@dataclass
+class Comparison:
+    what: str
+    figure: float
+    reference: float
+    unit: str
+    passed: bool
+    limit: str
+    conditions: str
+
+    def line(self):
+        if self.reference:
+            change = f"{100 * (self.figure - self.reference) / self.reference:+.1f} %"
+        else:
+            change = "no reference"
+        return (f"{'PASS' if self.passed else 'FAIL'} {self.what}: {self.figure:.6g} against Liberty "
+                f"{self.reference:.6g} {self.unit}, {change} (limit {self.limit}); {self.conditions}")
+
+
+def leakage_power(values, levels, vdd):
+    """Mean power (pW) of every source; a source that delivers current shows a negative branch current."""
+    power = -vdd * values["current_vdd"]
+    for port, level in levels.items():
+        power -= level * vdd * values[f"current_{port.lower()}"]
+    return power * 1e12
+
+
+def leakage_comparison(cell, corner, when, levels, figure, reference):
+    clock = ""
+    if levels.get(CLOCK):
+        clock = f", {CLOCK} rises at {LEAKAGE_CLOCK:g} ns (ramp {LEAKAGE_CLOCK_RAMP:g} ns)"
+    conditions = (f"{corner}, no load, inputs held from 0 ns{clock}, mean of {LEAKAGE_END - LEAKAGE_WINDOW:g} "
+                  f"to {LEAKAGE_END:g} ns over VDD and the input sources")
+    return Comparison(f'leakage {cell} "{when}"', figure, reference, "pW",
+                      within_fraction(figure, reference, LEAKAGE_LIMIT), f"{100 * LEAKAGE_LIMIT:g} %", conditions)
+
+
+def check_arc_waves(values, vdd):
+    problems = []
+    if values["output_before"] < 0.9 * vdd:
+        problems.append(f"{ARC_OUTPUT} is at {values['output_before']:.3f} V before evaluation")
+    if values["output_evaluated"] > 0.1 * vdd:
+        problems.append(f"{ARC_OUTPUT} is at {values['output_evaluated']:.3f} V at the end of evaluation")
+    if values["output_after"] < 0.9 * vdd:
+        problems.append(f"{ARC_OUTPUT} is at {values['output_after']:.3f} V at the end of precharge")
+    if values["other_lowest"] < 0.5 * vdd:
+        problems.append(f"the other output dips to {values['other_lowest']:.3f} V")
+    if problems:
+        raise CrosscheckError(f"{ARC_CELL} arc run: " + "; ".join(problems))
+
+
+def arc_comparisons(corner, values, fall_power, rise_power, hand):
+    vdd = CORNERS[corner]["vdd"]
+    check_arc_waves(values, vdd)
+    energy = {name: -vdd * values[f"charge_{name}"] * 1e12 for name in ("evaluation", "precharge", "cycle")}
+    load_energy = ARC_LOAD * vdd * vdd
+    windows = arc_windows()
+    state = " ".join(f"{port}={level}" for port, level in ARC_STATE.items())
+    conditions = (f"{corner}, {CLOCK} slew {ARC_SLEW:g} ns (ramp {ramp(ARC_SLEW):.4g} ns), load {ARC_LOAD:g} pF "
+                  f"on both outputs, {state} held from 0 ns, {CLOCK} rises every {PERIOD:g} ns from "
+                  f"{FIRST_RISE:g} ns, {HIGH:g} ns high")
+    arc = f"{ARC_CELL} {CLOCK} to {ARC_OUTPUT}"
+
+    def window(name):
+        begin, end = windows[name]
+        return f"{begin:.3f} to {end:.3f} ns"
+
+    internal = energy["cycle"] - load_energy
+    total = rise_power + fall_power
+    comparisons = [
+        Comparison(f"energy {arc}, cycle less load {load_energy:.5g} pJ (rise_power + fall_power)", internal,
+                   total, "pJ", within_fraction(internal, total, CYCLE_LIMIT), f"{100 * CYCLE_LIMIT:g} %",
+                   f"{conditions}, window {window('cycle')}"),
+        Comparison(f"energy {arc}, evaluation (fall_power)", energy["evaluation"], fall_power, "pJ",
+                   within_fraction(energy["evaluation"], fall_power, HALF_LIMIT), f"{100 * HALF_LIMIT:g} %",
+                   f"{conditions}, window {window('evaluation')}"),
+        Comparison(f"energy {arc}, precharge less load (rise_power)", energy["precharge"] - load_energy,
+                   rise_power, "pJ", within_fraction(energy["precharge"] - load_energy, rise_power, HALF_LIMIT),
+                   f"{100 * HALF_LIMIT:g} %", f"{conditions}, window {window('precharge')}"),
+    ]
+    capacitance = sum(hand.values())
+    hand_energy = capacitance * vdd * vdd * 1e12
+    parts = ", ".join(f"{net} {value * 1e15:.2f}" for net, value in hand.items())
+    comparisons.append(Comparison(
+        f"energy {arc}, hand count {capacitance * 1e15:.2f} fF x VDD^2 (rise_power + fall_power)", hand_energy,
+        total, "pJ", within_factor(hand_energy, total, HAND_FACTOR), f"factor {HAND_FACTOR:g}",
+        f"{corner}, {state}, per net fF: {parts}"))
+    return comparisons
+
+
+# RUN
+def liberty_figures(path, corner):
+    """Leakage states per cell as (when, pW, input levels) and the checked arc's fall_power and
+    rise_power (pJ), read from the Liberty file and checked against the corner and the cells' pins."""
+    library = read_liberty(path)
+    check_library(library, corner, str(path))
+    states = {}
+    for cell in CELLS:
+        inputs = [pin for pin, direction in pins(library, cell).items() if direction == "input"]
+        states[cell] = [(when, value, state_levels(when, inputs, f"{cell} leakage_power"))
+                        for when, value in leakage_states(library, cell)]
+    directions = pins(library, ARC_CELL)
+    inputs = {pin for pin, direction in directions.items() if direction == "input"}
+    outputs = [pin for pin, direction in directions.items() if direction == "output"]
+    if inputs != set(ARC_STATE) | {CLOCK} or ARC_OUTPUT not in outputs or len(outputs) != 2:
+        raise CrosscheckError(f"{ARC_CELL}: pins {' '.join(directions)} do not fit the arc run")
+    fall_power = energy_entry(library, ARC_CELL, ARC_OUTPUT, CLOCK, "fall_power", ARC_SLEW, ARC_LOAD)
+    rise_power = energy_entry(library, ARC_CELL, ARC_OUTPUT, CLOCK, "rise_power", ARC_SLEW, ARC_LOAD)
+    return library, states, fall_power, rise_power
+
+
+def cell_netlist(library, cell, netlists):
+    path = Path(netlists) / f"{cell}.spice"
+    if not path.is_file():
+        raise CrosscheckError(f"{path}: no such file; run signoff extract first")
+    netlist = read_netlist(path.read_text(), cell, str(path))
+    directions = pins(library, cell)
+    if set(netlist.ports) - set(SUPPLIES) != set(directions):
+        raise CrosscheckError(f"{path}: ports {' '.join(netlist.ports)} do not match the Liberty pins "
+                              f"{' '.join(directions)} of {cell}")
+    return path, netlist
+
+
+def run(corner, liberty, netlists, work, workers):
+    library, states, fall_power, rise_power = liberty_figures(liberty, corner)
+    vdd = CORNERS[corner]["vdd"]
+    work = Path(work) / corner
+    leakage_runs = []
+    for cell in CELLS:
+        path, netlist = cell_netlist(library, cell, netlists)
+        for index, (when, value, levels) in enumerate(states[cell]):
+            wanted = ["current_vdd"] + [f"current_{port.lower()}" for port in levels]
+            leakage_runs.append((cell, when, value, levels, work / f"{cell}_leakage{index}",
+                                 leakage_deck(cell, corner, path, netlist.ports, levels, when), wanted))
+    path, netlist = cell_netlist(library, ARC_CELL, netlists)
+    outputs = [pin for pin, direction in pins(library, ARC_CELL).items() if direction == "output"]
+    hand = hand_count(netlist, ARC_OUTPUT)
+    arc_wanted = [f"charge_{name}" for name in arc_windows()] + \
+        ["output_before", "output_evaluated", "output_after", "other_lowest"]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        arc_future = pool.submit(simulate, work / f"{ARC_CELL}_arc",
+                                 arc_deck(corner, path, netlist.ports, outputs), arc_wanted)
+        leakage_futures = [(cell, when, value, levels, pool.submit(simulate, folder, text, wanted))
+                           for cell, when, value, levels, folder, text, wanted in leakage_runs]
+        comparisons = []
+        for cell, when, value, levels, future in leakage_futures:
+            figure = leakage_power(future.result(), levels, vdd)
+            comparisons.append(leakage_comparison(cell, corner, when, levels, figure, value))
+        comparisons += arc_comparisons(corner, arc_future.result(), fall_power, rise_power, hand)
+    return comparisons
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m sabl.crosscheck",
+        description="Second ngspice simulation of the Liberty leakage states and of the internal energy of "
+                    f"{ARC_CELL} {CLOCK} to {ARC_OUTPUT}, and a hand count of that energy.")
+    parser.add_argument("--corner", default="typ_1p20V_25C", choices=sorted(CORNERS))
+    parser.add_argument("--liberty", help="default: lib/sabl_CORNER.lib")
+    parser.add_argument("--netlists", default=str(REPOSITORY / "build" / "extracted"))
+    parser.add_argument("--work", default=str(REPOSITORY / "build" / "crosscheck"))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    liberty = Path(args.liberty or REPOSITORY / "lib" / f"sabl_{args.corner}.lib")
+    started = time.monotonic()
+    try:
+        comparisons = run(args.corner, liberty, args.netlists, args.work, args.jobs)
+    except (CrosscheckError, OSError) as error:
+        print(f"FAIL cannot compare: {error}", file=sys.stderr)
+        return 2
+    for comparison in comparisons:
+        print(comparison.line())
+    failed = sum(not comparison.passed for comparison in comparisons)
+    print(f"{len(comparisons) - failed} of {len(comparisons)} comparisons hold at {args.corner} "
+          f"({time.monotonic() - started:.1f} s)")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,7 +17,7 @@ Two commands:
 
 ```
 make          # builds the venv, every cell's GDS and LEF, the Liberty and the Verilog, into build/
-make check    # unit tests, then the whole sign-off
+make check    # unit tests, the second simulation of the Liberty, then the whole sign-off
 ```
 
 `make check` is the test command: .ci/run installs make where it is missing, runs `make check`, prints signoff/pending and exits with the status of `make check`. The Makefile prints each step's wall time.
@@ -41,7 +41,8 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 - `cells/NAME/function.toml` gives each cell's logic: an n-type cell's DPDN branch per rail (its Liberty function is `!(CLK & branch)`), a static cell's function per output, and the legal input expression, which equals the `legal` key of signoff/sabl.toml.
 - `python -m sabl.characterise` runs ngspice on the netlists of `signoff extract` (build/extracted/) at each corner of the limits file: one run a cell and corner holds the 25 grid points (5 slews by 5 loads) as copies that go through every arc and side state in turn, and a second run holds the leakage states and pin capacitances. Runs go in parallel up to `--jobs`.
 - `python -m sabl.liberty` writes lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib and refuses a missing, garbled or non-positive figure. `python -m sabl.verilog` writes the models; `python -m sabl.verilog --check` compares every specify delay with its Liberty entry.
-- doc/characterisation.md gives the conditions, the figures, the kit comparison, the run times and what signoff's arcs check found.
+- `python -m sabl.crosscheck [--corner NAME]` repeats every leakage state and the energy of one arc (sabl_xor2n_1, CLK to Y) in single-cell decks and compares them with the committed Liberty; `make check` runs it at both corners.
+- doc/characterisation.md gives the conditions, the figures, the kit comparison, the second simulation, the run times and what signoff's arcs check found.
 
 ## Repository
 

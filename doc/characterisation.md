@@ -44,6 +44,22 @@ Against the kit, read from its own Liberty at the same slew and load (linear bet
 
 The SABL gate is 22 sites against the kit's 8, and its energy does not follow the data; that comparison belongs to the energy bench.
 
+## Second simulation
+
+`python -m sabl.crosscheck` (run by `make check` at both corners) repeats the leakage states and one arc's energy in plain single-cell ngspice decks measured with .meas, with its own Liberty reader, and compares them with the committed Liberty.
+
+| comparison | typical | slow | limit |
+|---|---|---|---|
+| leakage, all six states of both cells | within 0.01 % | within 0.01 % | 10 % |
+| sabl_xor2n_1 CLK to Y, one cycle less the load (rise_power + fall_power) | 15.36 against 16.73 fJ (-8.2 %) | -6.5 % | 15 % |
+| the same, evaluation only (fall_power) | 2.19 against 2.34 fJ (-6.7 %) | -5.7 % | 25 % |
+| the same, precharge less the load (rise_power) | 13.17 against 14.39 fJ (-8.5 %) | -6.7 % | 25 % |
+| hand count, 9.49 fF times VDD squared | 13.66 against 16.73 fJ | 15.7 % low | factor 1.6 |
+
+Conditions of the energy run: CLK slew 0.05 ns, 11.5 fF on both rails, A = B = 1 held through every cycle, CLK rising every 4.8 ns and 2.4 ns high, the second cycle measured. The Liberty keeps the worse of the two input states in a sequence that changes state from cycle to cycle; the held state of this run costs about 3 % less charge, which is 7 to 8 % of the energy beyond the load. The hand count takes Y and the inner nets (S, S_N, DA, DA_N, Z) with their wiring, the gates they drive and their junctions at zero bias; it leaves out the load, Y_N and the clocked gates.
+
+Leakage agrees almost exactly because both runs reach the same steady state with the same models and netlist: the comparison catches a wrong state, a wrong sign or unit and a missing input source (19 % of the buffer's figure, 41 % of the evaluated XOR's), not a model error. With the evaluated XOR state's leakage doubled in a copy of the Liberty the command failed that one line and exited 1.
+
 ## signoff's models checks
 
 `signoff run` re-simulates the cells (logic, liberty, arcs). On the committed views logic and liberty pass at both corners, and arcs passes 98 of 100 items: every leakage state it simulates (three of sabl_buf_1, two of sabl_xor2n_1's three), every pin capacitance and energy, every buffer arc and every XOR clock arc. Two XOR data arcs at the typical corner and 2.5 fF are slower in signoff's runs than in our tables (B to Y 154.5 against 144.1 ps, B_N to Y_N 111.3 against 101.9 ps); both stand on signoff/pending.
