@@ -85,13 +85,13 @@ The lighter rail discharges through S_N, the always-on MN2 and the conducting br
 
 ## Run time
 
-One run per cell and corner for the arcs and one for leakage and pin capacitance, in parallel up to `--jobs` (the Makefile gives the machine's core count).
+One run per cell and corner for the arcs and one for leakage and pin capacitance, in parallel up to `--jobs` (by default every core the process may use).
 
 | cell | corner | arcs | leakage and capacitance |
 |---|---|---|---|
-| sabl_buf_1 | typical | 6.0 s | 3.1 s |
-| sabl_buf_1 | slow | 6.5 s | 2.2 s |
-| sabl_xor2n_1 | typical | 96.7 s | 13.1 s |
-| sabl_xor2n_1 | slow | 103.2 s | 14.1 s |
+| sabl_buf_1 | typical | 4.8 s | 2.9 s |
+| sabl_buf_1 | slow | 4.2 s | 2.5 s |
+| sabl_xor2n_1 | typical | 114.1 s | 16.9 s |
+| sabl_xor2n_1 | slow | 119.8 s | 16.6 s |
 
-Measured with four runs in parallel on the 8-core machine (`python -m sabl.characterise --jobs 4`). Each step's wall time in CI is printed by `make check`.
+Measured in `.ci/run` on a fresh clone held to two cores with taskset: the characterise step took 145 s and the whole `.ci/run` 3 min 44 s (install 12 s, tests 3 s, crosscheck 10 s, liberty and verilog 1 s, signoff 50 s). Each step's wall time in CI is printed by `make check`.
