@@ -201,29 +201,53 @@ def test_both_rails_falling_is_a_wrong_decision():
 
 # WORST SIDE STATE
 
+def grid_entries(side, figures, skip=0):
+    points = [(slew, load) for slew in deck.SLEWS for load in deck.LOADS][skip:]
+    return [(slew, load, side, dict(figures)) for slew, load in points]
+
+
 @pytest.mark.parametrize("first, second", [(0.30, 0.20), (0.20, 0.30)])
 def test_worst_side_state_is_taken_in_both_orders(first, second):
-    xor = function.load(XOR)
-    sequence, copies = plan.arc_copies(xor)
-    cycles = [cycle for cycle in sequence[1:3]]
-    figures = {}
-    for copy in copies:
-        figures[(copy.name, cycles[0].index)] = {"cell_fall": first}
-        figures[(copy.name, cycles[1].index)] = {"cell_fall": second}
-    tables, sides = runner.worst_tables(cycles, copies, figures)
+    sequence = plan.cycles(function.load(XOR))
+    one, two = sequence[1].side, sequence[2].side
+    assert one != two
+    entries = grid_entries(one, {"cell_fall": first}) + grid_entries(two, {"cell_fall": second})
+    tables, sides = runner.worst_tables(entries, "case")
     assert tables["cell_fall"][2][3] == 0.30
-    slow = cycles[0] if first > second else cycles[1]
-    assert sides == [function.state_text(slow.side)]
+    assert sides == [function.state_text(one if first > second else two)]
+
+
+@pytest.mark.parametrize("running, alone", [(0.20, 0.22), (0.22, 0.20)])
+def test_first_evaluation_and_running_clock_give_the_larger(running, alone):
+    side = plan.cycles(function.load(XOR))[1].side
+    entries = grid_entries(side, {"cell_fall": running, "fall_power": 0.002}) + \
+        grid_entries(side, {"cell_fall": alone})
+    tables, _ = runner.worst_tables(entries, "case")
+    assert tables["cell_fall"][4][0] == 0.22
+    assert tables["fall_power"][4][0] == 0.002
 
 
 def test_missing_grid_point_fails():
-    xor = function.load(XOR)
-    sequence, copies = plan.arc_copies(xor)
-    cycles = [sequence[1]]
-    figures = {(copy.name, cycles[0].index): {"cell_fall": 0.2} for copy in copies[1:]}
-    figures[(copies[0].name, cycles[0].index)] = {}
+    side = plan.cycles(function.load(XOR))[1].side
+    entries = grid_entries(side, {"cell_fall": 0.2}, skip=1) + [(deck.SLEWS[0], deck.LOADS[0], side, {})]
     with pytest.raises(runner.CharacteriseError, match="lacks grid points"):
-        runner.worst_tables(cycles, copies, figures)
+        runner.worst_tables(entries, "case")
+
+
+# FIRST EVALUATION
+
+def test_first_evaluation_copies_start_from_the_precharged_spacer():
+    xor = function.load(XOR)
+    pairs = plan.first_copies(xor)
+    measured = [cycle for cycle in plan.cycles(xor) if cycle.measured]
+    assert len(pairs) == len(measured) * len(deck.SLEWS) * len(deck.LOADS)
+    for cycle, copy in pairs:
+        assert cycle.edge == plan.FIRST_EDGE
+        assert set(copy.start.values()) == {0}
+        for port, edges in copy.edges.items():
+            deck.pwl(edges, copy.start[port], 1.2)
+        assert max(time for edges in copy.edges.values() for time, _, _ in edges) < cycle.end
+    assert plan.first_copies(function.load(BUFFER)) == []
 
 
 # LEVEL LIMITS

@@ -79,92 +79,125 @@ def state_vectors(copies, inputs):
 
 
 # TABLES
-def worst_tables(cycles, copies, figures):
-    """Each table entry is the largest over the arc's side states; the side state of the largest
-    delay is kept for the report."""
+EVALUATION = ("cell_fall", "fall_transition")
+
+
+def worst_tables(entries, label):
+    """Each table entry is the largest over its entries, one (slew, load, side state, figures) a
+    measured cycle; the side state of the largest delay is kept for the report."""
     tables = {}
     worst_side = {}
-    for copy in copies:
-        i, j = deck.SLEWS.index(copy.slew), deck.LOADS.index(copy.load)
-        for cycle in cycles:
-            for key, value in figures[(copy.name, cycle.index)].items():
-                table = tables.setdefault(key, [[None] * len(deck.LOADS) for _ in deck.SLEWS])
-                if table[i][j] is None or value > table[i][j]:
-                    table[i][j] = value
-                    if key.startswith("cell_"):
-                        worst_side[(key, i, j)] = cycle.side
+    for slew, load, side, figures in entries:
+        i, j = deck.SLEWS.index(slew), deck.LOADS.index(load)
+        for key, value in figures.items():
+            table = tables.setdefault(key, [[None] * len(deck.LOADS) for _ in deck.SLEWS])
+            if table[i][j] is None or value > table[i][j]:
+                table[i][j] = value
+                if key.startswith("cell_"):
+                    worst_side[(key, i, j)] = side
     for key, table in tables.items():
         if any(value is None for row in table for value in row):
-            raise CharacteriseError(f"{cycles[0].label}: {key} lacks grid points")
+            raise CharacteriseError(f"{label}: {key} lacks grid points")
     return tables, sorted({function.state_text(side) for side in worst_side.values()})
 
 
-def decks(cell, corner, netlist):
-    cell_function = function.load(REPOSITORY / "cells" / cell)
-    sequence, copies = plan.arc_copies(cell_function)
-    states = plan.state_copies(cell_function)
-    outputs, inputs = cell_function.outputs, cell_function.inputs
-    arc_deck = deck.deck(cell, corner, netlist, copies, inputs, outputs, plan.end_time(sequence),
-                         arc_vectors(copies, outputs), "data.txt")
-    state_deck = deck.deck(cell, corner, netlist, states, inputs, outputs, deck.STATES_END,
-                           state_vectors(states, inputs), "data.txt")
-    return cell_function, sequence, copies, states, arc_deck, state_deck
+# RUNS OF ONE CELL AND CORNER
+class CellRuns:
+    def __init__(self, cell, corner, netlists, out):
+        netlist = Path(netlists) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"{netlist}: no such file; run signoff extract first")
+        self.cell, self.corner = cell, corner
+        self.workdir = Path(out) / cell / corner["name"]
+        self.function = function.load(REPOSITORY / "cells" / cell)
+        self.sequence, self.copies = plan.arc_copies(self.function)
+        self.states = plan.state_copies(self.function)
+        self.first = {}
+        for cycle, copy in plan.first_copies(self.function):
+            self.first.setdefault(f"first_{cycle.kind}", []).append((cycle, copy))
+        outputs, inputs = self.function.outputs, self.function.inputs
+        self.decks = {"arcs": deck.deck(cell, corner, netlist, self.copies, inputs, outputs,
+                                        plan.end_time(self.sequence), arc_vectors(self.copies, outputs),
+                                        "data.txt")}
+        for name, pairs in self.first.items():
+            copies = [copy for _, copy in pairs]
+            self.decks[name] = deck.deck(cell, corner, netlist, copies, inputs, outputs,
+                                         max(cycle.end for cycle, _ in pairs),
+                                         arc_vectors(copies, outputs), "data.txt")
+        self.decks["states"] = deck.deck(cell, corner, netlist, self.states, inputs, outputs,
+                                         deck.STATES_END, state_vectors(self.states, inputs), "data.txt")
 
+    def measure(self, data):
+        vdd = self.corner["vdd"]
+        outputs, inputs = self.function.outputs, self.function.inputs
+        entries = {}
+        time_ns, waves = measure.read_data(data["arcs"], arc_vectors(self.copies, outputs))
+        for copy in self.copies:
+            for position, cycle in enumerate(self.sequence):
+                if not cycle.measured:
+                    continue
+                following = self.sequence[position + 1].edge if position + 1 < len(self.sequence) \
+                    else cycle.end
+                where = f"copy {copy.name} ({copy.label}), cycle {cycle.index}"
+                figures = measure.finite(
+                    measure.cycle_figures(cycle, copy, time_ns, waves, vdd, outputs, following), where)
+                entries.setdefault((cycle.output, cycle.related), []).append(
+                    (copy.slew, copy.load, cycle.side, figures))
+        first_entries = {}
+        for name, pairs in self.first.items():
+            copies = [copy for _, copy in pairs]
+            time_ns, waves = measure.read_data(data[name], arc_vectors(copies, outputs))
+            for cycle, copy in pairs:
+                figures = measure.finite(
+                    measure.cycle_figures(cycle, copy, time_ns, waves, vdd, outputs, cycle.end),
+                    f"copy {copy.name} ({copy.label})")
+                first_entries.setdefault((cycle.output, cycle.related), []).append(
+                    (copy.slew, copy.load, cycle.side, {key: figures[key] for key in EVALUATION}))
+        arc_results = []
+        for arc in self.function.arcs():
+            key = (arc.output, arc.related)
+            label = f"{self.cell} {arc.related} to {arc.output}"
+            tables, sides = worst_tables(entries.get(key, []) + first_entries.get(key, []), label)
+            result = {"output": arc.output, "related": arc.related, "sense": arc.sense,
+                      "worst_side_states": sides, "tables": tables}
+            if key in first_entries:
+                result["first_evaluation"] = worst_tables(first_entries[key], label)[0]
+            arc_results.append(result)
+        time_ns, waves = measure.read_data(data["states"], state_vectors(self.states, inputs))
+        leakage, capacitance = [], {}
+        for copy in self.states:
+            where = f"copy {copy.name} ({copy.label})"
+            if copy.kind == "leakage":
+                value = measure.finite({"leakage": measure.leakage_power(copy, time_ns, waves, vdd, inputs)},
+                                       where)["leakage"]
+                leakage.append({"when": function.when_text(dict(copy.side)), "value": value})
+            else:
+                capacitance[copy.related] = measure.finite(measure.pin_capacitance(copy, time_ns, waves, vdd),
+                                                           where)
+        return {"arcs": arc_results, "leakage": leakage, "capacitance": capacitance}
 
-def measure_run(cell_function, sequence, copies, states, arc_data, state_data, vdd):
-    outputs, inputs = cell_function.outputs, cell_function.inputs
-    time_ns, waves = measure.read_data(arc_data, arc_vectors(copies, outputs))
-    figures = {}
-    for copy in copies:
-        for position, cycle in enumerate(sequence):
-            if not cycle.measured:
-                continue
-            following = sequence[position + 1].edge if position + 1 < len(sequence) else cycle.end
-            where = f"copy {copy.name} ({copy.label}), cycle {cycle.index}"
-            figures[(copy.name, cycle.index)] = measure.finite(
-                measure.cycle_figures(cycle, copy, time_ns, waves, vdd, outputs, following), where)
-    arc_results = []
-    for arc in cell_function.arcs():
-        members = [cycle for cycle in sequence if cycle.measured
-                   and (cycle.output, cycle.related) == (arc.output, arc.related)]
-        tables, sides = worst_tables(members, copies, figures)
-        arc_results.append({"output": arc.output, "related": arc.related, "sense": arc.sense,
-                            "worst_side_states": sides, "tables": tables})
-    time_ns, waves = measure.read_data(state_data, state_vectors(states, inputs))
-    leakage, capacitance = [], {}
-    for copy in states:
-        where = f"copy {copy.name} ({copy.label})"
-        if copy.kind == "leakage":
-            value = measure.finite({"leakage": measure.leakage_power(copy, time_ns, waves, vdd, inputs)},
-                                   where)["leakage"]
-            leakage.append({"when": function.when_text(dict(copy.side)), "value": value})
-        else:
-            capacitance[copy.related] = measure.finite(measure.pin_capacitance(copy, time_ns, waves, vdd),
-                                                       where)
-    return {"arcs": arc_results, "leakage": leakage, "capacitance": capacitance}
+    def write(self, data, seconds):
+        result = self.measure(data)
+        result.update({
+            "cell": self.cell,
+            "corner": self.corner,
+            "slews": list(deck.SLEWS),
+            "loads": list(deck.LOADS),
+            "copies": len(self.copies),
+            "first_evaluation_copies": sum(len(pairs) for pairs in self.first.values()),
+            "cycles": len(self.sequence),
+            "seconds": round(sum(seconds.values()), 1),
+            "generator": "python -m sabl.characterise",
+        })
+        (self.workdir.parent / f"{self.corner['name']}.json").write_text(json.dumps(result, indent=1) + "\n")
 
-
-def run_cell(cell, corner, netlists, out):
-    netlist = Path(netlists) / f"{cell}.spice"
-    if not netlist.is_file():
-        raise CharacteriseError(f"{netlist}: no such file; run signoff extract first")
-    workdir = Path(out) / cell / corner["name"]
-    cell_function, sequence, copies, states, arc_deck, state_deck = decks(cell, corner, netlist)
-    arc_data, arc_seconds = simulate(workdir / "arcs", arc_deck)
-    state_data, state_seconds = simulate(workdir / "states", state_deck)
-    result = measure_run(cell_function, sequence, copies, states, arc_data, state_data, corner["vdd"])
-    result.update({
-        "cell": cell,
-        "corner": corner,
-        "slews": list(deck.SLEWS),
-        "loads": list(deck.LOADS),
-        "copies": len(copies),
-        "cycles": len(sequence),
-        "seconds": round(arc_seconds + state_seconds, 1),
-        "generator": "python -m sabl.characterise",
-    })
-    (workdir.parent / f"{corner['name']}.json").write_text(json.dumps(result, indent=1) + "\n")
-    return cell, corner["name"], len(copies), arc_seconds, state_seconds
+    def summary(self, seconds):
+        first = sum(len(pairs) for pairs in self.first.values())
+        text = f"{self.cell} {self.corner['name']}: {len(self.copies)} arc copies, arcs {seconds['arcs']:.1f} s"
+        if first:
+            runs = ", ".join(f"{name.removeprefix('first_')} {seconds[name]:.1f} s" for name in self.first)
+            text += f", {first} first-evaluation copies ({runs})"
+        return text + f", leakage and capacitance {seconds['states']:.1f} s"
 
 
 def main(argv=None):
@@ -180,19 +213,32 @@ def main(argv=None):
     args = parser.parse_args(argv)
     cells = args.cells or library_cells()
     names = args.corner or list(all_corners)
-    jobs = [(cell, all_corners[name]) for cell in cells for name in names]
     failures = 0
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {pool.submit(run_cell, cell, corner, args.netlists, args.out): (cell, corner["name"])
-                   for cell, corner in jobs}
-        for future, (cell, name) in futures.items():
+    prepared = []
+    for cell in cells:
+        for name in names:
             try:
-                _, _, count, arc_seconds, state_seconds = future.result()
-                print(f"{cell} {name}: {count} arc copies, arcs {arc_seconds:.1f} s, "
-                      f"leakage and capacitance {state_seconds:.1f} s")
-            except (CharacteriseError, measure.MeasureError, function.FunctionError, ValueError) as error:
+                prepared.append(CellRuns(cell, all_corners[name], args.netlists, args.out))
+            except (CharacteriseError, function.FunctionError, ValueError) as error:
                 failures += 1
                 print(f"{cell} {name}: {error}", file=sys.stderr)
+    # Every ngspice run goes into one pool, largest decks first, so the long XOR runs start at once.
+    order = sorted(((len(text), index, name) for index, cell_runs in enumerate(prepared)
+                    for name, text in cell_runs.decks.items()), reverse=True)
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = {(index, name): pool.submit(simulate, prepared[index].workdir / name,
+                                              prepared[index].decks[name])
+                   for _, index, name in order}
+        for index, cell_runs in enumerate(prepared):
+            try:
+                results = {name: futures[(index, name)].result() for name in cell_runs.decks}
+                data = {name: result[0] for name, result in results.items()}
+                seconds = {name: result[1] for name, result in results.items()}
+                cell_runs.write(data, seconds)
+                print(cell_runs.summary(seconds))
+            except (CharacteriseError, measure.MeasureError, function.FunctionError, ValueError) as error:
+                failures += 1
+                print(f"{cell_runs.cell} {cell_runs.corner['name']}: {error}", file=sys.stderr)
     return 1 if failures else 0
 
 

@@ -31,7 +31,7 @@ def ramp(slew):
 @dataclass
 class Copy:
     name: str
-    kind: str                      # arcs, leakage or capacitance
+    kind: str                      # arcs, first, leakage or capacitance
     output: str = None
     related: str = None
     side: tuple = ()

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from sabl.characterise import deck
 from sabl.characterise.deck import Copy
@@ -111,6 +111,29 @@ def arc_copies(function):
             copies.append(Copy(f"k{len(copies)}", "arcs", slew=slew, load=load, start=start, edges=edges,
                                label=f"slew {slew} ns, load {load} pF"))
     return sequence, copies
+
+
+# FIRST EVALUATION COPIES
+# While CLK is low for long, S and S_N creep up from VDD less a threshold towards VDD, and the first
+# evaluation after that is up to 10 % slower than in a running clock. Each measured cycle of an
+# n-type cell also runs alone from the DC state with CLK low, one copy a grid point, and the
+# evaluation tables keep the larger of the two.
+def first_copies(function):
+    if function.style != "n-type":
+        return []
+    pairs = []
+    for cycle in cycles(function):
+        if not cycle.measured:
+            continue
+        alone = replace(cycle, index=0, edge=FIRST_EDGE)
+        for slew in deck.SLEWS:
+            for load in deck.LOADS:
+                edges, start = ntype_edges(function, [alone], slew)
+                copy = Copy(f"k{len(pairs)}", "first", output=cycle.output, related=cycle.related,
+                            side=cycle.side, slew=slew, load=load, start=start, edges=edges,
+                            label=f"first evaluation, {alone.label}, slew {slew} ns, load {load} pF")
+                pairs.append((alone, copy))
+    return pairs
 
 
 # LEAKAGE AND PIN CAPACITANCE COPIES

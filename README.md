@@ -7,7 +7,7 @@ Sense Amplifier Based Logic (SABL) cells for IHP SG13G2. Every cell is a dynamic
 | cell | function in evaluation | sites | layout | sign-off now |
 |---|---|---|---|---|
 | sabl_buf_1 | Y = !A_N, Y_N = !A (RO pair in, RZ pair out) | 6 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
-| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt; arcs but for two data arcs on signoff/pending |
+| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
 
 The kit's sg13g2_xor2_1 is 8 sites. Everything else the plan asks for stands on signoff/pending.
 
@@ -39,7 +39,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 ## Characterisation and models
 
 - `cells/NAME/function.toml` gives each cell's logic: an n-type cell's DPDN branch per rail (its Liberty function is `!(CLK & branch)`), a static cell's function per output, and the legal input expression, which equals the `legal` key of signoff/sabl.toml.
-- `python -m sabl.characterise` runs ngspice on the netlists of `signoff extract` (build/extracted/) at each corner of the limits file: one run a cell and corner holds the 25 grid points (5 slews by 5 loads) as copies that go through every arc and side state in turn, and a second run holds the leakage states and pin capacitances. Runs go in parallel up to `--jobs`.
+- `python -m sabl.characterise` runs ngspice on the netlists of `signoff extract` (build/extracted/) at each corner of the limits file: one run a cell and corner holds the 25 grid points (5 slews by 5 loads) as copies that go through every arc and side state in turn; n-type cells add each arc and side state alone from a long precharge (two runs, clock and data cycles), and the evaluation tables keep the larger figure; one more run holds the leakage states and pin capacitances. Runs go in parallel up to `--jobs`.
 - `python -m sabl.liberty` writes lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib and refuses a missing, garbled or non-positive figure. `python -m sabl.verilog` writes the models; `python -m sabl.verilog --check` compares every specify delay with its Liberty entry.
 - `python -m sabl.crosscheck [--corner NAME]` repeats every leakage state and the energy of one arc (sabl_xor2n_1, CLK to Y) in single-cell decks and compares them with the committed Liberty; `make check` runs it at both corners.
 - doc/characterisation.md gives the conditions, the figures, the kit comparison, the second simulation, the run times and what signoff's arcs check found.

@@ -14,6 +14,7 @@ We characterise every cell on the netlist that `signoff extract signoff/sabl.tom
 | n-type sequence | 13 cycles: one for history, then every arc and side state in turn. A clock cycle is 2.4 ns high and 2.4 ns low, with the inputs valid 1 ns before CLK rises and falling 0.5 ns after it falls (RZ). A data cycle holds CLK high 3.8 ns; the other inputs arrive 0.5 ns and the timed one 2 ns after CLK rises, with sharp CLK edges |
 | static sequence | 3 cycles: the related RO rail falls and rises again, 2.4 ns apart |
 | worst case | each table entry is the largest over the arc's side states (for CLK to Y: A = B = 1 and A_N = B_N = 1) |
+| first evaluation | each measured n-type cycle also runs alone from the DC state with CLK and every input low, as after a long precharge: 300 more copies of the XOR in two runs (clock and data cycles). Evaluation delays and fall transitions keep the larger of this and the running clock |
 | energy | VDD times the charge from the copy's VDD source: fall_power over the evaluation (CLK rise to CLK fall), rise_power over the following precharge less the load's C VDD squared; static cells per input edge the same way |
 | leakage | a second run of 60 ns per cell and corner: each state is held (n-type states are evaluated at 1 ns) and leakage is the mean power of every source over the last 5 ns, never a DC operating point |
 | pin capacitance | charge from the pin's source over a full swing, divided by VDD, with the other pairs at the spacer (n-type: CLK high) |
@@ -28,7 +29,7 @@ From lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib at input slew 0
 |---|---|---|
 | sabl_xor2n_1, CLK rise to Y fall (evaluation) | 226.9 ps | 363.8 ps |
 | sabl_xor2n_1, CLK fall to Y rise (precharge) | 137.4 ps | 202.8 ps |
-| sabl_xor2n_1, late data input to Y or Y_N fall | 204.0 to 228.9 ps | 329.1 to 369.3 ps |
+| sabl_xor2n_1, late data input to Y or Y_N fall | 211.5 to 228.9 ps | 342.6 to 369.3 ps |
 | sabl_xor2n_1, energy per cycle beyond the load (rise_power + fall_power, CLK to Y) | 16.7 fJ | 13.1 fJ |
 | sabl_xor2n_1, leakage: precharge / Y low / Y_N low | 22.4 / 191.6 / 191.6 pW | 33.9 / 613.9 / 613.9 pW |
 | sabl_xor2n_1, pin capacitance A, A_N, B, B_N, CLK | 1.53, 1.50, 2.02, 2.10, 3.97 fF | 1.49, 1.46, 2.00, 2.08, 3.84 fF |
@@ -62,11 +63,22 @@ Leakage agrees almost exactly because both runs reach the same steady state with
 
 ## signoff's models checks
 
-`signoff run` re-simulates the cells (logic, liberty, arcs). On the committed views logic and liberty pass at both corners, and arcs passes 98 of 100 items: every leakage state it simulates (three of sabl_buf_1, two of sabl_xor2n_1's three), every pin capacitance and energy, every buffer arc and every XOR clock arc. Two XOR data arcs at the typical corner and 2.5 fF are slower in signoff's runs than in our tables (B to Y 154.5 against 144.1 ps, B_N to Y_N 111.3 against 101.9 ps); both stand on signoff/pending.
+`signoff run` re-simulates the cells (logic, liberty, arcs). On the committed views logic, liberty and arcs pass at both corners (arcs 100 of 100 items: every leakage state it simulates, every pin capacitance and energy, every arc it draws).
 
-The cause, read from signoff's decks rerun with the sense nodes saved: signoff starts those runs from a DC operating point, where the sense nodes S and S_N sit at 1.08 V (1.11 V once CLK is high), as after a clock held low for microseconds. In our running clock they start near 0.84 V whatever the precharge, 2.4 to 12 ns (a sweep of the precharge time moved B_N to Y_N by 0.3 ps). The MN0 and MN1 pull-ups precharge S and S_N only to VDD less a threshold and then creep up in subthreshold. The same effect is larger on the clock arc: in signoff's deck at the typical corner with 20 fF, CLK to Y took 525 ps from the DC point and 293 to 298 ps after one cycle of history. signoff accepts a clock arc anywhere in that range; it judges these two data arcs by the DC runs alone.
+A first Liberty, taken in a running clock alone, failed two XOR data arcs at the typical corner and 2.5 fF: B to Y 154.5 ps in signoff's run against 144.1 ps in the table, B_N to Y_N 111.3 against 101.9 ps. signoff starts those runs from a DC operating point with CLK low. There the sense nodes S and S_N sit at 1.08 V (1.11 V once CLK is high): MN0 and MN1 charge them from Y and Y_N only to VDD less a threshold, and they creep up in subthreshold while CLK stays low. In a running clock they start near 0.84 V whatever the precharge, 2.4 to 12 ns (a sweep of the precharge time moved B_N to Y_N by 0.3 ps). The first evaluation after a long precharge therefore needs more charge taken from S or S_N before MN0 or MN1 conducts.
 
-So the Liberty describes a running clock. The first evaluation after CLK has been held low for long is slower than the tables say: a block that stops its clock should stop it high (evaluated), or give the first cycle after a restart more time.
+We now run every measured cycle of an n-type cell once more from that DC state and keep the larger figure. The first evaluation against the running clock alone, over the whole grid (the first_evaluation tables of build/characterise against the running-clock tables of the CI run before this change, same netlist):
+
+| arcs | typical | slow |
+|---|---|---|
+| A, B, B_N to Y or Y_N (data) | +1.3 to +9.6 % | +1.6 to +10.3 % |
+| A_N to Y or Y_N (data) | -7.5 to -0.5 % (tables unchanged) | -8.0 to -0.2 % (unchanged) |
+| CLK to Y or Y_N (evaluation) | -6.2 to +3.4 % | -3.0 to +5.5 % |
+| fall transitions, all arcs | -10.2 to +1.7 % | -17.2 to +1.9 % |
+
+A probe of the data cycles with the other inputs valid 1 ns before CLK, against them arriving 0.5 ns after CLK as in the tables, differed by at most 2.3 % (typical) and 2.1 % (slow), either way round (200 copies a corner, not kept in the flow). B to Y at 0.12 ns and 2.5 fF is now 154.4 ps in our table against signoff's 154.5 ps.
+
+Outside the tables: the SABL sequence keeps RZ inputs low through the precharge. With the side inputs held high through a long precharge instead (as from a static source through a buffer), the DPDN's inner nodes charge up with S and S_N, and the first CLK evaluation at the typical corner was up to 18 % slower than the running-clock table (own run of the four clock cycles, 100 copies). signoff's clock arc from such a DC point, 0.25 ns slew and 20 fF, took 370 ps against our table's 354 ps.
 
 ## Unequal loads on the rails
 
