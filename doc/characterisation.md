@@ -97,13 +97,13 @@ The lighter rail discharges through S_N, the always-on MN2 and the conducting br
 
 ## Run time
 
-One run per cell and corner for the arcs and one for leakage and pin capacitance, in parallel up to `--jobs` (by default every core the process may use).
+One run per cell and corner for the arcs, two more for an n-type cell's first evaluations (clock and data cycles) and one for leakage and pin capacitance, all in one pool of `--jobs` runs at once (by default every core the process may use), largest decks first.
 
-| cell | corner | arcs | leakage and capacitance |
-|---|---|---|---|
-| sabl_buf_1 | typical | 4.8 s | 2.9 s |
-| sabl_buf_1 | slow | 4.2 s | 2.5 s |
-| sabl_xor2n_1 | typical | 114.1 s | 16.9 s |
-| sabl_xor2n_1 | slow | 119.8 s | 16.6 s |
+| cell | corner | arcs | first evaluation, clock / data | leakage and capacitance |
+|---|---|---|---|---|
+| sabl_buf_1 | typical | 4.3 s | none (static) | 2.4 s |
+| sabl_buf_1 | slow | 4.0 s | none (static) | 2.3 s |
+| sabl_xor2n_1 | typical | 97.9 s | 53.5 / 119.2 s | 11.9 s |
+| sabl_xor2n_1 | slow | 98.0 s | 53.6 / 124.3 s | 11.2 s |
 
-Measured in `.ci/run` on a fresh clone held to two cores with taskset: the characterise step took 145 s and the whole `.ci/run` 3 min 44 s (install 12 s, tests 3 s, crosscheck 10 s, liberty and verilog 1 s, signoff 50 s). Each step's wall time in CI is printed by `make check`.
+Measured in `.ci/run` on a fresh clone held to two cores with taskset: the characterise step took 294 s and the whole `.ci/run` 5 min 58 s (install 11 s, tests 4 s, crosscheck 9 s, liberty and verilog 1 s, signoff 36 s). On all eight cores the characterise step took 121 s. Each step's wall time in CI is printed by `make check`.
