@@ -101,6 +101,18 @@ def worst_tables(entries, label):
     return tables, sorted({function.state_text(side) for side in worst_side.values()})
 
 
+def cycle_entries(data, measured, copies, vdd, outputs):
+    """Figures of each (cycle, copy, following) of one run, as table entries by (output, related)."""
+    time_ns, waves = measure.read_data(data, arc_vectors(copies, outputs))
+    entries = {}
+    for cycle, copy, following in measured:
+        where = f"copy {copy.name} ({copy.label}), cycle {cycle.index}"
+        figures = measure.finite(
+            measure.cycle_figures(cycle, copy, time_ns, waves, vdd, outputs, following), where)
+        entries.setdefault((cycle.output, cycle.related), []).append((copy.slew, copy.load, cycle.side, figures))
+    return entries
+
+
 # RUNS OF ONE CELL AND CORNER
 class CellRuns:
     def __init__(self, cell, corner, netlists, out):
@@ -130,29 +142,19 @@ class CellRuns:
     def measure(self, data):
         vdd = self.corner["vdd"]
         outputs, inputs = self.function.outputs, self.function.inputs
-        entries = {}
-        time_ns, waves = measure.read_data(data["arcs"], arc_vectors(self.copies, outputs))
-        for copy in self.copies:
-            for position, cycle in enumerate(self.sequence):
-                if not cycle.measured:
-                    continue
-                following = self.sequence[position + 1].edge if position + 1 < len(self.sequence) \
-                    else cycle.end
-                where = f"copy {copy.name} ({copy.label}), cycle {cycle.index}"
-                figures = measure.finite(
-                    measure.cycle_figures(cycle, copy, time_ns, waves, vdd, outputs, following), where)
-                entries.setdefault((cycle.output, cycle.related), []).append(
-                    (copy.slew, copy.load, cycle.side, figures))
+        followings = [after.edge for after in self.sequence[1:]] + [self.sequence[-1].end]
+        running = [(cycle, copy, following) for copy in self.copies
+                   for cycle, following in zip(self.sequence, followings) if cycle.measured]
+        entries = cycle_entries(data["arcs"], running, self.copies, vdd, outputs)
         first_entries = {}
         for name, pairs in self.first.items():
             copies = [copy for _, copy in pairs]
-            time_ns, waves = measure.read_data(data[name], arc_vectors(copies, outputs))
-            for cycle, copy in pairs:
-                figures = measure.finite(
-                    measure.cycle_figures(cycle, copy, time_ns, waves, vdd, outputs, cycle.end),
-                    f"copy {copy.name} ({copy.label})")
-                first_entries.setdefault((cycle.output, cycle.related), []).append(
-                    (copy.slew, copy.load, cycle.side, {key: figures[key] for key in EVALUATION}))
+            measured = cycle_entries(data[name], [(cycle, copy, cycle.end) for cycle, copy in pairs],
+                                     copies, vdd, outputs)
+            for key, found in measured.items():
+                first_entries.setdefault(key, []).extend(
+                    (slew, load, side, {figure: figures[figure] for figure in EVALUATION})
+                    for slew, load, side, figures in found)
         arc_results = []
         for arc in self.function.arcs():
             key = (arc.output, arc.related)
