@@ -12,7 +12,8 @@ export OMP_NUM_THREADS := 1
 timed = @echo "=== $(1)"; echo '$(2)'; start=$$(date +%s); $(2); status=$$?; \
 	echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv layouts lef extract characterise liberty lib verilog views crosscheck check test signoff \
+.PHONY: all venv layouts lef extract characterise liberty lib verilog views crosscheck energy-crosscheck check \
+	test signoff \
 	lclayout-trial clean
 
 all: layouts liberty verilog
@@ -36,8 +37,9 @@ lef: layouts
 # Liberty comes from the netlists that signoff extract writes, as signoff's own runs use them.
 # The Verilog models take their specify delays from the committed typical Liberty, so after
 # make lib run make views.
+# The energy bench loads each output with kit inverters, extracted here beside our cells.
 extract: layouts
-	$(call timed,extract,signoff extract signoff/sabl.toml)
+	$(call timed,extract,signoff extract signoff/sabl.toml && signoff extract signoff/sabl.toml sg13g2_inv_1)
 
 # The runs take every core this process may use, unless JOBS says otherwise. nproc is no guide
 # here: it follows OMP_NUM_THREADS, which is 1 for ngspice.
@@ -63,6 +65,12 @@ crosscheck: extract
 	$(call timed,crosscheck,$(PYTHON) -m sabl.crosscheck && \
 		$(PYTHON) -m sabl.crosscheck --corner slow_1p08V_125C)
 
+# ENERGY BENCH CROSS-CHECKS
+# Ideal loads on the rails against C VDD^2, and a Metal2 wire lengthened in a copy of the XOR's layout
+# against the kit's per-area and per-length capacitance.
+energy-crosscheck: extract
+	$(call timed,energy crosscheck,$(PYTHON) -m sabl.energy_crosscheck $(if $(JOBS),--jobs $(JOBS)))
+
 # CHECKS
 test: $(VENV)/.done
 	$(call timed,tests,$(PYTHON) -m pytest -q tests)
@@ -70,7 +78,7 @@ test: $(VENV)/.done
 signoff: layouts liberty verilog
 	$(call timed,signoff,signoff run signoff/sabl.toml)
 
-check: test crosscheck signoff
+check: test crosscheck energy-crosscheck signoff
 
 # LCLAYOUT TRIAL
 # Not part of check: it needs klayout below 0.30 in a venv of its own and takes minutes.

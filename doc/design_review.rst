@@ -63,8 +63,12 @@ Cases
      - wrong result
      - Add 5 fF to both rails; the mean energy must rise by 5 fF times VDD squared within
        10 %.
-     - not built yet (energy bench's cross-check test)
-     - open, on signoff/pending (plan:check:energy_crosschecks)
+     - ``python -m sabl.energy_crosscheck`` in ``make check``: 5 fF on both rails of
+       sabl_xor2n_1 added 7.38 fJ against 7.20 fJ (+2.5 %) at typ; 10 fF on Y added
+       15.23 against 14.40 fJ to the cycles in which Y falls and left the others within
+       0.1 %; tests/test_energy.py plants a result just past each limit on both sides
+       (doc/energy.md)
+     - built
    * - 6
      - On 2 cores the planned steps exceed the CI budget; characterisation alone is about
        320 ngspice runs.
@@ -81,8 +85,10 @@ Cases
        is never caught.
      - blocks CI
      - Swap A and A_N only, so the cell becomes an XNOR and fails logic.
-     - not built yet (comes with the energy and logic work)
-     - open, on signoff/pending
+     - fault xor_swap in signoff/sabl.toml (tests/faults/xor_swap.patch swaps A and A_N
+       in the schematic and the layout alike, so LVS still matches): caught by signoff's
+       logic check, Y wrong in 12 of 58 steps at typ
+     - built
    * - 8
      - Pair pins on adjacent tracks are not mirror images under the sense stage's mirror,
        so one rail's wire is longer, over the 2 % mismatch limit.
@@ -95,9 +101,10 @@ Cases
        below A_N and a VDD bar above Y_N, so each pin of a pair has the same kind of
        neighbour on both sides. ``python -m sabl.wiring`` on the netlists of signoff's pex
        check gives Y/Y_N 0.93 % (XOR) and 1.16 % (buffer), and 9.19 % on a copy of the
-       buffer without the bars (cells/sabl_buf_1/layout.md). Wire-capacitance mismatch
-       spec row: not built yet (energy bench)
-     - layout of both cells built; spec rows open, on signoff/pending
+       buffer without the bars (cells/sabl_buf_1/layout.md). Spec rows mismatch_xor2n and
+       mismatch_buf, judged by the energy bench on signoff's extraction: 0.49 % and 1.16 %
+       at both corners, after the XOR's CLK pin and S_N via moved (doc/energy.md)
+     - built for both cells
    * - 9
      - Site and Metal2 pitches differ, so a short pin can lose access points at some
        offsets; the outermost tracks cannot hold a Via1 landing.
@@ -191,10 +198,11 @@ Cases
      - blocks the library
      - mismatch_pct judges the output pair only; sense and inner pairs are printed, and
        the rail split and NED judge what they cost.
-     - not built yet (energy bench's balance output). Until then ``python -m sabl.wiring``
-       prints every pair we name: on sabl_xor2n_1, DA/DA_N is 47.71 % apart in wiring
-       while Y/Y_N is 0.93 %
-     - open, on signoff/pending (sabl:spec:mismatch_*)
+     - ``python -m sabl.energy`` judges mismatch_pct on the output pair and prints the
+       pairs under ``mirrored`` in function.toml beside it: sabl_xor2n_1 Y/Y_N 0.49 %
+       (met), S/S_N 2.65 % and DA/DA_N 47.7 % printed only; tests/test_energy.py checks
+       that an inner pair far apart leaves mismatch_pct alone
+     - built for sabl_xor2n_1 and sabl_buf_1; the other cells follow
    * - 20
      - Comparing an output's extracted capacitance with its drawn area and perimeter
        cannot tell a factor of 2: the XOR's Y extracts 1.144 fF against about 0.5 fF from
@@ -203,8 +211,12 @@ Cases
      - Compare the capacitance to substrate with area and perimeter, and lengthen one wire
        by 2 um in open space in a copy, which must add that length's capacitance within
        10 %.
-     - not built yet (energy bench's cross-check test)
-     - open, on signoff/pending (plan:check:energy_crosschecks)
+     - ``python -m sabl.energy_crosscheck``: a copy of sabl_xor2n_1 with S's Metal2
+       lengthened 2 um into open space, extracted by ``signoff extract``, added 143.9 aF to
+       substrate against 146.5 aF from the kit's Magic area and perimeter values (-1.8 %)
+       and 150.2 aF in all against 146.5 aF (+2.5 %); tests/test_energy.py plants values
+       just past 10 % on both sides
+     - built
    * - 21
      - A routed-pair report of summed capacitance misses couplings that cancel in the sum
        but not in energy: 0.2 fF from Y to CLK and 0.2 fF from Y_N to VSS raised a
@@ -213,8 +225,11 @@ Cases
      - Report each rail's coupling to clock nets and to other pairs apart, flag
        differences above 0.03 fF, keep clock nets one track from pair pins, print each
        pair's rail split in the block study.
-     - not built yet (routed-pair report, block energy study)
-     - open, on signoff/pending (plan:check:routed_pairs, plan:block:adder4)
+     - the energy bench prints each cell's rail split (doc/energy.md: sabl_xor2n_1 0.63 %,
+       traced to Y's couplings to CLK and the supplies and Y_N's to the sense nodes);
+       routed-pair report and block energy study: not built yet
+     - cell part built; block part open, on signoff/pending (plan:check:routed_pairs,
+       plan:block:adder4, plan:layout:rail_split_xor2n)
    * - S1
      - sabl_dff_1's Liberty times Q only from the rising edge, so the hold race of a
        skewed downstream flip-flop sampling Q on its way back to the spacer after CLK

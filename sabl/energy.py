@@ -1,0 +1,493 @@
+import argparse
+import os
+import re
+import statistics
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from sabl import wiring
+from sabl.characterise import deck, function, measure
+from sabl.characterise.__main__ import CharacteriseError, corners, simulate
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+EXTRACTED = REPOSITORY / "build" / "extracted"
+
+# CLOCK AND SEQUENCE (ns)
+PERIOD = 4.0
+FIRST_RISE = 1.0
+CLOCK_SLEW = 0.05
+SOURCE_SLEW = 0.05
+CYCLES = 64
+WARM_UP = 4
+ORDERS = {1: 6, 2: 3, 3: 2}     # inputs: window length of the de Bruijn sequence
+
+# INPUT TIMING (ns after the CLK rise of the cycle)
+# Late: ideal RZ sources feed a driver XOR, whose RO pair goes through sabl_buf_1 where the cell
+# takes RZ inputs. Early: ideal RO sources fall while CLK is still low, as a static source would.
+SOURCE_RISE = 0.1
+SOURCE_RETURN = PERIOD / 2 + 0.1
+EARLY_VALUE = -0.6
+
+# LOADS
+LOAD_CELL = "sg13g2_inv_1"
+LOAD_GATES = 4
+DRIVER_GATE = "sabl_xor2n_1"
+DRIVER_BUFFER = "sabl_buf_1"
+
+# The kit's cells take single-rail data: one rail of each of our pairs.
+KIT_CELLS = {"sg13g2_xor2_1": {"inputs": ("A", "B"), "outputs": ("X",), "function": {"X": "A ^ B"}}}
+
+SUPPLY = "vdut"
+AUXILIARY = "vaux"
+
+
+class EnergyError(Exception):
+    pass
+
+
+# SEQUENCE
+def de_bruijn(symbols, order):
+    """Lyndon-word construction: every window of 'order' symbols occurs once in the cyclic sequence."""
+    if symbols < 2 or order < 1:
+        raise EnergyError(f"no de Bruijn sequence B({symbols},{order})")
+    word = [0] * (symbols * order)
+    sequence = []
+
+    def extend(position, period):
+        if position > order:
+            if order % period == 0:
+                sequence.extend(word[1:period + 1])
+            return
+        word[position] = word[position - period]
+        extend(position + 1, period)
+        for symbol in range(word[position - period] + 1, symbols):
+            word[position] = symbol
+            extend(position + 1, position)
+
+    extend(1, 1)
+    return sequence
+
+
+def input_sequence(inputs):
+    """Warm-up cycles (the cyclic sequence's last symbols), the counted cycles and one more, as input levels.
+
+    Early inputs of a cycle arrive in the window of the cycle before it, so the last counted window
+    needs the sequence's first symbol after it."""
+    count = len(inputs)
+    order = ORDERS.get(count)
+    if order is None:
+        raise EnergyError(f"no de Bruijn order for {count} inputs")
+    counted = de_bruijn(2 ** count, order)
+    if len(counted) != CYCLES:
+        raise EnergyError(f"B({2 ** count},{order}) has {len(counted)} symbols, not {CYCLES}")
+    symbols = counted[-WARM_UP:] + counted + counted[:1]
+    return [{name: (symbol >> (count - 1 - index)) & 1 for index, name in enumerate(inputs)}
+            for symbol in symbols]
+
+
+# FIGURES
+def energy_figures(energies):
+    """Mean, least and greatest energy, NED = (max - min) / max and NSD = standard deviation / mean."""
+    if not energies:
+        raise EnergyError("no cycles")
+    greatest, least = max(energies), min(energies)
+    mean = statistics.fmean(energies)
+    if greatest <= 0 or mean <= 0:
+        raise EnergyError(f"energy per cycle has max {greatest:.4g} and mean {mean:.4g}; NED and NSD need both positive")
+    return {"energy_fj": mean, "energy_min_fj": least, "energy_max_fj": greatest,
+            "ned": (greatest - least) / greatest, "nsd": statistics.pstdev(energies) / mean}
+
+
+def rail_split(energies, rails, pair):
+    """Mean energy of the cycles in which each rail of the pair switched, and their difference in % of the larger."""
+    true, complement = pair
+    means = []
+    for rail in pair:
+        chosen = [energy for energy, switched in zip(energies, rails) if switched == rail]
+        if not chosen:
+            raise EnergyError(f"no counted cycle switched {rail}")
+        means.append(statistics.fmean(chosen))
+    if max(means) <= 0:
+        raise EnergyError(f"{true}/{complement}: energy per cycle is not positive")
+    return means[0], means[1], 100 * abs(means[0] - means[1]) / max(means)
+
+
+def worst_mismatch(found, pairs):
+    """|C1 - C2| / max(C1, C2) in % for each pair, and the worst of them."""
+    if not pairs:
+        raise EnergyError("no pair to compare")
+    each = {}
+    for true, complement in pairs:
+        each[true] = 100 * wiring.mismatch(wiring.net_total(found, true), wiring.net_total(found, complement))
+    return each, max(each.values())
+
+
+# CELL UNDER TEST
+@dataclass
+class Setup:
+    cell: str
+    kind: str                       # n-type, static or kit
+    inputs: tuple                   # data inputs: pair names for our cells, rails for the kit's
+    outputs: tuple
+    logic: dict                     # output: Expression over the input state
+    pairs: tuple = ()               # output pairs
+    mirrored: tuple = ()            # inner pairs printed beside the output pairs
+
+    def state(self, levels):
+        if self.kind == "kit":
+            return dict(levels)
+        state = {}
+        for name, level in levels.items():
+            state[name], state[f"{name}_N"] = level, 1 - level
+        return state
+
+    def switched(self, levels):
+        """The output rail that leaves its spacer in a cycle, or for the kit's cell the output's level."""
+        state = self.state(levels)
+        if self.kind == "kit":
+            return {output: int(self.logic[output](state)) for output in self.outputs}
+        return [output for output in self.outputs if self.logic[output](state)]
+
+
+def setup(cell, cells=REPOSITORY / "cells"):
+    if cell in KIT_CELLS:
+        entry = KIT_CELLS[cell]
+        logic = {output: function.Expression(text, entry["inputs"]) for output, text in entry["function"].items()}
+        return Setup(cell, "kit", entry["inputs"], entry["outputs"], logic)
+    cell_dir = Path(cells) / cell
+    described = function.load(cell_dir)
+    with open(cell_dir / "function.toml", "rb") as handle:
+        mirrored = tomllib.load(handle).get("mirrored", [])
+    inputs = tuple(port for port in described.data if f"{port}_N" in described.data)
+    if sorted(described.data) != sorted(inputs + tuple(f"{port}_N" for port in inputs)):
+        raise EnergyError(f"{cell}: every data input must be one rail of a pair")
+    outputs = tuple(described.outputs)
+    pairs = tuple((port, f"{port}_N") for port in outputs if f"{port}_N" in outputs)
+    if not pairs:
+        raise EnergyError(f"{cell}: no output pair")
+    for pair in mirrored:
+        if len(pair) != 2:
+            raise EnergyError(f"{cell}: a mirrored entry is two nets, got {pair}")
+    return Setup(cell, described.style, inputs, outputs, dict(described.logic), pairs,
+                 tuple(tuple(pair) for pair in mirrored))
+
+
+# DECK
+def subckt_ports(text, cell, source):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.I | re.M)
+    if not match:
+        raise EnergyError(f"{source}: no .subckt {cell}")
+    return match.group(1).split()
+
+
+def instance(name, cell, ports, nodes):
+    missing = set(ports) - set(nodes)
+    if missing:
+        raise EnergyError(f"{name}: {cell} has ports {' '.join(sorted(missing))} that the bench does not drive")
+    return f"X{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+def bench_cells(bench):
+    """The cell under test first, then our driver cells and the load, as the [[bench]] entry lists them."""
+    drivers = [DRIVER_GATE] + ([DRIVER_BUFFER] if bench.kind != "static" else [])
+    return [bench.cell] + [cell for cell in drivers + [LOAD_CELL] if cell != bench.cell]
+
+
+def subckt_text(text, cell, source):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*$", text, re.I | re.M | re.S)
+    if not match:
+        raise EnergyError(f"{source}: no .subckt {cell}")
+    return match.group(0)
+
+
+def clock_rise(cycle):
+    return FIRST_RISE + cycle * PERIOD
+
+
+def source_edges(sequence, name, level_of, early):
+    """Edges of one ideal rail: RZ into a driver gate when late, RO into the first cell when early."""
+    edges = []
+    for cycle, levels in enumerate(sequence):
+        high = level_of(levels[name])
+        start = clock_rise(cycle)
+        if early:
+            if not high:
+                edges += [(start + EARLY_VALUE, 0, SOURCE_SLEW), (start + SOURCE_RETURN, 1, SOURCE_SLEW)]
+        elif high:
+            edges += [(start + SOURCE_RISE, 1, SOURCE_SLEW), (start + SOURCE_RETURN, 0, SOURCE_SLEW)]
+    return edges
+
+
+def source(name, node, edges, start, vdd):
+    return f"V{name} {node} 0 pwl({deck.pwl(edges, start, vdd)})"
+
+
+def build_deck(bench, sequence, early, vdd, header, netlists, extra=()):
+    """One ngspice deck: ideal sources, one rank of our extracted drivers, the cell under test on its
+    own supply, and LOAD_GATES kit inverter inputs on each output. netlists hold every cell of
+    bench_cells, each once."""
+    text = "\n".join(Path(path).read_text() for path in netlists)
+    source_names = " ".join(str(path) for path in netlists)
+    ports = {cell: subckt_ports(text, cell, source_names) for cell in bench_cells(bench)}
+    lines = [f"* energy bench of {bench.cell}, {'early' if early else 'late'} inputs, written by python -m sabl.energy",
+             f".include {Path(header).resolve()}"]
+    lines += [f".include {Path(path).resolve()}" for path in netlists]
+    lines += [".option method=gear reltol=1e-4",
+              f"V{SUPPLY} {SUPPLY} 0 {vdd}",
+              f"V{AUXILIARY} {AUXILIARY} 0 {vdd}"]
+    ramp = deck.ramp(CLOCK_SLEW)
+    lines.append(f"Vclk clk 0 pulse(0 {vdd} {FIRST_RISE - ramp / 2:.6g}n {ramp:.6g}n {ramp:.6g}n "
+                 f"{PERIOD / 2 - ramp:.6g}n {PERIOD:.6g}n)")
+    nodes = {"VDD": SUPPLY, "VSS": "0", "CLK": "clk"}
+    for name in bench.inputs:
+        rz_input = bench.kind != "static"
+        true, complement = name.lower(), f"{name.lower()}_n"
+        nodes[name] = true
+        if bench.kind != "kit":
+            nodes[f"{name}_N"] = complement
+        ro_true, ro_complement = (f"ro_{true}", f"ro_{complement}") if rz_input else (true, complement)
+        if early:
+            # an RO pair: the rail opposite to the value falls
+            lines.append(source(f"{name}_ro", ro_true, source_edges(sequence, name, lambda v: v, True), 1, vdd))
+            lines.append(source(f"{name}_ro_n", ro_complement,
+                                source_edges(sequence, name, lambda v: 1 - v, True), 1, vdd))
+        else:
+            # a driver XOR with B held at 0 passes A to its RO outputs
+            gate_nodes = {"A": f"rz_{true}", "A_N": f"rz_{complement}", "B": "0", "B_N": "rz_zero",
+                          "CLK": "clk", "Y": ro_true, "Y_N": ro_complement, "VDD": AUXILIARY, "VSS": "0"}
+            lines.append(source(f"{name}_rz", f"rz_{true}", source_edges(sequence, name, lambda v: v, False), 0, vdd))
+            lines.append(source(f"{name}_rz_n", f"rz_{complement}",
+                                source_edges(sequence, name, lambda v: 1 - v, False), 0, vdd))
+            lines.append(instance(f"gate_{name}", DRIVER_GATE, ports[DRIVER_GATE], gate_nodes))
+        if rz_input:
+            buffer_nodes = {"A": ro_true, "A_N": ro_complement, "Y": true, "Y_N": complement,
+                            "VDD": AUXILIARY, "VSS": "0"}
+            lines.append(instance(f"buffer_{name}", DRIVER_BUFFER, ports[DRIVER_BUFFER], buffer_nodes))
+    if not early:
+        lines.append(source("zero_rz", "rz_zero", [edge for cycle in range(len(sequence))
+                                                   for edge in ((clock_rise(cycle) + SOURCE_RISE, 1, SOURCE_SLEW),
+                                                                (clock_rise(cycle) + SOURCE_RETURN, 0, SOURCE_SLEW))],
+                            0, vdd))
+    for output in bench.outputs:
+        nodes[output] = output.lower()
+        for index in range(LOAD_GATES):
+            load_nodes = {"A": output.lower(), "Y": f"load_{output.lower()}_{index}", "VDD": AUXILIARY, "VSS": "0"}
+            lines.append(instance(f"load_{output}_{index}", LOAD_CELL, ports[LOAD_CELL], load_nodes))
+    lines += list(extra)
+    lines.append(instance("dut", bench.cell, ports[bench.cell], nodes))
+    vectors = [f"i(v{SUPPLY})"] + [f"v({nodes[port]})" for port in bench.outputs] + \
+        [f"v({nodes[name]})" for name in bench.inputs]
+    if bench.kind != "kit":
+        vectors += [f"v({nodes[name + '_N']})" for name in bench.inputs]
+    end = clock_rise(WARM_UP + CYCLES) + deck.STOP_MARGIN
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
+              f"tran {deck.MAX_STEP} {end:.6g}n 0 {deck.MAX_STEP}", f"wrdata data.txt {' '.join(vectors)}",
+              "quit", ".endc", ".end"]
+    return "\n".join(line for line in lines if line) + "\n", vectors
+
+
+# MEASUREMENT
+def decided_at(cycle):
+    """Just before CLK falls: the evaluation is over and precharge has not begun."""
+    return clock_rise(cycle) + PERIOD / 2 - 2 * CLOCK_SLEW
+
+
+def arrival(bench, levels, time, waves, vdd, cycle, where):
+    """50 % time (ns after the CLK rise) of the input rails that leave their spacer in this cycle:
+    the rails at 1 of RZ inputs rise, the rails at 0 of RO inputs fall."""
+    found = []
+    rises = bench.kind != "static"
+    for rail, level in bench.state(levels).items():
+        if level != rises:
+            continue
+        moved = measure.crossing(time, waves[f"v({rail.lower()})"], 0.5 * vdd, rises, clock_rise(cycle) - PERIOD / 2)
+        if moved is None or moved > decided_at(cycle):
+            raise EnergyError(f"{where}: input {rail} does not leave its spacer in time")
+        found.append(moved - clock_rise(cycle))
+    return found
+
+
+def measure_run(bench, sequence, data, vectors, vdd, where):
+    time, waves = measure.read_data(data, vectors)
+    if time[-1] < clock_rise(WARM_UP + CYCLES):
+        raise EnergyError(f"{where}: the run stops at {time[-1]:.3f} ns, before the last cycle ends")
+    current = waves[f"i(v{SUPPLY})"]
+    energies, rails, arrivals = [], [], []
+    for cycle in range(WARM_UP, WARM_UP + CYCLES):
+        label = f"{where}, cycle {cycle - WARM_UP}"
+        levels = sequence[cycle]
+        expected = bench.switched(levels)
+        when = decided_at(cycle)
+        if bench.kind == "kit":
+            for output, level in expected.items():
+                found = measure.value_at(time, waves[f"v({output.lower()})"], when) > 0.5 * vdd
+                if found != bool(level):
+                    raise EnergyError(f"{label}: {output} is {int(found)}, {level} expected")
+            rails.append(None)
+        else:
+            low = bench.kind == "n-type"
+            moved = [output for output in bench.outputs
+                     if (measure.value_at(time, waves[f"v({output.lower()})"], when) < 0.5 * vdd) == low]
+            if moved != expected:
+                raise EnergyError(f"{label}: {' '.join(moved) or 'no rail'} left the spacer, "
+                                  f"{' '.join(expected)} expected")
+            rails.append(moved)
+        arrivals += arrival(bench, levels, time, waves, vdd, cycle, label)
+        energies.append(measure.supply_energy(time, current, vdd, clock_rise(cycle), clock_rise(cycle + 1)) * 1e3)
+    return energies, rails, arrivals
+
+
+def with_suffix(name, suffix):
+    """energy_min_fj and ned become energy_min_early_fj and ned_early: the unit stays last."""
+    stem, unit = (name[:-3], "_fj") if name.endswith("_fj") else (name, "")
+    return f"{stem}{suffix}{unit}"
+
+
+def figures_of(bench, energies, rails, arrivals, suffix=""):
+    figures = {with_suffix(key, suffix): value for key, value in energy_figures(energies).items()}
+    figures[f"arrival{suffix}_min_ps"] = min(arrivals) * 1e3
+    figures[f"arrival{suffix}_max_ps"] = max(arrivals) * 1e3
+    splits = []
+    for true, complement in bench.pairs:
+        switched = [next((rail for rail in moved if rail in (true, complement)), None) for moved in rails]
+        first, second, split = rail_split(energies, switched, (true, complement))
+        figures[f"energy_{true.lower()}{suffix}_fj"] = first
+        figures[f"energy_{complement.lower()}{suffix}_fj"] = second
+        splits.append(split)
+    if splits:
+        figures[f"rail_split{suffix}_pct"] = max(splits)
+    return figures
+
+
+def balance(bench, netlists):
+    """Output pairs judged; mirrored inner pairs printed beside them."""
+    if bench.kind == "kit":
+        return {}
+    text = "\n".join(Path(path).read_text() for path in netlists)
+    found = wiring.capacitors(subckt_text(text, bench.cell, " ".join(map(str, netlists))), bench.cell)
+    each, worst = worst_mismatch(found, bench.pairs)
+    figures = {"mismatch_pct": worst}
+    figures.update({f"mismatch_{name.lower()}_pct": value for name, value in each.items()})
+    if bench.mirrored:
+        inner, _ = worst_mismatch(found, bench.mirrored)
+        figures.update({f"mismatch_{name.lower()}_pct": value for name, value in inner.items()})
+    return figures
+
+
+# RUNS
+@dataclass
+class Run:
+    name: str
+    early: bool
+    extra: tuple = ()
+
+
+def run_all(bench, runs, vdd, header, netlists, workdir, jobs=2):
+    sequence = input_sequence(bench.inputs)
+    decks = {}
+    for entry in runs:
+        decks[entry.name] = build_deck(bench, sequence, entry.early, vdd, header, netlists, entry.extra)
+    results = {}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {name: pool.submit(simulate, Path(workdir) / name, text) for name, (text, _) in decks.items()}
+        for name, future in futures.items():
+            try:
+                data, _ = future.result()
+            except CharacteriseError as error:
+                raise EnergyError(str(error)) from None
+            results[name] = measure_run(bench, sequence, data, decks[name][1], vdd, f"{bench.cell} {name}")
+    return results
+
+
+def corner_header(corner, path):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise EnergyError("PDK_ROOT is not set")
+    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {corner['name']}\n.lib {models} mos_{corner['process']}\n.temp {corner['temp']}\n"
+                    f".param vdd={corner['vdd']}\n")
+    return path
+
+
+CONDITIONS = (
+    "# {cell}: {cycles} counted cycles of B({symbols},{order}) after {warm} warm-up cycles, CLK period "
+    "{period} ns, {gates} {load} inputs on each output, energy from the cell's own VDD between CLK rises",
+    "# late: inputs from {driver}, {low:.0f} to {high:.0f} ps after CLK rises (the spec figures)",
+    "# early: ideal RO sources {source}, inputs {early_low:.0f} to {early_high:.0f} ps after CLK rises",
+)
+
+
+def extracted_netlists(bench, folder=EXTRACTED):
+    """Outside signoff: the netlists that make extract writes, one file a cell."""
+    paths = [Path(folder) / f"{cell}.spice" for cell in bench_cells(bench)]
+    for path in paths:
+        if not path.is_file():
+            raise EnergyError(f"{path}: no such file; make extract writes it")
+    return paths
+
+
+def bench_figures(cell, vdd, header, netlists, workdir, jobs=2):
+    bench = setup(cell)
+    if netlists is None:
+        netlists = extracted_netlists(bench)
+    results = run_all(bench, [Run("late", False), Run("early", True)], vdd, header, netlists, workdir, jobs)
+    figures = figures_of(bench, *results["late"])
+    early = figures_of(bench, *results["early"], suffix="_early")
+    figures.update(early)
+    figures.update(balance(bench, netlists))
+    count = len(bench.inputs)
+    driver = ("a driver sabl_xor2n_1 (B held at 0) through sabl_buf_1" if bench.kind != "static"
+              else "a driver sabl_xor2n_1 (B held at 0)")
+    source = "through sabl_buf_1" if bench.kind != "static" else "straight into the cell"
+    text = "\n".join(CONDITIONS).format(
+        cell=cell, cycles=CYCLES, symbols=2 ** count, order=ORDERS[count], warm=WARM_UP,
+        period=PERIOD, gates=LOAD_GATES, load=LOAD_CELL, driver=driver, source=source,
+        low=figures["arrival_min_ps"], high=figures["arrival_max_ps"],
+        early_low=figures["arrival_early_min_ps"], early_high=figures["arrival_early_max_ps"])
+    return figures, text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m sabl.energy",
+        description="Energy per cycle, NED, NSD, rail split and output-pair mismatch of one cell. Under "
+                    "signoff it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the cell, its drivers and its load) "
+                    "and $SIGNOFF_DIR; with --corner it runs on the netlists of make extract.")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        if args.corner:
+            all_corners = corners()
+            if args.corner not in all_corners:
+                raise EnergyError(f"no corner {args.corner} in the limits file")
+            corner = all_corners[args.corner]
+            workdir = REPOSITORY / "build" / "energy" / args.cell / args.corner
+            header = corner_header(corner, workdir / "header.spice")
+            netlists, vdd = None, corner["vdd"]
+        else:
+            missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                       if not os.environ.get(name)]
+            if missing:
+                raise EnergyError(f"{' '.join(missing)} not set; give --corner to run outside signoff")
+            header, netlists = os.environ["SIGNOFF_HEADER"], [Path(os.environ["SIGNOFF_NETLIST"])]
+            workdir, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+            if not netlists[0].is_file():
+                raise EnergyError(f"{netlists[0]}: no such file")
+        figures, text = bench_figures(args.cell, vdd, header, netlists, workdir, args.jobs)
+    except (EnergyError, function.FunctionError, measure.MeasureError, wiring.WiringError, OSError) as error:
+        print(f"cannot run: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,10 +6,10 @@ Sense Amplifier Based Logic (SABL) cells for IHP SG13G2. Every cell is a dynamic
 
 | cell | function in evaluation | sites | layout | sign-off now |
 |---|---|---|---|---|
-| sabl_buf_1 | Y = !A_N, Y_N = !A (RO pair in, RZ pair out) | 6 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
-| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt |
+| sabl_buf_1 | Y = !A_N, Y_N = !A (RO pair in, RZ pair out) | 6 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0021, mismatch 1.16 %) |
+| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0137, mismatch 0.49 %) |
 
-The kit's sg13g2_xor2_1 is 8 sites. Everything else the plan asks for stands on signoff/pending.
+The kit's sg13g2_xor2_1 is 8 sites, and under the same energy bench its NED is 1.00. NED and mismatch are the worse corner of the signoff run in doc/energy.md. Everything else the plan asks for stands on signoff/pending.
 
 ## Set-up
 
@@ -17,7 +17,7 @@ Two commands:
 
 ```
 make          # builds the venv, every cell's GDS and LEF, the Liberty and the Verilog, into build/
-make check    # unit tests, the second simulation of the Liberty, then the whole sign-off
+make check    # unit tests, the second simulation of the Liberty, the energy bench's cross-checks, then the whole sign-off
 ```
 
 `make check` is the test command: .ci/run installs make where it is missing, runs `make check`, prints signoff/pending and exits with the status of `make check`. The Makefile prints each step's wall time.
@@ -44,14 +44,21 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 - `python -m sabl.crosscheck [--corner NAME]` repeats every leakage state and the energy of one arc (sabl_xor2n_1, CLK to Y) in single-cell decks and compares them with the committed Liberty; `make check` runs it at both corners.
 - doc/characterisation.md gives the conditions, the figures, the kit comparison, the second simulation, the run times and what signoff's arcs check found.
 
+## Energy and balance
+
+- `python -m sabl.energy CELL` runs a cell for 64 counted cycles of a de Bruijn sequence, driven by our own extracted cells with inputs arriving after CLK rises (the spec figures) and once more with inputs valid before it, four sg13g2_inv_1 inputs on each output, and prints energy per cycle, NED, NSD, the rail split and the output pair's mismatch. signoff runs it as the benches `xor2n`, `buf` and `kit_xor2` (sg13g2_xor2_1 under the same bench) and judges the locked spec rows; `--corner NAME` runs it outside signoff on the netlists of `make extract`.
+- `python -m sabl.energy_crosscheck` (in `make check`) adds ideal loads to the XOR's rails and compares the energy with C VDD^2, and extracts a copy of the XOR with one Metal2 wire 2 um longer against the kit's per-area and per-length capacitance.
+- tests/faults/ holds the planted faults that signoff's faults check applies to a copy: a doubled load on one XOR rail (caught by the NED row) and A and A_N swapped on the XOR (caught by logic).
+- doc/energy.md gives the bench's conditions, the figures per corner and input timing, the XOR's balancing before and after, the cross-checks and the faults.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| sabl/ | technology module, CDL reader, DPDN check, wiring sums, layout generator and LEF writer, sizing bench code, characteriser, Liberty and Verilog writers |
+| sabl/ | technology module, CDL reader, DPDN check, wiring sums, layout generator and LEF writer, sizing bench code, characteriser, Liberty and Verilog writers, energy bench and its cross-checks |
 | cells/ | schematics, placement descriptions, logic descriptions, Verilog models, sizing notes with their benches |
 | lef/ | committed LEF views, written by the generator |
 | lib/ | committed Liberty, written by python -m sabl.liberty |
 | signoff/ | sabl.toml, the locked limits and the pending list |
-| tests/ | unit tests; cases/ holds our own inputs |
-| doc/ | design review table, the characterisation note and the lclayout trial report |
+| tests/ | unit tests; cases/ holds our own inputs, faults/ the planted fault patches |
+| doc/ | design review table, the characterisation and energy notes and the lclayout trial report |
