@@ -390,16 +390,16 @@ def run_all(bench, runs, vdd, header, netlists, workdir, jobs=2):
     decks = {}
     for entry in runs:
         decks[entry.name] = build_deck(bench, sequence, entry.early, vdd, header, netlists, entry.extra)
-    results = {}
+    results, seconds = {}, {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(simulate, Path(workdir) / name, text) for name, (text, _) in decks.items()}
         for name, future in futures.items():
             try:
-                data, _ = future.result()
+                data, seconds[name] = future.result()
             except CharacteriseError as error:
                 raise EnergyError(str(error)) from None
             results[name] = measure_run(bench, sequence, data, decks[name][1], vdd, f"{bench.cell} {name}")
-    return results
+    return results, seconds
 
 
 def corner_header(corner, path):
@@ -417,7 +417,8 @@ CONDITIONS = (
     "# {cell}: {cycles} counted cycles of B({symbols},{order}) after {warm} warm-up cycles, CLK period "
     "{period} ns, {gates} {load} inputs on each output, energy from the cell's own VDD between CLK rises",
     "# late: inputs from {driver}, {low:.0f} to {high:.0f} ps after CLK rises (the spec figures)",
-    "# early: ideal RO sources {source}, inputs {early_low:.0f} to {early_high:.0f} ps after CLK rises",
+    "# early: ideal RO sources {source}, inputs {early_before_most:.0f} to {early_before_least:.0f} ps before CLK rises",
+    "# ngspice, one thread a run: late {late_seconds:.1f} s, early {early_seconds:.1f} s",
 )
 
 
@@ -434,7 +435,7 @@ def bench_figures(cell, vdd, header, netlists, workdir, jobs=2):
     bench = setup(cell)
     if netlists is None:
         netlists = extracted_netlists(bench)
-    results = run_all(bench, [Run("late", False), Run("early", True)], vdd, header, netlists, workdir, jobs)
+    results, seconds = run_all(bench, [Run("late", False), Run("early", True)], vdd, header, netlists, workdir, jobs)
     figures = figures_of(bench, *results["late"])
     early = figures_of(bench, *results["early"], suffix="_early")
     figures.update(early)
@@ -447,7 +448,8 @@ def bench_figures(cell, vdd, header, netlists, workdir, jobs=2):
         cell=cell, cycles=CYCLES, symbols=2 ** count, order=ORDERS[count], warm=WARM_UP,
         period=PERIOD, gates=LOAD_GATES, load=LOAD_CELL, driver=driver, source=source,
         low=figures["arrival_min_ps"], high=figures["arrival_max_ps"],
-        early_low=figures["arrival_early_min_ps"], early_high=figures["arrival_early_max_ps"])
+        early_before_most=-figures["arrival_early_min_ps"], early_before_least=-figures["arrival_early_max_ps"],
+        late_seconds=seconds["late"], early_seconds=seconds["early"])
     return figures, text
 
 

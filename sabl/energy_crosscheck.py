@@ -44,7 +44,7 @@ def within(figure, expected, limit):
     return abs(figure - expected) <= limit * abs(expected)
 
 
-def line(name, figure, expected, limit, unit):
+def comparison(name, figure, expected, limit, unit):
     verdict = "pass" if within(figure, expected, limit) else "FAIL"
     error = 100 * (figure - expected) / expected
     return verdict == "pass", (f"{verdict}  {name}: {figure:.4g} {unit} against {expected:.4g} {unit} "
@@ -52,7 +52,7 @@ def line(name, figure, expected, limit, unit):
 
 
 # ADDED LOADS
-def split_means(bench, result, rail):
+def split_means(result, rail):
     energies, rails, _ = result
     chosen = [value for value, moved in zip(energies, rails) if rail in moved]
     if not chosen:
@@ -68,12 +68,12 @@ def load_comparisons(bench, results, vdd):
     expected_both = BOTH_RAILS * vdd * vdd * 1e15
     expected_one = ONE_RAIL * vdd * vdd * 1e15
     added_both = statistics.fmean(both[0]) - statistics.fmean(base[0])
-    added_one = split_means(bench, one, LOADED) - split_means(bench, base, LOADED)
-    other_base = split_means(bench, base, other)
+    added_one = split_means(one, LOADED) - split_means(base, LOADED)
+    other_base = split_means(base, other)
     return [
-        line(f"5 fF on both rails, mean energy added", added_both, expected_both, LOAD_LIMIT, "fJ"),
-        line(f"10 fF on {LOADED}, cycles in which {LOADED} falls", added_one, expected_one, LOAD_LIMIT, "fJ"),
-        line(f"10 fF on {LOADED}, cycles in which {other} falls", split_means(bench, one, other), other_base,
+        comparison("5 fF on both rails, mean energy added", added_both, expected_both, LOAD_LIMIT, "fJ"),
+        comparison(f"10 fF on {LOADED}, cycles in which {LOADED} falls", added_one, expected_one, LOAD_LIMIT, "fJ"),
+        comparison(f"10 fF on {LOADED}, cycles in which {other} falls", split_means(one, other), other_base,
              OTHER_RAIL_LIMIT, "fJ"),
     ]
 
@@ -84,7 +84,7 @@ def load_runs(header, vdd, work, jobs):
     runs = [energy.Run("base", False),
             energy.Run("both", False, tuple(f"Cadded_{node} {node} 0 {BOTH_RAILS}" for node in nodes)),
             energy.Run("one", False, (f"Cadded_{LOADED.lower()} {LOADED.lower()} 0 {ONE_RAIL}",))]
-    results = energy.run_all(bench, runs, vdd, header, energy.extracted_netlists(bench), work, jobs)
+    results, _ = energy.run_all(bench, runs, vdd, header, energy.extracted_netlists(bench), work, jobs)
     return load_comparisons(bench, results, vdd)
 
 
@@ -137,8 +137,8 @@ def extract_copy(root, gds, cdl):
                             capture_output=True, text=True)
     netlist = root / "build" / "extracted" / f"{CELL}.spice"
     if result.returncode != 0 or not netlist.is_file():
-        raise CrosscheckError(f"signoff extract of the lengthened copy failed: "
-                              f"{(result.stdout + result.stderr).strip().splitlines()[-1:]}")
+        said = (result.stdout + result.stderr).strip().splitlines() or ["no output"]
+        raise CrosscheckError(f"signoff extract of the lengthened copy failed: {said[-1]}")
     return netlist
 
 
@@ -164,9 +164,9 @@ def wire_comparisons(original, lengthened, added, area_value, perimeter_value):
              net_capacitance(before, WIRE_NET, source=str(original))) * 1e18
     per_length = width * area_value + 2 * perimeter_value
     return [
-        line(f"{WIRE_NET} to substrate, drawn area {area:.3f} um2 and perimeter {perimeter:.2f} um",
+        comparison(f"{WIRE_NET} to substrate, drawn area {area:.3f} um2 and perimeter {perimeter:.2f} um",
              to_substrate, area * area_value + perimeter * perimeter_value, CAPACITANCE_LIMIT, "aF"),
-        line(f"{WIRE_NET} whole, {EXTENSION:g} um of {width:.2f} um Metal2", total, EXTENSION * per_length,
+        comparison(f"{WIRE_NET} whole, {EXTENSION:g} um of {width:.2f} um Metal2", total, EXTENSION * per_length,
              CAPACITANCE_LIMIT, "aF"),
     ]
 

@@ -273,7 +273,7 @@ def test_an_unknown_cell_fails():
 
 @pytest.mark.parametrize("figure, passed", [(1.1001, False), (1.0999, True), (0.8999, False), (0.9001, True)])
 def test_cross_check_limit(figure, passed):
-    assert energy_crosscheck.line("x", figure, 1.0, 0.10, "fJ")[0] is passed
+    assert energy_crosscheck.comparison("x", figure, 1.0, 0.10, "fJ")[0] is passed
 
 
 def load_results(added_both, added_loaded, other_shift):
