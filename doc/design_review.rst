@@ -65,7 +65,7 @@ Cases
        10 %.
      - ``python -m sabl.energy_crosscheck`` in ``make check``: 5 fF on both rails of
        sabl_xor2n_1 added 7.38 fJ against 7.20 fJ (+2.5 %) at typ; 10 fF on Y added
-       15.23 against 14.40 fJ to the cycles in which Y falls and left the others within
+       15.22 against 14.40 fJ to the cycles in which Y falls and left the others within
        0.1 %; tests/test_energy.py plants a result just past each limit on both sides
        (doc/energy.md)
      - built
@@ -102,8 +102,9 @@ Cases
        neighbour on both sides. ``python -m sabl.wiring`` on the netlists of signoff's pex
        check gives Y/Y_N 0.93 % (XOR) and 1.16 % (buffer), and 9.19 % on a copy of the
        buffer without the bars (cells/sabl_buf_1/layout.md). Spec rows mismatch_xor2n and
-       mismatch_buf, judged by the energy bench on signoff's extraction: 0.49 % and 1.16 %
-       at both corners, after the XOR's CLK pin and S_N via moved (doc/energy.md)
+       mismatch_buf, judged by the energy bench on signoff's extraction: 0.27 % and 1.16 %
+       at both corners, after the XOR's CLK pin, S_N via and VDD shapes moved
+       (doc/energy.md)
      - built for both cells
    * - 9
      - Site and Metal2 pitches differ, so a short pin can lose access points at some
@@ -199,8 +200,8 @@ Cases
      - mismatch_pct judges the output pair only; sense and inner pairs are printed, and
        the rail split and NED judge what they cost.
      - ``python -m sabl.energy`` judges mismatch_pct on the output pair and prints the
-       pairs under ``mirrored`` in function.toml beside it: sabl_xor2n_1 Y/Y_N 0.49 %
-       (met), S/S_N 2.65 % and DA/DA_N 47.7 % printed only; tests/test_energy.py checks
+       pairs under ``mirrored`` in function.toml beside it: sabl_xor2n_1 Y/Y_N 0.27 %
+       (met), S/S_N 2.64 % and DA/DA_N 47.7 % printed only; tests/test_energy.py checks
        that an inner pair far apart leaves mismatch_pct alone
      - built for sabl_xor2n_1 and sabl_buf_1; the other cells follow
    * - 20
@@ -225,8 +226,9 @@ Cases
      - Report each rail's coupling to clock nets and to other pairs apart, flag
        differences above 0.03 fF, keep clock nets one track from pair pins, print each
        pair's rail split in the block study.
-     - the energy bench prints each cell's rail split (doc/energy.md: sabl_xor2n_1 0.63 %,
-       traced to Y's couplings to CLK and the supplies and Y_N's to the sense nodes);
+     - the energy bench prints each cell's rail split (doc/energy.md: sabl_xor2n_1 1.04 % at
+       first, 0.56 % after four layout moves, the rest traced to Y's couplings to the
+       supplies and Y_N's to the sense nodes);
        routed-pair report and block energy study: not built yet
      - cell part built; block part open, on signoff/pending (plan:check:routed_pairs,
        plan:block:adder4, plan:layout:rail_split_xor2n)

@@ -7,7 +7,7 @@ Sense Amplifier Based Logic (SABL) cells for IHP SG13G2. Every cell is a dynamic
 | cell | function in evaluation | sites | layout | sign-off now |
 |---|---|---|---|---|
 | sabl_buf_1 | Y = !A_N, Y_N = !A (RO pair in, RZ pair out) | 6 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0021, mismatch 1.16 %) |
-| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0137, mismatch 0.49 %) |
+| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0130, mismatch 0.27 %) |
 
 The kit's sg13g2_xor2_1 is 8 sites, and under the same energy bench its NED is 1.00. NED and mismatch are the worse corner of the signoff run in doc/energy.md. Everything else the plan asks for stands on signoff/pending.
 

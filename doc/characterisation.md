@@ -27,12 +27,12 @@ From lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib at input slew 0
 
 | figure | typical | slow |
 |---|---|---|
-| sabl_xor2n_1, CLK rise to Y fall (evaluation) | 225.4 ps | 361.4 ps |
-| sabl_xor2n_1, CLK fall to Y rise (precharge) | 136.7 ps | 201.7 ps |
-| sabl_xor2n_1, late data input to Y or Y_N fall | 211.8 to 227.2 ps | 343.0 to 366.4 ps |
+| sabl_xor2n_1, CLK rise to Y fall (evaluation) | 225.5 ps | 361.5 ps |
+| sabl_xor2n_1, CLK fall to Y rise (precharge) | 136.8 ps | 201.9 ps |
+| sabl_xor2n_1, late data input to Y or Y_N fall | 212.4 to 227.2 ps | 344.0 to 366.4 ps |
 | sabl_xor2n_1, energy per cycle beyond the load (rise_power + fall_power, CLK to Y) | 16.6 fJ | 13.0 fJ |
 | sabl_xor2n_1, leakage: precharge / Y low / Y_N low | 22.4 / 191.6 / 191.6 pW | 33.9 / 613.9 / 613.9 pW |
-| sabl_xor2n_1, pin capacitance A, A_N, B, B_N, CLK | 1.53, 1.52, 2.02, 2.10, 3.92 fF | 1.49, 1.48, 2.00, 2.09, 3.79 fF |
+| sabl_xor2n_1, pin capacitance A, A_N, B, B_N, CLK | 1.53, 1.52, 2.02, 2.10, 3.95 fF | 1.49, 1.48, 2.00, 2.09, 3.82 fF |
 | sabl_buf_1, A_N to Y rise / fall | 66.8 / 63.4 ps | 93.7 / 91.8 ps |
 | sabl_buf_1, leakage: one rail high / spacer | 98.8 / 136.0 pW | 523.9 / 848.5 pW |
 
@@ -40,10 +40,10 @@ Against the kit, read from its own Liberty at the same slew and load (linear bet
 
 | corner | sabl_xor2n_1 CLK to Y (evaluation) | sg13g2_xor2_1 A to X, slowest state | ratio |
 |---|---|---|---|
-| typical | 225.4 ps | 149.3 ps (rise, B low) | 1.51 |
-| slow | 361.4 ps | 225.1 ps (rise, B low) | 1.61 |
+| typical | 225.5 ps | 149.3 ps (rise, B low) | 1.51 |
+| slow | 361.5 ps | 225.1 ps (rise, B low) | 1.61 |
 
-The SABL gate is 22 sites against the kit's 8, and its energy does not follow the data: under the same energy bench its NED is 0.014 against the kit cell's 1.00 (doc/energy.md).
+The SABL gate is 22 sites against the kit's 8, and its energy does not follow the data: under the same energy bench its NED is 0.013 against the kit cell's 1.00 (doc/energy.md).
 
 ## Second simulation
 
@@ -52,10 +52,10 @@ The SABL gate is 22 sites against the kit's 8, and its energy does not follow th
 | comparison | typical | slow | limit |
 |---|---|---|---|
 | leakage, all six states of both cells | within 0.01 % | within 0.01 % | 10 % |
-| sabl_xor2n_1 CLK to Y, one cycle less the load (rise_power + fall_power) | 15.19 against 16.57 fJ (-8.3 %) | -6.6 % | 15 % |
-| the same, evaluation only (fall_power) | 2.19 against 2.34 fJ (-6.7 %) | -5.7 % | 25 % |
-| the same, precharge less the load (rise_power) | 13.01 against 14.23 fJ (-8.6 %) | -6.8 % | 25 % |
-| hand count, 9.37 fF times VDD squared | 13.49 against 16.57 fJ (18.6 % low) | 15.9 % low | factor 1.6 |
+| sabl_xor2n_1 CLK to Y, one cycle less the load (rise_power + fall_power) | 15.23 against 16.60 fJ (-8.3 %) | -6.6 % | 15 % |
+| the same, evaluation only (fall_power) | 2.20 against 2.35 fJ (-6.6 %) | -5.7 % | 25 % |
+| the same, precharge less the load (rise_power) | 13.03 against 14.25 fJ (-8.6 %) | -6.8 % | 25 % |
+| hand count, 9.40 fF times VDD squared | 13.54 against 16.60 fJ (18.5 % low) | 15.8 % low | factor 1.6 |
 
 Conditions of the energy run: CLK slew 0.05 ns, 11.5 fF on both rails, A = B = 1 held through every cycle, CLK rising every 4.8 ns and 2.4 ns high, the second cycle measured. The Liberty keeps the worse of the two input states in a sequence that changes state from cycle to cycle; the held state of this run costs about 3 % less charge, which is 7 to 8 % of the energy beyond the load. The hand count takes Y and the inner nets (S, S_N, DA, DA_N, Z) with their wiring, the gates they drive and their junctions at zero bias; it leaves out the load, Y_N and the clocked gates.
 
@@ -82,7 +82,7 @@ Outside the tables: the SABL sequence keeps RZ inputs low through the precharge.
 
 ## Unequal loads on the rails
 
-signoff's arcs decks load the other rail with 0 or 1 fF while the timed one carries the table load. At the slow corner with 20 fF on Y and none on Y_N, from a DC start, Y_N fell for inputs that pull Y low. Our own runs of sabl_xor2n_1 (A_N = B_N = 1, so Y should fall; 4.8 ns cycle; the second evaluation observed), made on the layout before the energy bench moved its CLK pin and S_N via and not repeated since:
+signoff's arcs decks load the other rail with 0 or 1 fF while the timed one carries the table load. At the slow corner with 20 fF on Y and none on Y_N, from a DC start, Y_N fell for inputs that pull Y low. Our own runs of sabl_xor2n_1 (A_N = B_N = 1, so Y should fall; 4.8 ns cycle; the second evaluation observed), made on the layout before the energy bench's changes (CLK pin, S_N via, VDD pad and drops) and not repeated since:
 
 | Y load | Y_N load | typical | slow |
 |---|---|---|---|

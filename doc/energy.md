@@ -27,55 +27,59 @@ From `signoff run signoff/sabl.toml` on this change (build/signoff/sabl/spec/NAM
 
 | cell | corner | inputs | mean | min | max | NED | NSD | rail split |
 |---|---|---|---|---|---|---|---|---|
-| sabl_xor2n_1 | typ | late, 272 to 283 ps after CLK | 31.77 | 31.56 | 31.99 | 0.0136 | 0.0039 | 0.63 % (Y 31.87, Y_N 31.67) |
-| sabl_xor2n_1 | typ | early, 568 to 564 ps before CLK | 32.26 | 32.01 | 32.52 | 0.0155 | 0.0035 | 0.51 % |
-| sabl_xor2n_1 | slow | late, 372 to 394 ps after CLK | 25.08 | 24.92 | 25.26 | 0.0137 | 0.0038 | 0.63 % (Y 25.16, Y_N 25.01) |
-| sabl_xor2n_1 | slow | early, 557 to 553 ps before CLK | 25.28 | 25.08 | 25.50 | 0.0163 | 0.0037 | 0.51 % |
-| sabl_buf_1 | typ | late, 221 to 226 ps after CLK | 21.30 | 21.28 | 21.32 | 0.0021 | 0.0010 | 0.20 % |
+| sabl_xor2n_1 | typ | late, 273 to 283 ps after CLK | 31.82 | 31.62 | 32.03 | 0.0129 | 0.0036 | 0.56 % (Y 31.91, Y_N 31.73) |
+| sabl_xor2n_1 | typ | early, 568 to 564 ps before CLK | 32.31 | 32.07 | 32.55 | 0.0148 | 0.0033 | 0.44 % |
+| sabl_xor2n_1 | slow | late, 374 to 394 ps after CLK | 25.12 | 24.96 | 25.29 | 0.0130 | 0.0035 | 0.55 % (Y 25.19, Y_N 25.05) |
+| sabl_xor2n_1 | slow | early, 557 to 553 ps before CLK | 25.32 | 25.13 | 25.52 | 0.0156 | 0.0035 | 0.43 % |
+| sabl_buf_1 | typ | late, 222 to 226 ps after CLK | 21.30 | 21.28 | 21.32 | 0.0021 | 0.0010 | 0.20 % |
 | sabl_buf_1 | typ | early, 600 ps before CLK | 21.22 | 20.96 | 21.47 | 0.0240 | 0.0086 | 1.23 % |
-| sabl_buf_1 | slow | late, 284 to 294 ps after CLK | 16.74 | 16.72 | 16.76 | 0.0020 | 0.0010 | 0.19 % |
+| sabl_buf_1 | slow | late, 285 to 294 ps after CLK | 16.74 | 16.72 | 16.76 | 0.0020 | 0.0010 | 0.19 % |
 | sabl_buf_1 | slow | early, 600 ps before CLK | 16.82 | 16.61 | 17.03 | 0.0248 | 0.0088 | 1.27 % |
-| sg13g2_xor2_1 | typ | late, 287 to 291 ps after CLK | 19.31 | 0.01 | 32.69 | 0.9997 | 0.72 | - |
+| sg13g2_xor2_1 | typ | late, 288 to 292 ps after CLK | 19.31 | 0.01 | 32.69 | 0.9997 | 0.72 | - |
 | sg13g2_xor2_1 | typ | early, 558 to 556 ps before CLK | 19.53 | -2.70 | 37.39 | 1.072 | 0.66 | - |
-| sg13g2_xor2_1 | slow | late, 396 to 402 ps after CLK | 15.32 | 0.003 | 25.90 | 0.9999 | 0.72 | - |
+| sg13g2_xor2_1 | slow | late, 397 to 403 ps after CLK | 15.32 | 0.003 | 25.90 | 0.9999 | 0.72 | - |
 | sg13g2_xor2_1 | slow | early, 547 to 544 ps before CLK | 15.53 | -1.89 | 29.29 | 1.065 | 0.65 | - |
 
 | spec row | typ | slow | limit | verdict |
 |---|---|---|---|---|
-| ned_xor2n | 0.0136 | 0.0137 | at most 0.02 | met |
-| mismatch_xor2n (Y/Y_N) | 0.49 % | 0.49 % | at most 2 % | met |
-| nsd_xor2n (stretch) | 0.0039 | 0.0038 | at most 0.005 | met |
+| ned_xor2n | 0.0129 | 0.0130 | at most 0.02 | met |
+| mismatch_xor2n (Y/Y_N) | 0.27 % | 0.27 % | at most 2 % | met |
+| nsd_xor2n (stretch) | 0.0036 | 0.0035 | at most 0.005 | met |
 | ned_buf | 0.0021 | 0.0020 | at most 0.02 | met |
 | mismatch_buf (Y/Y_N) | 1.16 % | 1.16 % | at most 2 % | met |
 | nsd_buf (stretch) | 0.0010 | 0.0010 | at most 0.005 | met |
 | ned_kit_xor2 | 0.9997 | 0.9999 | at least 0.5 | met |
 
-Printed beside the output pair of sabl_xor2n_1, not judged: S/S_N 2.65 %, DA/DA_N 47.7 %.
+Printed beside the output pair of sabl_xor2n_1, not judged: S/S_N 2.64 %, DA/DA_N 47.7 %.
 
-- The XOR spends 1.65 times the kit cell's mean at typical (31.8 against 19.3 fJ) and its spread is 0.4 fJ against 32.7 fJ.
+- The XOR spends 1.65 times the kit cell's mean at typical (31.8 against 19.3 fJ) and its spread is 0.41 fJ against 32.7 fJ.
 - The buffer's early run is no block condition for it: an RO input that falls before CLK puts the next value's output edge into the window of the cycle before, so each window holds the return of one value and the arrival of the next. Its spread there follows whether the two use the same rail.
 - The kit cell gives negative cycles with early inputs (charge pushed back into VDD), as the trial runs behind the plan found; NED above 1 follows.
 
 ## Balancing the XOR by energy
 
-The first bench run found the cycles in which Y falls dearer by 0.33 fJ at typical. The extracted couplings of Y against Y_N showed where from: CLK 75.6 against 33.2 aF, because the CLK pin bar ended 0.26 um from Y's drain wire; Y_N to S_N 148 aF against Y to S 51 aF, from S_N's vertical Metal1 and via beside Y_N's drain wire; and VDD and VSS together 576 against 535 aF. A coupling from a rail to a sense node costs energy in the cycles where that rail stays high while the sense nodes fall, and one to CLK in the cycles where the rail fell and rises again while CLK falls. We changed the placement description:
+The first bench run found the cycles in which Y falls dearer by 0.33 fJ at typical (1.04 %). The extracted couplings of Y against Y_N showed where from: CLK 75.6 against 33.2 aF, because the CLK pin bar ended 0.26 um from Y's drain wire; Y_N to S_N 148 aF against Y to S 51 aF, from S_N's vertical Metal1 and via beside Y_N's drain wire; and VDD and VSS together 576 against 535 aF. A coupling from a rail to a sense node costs energy in the cycles where that rail stays high while the sense nodes fall, and one to CLK in the cycles where the rail fell and rises again while CLK falls. We changed the placement description in four steps:
 
 | change | effect on the extracted netlist |
 |---|---|
 | CLK pin bar shortened to 1.12 um and moved left, away from Y's drain wire | CLK to Y 75.6 to 46.9 aF |
-| S_N's via and its Metal2 end moved from column 34 to 32, two columns further from Y_N's drain wire | S_N to Y_N 148 to 110 aF |
+| S_N's via and its Metal2 end moved from column 34 to 32, two columns further from Y_N's drain wire | Y_N to S_N 148 to 110 aF |
 | MN2's gate pad to VDD moved from 2.6 to 3.08 um, away from Y's pin bar | VDD to Y 385 to 367 aF |
+| the VDD drops at columns 24 and 38 (mirror images) reach down to 2.3 um, so the CLK pin bar's end no longer faces Y's drain wire 0.77 um away and both drain wires see VDD alike | CLK to Y 46.9 to 36.9 aF; VDD to Y and to Y_N both up by about 45 aF |
 
-| figure | typ before | typ after | slow before | slow after |
-|---|---|---|---|---|
-| NED | 0.0176 | 0.0136 | 0.0179 | 0.0137 |
-| NSD | 0.0057 | 0.0039 | 0.0058 | 0.0038 |
-| rail split | 1.04 % | 0.63 % | 1.06 % | 0.63 % |
-| NED, early inputs | 0.0195 | 0.0155 | 0.0206 | 0.0163 |
-| Y/Y_N mismatch | 0.93 % | 0.49 % | 0.93 % | 0.49 % |
-| S/S_N mismatch (printed) | 0.19 % | 2.65 % | 0.19 % | 2.65 % |
+| figure | before, typ | three moves, typ | all four, typ | before, slow | all four, slow |
+|---|---|---|---|---|---|
+| NED | 0.0176 | 0.0136 | 0.0129 | 0.0179 | 0.0130 |
+| NSD | 0.0057 | 0.0039 | 0.0036 | 0.0058 | 0.0035 |
+| rail split | 1.04 % | 0.63 % | 0.56 % | 1.06 % | 0.55 % |
+| NED, early inputs | 0.0195 | 0.0155 | 0.0148 | 0.0206 | 0.0156 |
+| Y/Y_N mismatch | 0.93 % | 0.49 % | 0.27 % | 0.93 % | 0.27 % |
+| S/S_N mismatch (printed) | 0.19 % | 2.65 % | 2.64 % | 0.19 % | 2.64 % |
+| CLK to Y / Y_N | 75.6 / 33.2 aF | 46.9 / 33.2 aF | 36.9 / 33.2 aF | same netlist | same netlist |
 
-The before figures are this bench run with `--corner` on the layout of the previous commit, extracted by `signoff extract`; the after figures are signoff's. The split stays over the plan's 0.5 % and NED over the 0.01 margin the energy issue asks for. On the changed layout, a what-if probe (late runs at typ on copies of the extracted netlist, each with one kind of coupling made equal on both rails; not kept in the flow) moved the split from 0.63 % by 0.14 % (CLK, 46.9 against 33.2 aF), 0.13 % (VDD and VSS, 559 against 530 aF), 0.13 % (S and S_N, 90 against 142 aF on Y_N) and 0.06 % (DA, 21 aF on Y and none on Y_N); with all four made equal it was 0.16 %, the rest being device asymmetry such as S's larger drain area (0.71 against 0.53 um2). Two more tries were dropped: a dummy CLK poly beside Y_N raised CLK to Y as well (62.7 against 37.7 aF), and a Metal2 jog that took S_N from under Y_N's pin bar brought the sense couplings to 85 against 115 aF but Y/Y_N to 2.1 %, over the spec row. The split stays open on signoff/pending (plan:layout:rail_split_xor2n).
+The before figures are this bench run with `--corner` on the layout of the previous commit, extracted by `signoff extract`; the three-move figures are signoff's run on the commit that made them; the last two columns are signoff's run on this change. The CLK coupling was traced by cutting the CLK poly and Metal1 into pieces in copies of the GDS and extracting them with Magic alone (a probe, not kept): the piece holding the pin bar, its pad and the poly drop to the CLK line carried 10 aF to Y and under 3 aF to Y_N.
+
+The split stays over the plan's 0.5 % and NED over the 0.01 margin the energy issue asks for. On the three-move layout, a what-if probe (late runs at typ on copies of the extracted netlist, each with one kind of coupling made equal on both rails; not kept in the flow) moved the split from 0.63 % by 0.14 % (CLK), 0.13 % (VDD and VSS, then 559 against 530 aF), 0.13 % (S and S_N, 90 against 142 aF on Y_N) and 0.06 % (DA, 21 aF on Y and none on Y_N); with all four made equal it was 0.16 %, the rest being device asymmetry such as S's larger drain area (0.71 against 0.53 um2). The fourth move took most of the CLK part; Y still couples more to VDD and VSS together (601 against 564 aF) and Y_N more to S and S_N (142 against 90 aF). Two more tries were dropped: a dummy CLK poly beside Y_N raised CLK to Y as well (62.7 against 37.7 aF), and a Metal2 jog that took S_N from under Y_N's pin bar brought the sense couplings to 85 against 115 aF but Y/Y_N to 2.1 %, over the spec row. The split stays open on signoff/pending (plan:layout:rail_split_xor2n).
 
 ## Cross-checks
 
@@ -84,22 +88,22 @@ The before figures are this bench run with `--corner` on the layout of the previ
 | comparison | measured | expected | limit |
 |---|---|---|---|
 | 5 fF on both rails, mean energy added | 7.38 fJ | 5 fF x VDD^2 = 7.20 fJ (+2.5 %) | 10 % |
-| 10 fF on Y, cycles in which Y falls | 15.23 fJ | 14.40 fJ (+5.8 %) | 10 % |
-| 10 fF on Y, cycles in which Y_N falls | 31.66 fJ | 31.67 fJ before (-0.0 %) | 1 % |
+| 10 fF on Y, cycles in which Y falls | 15.22 fJ | 14.40 fJ (+5.7 %) | 10 % |
+| 10 fF on Y, cycles in which Y_N falls | 31.72 fJ | 31.73 fJ before (-0.0 %) | 1 % |
 | S lengthened 2 um in Metal2 in open space, capacitance to substrate | 143.9 aF | 0.4 um2 x 18.18 aF/um2 + 4 um x 34.798 aF/um = 146.5 aF (-1.8 %) | 10 % |
 | the same, the net's whole capacitance | 150.2 aF | 2 um x (0.2 um x 18.18 + 2 x 34.798) aF/um = 146.5 aF (+2.5 %) | 10 % |
 
 The per-area and per-length values are read from the kit's Magic extraction rules (ihp-sg13g2-extract.tech, `defaultareacap` and `defaultperimeter` of metal2). The copy is written with klayout.db from build/gds and extracted by `signoff extract` in a project of its own under build/energy_crosscheck. The loaded rail costs 1.06 times C VDD^2 rather than 1: the loaded rail falls later and the other one dips further before the decision.
 
-One more hand check of the energy level: the Liberty's internal energy of CLK to Y (16.57 fJ typ, 13.00 fJ slow, held state, 4.8 ns cycle) plus four sg13g2_inv_1 inputs from the kit's Liberty (2.87 and 2.70 fF each) times VDD squared gives 33.1 fJ (typ) and 25.6 fJ (slow), against the bench's means of 31.8 and 25.1 fJ (-4.0 % and -2.1 %).
+One more hand check of the energy level: the Liberty's internal energy of CLK to Y (16.60 fJ typ, 13.02 fJ slow, held state, 4.8 ns cycle) plus four sg13g2_inv_1 inputs from the kit's Liberty (2.87 and 2.70 fF each) times VDD squared gives 33.1 fJ (typ) and 25.6 fJ (slow), against the bench's means of 31.8 and 25.1 fJ (-3.9 % and -2.0 %).
 
 ## Faults
 
 | fault | patch | caught by | seen in the signoff run |
 |---|---|---|---|
-| xor_load: eight inverter inputs on Y, four on Y_N | tests/faults/xor_load.patch | spec:ned_xor2n | NED 0.378 (typ) and 0.369 (slow) |
+| xor_load: eight inverter inputs on Y, four on Y_N | tests/faults/xor_load.patch | spec:ned_xor2n | NED 0.377 (typ) and 0.368 (slow) |
 | xor_swap: A and A_N swapped in the XOR's schematic and layout | tests/faults/xor_swap.patch | logic | Y wrong in 12 of 58 steps at typ |
 
 ## Run time
 
-In that signoff run on eight cores the spec check (three benches at two corners) took 96 s and the faults 87 s. One late or early run of the XOR bench takes about 45 s on one thread.
+In that signoff run on eight cores the spec check (three benches at two corners) took 93 s and the faults 73 s; one ngspice run of a bench took 24 to 74 s (the bench prints its own), with other runs sharing the cores.

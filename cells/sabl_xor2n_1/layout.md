@@ -15,16 +15,17 @@ Our klayout.db generator draws this cell from sabl_xor2n_1.cdl and sabl_xor2n_1.
 - CLK reaches the foot and both precharge devices through one GatPoly line above the PMOS, at y = 3.42 to 3.55 um.
 - MN2 is 0.30 um wide, not the 0.15 um the sizing preferred: a contact and its Activ enclosure need 0.30 um, and the generator draws no dog-bone.
 - MN2's gate reaches VDD through a pad at 3.08 um, between the PMOS islands and clear of Y's pin bar.
-- The energy bench moved three things (doc/energy.md): the CLK pin bar, which ended 0.26 um from Y's drain wire, is shorter and further left; S_N climbs to its Metal2 at MN2's column 32 instead of beside Y_N's drain wire at column 34, so its Metal2 is two columns shorter than S's; and the VDD pad above. The rail split went from 1.04 to 0.63 %.
+- The VDD drops at columns 24 and 38 reach down to 2.3 um, below their PMOS contacts, so that Y's and Y_N's drain wires each face a VDD wire at the same distance and Y's no longer faces the CLK pin bar's end.
+- Balancing by energy moved four things (doc/energy.md): the CLK pin bar, which ended 0.26 um from Y's drain wire, is shorter and further left; S_N climbs to its Metal2 at MN2's column 32 instead of beside Y_N's drain wire at column 34, so its Metal2 is two columns shorter than S's; and the VDD pad and VDD drops above. The rail split went from 1.04 to 0.56 % at typical.
 
 Extracted wiring: `make signoff` writes the netlist of signoff's pex check to build/signoff/sabl/netlists/sabl_xor2n_1.spice, and `python -m sabl.wiring build/signoff/sabl/netlists/sabl_xor2n_1.spice Y:Y_N S:S_N A:A_N B:B_N DA:DA_N` sums every capacitor on each net and prints the mismatch |C1 - C2| / max(C1, C2).
 
 | pair | first | second | mismatch |
 |---|---|---|---|
-| Y / Y_N | 1.098 fF | 1.093 fF | 0.49 % |
-| S / S_N | 2.627 fF | 2.558 fF | 2.65 % |
-| A / A_N | 0.768 fF | 0.769 fF | 0.20 % |
+| Y / Y_N | 1.131 fF | 1.128 fF | 0.27 % |
+| S / S_N | 2.627 fF | 2.558 fF | 2.64 % |
+| A / A_N | 0.768 fF | 0.769 fF | 0.17 % |
 | B / B_N | 1.044 fF | 1.095 fF | 4.67 % |
 | DA / DA_N | 1.387 fF | 0.725 fF | 47.72 % |
 
-These are wiring only, without the devices' own capacitance. The energy bench judges the specification's 2 % row on the output pair (met at 0.49 %) and prints S/S_N and DA/DA_N beside it.
+These are wiring only, without the devices' own capacitance. The energy bench judges the specification's 2 % row on the output pair (met at 0.27 %) and prints S/S_N and DA/DA_N beside it.
