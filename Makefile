@@ -37,7 +37,8 @@ lef: layouts
 # Liberty comes from the netlists that signoff extract writes, as signoff's own runs use them.
 # The Verilog models take their specify delays from the committed typical Liberty, so after
 # make lib run make views.
-# The energy bench loads each output with kit inverters, extracted here beside our cells.
+# The energy cross-checks and python -m sabl.energy --corner load each output with kit inverters,
+# extracted here beside our cells; under signoff the benches get theirs from signoff.
 extract: layouts
 	$(call timed,extract,signoff extract signoff/sabl.toml && signoff extract signoff/sabl.toml sg13g2_inv_1)
 

@@ -76,9 +76,10 @@ Cases
      - One batched ngspice run per cell and corner; measured step times replace the
        budget table.
      - the step times that ``make check`` prints in .ci/run; one whole .ci/run on a fresh
-       clone held to two cores with taskset took 5 min 58 s with the first two cells
-       characterised at two corners (characterise 294 s, signoff 36 s, install 11 s,
-       crosscheck 9 s)
+       clone held to two cores with taskset, with the first two cells characterised at two
+       corners and the energy benches and their faults in signoff, spent 917 s in make
+       check (characterise 348 s, signoff 426 s, energy crosscheck 109 s, crosscheck 12 s,
+       install 11 s, tests 6 s)
      - timings built; the budget table is replaced as characterisation and the block land
    * - 7
      - Swapping both input pairs of the XOR leaves its function unchanged, so the fault

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 from sabl import energy, wiring
 from sabl.characterise import function, measure
 from sabl.characterise.__main__ import corners
@@ -103,7 +105,6 @@ def kit_values(path, layer=WIRE_LAYER_NAME):
 
 
 def lengthen(source, target, cell=CELL):
-    import klayout.db as db
     layout = db.Layout()
     layout.read(str(source))
     top = layout.cell(cell)

@@ -4,6 +4,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import numpy
 import pytest
 
@@ -323,7 +324,6 @@ def test_the_kits_metal2_values():
 
 @pytest.mark.parametrize("added, passed", [(161.2, False), (160.9, True), (131.8, False), (132.0, True)])
 def test_lengthened_wire_limit(tmp_path, added, passed):
-    import klayout.db as db
     original, lengthened = tmp_path / "original.spice", tmp_path / "lengthened.spice"
     original.write_text(".subckt c S VSS Y\nCw0 S VSS 100e-18\nCw1 S Y 50e-18\n.ends\n")
     lengthened.write_text(f".subckt c S VSS Y\nCw0 S VSS {100 + added}e-18\nCw1 S Y 50e-18\n.ends\n")
@@ -334,11 +334,34 @@ def test_lengthened_wire_limit(tmp_path, added, passed):
 
 
 def test_a_missing_capacitor_to_substrate_fails(tmp_path):
-    import klayout.db as db
     netlist = tmp_path / "n.spice"
     netlist.write_text(".subckt c S Y\nCw1 S Y 50e-18\n.ends\n")
     with pytest.raises(energy_crosscheck.CrosscheckError, match="vss"):
         energy_crosscheck.wire_comparisons(netlist, netlist, db.DBox(0, 0, 2, 0.2), 18.18, 34.798)
+
+
+def wire_layout(path, centres):
+    layout = db.Layout()
+    top = layout.create_cell(energy_crosscheck.CELL)
+    layer = layout.layer(*energy_crosscheck.WIRE_LAYER)
+    for centre in centres:
+        top.shapes(layer).insert(db.DBox(0.29, centre - 0.1, 8.23, centre + 0.1))
+    layout.write(str(path))
+    return path
+
+
+def test_the_copy_carries_the_wire_two_microns_further(tmp_path):
+    added = energy_crosscheck.lengthen(wire_layout(tmp_path / "a.gds", [0.63, 1.04]), tmp_path / "b.gds")
+    assert (added.left, added.right, added.bottom, added.top) == pytest.approx((-1.71, 0.29, 0.53, 0.73))
+    copy = db.Layout()
+    copy.read(str(tmp_path / "b.gds"))
+    assert copy.top_cell().shapes(copy.layer(*energy_crosscheck.WIRE_LAYER)).size() == 3
+
+
+@pytest.mark.parametrize("centres", [[], [0.63, 0.63]], ids=["none", "two"])
+def test_the_copy_needs_exactly_one_wire(tmp_path, centres):
+    with pytest.raises(energy_crosscheck.CrosscheckError, match="one expected"):
+        energy_crosscheck.lengthen(wire_layout(tmp_path / "a.gds", centres), tmp_path / "b.gds")
 
 
 # FAULTS

@@ -4,7 +4,7 @@
 
 ## The bench
 
-Each run clocks the cell for 68 cycles of a de Bruijn sequence over its input alphabet: four warm-up cycles (the sequence's last symbols), the 64 counted cycles, and the first symbol again so that the last window also sees the next value arrive in the early run. Two inputs give B(4,3), one input B(2,6), three B(8,2). Every window of three (two inputs) occurs once among the counted cycles.
+Each run clocks the cell for 68 cycles of a de Bruijn sequence over its input alphabet: four warm-up cycles (the sequence's last symbols) and the 64 counted cycles. The sequence's first symbol follows them, so that in the early run the last window also sees the next value arrive. Two inputs give B(4,3), one input B(2,6), three B(8,2). Every window of three (two inputs) occurs once among the counted cycles.
 
 | item | value |
 |---|---|
@@ -54,6 +54,7 @@ Printed beside the output pair of sabl_xor2n_1, not judged: S/S_N 2.64 %, DA/DA_
 
 - The XOR spends 1.65 times the kit cell's mean at typical (31.8 against 19.3 fJ) and its spread is 0.41 fJ against 32.7 fJ.
 - The buffer's early run is no block condition for it: an RO input that falls before CLK puts the next value's output edge into the window of the cycle before, so each window holds the return of one value and the arrival of the next. Its spread there follows whether the two use the same rail.
+- Only the cell's own VDD is counted, as the plan and the paper count it. Charge that the cell draws through CLK and its input pins comes from the ideal clock source and the drivers' supply, and the bench does not measure whether that part follows the data; in a block all of it reaches the same supply.
 - The kit cell gives negative cycles with early inputs (charge pushed back into VDD), as the trial runs behind the plan found; NED above 1 follows.
 
 ## Balancing the XOR by energy
@@ -106,4 +107,4 @@ One more hand check of the energy level: the Liberty's internal energy of CLK to
 
 ## Run time
 
-In that signoff run on eight cores the spec check (three benches at two corners) took 93 s and the faults 73 s; one ngspice run of a bench took 24 to 74 s (the bench prints its own), with other runs sharing the cores.
+In that signoff run on eight cores the spec check (three benches at two corners) took 93 s and the faults 73 s; one ngspice run of a bench took 24 to 74 s (the bench prints its own), with other runs sharing the cores. In a fresh-clone .ci/run held to two cores, spec took 261 s and faults 157 s of signoff's 426 s, and `make energy-crosscheck` 109 s.
