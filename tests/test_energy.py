@@ -56,6 +56,24 @@ def test_energy_figures_by_hand(energies):
     assert figures["nsd"] == pytest.approx(numpy.std([30.0, 29.7, 30.3]) / 30.0)
 
 
+@pytest.mark.parametrize("least, over", [(97.99, True), (98.01, False)])
+def test_ned_just_past_the_spec_limit(least, over):
+    # the spec row's 0.02, judged by signoff on the printed figure
+    assert (energy.energy_figures([100.0, least, 99.0])["ned"] > 0.02) is over
+
+
+@pytest.mark.parametrize("spread, over", [(0.5001, True), (0.4999, False)])
+def test_nsd_just_past_the_stretch_limit(spread, over):
+    # two values at mean +- spread have a population deviation of spread
+    assert (energy.energy_figures([100.0 - spread, 100.0 + spread])["nsd"] > 0.005) is over
+
+
+@pytest.mark.parametrize("dearer, over", [(100.5026, True), (100.5024, False)])
+def test_rail_split_just_past_the_plans_half_percent(dearer, over):
+    _, _, split = energy.rail_split([dearer, 100.0], ["Y", "Y_N"], ("Y", "Y_N"))
+    assert (split > 0.5) is over
+
+
 def test_negative_cycles_as_the_kit_cell_gives_them():
     figures = energy.energy_figures([-2.0, 10.0, 20.0])
     assert figures["ned"] == pytest.approx(22.0 / 20.0)
@@ -182,6 +200,7 @@ def test_a_run_that_stops_early_fails(tmp_path):
         energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
 
 
+@pytest.mark.filterwarnings("ignore:loadtxt")
 @pytest.mark.parametrize("text", ["", "time i(vvdut)\n0 1\nnot a number\n"])
 def test_empty_or_garbled_simulator_output_fails(tmp_path, text):
     bench = energy.setup("sabl_xor2n_1")
