@@ -3,7 +3,6 @@ import os
 import re
 import statistics
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -157,10 +156,7 @@ def setup(cell, cells=REPOSITORY / "cells"):
         entry = KIT_CELLS[cell]
         logic = {output: function.Expression(text, entry["inputs"]) for output, text in entry["function"].items()}
         return Setup(cell, "kit", entry["inputs"], entry["outputs"], logic)
-    cell_dir = Path(cells) / cell
-    described = function.load(cell_dir)
-    with open(cell_dir / "function.toml", "rb") as handle:
-        mirrored = tomllib.load(handle).get("mirrored", [])
+    described = function.load(Path(cells) / cell)
     inputs = tuple(port for port in described.data if f"{port}_N" in described.data)
     if sorted(described.data) != sorted(inputs + tuple(f"{port}_N" for port in inputs)):
         raise EnergyError(f"{cell}: every data input must be one rail of a pair")
@@ -168,19 +164,15 @@ def setup(cell, cells=REPOSITORY / "cells"):
     pairs = tuple((port, f"{port}_N") for port in outputs if f"{port}_N" in outputs)
     if not pairs:
         raise EnergyError(f"{cell}: no output pair")
-    for pair in mirrored:
-        if len(pair) != 2:
-            raise EnergyError(f"{cell}: a mirrored entry is two nets, got {pair}")
-    return Setup(cell, described.style, inputs, outputs, dict(described.logic), pairs,
-                 tuple(tuple(pair) for pair in mirrored))
+    return Setup(cell, described.style, inputs, outputs, dict(described.logic), pairs, tuple(described.mirrored))
 
 
 # DECK
 def subckt_ports(text, cell, source):
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.I | re.M)
-    if not match:
-        raise EnergyError(f"{source}: no .subckt {cell}")
-    return match.group(1).split()
+    try:
+        return deck.subckt_ports(text, cell)
+    except ValueError:
+        raise EnergyError(f"{source}: no .subckt {cell}") from None
 
 
 def instance(name, cell, ports, nodes):
@@ -207,11 +199,11 @@ def clock_rise(cycle):
     return FIRST_RISE + cycle * PERIOD
 
 
-def source_edges(sequence, name, level_of, early):
-    """Edges of one ideal rail: RZ into a driver gate when late, RO into the first cell when early."""
+def source_edges(levels, early):
+    """Edges of one ideal rail from its level in each cycle: RZ into a driver gate when late, RO into
+    the first cell when early."""
     edges = []
-    for cycle, levels in enumerate(sequence):
-        high = level_of(levels[name])
+    for cycle, high in enumerate(levels):
         start = clock_rise(cycle)
         if early:
             if not high:
@@ -243,6 +235,8 @@ def build_deck(bench, sequence, early, vdd, header, netlists, extra=()):
                  f"{PERIOD / 2 - ramp:.6g}n {PERIOD:.6g}n)")
     nodes = {"VDD": SUPPLY, "VSS": "0", "CLK": "clk"}
     for name in bench.inputs:
+        value = [levels[name] for levels in sequence]
+        inverse = [1 - level for level in value]
         rz_input = bench.kind != "static"
         true, complement = name.lower(), f"{name.lower()}_n"
         nodes[name] = true
@@ -251,26 +245,22 @@ def build_deck(bench, sequence, early, vdd, header, netlists, extra=()):
         ro_true, ro_complement = (f"ro_{true}", f"ro_{complement}") if rz_input else (true, complement)
         if early:
             # an RO pair: the rail opposite to the value falls
-            lines.append(source(f"{name}_ro", ro_true, source_edges(sequence, name, lambda v: v, True), 1, vdd))
-            lines.append(source(f"{name}_ro_n", ro_complement,
-                                source_edges(sequence, name, lambda v: 1 - v, True), 1, vdd))
+            lines.append(source(f"{name}_ro", ro_true, source_edges(value, True), 1, vdd))
+            lines.append(source(f"{name}_ro_n", ro_complement, source_edges(inverse, True), 1, vdd))
         else:
             # a driver XOR with B held at 0 passes A to its RO outputs
             gate_nodes = {"A": f"rz_{true}", "A_N": f"rz_{complement}", "B": "0", "B_N": "rz_zero",
                           "CLK": "clk", "Y": ro_true, "Y_N": ro_complement, "VDD": AUXILIARY, "VSS": "0"}
-            lines.append(source(f"{name}_rz", f"rz_{true}", source_edges(sequence, name, lambda v: v, False), 0, vdd))
-            lines.append(source(f"{name}_rz_n", f"rz_{complement}",
-                                source_edges(sequence, name, lambda v: 1 - v, False), 0, vdd))
+            lines.append(source(f"{name}_rz", f"rz_{true}", source_edges(value, False), 0, vdd))
+            lines.append(source(f"{name}_rz_n", f"rz_{complement}", source_edges(inverse, False), 0, vdd))
             lines.append(instance(f"gate_{name}", DRIVER_GATE, ports[DRIVER_GATE], gate_nodes))
         if rz_input:
             buffer_nodes = {"A": ro_true, "A_N": ro_complement, "Y": true, "Y_N": complement,
                             "VDD": AUXILIARY, "VSS": "0"}
             lines.append(instance(f"buffer_{name}", DRIVER_BUFFER, ports[DRIVER_BUFFER], buffer_nodes))
     if not early:
-        lines.append(source("zero_rz", "rz_zero", [edge for cycle in range(len(sequence))
-                                                   for edge in ((clock_rise(cycle) + SOURCE_RISE, 1, SOURCE_SLEW),
-                                                                (clock_rise(cycle) + SOURCE_RETURN, 0, SOURCE_SLEW))],
-                            0, vdd))
+        # B_N of the driver XORs: the RZ rail of a 0 rises in every cycle
+        lines.append(source("zero_rz", "rz_zero", source_edges([1] * len(sequence), False), 0, vdd))
     for output in bench.outputs:
         nodes[output] = output.lower()
         for index in range(LOAD_GATES):
@@ -406,9 +396,8 @@ def corner_header(corner, path):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise EnergyError("PDK_ROOT is not set")
-    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* {corner['name']}\n.lib {models} mos_{corner['process']}\n.temp {corner['temp']}\n"
+    path.write_text(f"* {corner['name']}\n{deck.model_line(corner, pdk_root)}\n.temp {corner['temp']}\n"
                     f".param vdd={corner['vdd']}\n")
     return path
 

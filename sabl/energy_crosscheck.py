@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from sabl import energy, wiring
+from sabl.crosscheck import within_fraction
 from sabl.characterise import function, measure
 from sabl.characterise.__main__ import corners
 
@@ -42,12 +43,8 @@ class CrosscheckError(Exception):
     pass
 
 
-def within(figure, expected, limit):
-    return abs(figure - expected) <= limit * abs(expected)
-
-
 def comparison(name, figure, expected, limit, unit):
-    verdict = "pass" if within(figure, expected, limit) else "FAIL"
+    verdict = "pass" if within_fraction(figure, expected, limit) else "FAIL"
     error = 100 * (figure - expected) / expected
     return verdict == "pass", (f"{verdict}  {name}: {figure:.4g} {unit} against {expected:.4g} {unit} "
                                f"({error:+.1f} %, limit {100 * limit:g} %)")

@@ -72,6 +72,7 @@ def test_signoff_legal_keys_equal_the_function_files():
     ({"legal": "!(A & & A_N)"}, "cannot read"),
     ({"legal": "A $ B"}, "cannot read"),
     ({"branches": {"Y": "A & B"}}, "logic is given for Y"),
+    ({"mirrored": [["S", "S_N"], ["DA"]]}, "a mirrored entry is two nets"),
 ])
 def test_function_refusals(changes, message):
     with pytest.raises(FunctionError, match=message):

@@ -278,6 +278,10 @@ def test_outside_signoff_the_bench_needs_a_corner(monkeypatch, capsys):
     assert "--corner" in capsys.readouterr().err
 
 
+def test_mirrored_pairs_come_from_the_function_file():
+    assert energy.setup("sabl_xor2n_1").mirrored == (("S", "S_N"), ("DA", "DA_N"))
+
+
 def test_the_kit_cell_takes_single_rails():
     bench = energy.setup("sg13g2_xor2_1")
     assert bench.kind == "kit" and bench.inputs == ("A", "B") and not bench.pairs

@@ -67,11 +67,15 @@ def subckt_ports(netlist_text, cell):
     return match.group(1).split()
 
 
-def header(cell, corner, netlist, pdk_root):
+def model_line(corner, pdk_root):
     models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    return f".lib {models} mos_{corner['process']}"
+
+
+def header(cell, corner, netlist, pdk_root):
     return [
         f"* {cell} characterisation at {corner['name']}, written by python -m sabl.characterise",
-        f".lib {models} mos_{corner['process']}",
+        model_line(corner, pdk_root),
         f".include {netlist}",
         f".temp {corner['temp']}",
         ".option method=gear reltol=1e-4",

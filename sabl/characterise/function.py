@@ -93,6 +93,10 @@ class CellFunction:
             raise FunctionError(f"{cell}: no legal expression")
         self.legal_text = description["legal"]
         self.legal = Expression(self.legal_text, self.data)
+        self.mirrored = [tuple(pair) for pair in description.get("mirrored", [])]
+        for pair in self.mirrored:
+            if len(pair) != 2:
+                raise FunctionError(f"{cell}: a mirrored entry is two nets, got {list(pair)}")
 
     # LIBERTY FUNCTIONS
     def liberty_function(self, output):
