@@ -139,6 +139,16 @@ def delay_text(entry):
     return f"{value:.4f}"
 
 
+def rail_pairs(cell_function):
+    """Output pairs (NAME, NAME_N); each pair has its own sense amplifier and decides on its own."""
+    outputs = cell_function.outputs
+    pairs = [(output, f"{output}_N") for output in outputs if f"{output}_N" in outputs]
+    unpaired = set(outputs) - {output for pair in pairs for output in pair}
+    if unpaired:
+        raise VerilogError(f"{cell_function.cell}: output {', '.join(sorted(unpaired))} has no partner rail")
+    return pairs
+
+
 def module_text(cell_function, delays, liberty_name):
     cell = cell_function.cell
     ports = cell_function.inputs + cell_function.outputs
@@ -153,18 +163,27 @@ def module_text(cell_function, delays, liberty_name):
         "",
     ]
     if cell_function.style == "n-type":
-        rails = [f"{output.lower()}_rail" for output in cell_function.outputs]
-        lines += [f"  reg {', '.join(rails)};", "",
-                  "  // PRECHARGE, THEN ONE RAIL FALLS ONCE ITS BRANCH CONDUCTS",
+        clock = cell_function.clock
+        rails = {output: f"{output.lower()}_rail" for output in cell_function.outputs}
+        branches = {output: verilog_expression(cell_function.texts[output]) for output in cell_function.outputs}
+        lines += [f"  reg {', '.join(rails.values())};", "",
+                  "  // PRECHARGE, THEN EACH PAIR DECIDES ONCE",
+                  "  // While its branch or the clock is unknown, a rail that may fall goes to x rather than",
+                  "  // holding the spacer, so that an unset input shows downstream.",
                   "  always @* begin",
-                  f"    if (!{cell_function.clock}) begin"]
-        lines += [f"      {rail} = 1'b1;" for rail in rails]
-        lines += [f"    end else if ({' && '.join(rails)}) begin"]
-        for number, (output, rail) in enumerate(zip(cell_function.outputs, rails)):
-            keyword = "if" if number == 0 else "else if"
-            lines.append(f"      {keyword} ({verilog_expression(cell_function.texts[output])}) {rail} = 1'b0;")
+                  f"    if ({clock} === 1'b0) begin"]
+        lines += [f"      {rail} = 1'b1;" for rail in rails.values()]
+        lines.append(f"    end else if ({clock} === 1'b1) begin")
+        for pair in rail_pairs(cell_function):
+            spacer = " && ".join(f"{rails[output]} === 1'b1" for output in pair)
+            lines.append(f"      if ({spacer}) begin")
+            lines += [f"        {rails[output]} = ~({branches[output]});" for output in pair]
+            lines.append("      end")
+        lines.append("    end else begin")
+        lines += [f"      if ({rail} !== 1'b1 || ({branches[output]}) !== 1'b0) {rail} = 1'bx;"
+                  for output, rail in rails.items()]
         lines += ["    end", "  end", ""]
-        lines += [f"  assign {output} = {rail};" for output, rail in zip(cell_function.outputs, rails)]
+        lines += [f"  assign {output} = {rail};" for output, rail in rails.items()]
     else:
         lines += [f"  assign {output} = {verilog_expression(cell_function.texts[output])};"
                   for output in cell_function.outputs]

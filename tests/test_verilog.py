@@ -1,6 +1,9 @@
+import itertools
 import re
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,6 +15,8 @@ from sabl.verilog import VerilogError
 ROOT = Path(__file__).resolve().parents[1]
 TYPICAL = ROOT / "lib" / "sabl_typ_1p20V_25C.lib"
 CELLS = ("sabl_buf_1", "sabl_xor2n_1")
+SEQUENCES = ROOT / "tests" / "cases" / "verilog_xor2n_sequences.toml"
+STEP_NS = 2
 
 
 @pytest.fixture(scope="module")
@@ -115,3 +120,226 @@ def test_specify_tolerance_is_half_a_written_digit(library, shift, fails):
     entry = verilog.liberty_delays(library, "sabl_buf_1")[("A", "Y_N")]["rise"]
     planted = text[:match.start(1)] + f"{entry + shift:.5f}" + text[match.end(1):]
     assert bool(verilog.specify_mismatches(planted, library, "sabl_buf_1")) == fails
+
+
+# SIMULATION IN ICARUS
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH; the model tests need Icarus Verilog")
+    return path
+
+
+def simulate(folder, models, inputs, outputs, instances, steps):
+    """Each step sets the inputs it names; every output is read STEP_NS later as 0, 1, x or z."""
+    lines = ["`timescale 1ns / 1ps", "module bench;", f"  reg {', '.join(inputs)};",
+             f"  wire {', '.join(outputs)};", *instances, "  initial begin"]
+    for number, step in enumerate(steps):
+        lines += [f"    {port} = 1'b{level};" for port, level in step.items()]
+        lines.append(f'    #{STEP_NS} $display("step {number}{" %b" * len(outputs)}", {", ".join(outputs)});')
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    (folder / "models.v").write_text("".join(models))
+    (folder / "bench.v").write_text("\n".join(lines))
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(folder / "bench.vvp"),
+                               str(folder / "models.v"), str(folder / "bench.v")], capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(folder / "bench.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    rows = [line.split() for line in run.stdout.splitlines() if line.startswith("step ")]
+    assert [int(row[1]) for row in rows] == list(range(len(steps))), run.stdout
+    return [dict(zip(outputs, row[2:])) for row in rows]
+
+
+def written(library, cell):
+    cell_function = function.load(ROOT / "cells" / cell)
+    return cell_function, verilog.module_text(cell_function, verilog.liberty_delays(library, cell),
+                                              verilog.SOURCE_LIBERTY)
+
+
+def simulate_cell(folder, cell_function, text, steps):
+    ports = ", ".join(f".{port}({port})" for port in cell_function.inputs + cell_function.outputs)
+    return simulate(folder, [text], cell_function.inputs, cell_function.outputs,
+                    [f"  {cell_function.cell} model ({ports});"], steps)
+
+
+def settled(logic, state):
+    """0 or 1 where every setting of the unknown inputs gives that level, else x."""
+    unknown = [port for port, level in state.items() if level not in "01"]
+    found = set()
+    for levels in itertools.product("01", repeat=len(unknown)):
+        known = dict(state, **dict(zip(unknown, levels)))
+        found.add(int(logic({port: int(level) for port, level in known.items()})))
+    return str(found.pop()) if len(found) == 1 else "x"
+
+
+def evaluated_rail(branch_level):
+    return {"1": "0", "0": "1"}.get(branch_level, "x")
+
+
+def text_state(state):
+    return {port: str(level) for port, level in state.items()}
+
+
+def complete_states(cell_function):
+    return [text_state(state) for state in cell_function.legal_states() if cell_function.complete(state)]
+
+
+@pytest.fixture(scope="module")
+def xor(library):
+    return written(library, "sabl_xor2n_1")
+
+
+def spacer(cell_function):
+    return dict({port: "0" for port in cell_function.data}, **{cell_function.clock: "0"})
+
+
+# N-TYPE MODEL
+def sequences():
+    with open(SEQUENCES, "rb") as handle:
+        return tomllib.load(handle)["sequence"]
+
+
+def pairs(text):
+    return dict(item.split("=") for item in text.split())
+
+
+@pytest.mark.parametrize("sequence", sequences(), ids=lambda sequence: sequence["name"])
+def test_xor_hand_worked_sequence(tmp_path, xor, sequence):
+    cell_function, text = xor
+    steps = [pairs(step["set"]) for step in sequence["steps"]]
+    expected = [pairs(step["expect"]) for step in sequence["steps"]]
+    assert simulate_cell(tmp_path, cell_function, text, steps) == expected
+
+
+def unknown_rail_cases():
+    cell_function = function.load(ROOT / "cells" / "sabl_xor2n_1")
+    for state in complete_states(cell_function):
+        for port in cell_function.data:
+            name = " ".join(f"{other}={level}" for other, level in state.items() if other != port)
+            yield pytest.param(port, state, id=f"{port}=x {name}")
+
+
+@pytest.mark.parametrize("order", ["inputs after CLK", "inputs before CLK"])
+@pytest.mark.parametrize("port, state", unknown_rail_cases())
+def test_xor_rail_whose_branch_may_conduct_goes_to_x(tmp_path, xor, port, state, order):
+    cell_function, text = xor
+    vector = dict(state, **{port: "x"})
+    clock = cell_function.clock
+    if order == "inputs after CLK":
+        steps = [spacer(cell_function), {clock: "1"}, vector]
+    else:
+        steps = [spacer(cell_function), vector, {clock: "1"}]
+    expected = {output: evaluated_rail(settled(cell_function.logic[output], vector))
+                for output in cell_function.outputs}
+    assert "x" in expected.values()
+    assert simulate_cell(tmp_path, cell_function, text, steps)[-1] == expected
+
+
+def unknown_clock_cases():
+    cell_function = function.load(ROOT / "cells" / "sabl_xor2n_1")
+    for state in complete_states(cell_function):
+        name = " ".join(f"{port}={level}" for port, level in state.items())
+        yield pytest.param(None, state, id=f"CLK=x {name}")
+        for port in cell_function.data:
+            yield pytest.param(port, state, id=f"CLK=x {port}=x {name}")
+
+
+@pytest.mark.parametrize("port, state", unknown_clock_cases())
+def test_xor_unknown_clock_keeps_only_a_rail_that_cannot_fall(tmp_path, xor, port, state):
+    cell_function, text = xor
+    vector = dict(state, **({port: "x"} if port else {}))
+    steps = [spacer(cell_function), vector, {cell_function.clock: "x"}]
+    expected = {output: "1" if settled(cell_function.logic[output], vector) == "0" else "x"
+                for output in cell_function.outputs}
+    assert "x" in expected.values()
+    assert simulate_cell(tmp_path, cell_function, text, steps)[-1] == expected
+
+
+def legal_cases():
+    cell_function = function.load(ROOT / "cells" / "sabl_xor2n_1")
+    for state in cell_function.legal_states():
+        yield pytest.param(text_state(state), id=" ".join(f"{port}={level}" for port, level in state.items()))
+
+
+@pytest.mark.parametrize("order", ["inputs after CLK", "inputs before CLK"])
+@pytest.mark.parametrize("state", legal_cases())
+def test_xor_legal_input_evaluates_and_precharges_as_the_function(tmp_path, xor, state, order):
+    cell_function, text = xor
+    clock = cell_function.clock
+    if order == "inputs after CLK":
+        steps = [spacer(cell_function), {clock: "1"}, state, {clock: "0"}]
+    else:
+        steps = [spacer(cell_function), state, {clock: "1"}, {clock: "0"}]
+    levels = {output: str(cell_function.level(output, {port: int(level) for port, level in state.items()}))
+              for output in cell_function.outputs}
+    precharged = {output: "1" for output in cell_function.outputs}
+    assert simulate_cell(tmp_path, cell_function, text, steps)[-2:] == [levels, precharged]
+
+
+@pytest.mark.parametrize("state", complete_states(function.load(ROOT / "cells" / "sabl_xor2n_1")),
+                         ids=lambda state: " ".join(f"{port}={level}" for port, level in state.items()))
+def test_xor_decision_holds_until_precharge(tmp_path, xor, state):
+    cell_function, text = xor
+    clock = cell_function.clock
+    others = [text_state(other) for other in cell_function.legal_states() if text_state(other) != state]
+    steps = [spacer(cell_function), dict(state, **{clock: "1"}), *others, {clock: "0"}]
+    decided = {output: str(cell_function.level(output, {port: int(level) for port, level in state.items()}))
+               for output in cell_function.outputs}
+    results = simulate_cell(tmp_path, cell_function, text, steps)
+    assert sorted(decided.values()) == ["0", "1"]
+    assert results[1:-1] == [decided] * (len(others) + 1)
+    assert results[-1] == {output: "1" for output in cell_function.outputs}
+
+
+def test_each_output_pair_decides_on_its_own(tmp_path):
+    ports = {"A": "I", "A_N": "I", "B": "I", "B_N": "I", "CLK": "I", "G": "O", "G_N": "O", "P": "O", "P_N": "O"}
+    cell_function = function.CellFunction("two_pairs", ports, {
+        "style": "n-type", "clock": "CLK", "legal": "!(A & A_N) & !(B & B_N)",
+        "branches": {"G": "A & B", "G_N": "A_N | B_N", "P": "(A & B_N) | (A_N & B)", "P_N": "(A & B) | (A_N & B_N)"}})
+    steps = [{"CLK": "0", "A": "0", "A_N": "0", "B": "0", "B_N": "0"}, {"CLK": "1", "A_N": "1"}, {"B": "1"}]
+    results = simulate_cell(tmp_path, cell_function, verilog.module_text(cell_function, {}, "a library"), steps)
+    assert results[1:] == [{"G": "1", "G_N": "0", "P": "1", "P_N": "1"},
+                           {"G": "1", "G_N": "0", "P": "0", "P_N": "1"}]
+
+
+def test_an_output_without_its_partner_rail_is_refused():
+    ports = {"A": "I", "A_N": "I", "CLK": "I", "Y": "O", "Z_N": "O"}
+    cell_function = function.CellFunction("unpaired", ports, {
+        "style": "n-type", "clock": "CLK", "legal": "!(A & A_N)", "branches": {"Y": "A", "Z_N": "A_N"}})
+    with pytest.raises(VerilogError, match="Y, Z_N has no partner"):
+        verilog.module_text(cell_function, {}, "a library")
+
+
+# STATIC MODEL
+def test_static_cell_stays_continuous_assigns(library):
+    cell_function, text = written(library, "sabl_buf_1")
+    assert "always" not in text and "reg " not in text
+    for output in cell_function.outputs:
+        assert f"  assign {output} = {cell_function.texts[output]};" in text
+
+
+@pytest.mark.parametrize("port, level", [("A", "0"), ("A", "1"), ("A_N", "0"), ("A_N", "1")])
+def test_buffer_passes_x_on_each_input(tmp_path, library, port, level):
+    cell_function, text = written(library, "sabl_buf_1")
+    other, = [name for name in cell_function.inputs if name != port]
+    vector = {port: "x", other: level}
+    expected = {output: settled(cell_function.logic[output], vector) for output in cell_function.outputs}
+    assert sorted(expected.values()) == sorted(["x", str(1 - int(level))])
+    assert simulate_cell(tmp_path, cell_function, text, [{port: "0", other: "0"}, vector])[-1] == expected
+
+
+def test_unset_xor_input_reaches_the_buffer_output(tmp_path, library):
+    models = [written(library, cell)[1] for cell in ("sabl_xor2n_1", "sabl_buf_1")]
+    instances = ["  sabl_xor2n_1 gate (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .CLK(CLK), .Y(Y), .Y_N(Y_N));",
+                 "  sabl_buf_1 buffer (.A(Y), .A_N(Y_N), .Y(Z), .Y_N(Z_N));"]
+    steps = [{"CLK": "0", "A": "0", "A_N": "0", "B": "0", "B_N": "0"}, {"CLK": "1"}, {"A": "x", "B_N": "1"}]
+    results = simulate(tmp_path, models, ["A", "A_N", "B", "B_N", "CLK"], ["Y", "Y_N", "Z", "Z_N"], instances, steps)
+    assert results == [{"Y": "1", "Y_N": "1", "Z": "0", "Z_N": "0"}] * 2 + \
+        [{"Y": "1", "Y_N": "x", "Z": "x", "Z_N": "0"}]
+
+
+def test_missing_iverilog_fails(tmp_path, monkeypatch, library):
+    cell_function, text = written(library, "sabl_buf_1")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="iverilog is not on PATH"):
+        simulate_cell(tmp_path, cell_function, text, [{"A": "0", "A_N": "1"}])

@@ -8,14 +8,21 @@ module sabl_xor2n_1 (A, A_N, B, B_N, CLK, Y, Y_N);
 
   reg y_rail, y_n_rail;
 
-  // PRECHARGE, THEN ONE RAIL FALLS ONCE ITS BRANCH CONDUCTS
+  // PRECHARGE, THEN EACH PAIR DECIDES ONCE
+  // While its branch or the clock is unknown, a rail that may fall goes to x rather than
+  // holding the spacer, so that an unset input shows downstream.
   always @* begin
-    if (!CLK) begin
+    if (CLK === 1'b0) begin
       y_rail = 1'b1;
       y_n_rail = 1'b1;
-    end else if (y_rail && y_n_rail) begin
-      if ((A & B) | (A_N & B_N)) y_rail = 1'b0;
-      else if ((A & B_N) | (A_N & B)) y_n_rail = 1'b0;
+    end else if (CLK === 1'b1) begin
+      if (y_rail === 1'b1 && y_n_rail === 1'b1) begin
+        y_rail = ~((A & B) | (A_N & B_N));
+        y_n_rail = ~((A & B_N) | (A_N & B));
+      end
+    end else begin
+      if (y_rail !== 1'b1 || ((A & B) | (A_N & B_N)) !== 1'b0) y_rail = 1'bx;
+      if (y_n_rail !== 1'b1 || ((A & B_N) | (A_N & B)) !== 1'b0) y_n_rail = 1'bx;
     end
   end
 
