@@ -23,7 +23,8 @@ SUPPLIES = ("VDD", "VSS")
 # LIMITS
 LEAKAGE_LIMIT = 0.10
 CYCLE_LIMIT = 0.15
-HALF_LIMIT = 0.25
+EVALUATION_LIMIT = 0.15
+PRECHARGE_LIMIT = 0.25
 HAND_FACTOR = 1.6
 
 # LEAKAGE RUNS (ns)
@@ -35,6 +36,8 @@ LEAKAGE_END = 60.0
 LEAKAGE_WINDOW = 5.0
 
 # ARC UNDER CHECK (ns, pF)
+# The largest load, because fall_power grows with load and hardly with slew: only there do the entries
+# of a transposed read and of a read one load step off lie beyond the evaluation limit.
 # The Liberty entry is the larger of the two input states that make Y fall, taken from RZ inputs in a
 # sequence of other arcs' cycles. Here one state is held, so this run may sit below the table by as
 # much as the cell's energy depends on the previous cycle.
@@ -42,7 +45,7 @@ ARC_CELL = "sabl_xor2n_1"
 ARC_OUTPUT = "Y"
 ARC_STATE = {"A": 1, "A_N": 0, "B": 1, "B_N": 0}
 ARC_SLEW = 0.05
-ARC_LOAD = 0.0115
+ARC_LOAD = 0.02
 PERIOD = 4.8
 HIGH = 2.4
 FIRST_RISE = 1.0
@@ -220,8 +223,30 @@ def state_levels(when, inputs, where):
     return levels
 
 
-def energy_entry(library, cell, pin, related, kind, slew, load):
-    """One entry of an internal_power table in pJ, at grid indices that must match exactly."""
+SLEW_VARIABLE = "input_transition_time"
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
+@dataclass
+class Table:
+    where: str
+    slews: list
+    loads: list
+    values: list         # values[slew position][load position], pJ
+
+
+@dataclass
+class Entry:
+    value: float
+    slew: float
+    load: float
+
+    def point(self):
+        return f"{self.slew:g} ns, {self.load:g} pF"
+
+
+def energy_table(library, cell, pin, related, kind):
+    """An internal_power table with its rows ordered by slew, whichever index the template gives first."""
     where = f"{cell} pin {pin} internal_power related {related} {kind}"
     pin_group = library.child("cell", cell, f"library {library.name}").child("pin", pin, cell)
     groups = [group for group in pin_group.children("internal_power")
@@ -232,22 +257,62 @@ def energy_entry(library, cell, pin, related, kind, slew, load):
     if len(tables) != 1:
         raise CrosscheckError(f"{where}: {len(tables)} tables, one expected")
     table = tables[0]
+    template = library.child("power_lut_template", table.name, where)
+    variables = [template.attributes.get(key) for key in ("variable_1", "variable_2")]
+    if sorted(variables, key=str) != sorted([SLEW_VARIABLE, LOAD_VARIABLE]):
+        raise CrosscheckError(f"{where}: template {table.name} has the variables {variables[0]} and "
+                              f"{variables[1]}, not {SLEW_VARIABLE} and {LOAD_VARIABLE}")
     indices = []
     for index in ("index_1", "index_2"):
-        if index in table.lists:
-            words = table.lists[index]
-        else:
-            template = library.child("power_lut_template", table.name, where)
-            words = template.lists.get(index)
-            if words is None:
-                raise CrosscheckError(f"{where}: template {table.name} has no {index}")
+        words = table.lists.get(index, template.lists.get(index))
+        if words is None:
+            raise CrosscheckError(f"{where}: template {table.name} has no {index}")
         indices.append(numbers(",".join(words), f"{where} {index}"))
     rows = [numbers(row, f"{where} values") for row in table.lists.get("values", [])]
     if len(rows) != len(indices[0]) or any(len(row) != len(indices[1]) for row in rows):
         raise CrosscheckError(f"{where}: the values are not {len(indices[0])} by {len(indices[1])}")
-    if slew not in indices[0] or load not in indices[1]:
-        raise CrosscheckError(f"{where}: slew {slew} ns or load {load} pF is not a grid point")
-    return rows[indices[0].index(slew)][indices[1].index(load)]
+    if variables[0] == LOAD_VARIABLE:
+        return Table(where, indices[1], indices[0], [list(column) for column in zip(*rows)])
+    return Table(where, indices[0], indices[1], rows)
+
+
+def grid_position(index, value, unit, where):
+    found = [position for position, point in enumerate(index) if math.isclose(point, value)]
+    if len(found) != 1:
+        grid = ", ".join(f"{point:g}" for point in index)
+        raise CrosscheckError(f"{where}: {value:g} {unit} is not once in the grid {grid}")
+    return found[0]
+
+
+def table_entry(table, slew, load):
+    slew_position = grid_position(table.slews, slew, "ns", table.where)
+    load_position = grid_position(table.loads, load, "pF", table.where)
+    return Entry(table.values[slew_position][load_position], table.slews[slew_position], table.loads[load_position])
+
+
+def apart(first, second, fraction):
+    """Whether a figure equal to either entry would fail a comparison of that fraction against the other."""
+    return abs(first - second) > fraction * max(abs(first), abs(second))
+
+
+def check_distinct(table, slew, load, fraction):
+    """Refuse a point whose entry a transposed read, or a read one load step off, would pass for."""
+    slew_position = grid_position(table.slews, slew, "ns", table.where)
+    load_position = grid_position(table.loads, load, "pF", table.where)
+    chosen = table.values[slew_position][load_position]
+    reads = [("a transposed read", load_position, slew_position),
+             ("a read one load step down", slew_position, load_position - 1),
+             ("a read one load step up", slew_position, load_position + 1)]
+    close = []
+    for name, row, column in reads:
+        if 0 <= row < len(table.values) and 0 <= column < len(table.values[row]):
+            value = table.values[row][column]
+            if not apart(value, chosen, fraction):
+                close.append(f"{name} gives {value:g} pJ")
+    if close:
+        raise CrosscheckError(f"{table.where}: cannot tell its entry from its neighbours: at {slew:g} ns, "
+                              f"{load:g} pF it holds {chosen:g} pJ, and within {100 * fraction:g} % of that "
+                              f"{' and '.join(close)}")
 
 
 # EXTRACTED NETLIST
@@ -546,24 +611,30 @@ def arc_comparisons(corner, values, fall_power, rise_power, hand):
         begin, end = windows[name]
         return f"{begin:.3f} to {end:.3f} ns"
 
+    for entry in (fall_power, rise_power):
+        if not (math.isclose(entry.slew, ARC_SLEW) and math.isclose(entry.load, ARC_LOAD)):
+            raise CrosscheckError(f"{arc}: the Liberty entry at {entry.point()} is not the simulated point "
+                                  f"{ARC_SLEW:g} ns, {ARC_LOAD:g} pF")
     internal = energy["cycle"] - load_energy
-    total = rise_power + fall_power
+    total = rise_power.value + fall_power.value
+    fall_at, rise_at = f"fall_power at {fall_power.point()}", f"rise_power at {rise_power.point()}"
     comparisons = [
-        Comparison(f"energy {arc}, cycle less load {load_energy:.5g} pJ (rise_power + fall_power)", internal,
+        Comparison(f"energy {arc}, cycle less load {load_energy:.5g} pJ ({rise_at} + {fall_at})", internal,
                    total, "pJ", within_fraction(internal, total, CYCLE_LIMIT), f"{100 * CYCLE_LIMIT:g} %",
                    f"{conditions}, window {window('cycle')}"),
-        Comparison(f"energy {arc}, evaluation (fall_power)", energy["evaluation"], fall_power, "pJ",
-                   within_fraction(energy["evaluation"], fall_power, HALF_LIMIT), f"{100 * HALF_LIMIT:g} %",
-                   f"{conditions}, window {window('evaluation')}"),
-        Comparison(f"energy {arc}, precharge less load (rise_power)", energy["precharge"] - load_energy,
-                   rise_power, "pJ", within_fraction(energy["precharge"] - load_energy, rise_power, HALF_LIMIT),
-                   f"{100 * HALF_LIMIT:g} %", f"{conditions}, window {window('precharge')}"),
+        Comparison(f"energy {arc}, evaluation ({fall_at})", energy["evaluation"], fall_power.value, "pJ",
+                   within_fraction(energy["evaluation"], fall_power.value, EVALUATION_LIMIT),
+                   f"{100 * EVALUATION_LIMIT:g} %", f"{conditions}, window {window('evaluation')}"),
+        Comparison(f"energy {arc}, precharge less load ({rise_at})", energy["precharge"] - load_energy,
+                   rise_power.value, "pJ",
+                   within_fraction(energy["precharge"] - load_energy, rise_power.value, PRECHARGE_LIMIT),
+                   f"{100 * PRECHARGE_LIMIT:g} %", f"{conditions}, window {window('precharge')}"),
     ]
     capacitance = sum(hand.values())
     hand_energy = capacitance * vdd * vdd * 1e12
     parts = ", ".join(f"{net} {value * 1e15:.2f}" for net, value in hand.items())
     comparisons.append(Comparison(
-        f"energy {arc}, hand count {capacitance * 1e15:.2f} fF x VDD^2 (rise_power + fall_power)", hand_energy,
+        f"energy {arc}, hand count {capacitance * 1e15:.2f} fF x VDD^2 ({rise_at} + {fall_at})", hand_energy,
         total, "pJ", within_factor(hand_energy, total, HAND_FACTOR), f"factor {HAND_FACTOR:g}",
         f"{corner}, {state}, per net fF: {parts}"))
     return comparisons
@@ -572,7 +643,7 @@ def arc_comparisons(corner, values, fall_power, rise_power, hand):
 # RUN
 def liberty_figures(path, corner):
     """Leakage states per cell as (when, pW, input levels) and the checked arc's fall_power and
-    rise_power (pJ), read from the Liberty file and checked against the corner and the cells' pins."""
+    rise_power entries, read from the Liberty file and checked against the corner and the cells' pins."""
     library = read_liberty(path)
     check_library(library, corner, str(path))
     states = {}
@@ -585,8 +656,13 @@ def liberty_figures(path, corner):
     outputs = [pin for pin, direction in directions.items() if direction == "output"]
     if inputs != set(ARC_STATE) | {CLOCK} or ARC_OUTPUT not in outputs or len(outputs) != 2:
         raise CrosscheckError(f"{ARC_CELL}: pins {' '.join(directions)} do not fit the arc run")
-    fall_power = energy_entry(library, ARC_CELL, ARC_OUTPUT, CLOCK, "fall_power", ARC_SLEW, ARC_LOAD)
-    rise_power = energy_entry(library, ARC_CELL, ARC_OUTPUT, CLOCK, "rise_power", ARC_SLEW, ARC_LOAD)
+    fall_table = energy_table(library, ARC_CELL, ARC_OUTPUT, CLOCK, "fall_power")
+    rise_table = energy_table(library, ARC_CELL, ARC_OUTPUT, CLOCK, "rise_power")
+    # Only fall_power and its load steps can place the point. Along slew, and anywhere in rise_power,
+    # neighbouring entries lie within a few percent, so the comparison lines print the index values read.
+    check_distinct(fall_table, ARC_SLEW, ARC_LOAD, EVALUATION_LIMIT)
+    fall_power = table_entry(fall_table, ARC_SLEW, ARC_LOAD)
+    rise_power = table_entry(rise_table, ARC_SLEW, ARC_LOAD)
     return library, states, fall_power, rise_power
 
 
@@ -640,7 +716,8 @@ def main(argv=None):
     parser.add_argument("--liberty", help="default: lib/sabl_CORNER.lib")
     parser.add_argument("--netlists", default=str(REPOSITORY / "build" / "extracted"))
     parser.add_argument("--work", default=str(REPOSITORY / "build" / "crosscheck"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="runs at once; default: the cores this process may use")
     args = parser.parse_args(argv)
     liberty = Path(args.liberty or REPOSITORY / "lib" / f"sabl_{args.corner}.lib")
     started = time.monotonic()
@@ -648,6 +725,9 @@ def main(argv=None):
         comparisons = run(args.corner, liberty, args.netlists, args.work, args.jobs)
     except (CrosscheckError, OSError) as error:
         print(f"FAIL cannot compare: {error}", file=sys.stderr)
+        return 2
+    if not comparisons:
+        print("FAIL cannot compare: the run gave no comparisons", file=sys.stderr)
         return 2
     for comparison in comparisons:
         print(comparison.line())

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -26,7 +27,23 @@ def variant(tmp_path, case, old, new):
     return path
 
 
-def arc(evaluation, precharge, hand_energy=FALL + RISE, **levels):
+VALUES = re.compile(r"values \( \\\n(.*?)\n\s*\);", re.S)
+
+
+def transposed(text):
+    def flip(match):
+        rows = [row.split(", ") for row in re.findall(r'"([^"]*)"', match.group(1))]
+        body = ", \\\n".join(f'            "{", ".join(column)}"' for column in zip(*rows))
+        return f"values ( \\\n{body} \\\n          );"
+    return VALUES.sub(flip, text)
+
+
+def entry(value, slew=None, load=None):
+    return crosscheck.Entry(value, crosscheck.ARC_SLEW if slew is None else slew,
+                            crosscheck.ARC_LOAD if load is None else load)
+
+
+def arc(evaluation, precharge, hand_energy=FALL + RISE, fall=FALL, rise=RISE, **levels):
     """Pass flags for an evaluation energy and a precharge energy less the load, in pJ."""
     load = crosscheck.ARC_LOAD * VDD * VDD
     values = {"charge_evaluation": -evaluation / VDD * 1e-12,
@@ -35,7 +52,7 @@ def arc(evaluation, precharge, hand_energy=FALL + RISE, **levels):
     values["charge_cycle"] = values["charge_evaluation"] + values["charge_precharge"]
     values.update(levels)
     hand = {"y": hand_energy / VDD ** 2 * 1e-12}
-    comparisons = crosscheck.arc_comparisons(CORNER, values, FALL, RISE, hand)
+    comparisons = crosscheck.arc_comparisons(CORNER, values, entry(fall), entry(rise), hand)
     return dict(zip(("cycle", "evaluation", "precharge", "hand"), (c.passed for c in comparisons)))
 
 
@@ -50,12 +67,12 @@ def test_leakage_limit(figure, passed):
 
 @pytest.mark.parametrize("scale, passed", [(1.1501, False), (1.1499, True), (0.8499, False), (0.8501, True)])
 def test_cycle_limit(scale, passed):
-    flags = arc(FALL * scale, RISE * scale)
+    flags = arc(FALL, RISE + (FALL + RISE) * (scale - 1))
     assert flags["cycle"] is passed
     assert flags["evaluation"] and flags["precharge"]
 
 
-@pytest.mark.parametrize("scale, passed", [(1.2501, False), (1.2499, True), (0.7499, False), (0.7501, True)])
+@pytest.mark.parametrize("scale, passed", [(1.1501, False), (1.1499, True), (0.8499, False), (0.8501, True)])
 def test_evaluation_limit(scale, passed):
     flags = arc(FALL * scale, RISE - FALL * (scale - 1))
     assert flags["evaluation"] is passed
@@ -93,7 +110,8 @@ def test_leakage_counts_the_input_sources():
 
 def test_reads_the_case():
     library, states, fall, rise = crosscheck.liberty_figures(LIBERTY, CORNER)
-    assert (fall, rise) == (0.00234416, 0.0143887)
+    assert (fall.value, fall.slew, fall.load) == (0.00296828, 0.05, 0.02)
+    assert (rise.value, rise.slew, rise.load) == (0.0141494, 0.05, 0.02)
     assert [value for _, value, _ in states["sabl_buf_1"]] == [98.8027, 98.8027, 136.045]
     assert states["sabl_xor2n_1"][1][2] == {"A": 0, "A_N": 1, "B": 0, "B_N": 1, "CLK": 1}
 
@@ -106,29 +124,195 @@ def test_missing_liberty_file(tmp_path):
 
 @pytest.mark.parametrize("old, new, words", [
     ("value : 22.3646;", "value : 22.3.646;", "'22.3.646' is not a number"),
-    ('"0.0144374, 0.0143887"', '"0.0144374"', "values are not 2 by 2"),
+    ('"0.0143019, 0.0142928, 0.0142916, 0.0142495, 0.0141494"', '"0.0143019, 0.0142928, 0.0142916, 0.0142495"',
+     "values are not 5 by 5"),
     ('related_pin : "CLK";', 'related_pin : "CLK_N";', "0 internal_power groups"),
-    ("fall_power (energy_2x2) {", "fall_power (energy_3x3) {", "0 power_lut_template"),
+    ("fall_power (energy_5x5) {", "fall_power (energy_3x3) {", "0 power_lut_template"),
+    ("variable_2 : total_output_net_capacitance;", "variable_2 : output_net_length;",
+     "has the variables input_transition_time and output_net_length"),
+    ("    variable_1 : input_transition_time;\n", "", "has the variables None and total_output_net_capacitance"),
     ('when : "A & !A_N";', 'when : "A & !A_M";', "cannot read the term '!A_M'"),
     ('when : "A & A_N";', 'when : "A";', "leaves A_N open"),
     ('      when : "A & A_N";\n', "", "no when"),
     ("value : 136.045;", "value : 136.045;\n      value : 13.6;", "a second value in one group"),
-    ('index_2 ("0.005, 0.0115");', 'index_2 ("0.005, 0.012");', "is not a grid point"),
+    ('index_2 ("0.001, 0.0025, 0.005, 0.0115, 0.02");', 'index_2 ("0.001, 0.0025, 0.005, 0.0115, 0.021");',
+     "0.02 pF is not once in the grid 0.001, 0.0025, 0.005, 0.0115, 0.021"),
+    ('index_1 ("0.02, 0.05, 0.12, 0.25, 0.5");', 'index_1 ("0.02, 0.06, 0.12, 0.25, 0.5");',
+     "0.05 ns is not once in the grid 0.02, 0.06, 0.12, 0.25, 0.5"),
+    ('index_2 ("0.001, 0.0025, 0.005, 0.0115, 0.02");', 'index_2 ("0.001, 0.0025, 0.02, 0.0115, 0.02");',
+     "0.02 pF is not once in the grid"),
     ("nom_voltage : 1.2;", "nom_voltage : 1.08;", "nom_voltage is 1.08"),
     ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";', "we compare in 1pW"),
     ("    pin (Y_N) {", "    pin (Y_N)", ":39: cannot read 'pin \\(Y_N\\)'"),
     ("  }\n}\n", "  }\n", "is not closed"),
-], ids=["number", "short-row", "no-arc", "no-template", "unknown-pin", "open-pin", "no-when", "two-values",
-        "off-grid", "corner", "unit", "garbled", "unclosed"])
+], ids=["number", "short-row", "no-arc", "no-template", "other-variable", "no-variable", "unknown-pin",
+        "open-pin", "no-when", "two-values", "off-grid-load", "off-grid-slew", "twice-on-grid", "corner", "unit",
+        "garbled", "unclosed"])
 def test_refused_liberty(tmp_path, old, new, words):
     with pytest.raises(CrosscheckError, match=words):
         crosscheck.liberty_figures(variant(tmp_path, LIBERTY, old, new), CORNER)
+
+
+def test_finds_the_entry_by_the_template_variables(tmp_path):
+    # Loads first in the template, the values turned to match: the same entries must come back.
+    text = transposed(LIBERTY.read_text())
+    for old, new in (("variable_1 : input_transition_time;", "variable_1 : total_output_net_capacitance;"),
+                     ("variable_2 : total_output_net_capacitance;", "variable_2 : input_transition_time;"),
+                     ('index_1 ("0.02, 0.05, 0.12, 0.25, 0.5");', 'index_1 ("0.001, 0.0025, 0.005, 0.0115, 0.02");'),
+                     ('index_2 ("0.001, 0.0025, 0.005, 0.0115, 0.02");', 'index_2 ("0.02, 0.05, 0.12, 0.25, 0.5");')):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = tmp_path / "loads_first.lib"
+    path.write_text(text)
+    _, _, fall, rise = crosscheck.liberty_figures(path, CORNER)
+    assert (fall.value, fall.slew, fall.load) == (0.00296828, 0.05, 0.02)
+    assert (rise.value, rise.slew, rise.load) == (0.0141494, 0.05, 0.02)
+
+
+def test_transposed_liberty_fails(tmp_path):
+    path = tmp_path / "transposed.lib"
+    path.write_text(transposed(LIBERTY.read_text()))
+    with pytest.raises(CrosscheckError, match="cannot tell its entry from its neighbours"):
+        crosscheck.liberty_figures(path, CORNER)
+    assert crosscheck.main(["--liberty", str(path), "--work", str(tmp_path)]) == 2
+
+
+# The entry one load step below the checked point (0.05 ns, 11.5 fF) on either side of 15 % under it
+@pytest.mark.parametrize("value, refused", [("0.002524", True), ("0.002522", False)])
+def test_load_step_at_the_evaluation_limit(tmp_path, value, refused):
+    path = variant(tmp_path, LIBERTY, "0.00235443", value)
+    if refused:
+        with pytest.raises(CrosscheckError, match="neighbours: .*a read one load step down gives 0.002524 pJ$"):
+            crosscheck.liberty_figures(path, CORNER)
+    else:
+        assert crosscheck.liberty_figures(path, CORNER)[2].value == 0.00296828
+
+
+def table(near, value):
+    """A 3 by 3 table with 1 pJ at 0.02 ns and 5 fF and the read named by near set to value."""
+    values = [[9.0] * 3 for _ in range(3)]
+    values[0][1] = 1.0
+    position = {"transposed": (1, 0), "down": (0, 0), "up": (0, 2)}[near]
+    values[position[0]][position[1]] = value
+    return crosscheck.Table("case table", [0.02, 0.05, 0.12], [0.001, 0.005, 0.02], values)
+
+
+@pytest.mark.parametrize("near", ["transposed", "down", "up"])
+@pytest.mark.parametrize("value, refused", [(0.8501, True), (0.8499, False), (1.1764, True), (1.1766, False)])
+def test_neighbour_limit(near, value, refused):
+    # A neighbour above must lie beyond the limit of its own value, since a read of it becomes the reference.
+    read = {"transposed": "a transposed read", "down": "a read one load step down", "up": "a read one load step up"}
+    if refused:
+        with pytest.raises(CrosscheckError, match=f"cannot tell its entry from its neighbours: .*{read[near]} gives"):
+            crosscheck.check_distinct(table(near, value), 0.02, 0.005, 0.15)
+    else:
+        crosscheck.check_distinct(table(near, value), 0.02, 0.005, 0.15)
+
+
+def test_point_on_the_diagonal_is_refused():
+    values = [[1.0, 2.0, 4.0], [2.0, 1.0, 2.0], [4.0, 2.0, 1.0]]
+    square = crosscheck.Table("case table", [0.02, 0.05, 0.12], [0.001, 0.005, 0.02], values)
+    with pytest.raises(CrosscheckError, match="it holds 1 pJ, and within 15 % of that a transposed read gives 1 pJ$"):
+        crosscheck.check_distinct(square, 0.05, 0.005, 0.15)
+
+
+@pytest.mark.parametrize("slew, load, passed",
+                         [(0.05, 0.02, True), (0.5, 0.0025, False), (0.05, 0.0115, False)],
+                         ids=["right", "transposed", "load-step"])
+def test_reads_off_the_point_fail_the_evaluation(slew, load, passed):
+    # Figures equal to the case's entries at 0.05 ns and 20 fF, against the entry each read gives
+    library = crosscheck.read_liberty(LIBERTY)
+    fall = crosscheck.energy_table(library, "sabl_xor2n_1", "Y", "CLK", "fall_power")
+    right, rise = 0.00296828, 0.0141494
+    read = crosscheck.table_entry(fall, slew, load).value
+    assert arc(right, rise, fall=read, rise=rise, hand_energy=right + rise)["evaluation"] is passed
+
+
+def test_entry_off_the_simulated_point():
+    values = {"charge_evaluation": -1e-15, "charge_precharge": -1e-14, "charge_cycle": -1.1e-14,
+              "output_before": VDD, "output_evaluated": 0.0, "output_after": VDD, "other_lowest": 1.1}
+    with pytest.raises(CrosscheckError, match="the Liberty entry at 0.12 ns, 0.02 pF is not the simulated point"):
+        crosscheck.arc_comparisons(CORNER, values, entry(FALL, slew=0.12), entry(RISE), {"y": 1e-14})
+    with pytest.raises(CrosscheckError, match="at 0.05 ns, 0.0115 pF is not the simulated point"):
+        crosscheck.arc_comparisons(CORNER, values, entry(FALL), entry(RISE, load=0.0115), {"y": 1e-14})
+
+
+def test_comparison_lines_name_the_entry():
+    values = {"charge_evaluation": -FALL / VDD * 1e-12,
+              "charge_precharge": -(RISE + crosscheck.ARC_LOAD * VDD * VDD) / VDD * 1e-12,
+              "output_before": VDD, "output_evaluated": 0.0, "output_after": VDD, "other_lowest": 1.1}
+    values["charge_cycle"] = values["charge_evaluation"] + values["charge_precharge"]
+    lines = [comparison.line() for comparison in
+             crosscheck.arc_comparisons(CORNER, values, entry(FALL), entry(RISE), {"y": 1e-14})]
+    assert "evaluation (fall_power at 0.05 ns, 0.02 pF)" in lines[1]
+    assert "precharge less load (rise_power at 0.05 ns, 0.02 pF)" in lines[2]
+    assert all("rise_power at 0.05 ns, 0.02 pF + fall_power at 0.05 ns, 0.02 pF" in line
+               for line in (lines[0], lines[3]))
 
 
 def test_missing_netlist_fails_the_command(tmp_path, capsys):
     code = crosscheck.main(["--liberty", str(LIBERTY), "--netlists", str(tmp_path), "--work", str(tmp_path)])
     assert code == 2
     assert "sabl_buf_1.spice: no such file" in capsys.readouterr().err
+
+
+# COMMAND
+
+def leakage(figure):
+    return crosscheck.leakage_comparison("sabl_buf_1", CORNER, "A & A_N", {"A": 1, "A_N": 1}, figure, 100.0)
+
+
+@pytest.mark.parametrize("figures, code", [((105.0, 95.0), 0), ((105.0, 111.0), 1), ((89.0, 95.0), 1)])
+def test_exit_status(monkeypatch, tmp_path, capsys, figures, code):
+    monkeypatch.setattr(crosscheck, "run", lambda *arguments: [leakage(figure) for figure in figures])
+    assert crosscheck.main(["--work", str(tmp_path)]) == code
+    output = capsys.readouterr().out
+    assert output.count("FAIL leakage") == (code == 1)
+    assert f"{2 - (code == 1)} of 2 comparisons hold" in output
+
+
+@pytest.mark.parametrize("error", [CrosscheckError("ngspice is not on PATH"),
+                                   PermissionError("work: permission denied")])
+def test_run_that_cannot_compare(monkeypatch, tmp_path, capsys, error):
+    def run(*arguments):
+        raise error
+    monkeypatch.setattr(crosscheck, "run", run)
+    assert crosscheck.main(["--work", str(tmp_path)]) == 2
+    assert f"FAIL cannot compare: {error}" in capsys.readouterr().err
+
+
+def test_run_without_comparisons(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(crosscheck, "run", lambda *arguments: [])
+    assert crosscheck.main(["--work", str(tmp_path)]) == 2
+    assert "no comparisons" in capsys.readouterr().err
+
+
+def test_arc_failure_fails_the_command(monkeypatch, tmp_path):
+    # Figures of the right entry against the one a transposed read gives
+    values = {"charge_evaluation": -0.00296828 / VDD * 1e-12,
+              "charge_precharge": -(0.0141494 + crosscheck.ARC_LOAD * VDD * VDD) / VDD * 1e-12,
+              "output_before": VDD, "output_evaluated": 0.0, "output_after": VDD, "other_lowest": 1.1}
+    values["charge_cycle"] = values["charge_evaluation"] + values["charge_precharge"]
+
+    def run(*arguments):
+        return crosscheck.arc_comparisons(CORNER, values, entry(0.00198677), entry(0.0141494), {"y": 1.2e-14})
+    monkeypatch.setattr(crosscheck, "run", run)
+    assert crosscheck.main(["--work", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("cores", [{0, 1}, {3}])
+def test_jobs_follow_the_cores_this_process_may_use(monkeypatch, tmp_path, cores):
+    workers = []
+
+    def run(corner, liberty, netlists, work, jobs):
+        workers.append(jobs)
+        return [leakage(100.0)]
+    monkeypatch.setattr(crosscheck, "run", run)
+    monkeypatch.setattr(crosscheck.os, "sched_getaffinity", lambda pid: cores)
+    monkeypatch.setattr(crosscheck.os, "cpu_count", lambda: 8)
+    assert crosscheck.main(["--work", str(tmp_path)]) == 0
+    assert crosscheck.main(["--work", str(tmp_path), "--jobs", "3"]) == 0
+    assert workers == [len(cores), 3]
 
 
 # NGSPICE LOGS
@@ -193,7 +377,8 @@ def test_arc_windows_follow_the_clock(monkeypatch):
     assert "Vclk clk 0 pwl(0n 0 0.958333n 0 1.04167n 1.2 3.35833n 1.2 3.44167n 0 5.75833n 0" in text
     assert ".meas tran charge_evaluation integ i(vvdd) from=5.75833n to=8.15833n" in text
     assert ".meas tran charge_precharge integ i(vvdd) from=8.15833n to=10.5583n" in text
-    assert "Cload_y_n y_n 0 0.0115p" in text
+    assert "Cload_y y 0 0.02p" in text
+    assert "Cload_y_n y_n 0 0.02p" in text
     assert ".tran 10p 10.603n 0 10p" in text
 
 
