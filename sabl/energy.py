@@ -217,6 +217,63 @@ def source(name, node, edges, start, vdd):
     return f"V{name} {node} 0 pwl({deck.pwl(edges, start, vdd)})"
 
 
+# SUPPLY PINNING
+def element_lines(text):
+    """The element lines of a written deck, continuations joined, the control block left out."""
+    lines, control = [], False
+    for raw in text.splitlines():
+        line = raw.strip()
+        lowered = line.lower()
+        if lowered.startswith(".control"):
+            control = True
+        elif lowered.startswith(".endc"):
+            control = False
+        elif control or not line or line.startswith("*"):
+            continue
+        elif line.startswith("+"):
+            if not lines:
+                raise EnergyError(f"deck: continuation '{line}' follows no element")
+            lines[-1] += " " + line[1:]
+        elif not line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def supply_users(text, ports):
+    """Each element of a written deck with a node on the measured source, and the ports (or for a
+    primitive, the node positions) that sit on it. The measured source itself is left out."""
+    found = {}
+    for line in element_lines(text):
+        tokens = line.split()
+        name = tokens[0]
+        if name.lower() == f"v{SUPPLY}":
+            continue
+        if name[0] in "xX":
+            cell, nodes = tokens[-1], tokens[1:-1]
+            if cell not in ports:
+                raise EnergyError(f"deck: {name} instantiates {cell}, whose ports the bench did not read")
+            if len(nodes) != len(ports[cell]):
+                raise EnergyError(f"deck: {name} has {len(nodes)} nodes for the {len(ports[cell])} ports of {cell}")
+            on = [port for port, node in zip(ports[cell], nodes) if node.lower() == SUPPLY]
+        else:
+            on = [f"node {index}" for index, token in enumerate(tokens[1:], 1) if token.lower() == SUPPLY]
+        if on:
+            found[name] = on
+    return found
+
+
+def pin_supply(text, ports):
+    """Only the cell under test may draw from the measured source, and only through VDD: anything
+    else on it would be counted as the cell's energy."""
+    users = supply_users(text, ports)
+    dut = [port.upper() for port in users.pop("Xdut", [])]
+    if users:
+        named = "; ".join(f"{name} ({' '.join(on)})" for name, on in users.items())
+        raise EnergyError(f"deck: {named} on the measured source {SUPPLY}, which only the cell under test may use")
+    if dut != ["VDD"]:
+        raise EnergyError(f"deck: the cell under test has {' '.join(dut) or 'no port'} on {SUPPLY}, VDD alone expected")
+
+
 def build_deck(bench, sequence, early, vdd, header, netlists, extra=()):
     """One ngspice deck: ideal sources, one rank of our extracted drivers, the cell under test on its
     own supply, and LOAD_GATES kit inverter inputs on each output. netlists hold every cell of
@@ -276,7 +333,9 @@ def build_deck(bench, sequence, early, vdd, header, netlists, extra=()):
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
               f"tran {deck.MAX_STEP} {end:.6g}n 0 {deck.MAX_STEP}", f"wrdata data.txt {' '.join(vectors)}",
               "quit", ".endc", ".end"]
-    return "\n".join(line for line in lines if line) + "\n", vectors
+    text = "\n".join(line for line in lines if line) + "\n"
+    pin_supply(text, ports)
+    return text, vectors
 
 
 # MEASUREMENT
@@ -285,9 +344,10 @@ def decided_at(cycle):
     return clock_rise(cycle) + PERIOD / 2 - 2 * CLOCK_SLEW
 
 
-def arrival(bench, levels, time, waves, vdd, cycle, where):
+def arrival(bench, levels, time, waves, vdd, cycle, where, early=False):
     """50 % time (ns after the CLK rise) of the input rails that leave their spacer in this cycle:
-    the rails at 1 of RZ inputs rise, the rails at 0 of RO inputs fall."""
+    the rails at 1 of RZ inputs rise, the rails at 0 of RO inputs fall. A late run's inputs must
+    arrive after CLK rises and an early run's before it, or the run is not the one it is named."""
     found = []
     rises = bench.kind != "static"
     for rail, level in bench.state(levels).items():
@@ -296,11 +356,18 @@ def arrival(bench, levels, time, waves, vdd, cycle, where):
         moved = measure.crossing(time, waves[f"v({rail.lower()})"], 0.5 * vdd, rises, clock_rise(cycle) - PERIOD / 2)
         if moved is None or moved > decided_at(cycle):
             raise EnergyError(f"{where}: input {rail} does not leave its spacer in time")
-        found.append(moved - clock_rise(cycle))
+        after = moved - clock_rise(cycle)
+        if early and after >= 0:
+            raise EnergyError(f"{where}: input {rail} arrives {1e3 * after:.1f} ps after CLK rises; "
+                              "the early run needs it before")
+        if not early and after <= 0:
+            raise EnergyError(f"{where}: input {rail} arrives {-1e3 * after:.1f} ps before CLK rises; "
+                              "the late run needs it after")
+        found.append(after)
     return found
 
 
-def measure_run(bench, sequence, data, vectors, vdd, where):
+def measure_run(bench, sequence, data, vectors, vdd, where, early=False):
     time, waves = measure.read_data(data, vectors)
     if time[-1] < clock_rise(WARM_UP + CYCLES):
         raise EnergyError(f"{where}: the run stops at {time[-1]:.3f} ns, before the last cycle ends")
@@ -325,7 +392,7 @@ def measure_run(bench, sequence, data, vectors, vdd, where):
                 raise EnergyError(f"{label}: {' '.join(moved) or 'no rail'} left the spacer, "
                                   f"{' '.join(expected)} expected")
             rails.append(moved)
-        arrivals += arrival(bench, levels, time, waves, vdd, cycle, label)
+        arrivals += arrival(bench, levels, time, waves, vdd, cycle, label, early)
         energies.append(measure.supply_energy(time, current, vdd, clock_rise(cycle), clock_rise(cycle + 1)) * 1e3)
     return energies, rails, arrivals
 
@@ -377,18 +444,18 @@ class Run:
 
 def run_all(bench, runs, vdd, header, netlists, workdir, jobs=2):
     sequence = input_sequence(bench.inputs)
-    decks = {}
-    for entry in runs:
-        decks[entry.name] = build_deck(bench, sequence, entry.early, vdd, header, netlists, entry.extra)
+    decks = {entry.name: build_deck(bench, sequence, entry.early, vdd, header, netlists, entry.extra)
+             for entry in runs}
     results, seconds = {}, {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {name: pool.submit(simulate, Path(workdir) / name, text) for name, (text, _) in decks.items()}
-        for name, future in futures.items():
+        for entry in runs:
             try:
-                data, seconds[name] = future.result()
+                data, seconds[entry.name] = futures[entry.name].result()
             except CharacteriseError as error:
                 raise EnergyError(str(error)) from None
-            results[name] = measure_run(bench, sequence, data, decks[name][1], vdd, f"{bench.cell} {name}")
+            results[entry.name] = measure_run(bench, sequence, data, decks[entry.name][1], vdd,
+                                              f"{bench.cell} {entry.name}", entry.early)
     return results, seconds
 
 
@@ -402,13 +469,26 @@ def corner_header(corner, path):
     return path
 
 
-CONDITIONS = (
-    "# {cell}: {cycles} counted cycles of B({symbols},{order}) after {warm} warm-up cycles, CLK period "
-    "{period} ns, {gates} {load} inputs on each output, energy from the cell's own VDD between CLK rises",
-    "# late: inputs from {driver}, {low:.0f} to {high:.0f} ps after CLK rises (the spec figures)",
-    "# early: ideal RO sources {source}, inputs {early_before_most:.0f} to {early_before_least:.0f} ps before CLK rises",
-    "# ngspice, one thread a run: late {late_seconds:.1f} s, early {early_seconds:.1f} s",
-)
+def conditions(bench, figures, seconds, vdd):
+    """The comment lines printed above the figures: the bench, each run's input timing and its ngspice time."""
+    count = len(bench.inputs)
+    driver = ("a driver sabl_xor2n_1 (B held at 0) through sabl_buf_1" if bench.kind != "static"
+              else "a driver sabl_xor2n_1 (B held at 0)")
+    lines = [f"# {bench.cell}: {CYCLES} counted cycles of B({2 ** count},{ORDERS[count]}) after {WARM_UP} warm-up "
+             f"cycles, CLK period {PERIOD} ns, VDD {vdd:g} V, {LOAD_GATES} {LOAD_CELL} inputs on each output, "
+             "energy from the cell's own VDD between CLK rises",
+             f"# late: inputs from {driver}, {figures['arrival_min_ps']:.0f} to {figures['arrival_max_ps']:.0f} ps "
+             "after CLK rises (the spec figures)"]
+    if "early" in seconds:
+        source = "through sabl_buf_1" if bench.kind != "static" else "straight into the cell"
+        lines.append(f"# early: ideal RO sources {source}, inputs {-figures['arrival_early_min_ps']:.0f} to "
+                     f"{-figures['arrival_early_max_ps']:.0f} ps before CLK rises (printed only)")
+        lines.append(f"# runs: late and early, ngspice one thread each: late {seconds['late']:.1f} s, "
+                     f"early {seconds['early']:.1f} s")
+    else:
+        lines.append(f"# runs: late only (--early adds the early-input run), ngspice one thread: "
+                     f"late {seconds['late']:.1f} s")
+    return "\n".join(lines)
 
 
 def extracted_netlists(bench, folder=EXTRACTED):
@@ -420,26 +500,17 @@ def extracted_netlists(bench, folder=EXTRACTED):
     return paths
 
 
-def bench_figures(cell, vdd, header, netlists, workdir, jobs=2):
+def bench_figures(cell, vdd, header, netlists, workdir, jobs=2, early=False):
     bench = setup(cell)
     if netlists is None:
         netlists = extracted_netlists(bench)
-    results, seconds = run_all(bench, [Run("late", False), Run("early", True)], vdd, header, netlists, workdir, jobs)
+    runs = [Run("late", False)] + ([Run("early", True)] if early else [])
+    results, seconds = run_all(bench, runs, vdd, header, netlists, workdir, jobs)
     figures = figures_of(bench, *results["late"])
-    early = figures_of(bench, *results["early"], suffix="_early")
-    figures.update(early)
+    if early:
+        figures.update(figures_of(bench, *results["early"], suffix="_early"))
     figures.update(balance(bench, netlists))
-    count = len(bench.inputs)
-    driver = ("a driver sabl_xor2n_1 (B held at 0) through sabl_buf_1" if bench.kind != "static"
-              else "a driver sabl_xor2n_1 (B held at 0)")
-    source = "through sabl_buf_1" if bench.kind != "static" else "straight into the cell"
-    text = "\n".join(CONDITIONS).format(
-        cell=cell, cycles=CYCLES, symbols=2 ** count, order=ORDERS[count], warm=WARM_UP,
-        period=PERIOD, gates=LOAD_GATES, load=LOAD_CELL, driver=driver, source=source,
-        low=figures["arrival_min_ps"], high=figures["arrival_max_ps"],
-        early_before_most=-figures["arrival_early_min_ps"], early_before_least=-figures["arrival_early_max_ps"],
-        late_seconds=seconds["late"], early_seconds=seconds["early"])
-    return figures, text
+    return figures, conditions(bench, figures, seconds, vdd)
 
 
 def main(argv=None):
@@ -451,6 +522,9 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--early", action="store_true",
+                        help="add the early-input run (inputs before CLK rises) and print its _early figures; "
+                             "it gates nothing, so signoff's benches leave it out")
     args = parser.parse_args(argv)
     try:
         if args.corner:
@@ -470,7 +544,7 @@ def main(argv=None):
             workdir, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
             if not netlists[0].is_file():
                 raise EnergyError(f"{netlists[0]}: no such file")
-        figures, text = bench_figures(args.cell, vdd, header, netlists, workdir, args.jobs)
+        figures, text = bench_figures(args.cell, vdd, header, netlists, workdir, args.jobs, args.early)
     except (EnergyError, function.FunctionError, measure.MeasureError, wiring.WiringError, OSError) as error:
         print(f"cannot run: {error}", file=sys.stderr)
         return 1

@@ -119,6 +119,40 @@ def test_mismatch_takes_the_worse_pair(g, g_n, p, p_n, worst):
     assert figure == each[worst] == pytest.approx(100 * 0.05 / 1.05)
 
 
+def two_pair_bench():
+    """A cell with two output pairs, as sabl_gp2n_1 will have."""
+    return energy.Setup("gp_pairs", "n-type", ("A", "B"), ("G", "G_N", "P", "P_N"), {}, (("G", "G_N"), ("P", "P_N")))
+
+
+# cycles 0 and 2 switch G, 1 and 3 G_N; cycles 0 and 3 switch P, 1 and 2 P_N
+TWO_PAIR_RAILS = [["G", "P"], ["G_N", "P_N"], ["G", "P_N"], ["G_N", "P"]]
+
+
+@pytest.mark.parametrize("energies, worse", [([12.0, 10.0, 11.8, 10.2], "g"), ([12.0, 10.0, 10.2, 11.8], "p")],
+                         ids=["worse-first", "worse-second"])
+def test_rail_split_takes_the_worse_output_pair(energies, worse):
+    figures = energy.figures_of(two_pair_bench(), energies * 16, TWO_PAIR_RAILS * 16, [0.3])
+    splits = {pair: 100 * abs(figures[f"energy_{pair}_fj"] - figures[f"energy_{pair}_n_fj"]) /
+              max(figures[f"energy_{pair}_fj"], figures[f"energy_{pair}_n_fj"]) for pair in ("g", "p")}
+    better = "p" if worse == "g" else "g"
+    assert splits[worse] == pytest.approx(100 * 1.8 / 11.9) and splits[better] == pytest.approx(100 * 0.2 / 11.1)
+    assert figures["rail_split_pct"] == pytest.approx(splits[worse])
+
+
+@pytest.mark.parametrize("values, worse", [((1.0, 1.05, 1.0, 1.01), "g"), ((1.0, 1.01, 1.05, 1.0), "p")],
+                         ids=["worse-first", "worse-second"])
+def test_balance_takes_the_worse_output_pair(tmp_path, values, worse):
+    path = tmp_path / "gp_pairs.spice"
+    path.write_text(".subckt gp_pairs A A_N B B_N CLK G G_N P P_N VDD VSS\n" +
+                    "".join(f"Cw{index} {net} VSS {value}e-15\n"
+                            for index, (net, value) in enumerate(zip(("G", "G_N", "P", "P_N"), values))) + ".ends\n")
+    figures = energy.balance(two_pair_bench(), [path])
+    better = "p" if worse == "g" else "g"
+    assert figures[f"mismatch_{worse}_pct"] == pytest.approx(100 * 0.05 / 1.05)
+    assert figures[f"mismatch_{better}_pct"] == pytest.approx(100 * 0.01 / 1.01)
+    assert figures["mismatch_pct"] == figures[f"mismatch_{worse}_pct"]
+
+
 def test_mismatch_of_a_net_without_capacitance_fails():
     with pytest.raises(wiring.WiringError):
         energy.worst_mismatch(capacitors({("Y", "VSS"): 1.0}), [("Y", "Y_N")])
@@ -126,11 +160,13 @@ def test_mismatch_of_a_net_without_capacitance_fails():
 
 # MEASUREMENT ON HAND-MADE WAVEFORMS
 
-def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, stop=None):
-    """A wrdata file whose supply current gives each counted window the energy asked for."""
+def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, wrong="swapped", stop=None, arrive=0.31):
+    """A wrdata file whose supply current gives each counted window the energy asked for. Input rails
+    at 1 cross 50 % 'arrive' ns after their CLK rise; in wrong_cycle the outputs decide as 'wrong' says."""
     end = energy.clock_rise(energy.WARM_UP + energy.CYCLES) if stop is None else stop
     boundaries = [energy.clock_rise(cycle) for cycle in range(len(sequence))]
-    time = numpy.unique(numpy.concatenate([numpy.arange(0.0, end, 0.02), [end],
+    edges = [t + arrive + d for t in boundaries for d in (-0.01, 0.01)]
+    time = numpy.unique(numpy.concatenate([numpy.arange(0.0, end, 0.02), [end], edges,
                                            [t + d for t in boundaries for d in (-1e-7, 1e-7)]]))
     time = time[time <= end]
     current = numpy.zeros_like(time)
@@ -149,7 +185,7 @@ def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, stop=
             start = energy.clock_rise(cycle)
             falls = output in bench.switched(levels)
             if cycle == wrong_cycle:
-                falls = not falls
+                falls = {"swapped": not falls, "none": False, "both": True}[wrong]
             if falls:
                 points += [(start + 0.5, VDD), (start + 0.55, 0.0), (start + 2.2, 0.0), (start + 2.25, VDD)]
         columns[f"v({output.lower()})"] = wave(points, VDD)
@@ -158,7 +194,8 @@ def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, stop=
         for cycle, levels in enumerate(sequence):
             start = energy.clock_rise(cycle)
             if bench.state(levels)[rail]:
-                points += [(start + 0.3, 0.0), (start + 0.32, VDD), (start + 2.3, VDD), (start + 2.32, 0.0)]
+                points += [(start + arrive - 0.01, 0.0), (start + arrive + 0.01, VDD),
+                           (start + 2.3, VDD), (start + 2.32, 0.0)]
         columns[f"v({rail.lower()})"] = wave(points, 0.0)
     path = tmp_path / "data.txt"
     with open(path, "w") as handle:
@@ -192,12 +229,57 @@ def test_a_wrong_decision_fails_the_run(tmp_path):
         energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
 
 
-def test_a_run_that_stops_early_fails(tmp_path):
+@pytest.mark.parametrize("wrong", ["none", "both"])
+@pytest.mark.parametrize("cycle", [0, 37, energy.CYCLES - 1])
+def test_a_counted_cycle_without_one_decision_fails(tmp_path, wrong, cycle):
     bench = energy.setup("sabl_xor2n_1")
     sequence = energy.input_sequence(bench.inputs)
-    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, stop=100.0)
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, wrong_cycle=energy.WARM_UP + cycle,
+                                wrong=wrong)
+    with pytest.raises(EnergyError, match=f"cycle {cycle}: {'no rail' if wrong == 'none' else 'Y Y_N'} left"):
+        energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+
+
+def test_a_wrong_decision_in_warm_up_is_not_counted(tmp_path):
+    bench = energy.setup("sabl_xor2n_1")
+    sequence = energy.input_sequence(bench.inputs)
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, wrong_cycle=1, wrong="none")
+    assert len(energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")[0]) == energy.CYCLES
+
+
+@pytest.mark.parametrize("stop", [100.0, energy.clock_rise(energy.WARM_UP + energy.CYCLES - 1) + 3.0,
+                                  energy.clock_rise(energy.WARM_UP + energy.CYCLES) - 0.001])
+def test_a_run_that_stops_early_fails(tmp_path, stop):
+    bench = energy.setup("sabl_xor2n_1")
+    sequence = energy.input_sequence(bench.inputs)
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, stop=stop)
     with pytest.raises(EnergyError, match="stops"):
         energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+
+
+def test_a_run_that_stops_at_the_last_clock_rise_is_whole(tmp_path):
+    bench = energy.setup("sabl_xor2n_1")
+    sequence = energy.input_sequence(bench.inputs)
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0,
+                                stop=energy.clock_rise(energy.WARM_UP + energy.CYCLES))
+    energies, _, _ = energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+    assert energies == pytest.approx([30.0] * energy.CYCLES, rel=1e-4)
+
+
+# the 50 % input crossing against CLK's rise, in ns; a late run needs it after, an early run before
+@pytest.mark.parametrize("early, arrive, refused", [
+    (False, 0.001, None), (False, -0.001, "before CLK rises; the late run"), (False, -0.55, "the late run"),
+    (True, -0.001, None), (True, 0.001, "after CLK rises; the early run"), (True, 0.31, "the early run")])
+def test_input_arrival_against_the_clock_rise(tmp_path, early, arrive, refused):
+    bench = energy.setup("sabl_xor2n_1")
+    sequence = energy.input_sequence(bench.inputs)
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, arrive=arrive)
+    if refused:
+        with pytest.raises(EnergyError, match=refused):
+            energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made", early)
+    else:
+        arrivals = energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made", early)[2]
+        assert min(arrivals) == pytest.approx(arrive, abs=1e-6) and max(arrivals) == pytest.approx(arrive, abs=1e-6)
 
 
 @pytest.mark.filterwarnings("ignore:loadtxt")
@@ -213,15 +295,77 @@ def test_empty_or_garbled_simulator_output_fails(tmp_path, text):
 # DECK
 
 PORTS = {"sabl_xor2n_1": "A A_N B B_N CLK Y Y_N VDD VSS", "sabl_buf_1": "A A_N Y Y_N VDD VSS",
-         "sg13g2_inv_1": "Y A VDD VSS"}
+         "sg13g2_inv_1": "Y A VDD VSS", "sg13g2_xor2_1": "X A B VDD VSS"}
 
 
 def fake_netlist(folder, ports=PORTS):
     """One file with every cell, as signoff hands a bench that lists several."""
     path = folder / "cells.spice"
     path.write_text("".join(f".subckt {cell} {names}\nCw0 Y Y_N 1e-16\nCw1 Y VSS 1e-15\nCw2 Y_N VSS 1.1e-15\n"
+                            "Cw3 S VSS 2e-15\nCw4 S_N VSS 2e-15\nCw5 DA VSS 1e-15\nCw6 DA_N VSS 1e-15\n"
                             f".ends {cell}\n" for cell, names in ports.items()))
     return [path]
+
+
+def on_the_supply(text):
+    """Each element line ahead of the control block that names the measured source's node, with the
+    ports of an instance that sit on it."""
+    found = {}
+    for line in text.split(".control")[0].splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.":
+            continue
+        if tokens[0][0] in "xX":
+            ports = PORTS[tokens[-1]].split()
+            assert len(ports) == len(tokens) - 2, line
+            on = [port for port, node in zip(ports, tokens[1:-1]) if node.lower() == energy.SUPPLY]
+        else:
+            on = [token for token in tokens[1:] if token.lower() == energy.SUPPLY]
+        if on:
+            found[tokens[0]] = on
+    return found
+
+
+@pytest.mark.parametrize("early", [False, True], ids=["late", "early"])
+@pytest.mark.parametrize("cell", ["sabl_xor2n_1", "sabl_buf_1", "sg13g2_xor2_1"])
+def test_only_the_cell_under_test_draws_on_the_measured_source(tmp_path, cell, early):
+    bench = energy.setup(cell)
+    text, vectors = energy.build_deck(bench, energy.input_sequence(bench.inputs), early, VDD, tmp_path / "h",
+                                      fake_netlist(tmp_path))
+    assert f"V{energy.SUPPLY} {energy.SUPPLY} 0 {VDD}" in text and vectors[0] == f"i(v{energy.SUPPLY})"
+    assert on_the_supply(text) == {f"V{energy.SUPPLY}": [energy.SUPPLY], "Xdut": ["VDD"]}
+
+
+@pytest.mark.parametrize("extra", [f"Cleak {energy.SUPPLY} 0 1e-15", f"Rleak y {energy.SUPPLY} 1e6",
+                                   f"Xspare y spare_out {energy.SUPPLY} 0 sg13g2_inv_1",
+                                   f"Xspare y spare_out vaux\n+ {energy.SUPPLY} sg13g2_inv_1"],
+                         ids=["capacitor", "resistor", "inverter", "continued"])
+def test_the_deck_writer_refuses_anything_else_on_the_measured_source(tmp_path, extra):
+    bench = energy.setup("sabl_xor2n_1")
+    with pytest.raises(EnergyError, match="measured source"):
+        energy.build_deck(bench, energy.input_sequence(bench.inputs), False, VDD, tmp_path / "h",
+                          fake_netlist(tmp_path), (extra,))
+
+
+PINNED_PORTS = {cell: names.split() for cell, names in PORTS.items()}
+
+
+@pytest.mark.parametrize("line, refused", [
+    (f"Xdut a a_n b b_n clk y y_n {energy.SUPPLY} 0 sabl_xor2n_1", None),
+    (f"Xdut a a_n b b_n clk y y_n vaux {energy.SUPPLY} sabl_xor2n_1", "VSS on vdut, VDD alone"),
+    (f"Xdut a a_n b b_n {energy.SUPPLY} y y_n {energy.SUPPLY} 0 sabl_xor2n_1", "CLK VDD on vdut"),
+    ("Xdut a a_n b b_n clk y y_n vaux 0 sabl_xor2n_1", "no port on vdut"),
+    (f"Xdut a a_n b b_n clk y y_n {energy.SUPPLY} sabl_xor2n_1", "8 nodes for the 9 ports"),
+    (f"Xdut a b x {energy.SUPPLY} 0 sabl_and2n_1", "did not read")])
+def test_supply_pinning_of_a_hand_written_deck(line, refused):
+    text = (f"* hand-written\nV{energy.SUPPLY} {energy.SUPPLY} 0 1.2\nVclk clk 0 pulse(0 1.2 1n)\n"
+            f"Xload y load_y vaux 0 sg13g2_inv_1\n{line}\n.control\nsave i(v{energy.SUPPLY}) {energy.SUPPLY}\n"
+            ".endc\n.end\n")
+    if refused:
+        with pytest.raises(EnergyError, match=refused):
+            energy.pin_supply(text, PINNED_PORTS)
+    else:
+        energy.pin_supply(text, PINNED_PORTS)
 
 
 def test_the_xor_deck_has_its_drivers_loads_and_own_supply(tmp_path):
@@ -278,6 +422,65 @@ def test_outside_signoff_the_bench_needs_a_corner(monkeypatch, capsys):
     assert "--corner" in capsys.readouterr().err
 
 
+EARLY_FIGURES = ("energy_early_fj", "energy_min_early_fj", "energy_max_early_fj", "ned_early", "nsd_early",
+                 "arrival_early_min_ps", "arrival_early_max_ps", "energy_y_early_fj", "energy_y_n_early_fj",
+                 "rail_split_early_pct")
+
+
+def fake_simulate(written):
+    """Stands in for ngspice: keeps each deck and writes waveforms whose inputs arrive as the run's name says."""
+    bench = energy.setup("sabl_xor2n_1")
+    sequence = energy.input_sequence(bench.inputs)
+
+    def simulate(workdir, text):
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / "deck.sp").write_text(text)
+        early = "early inputs" in text.splitlines()[0]
+        written.append(workdir.name)
+        data, _ = written_run(workdir, bench, sequence, lambda cycle: 30.0 + cycle % 2,
+                              arrive=-0.55 if early else 0.28)
+        return data, 11.5 if early else 12.5
+    return simulate
+
+
+@pytest.mark.parametrize("where", ["signoff", "corner"])
+@pytest.mark.parametrize("early", [False, True], ids=["late-only", "with-early"])
+def test_the_early_run_only_on_request(monkeypatch, tmp_path, capsys, where, early):
+    netlists = fake_netlist(tmp_path)
+    written = []
+    monkeypatch.setattr(energy, "simulate", fake_simulate(written))
+    if where == "signoff":
+        monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlists[0]))
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+        monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+        arguments = ["sabl_xor2n_1"]
+        folder = tmp_path / "run"
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+        monkeypatch.setattr(energy, "REPOSITORY", tmp_path)
+        monkeypatch.setattr(energy, "corners", lambda: {"typ_1p20V_25C": {
+            "name": "typ_1p20V_25C", "process": "tt", "temp": 25, "vdd": VDD}})
+        monkeypatch.setattr(energy, "extracted_netlists", lambda bench: netlists)
+        arguments = ["sabl_xor2n_1", "--corner", "typ_1p20V_25C"]
+        folder = tmp_path / "build" / "energy" / "sabl_xor2n_1" / "typ_1p20V_25C"
+    assert energy.main(arguments + (["--early"] if early else [])) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    runs = ["late", "early"] if early else ["late"]
+    assert sorted(written) == sorted(runs)
+    assert sorted(path.parent.name for path in folder.glob("*/deck.sp")) == sorted(runs)
+    assert float(printed["ned"]) == pytest.approx(1 / 31, rel=1e-3)
+    assert float(printed["arrival_min_ps"]) == pytest.approx(280, abs=0.01)
+    if early:
+        assert all(name in printed for name in EARLY_FIGURES)
+        assert float(printed["arrival_early_max_ps"]) == pytest.approx(-550, abs=0.01)
+        assert "late 12.5 s, early 11.5 s" in out and "550 to 550 ps before CLK rises" in out
+    else:
+        assert not [name for name in printed if "early" in name]
+        assert "late only" in out and "late 12.5 s" in out and "# early:" not in out
+
+
 def test_mirrored_pairs_come_from_the_function_file():
     assert energy.setup("sabl_xor2n_1").mirrored == (("S", "S_N"), ("DA", "DA_N"))
 
@@ -327,6 +530,63 @@ def test_the_unloaded_rail_stays_within_one_percent(shift, passed):
     results = load_results(energy_crosscheck.BOTH_RAILS * VDD ** 2 * 1e15,
                            energy_crosscheck.ONE_RAIL * VDD ** 2 * 1e15, shift)
     assert [ok for ok, _ in energy_crosscheck.load_comparisons(bench, results, VDD)] == [True, True, passed]
+
+
+def crosscheck_main(monkeypatch, tmp_path, wire, loads):
+    """energy_crosscheck.main with its runs replaced, writing nothing outside tmp_path."""
+    monkeypatch.setattr(energy_crosscheck, "REPOSITORY", tmp_path)
+    monkeypatch.setattr(energy_crosscheck, "corners", lambda: {energy_crosscheck.CORNER: {"vdd": VDD}})
+    monkeypatch.setattr(energy, "corner_header", lambda corner, path: path)
+    monkeypatch.setattr(energy_crosscheck, "wire_runs", wire)
+    monkeypatch.setattr(energy_crosscheck, "load_runs", loads)
+    return energy_crosscheck.main(["--jobs", "1"])
+
+
+def comparisons(*passed):
+    return lambda *arguments: [(flag, f"{'pass' if flag else 'FAIL'}  comparison {index}")
+                               for index, flag in enumerate(passed)]
+
+
+@pytest.mark.parametrize("wire, loads", [((False, True), (True, True, True)), ((True, True), (True, False, True)),
+                                         ((True, True), (True, True, False))])
+def test_the_cross_check_exits_non_zero_when_a_comparison_fails(monkeypatch, tmp_path, capsys, wire, loads):
+    assert crosscheck_main(monkeypatch, tmp_path, comparisons(*wire), comparisons(*loads)) != 0
+    assert "FAIL  comparison" in capsys.readouterr().out
+
+
+def test_the_cross_check_exits_zero_when_every_comparison_holds(monkeypatch, tmp_path, capsys):
+    assert crosscheck_main(monkeypatch, tmp_path, comparisons(True, True), comparisons(True, True, True)) == 0
+    assert capsys.readouterr().out.count("pass  comparison") == 5
+
+
+def refuse(error):
+    def run(*arguments):
+        raise error
+    return run
+
+
+@pytest.mark.parametrize("wire, loads, said", [
+    (refuse(energy_crosscheck.CrosscheckError("signoff extract of the lengthened copy failed")), comparisons(True),
+     "lengthened copy"),
+    (comparisons(True), refuse(EnergyError("no such file; make extract writes it")), "make extract"),
+    (comparisons(), comparisons(), "no comparison")], ids=["wire", "loads", "nothing"])
+def test_the_cross_check_that_cannot_run_exits_non_zero(monkeypatch, tmp_path, capsys, wire, loads, said):
+    assert crosscheck_main(monkeypatch, tmp_path, wire, loads) != 0
+    assert said in capsys.readouterr().err
+
+
+def missing_corner():
+    raise energy_crosscheck.CharacteriseError("signoff/sabl.limits.toml: no [[corner]]")
+
+
+@pytest.mark.parametrize("found, said", [(lambda: {"nokit_corner": {"vdd": VDD}}, "no corner typ_1p20V_25C"),
+                                         (missing_corner, "no [[corner]]")])
+def test_the_cross_check_without_its_corner_exits_non_zero(monkeypatch, tmp_path, capsys, found, said):
+    crosscheck_main(monkeypatch, tmp_path, comparisons(True, True), comparisons(True, True, True))
+    capsys.readouterr()
+    monkeypatch.setattr(energy_crosscheck, "corners", found)
+    assert energy_crosscheck.main(["--jobs", "1"]) == 1
+    assert said in capsys.readouterr().err
 
 
 def test_kit_values_are_read_from_magic_rules(tmp_path):
