@@ -191,6 +191,10 @@ def library_text(corner_name, results, functions):
     first = results[0]
     slews = [number(value, "slew index") for value in field(first, "slews", "measurements")]
     loads = [number(value, "load index") for value in field(first, "loads", "measurements")]
+    # The pin limits are the last index entries, so each index must rise strictly.
+    for label, index in (("slew", slews), ("load", loads)):
+        if any(after <= before for before, after in zip(index, index[1:])):
+            raise LibertyError(f"the {label} index {index_text(index)} does not increase")
     corner = field(first, "corner", "measurements")
     for result in results:
         if result.get("slews") != first["slews"] or result.get("loads") != first["loads"] or \

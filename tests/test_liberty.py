@@ -9,6 +9,7 @@ from sabl.characterise import deck, function
 from sabl.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 
 
@@ -76,10 +77,50 @@ def damaged(change):
     (lambda r: r["leakage"][1].__setitem__("value", 0.0), "not above zero"),
     (lambda r: r["capacitance"].pop("B_N"), "no B_N"),
     (lambda r: r["capacitance"]["CLK"].__setitem__("rise", "garbled"), "is not a number"),
+    (lambda r: r["loads"].reverse(), "load index .* does not increase"),
+    (lambda r: r["slews"].__setitem__(2, r["slews"][1]), "slew index .* does not increase"),
 ])
 def test_garbled_or_missing_measurements_fail(change, message):
     with pytest.raises(LibertyError, match=message):
         text_of(damaged(change))
+
+
+# PIN ATTRIBUTES
+
+def pins_of(text, cell="sabl_xor2n_1"):
+    cell_group, = verilog.parse_liberty(text).find("cell", cell)
+    return {pin.names[0]: pin.attributes for pin in cell_group.find("pin")}
+
+
+# Rise above fall on A, B_N and CLK, below on A_N and B; capacitance is the mean of the two.
+PIN_CAPACITANCE = {
+    "A": (0.0031, 0.0027, 0.0029),
+    "A_N": (0.0024, 0.0030, 0.0027),
+    "B": (0.0018, 0.0034, 0.0026),
+    "B_N": (0.0035, 0.0021, 0.0028),
+    "CLK": (0.0062, 0.0058, 0.0060),
+}
+
+
+def test_input_pins_carry_rise_fall_and_mean_capacitance():
+    _, result = measurements("sabl_xor2n_1")
+    result["capacitance"] = json.loads((CASES / "xor_pin_capacitance.json").read_text())
+    pins = pins_of(text_of(result))
+    for port, (rise, fall, mean) in PIN_CAPACITANCE.items():
+        pin = pins[port]
+        assert pin["direction"] == "input"
+        assert float(pin["rise_capacitance"]) == pytest.approx(rise, rel=1e-6)
+        assert float(pin["fall_capacitance"]) == pytest.approx(fall, rel=1e-6)
+        assert float(pin["capacitance"]) == pytest.approx(mean, rel=1e-6)
+        assert float(pin["max_transition"]) == max(deck.SLEWS) == 0.5
+
+
+def test_output_pins_take_the_largest_load_of_the_grid():
+    _, result = measurements("sabl_xor2n_1")
+    pins = pins_of(text_of(result))
+    for port in ("Y", "Y_N"):
+        assert pins[port]["direction"] == "output"
+        assert float(pins[port]["max_capacitance"]) == max(deck.LOADS) == 0.02
 
 
 def test_negative_energy_is_written():
