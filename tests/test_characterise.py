@@ -132,6 +132,39 @@ def test_data_cycle_holds_the_timed_input_back():
     assert rises == {"A": [pytest.approx(cycle.edge + plan.SIDE)], "B_N": [pytest.approx(cycle.arrival)]}
 
 
+def test_rz_inputs_return_half_a_nanosecond_after_clk_falls():
+    xor = function.load(XOR)
+    sequence = plan.cycles(xor)
+    edges, _ = plan.ntype_edges(xor, sequence, 0.05)
+    for cycle in sequence:
+        assert [time for time, level, _ in edges["CLK"] if not level and cycle.edge <= time < cycle.end] == \
+            [pytest.approx(cycle.second_edge)]
+        high = {port for port, level in cycle.side if level}
+        if cycle.kind == "data":
+            high.add(cycle.related)
+        for port in xor.data:
+            falls = [time for time, level, _ in edges[port]
+                     if not level and cycle.second_edge <= time < cycle.end]
+            assert falls == ([pytest.approx(cycle.second_edge + 0.5)] if port in high else [])
+        # In a clock cycle the inputs are valid 1 ns before CLK rises.
+        if cycle.kind == "clock":
+            rises = {port for port in xor.data
+                     for time, level, _ in edges[port] if level and time == pytest.approx(cycle.edge - 1.0)}
+            assert rises == high
+
+
+def test_ramp_of_a_20_to_80_slew():
+    # A 0.06 ns slew spans 60 % of the swing, so the ramp runs 0.1 ns, from 0.95 to 1.05 ns about a 1 ns edge.
+    assert deck.ramp(0.06) == pytest.approx(0.1)
+    assert deck.pwl([(1.0, 1, 0.06)], 0, 1.2) == "0n 0 0.95n 0 1.05n 1.2"
+    # 0.24 V at 0.97 ns and 0.96 V at 1.03 ns
+    time = numpy.linspace(0.0, 2.0, 2001)
+    wave = numpy.interp(time, [0.0, 0.95, 1.05], [0.0, 0.0, 1.2])
+    delay, transition = measure.edge(time, wave, 1.2, 1.0, 0.06, True, "case")
+    assert delay == pytest.approx(0.0, abs=1e-9)
+    assert transition == pytest.approx(0.06, abs=1e-9)
+
+
 # MEASUREMENT
 
 def ramp_wave(time, start, width, high, falling=False):
@@ -200,6 +233,49 @@ def test_both_rails_falling_is_a_wrong_decision():
                               xor.outputs, cycle.end)
 
 
+def pulse(time, begin, end, current):
+    """A constant current from begin to end (ns) with 10 ps edges centred on both, so its charge is
+    current x (end - begin)."""
+    return numpy.interp(time, [begin - 0.005, begin + 0.005, end - 0.005, end + 0.005],
+                        [0.0, current, current, 0.0])
+
+
+def test_rise_power_of_a_clock_cycle_leaves_out_the_load():
+    xor = function.load(XOR)
+    sequence, copies = plan.arc_copies(xor)
+    cycle, copy = sequence[1], copies[2]
+    assert cycle.kind == "clock" and (copy.slew, copy.load) == (0.02, 0.005)
+    time = numpy.linspace(cycle.edge - 1.0, cycle.end, 58001)
+    waves = waves_for(copy, cycle, time, False)
+    # 100 uA before CLK rises, outside both windows; 20 uA for 1 ns while CLK is high: 1.2 V x 20 uA x
+    # 1 ns = 0.024 pJ; 50 uA for 1 ns in precharge: 0.060 pJ, less the load's 0.005 pF x 1.2 V^2 =
+    # 0.0072 pJ, leaves 0.0528 pJ. ngspice counts delivered current as negative.
+    waves[f"i(v{copy.node('vdd')})"] = -(pulse(time, cycle.edge - 0.8, cycle.edge - 0.4, 100e-6) +
+                                         pulse(time, cycle.edge + 0.5, cycle.edge + 1.5, 20e-6) +
+                                         pulse(time, cycle.second_edge + 0.3, cycle.second_edge + 1.3, 50e-6))
+    figures = measure.cycle_figures(cycle, copy, time, waves, 1.2, xor.outputs, cycle.end)
+    assert figures["fall_power"] == pytest.approx(0.024, abs=1e-6)
+    assert figures["rise_power"] == pytest.approx(0.0528, abs=1e-6)
+
+
+@pytest.mark.parametrize("rises_first, rise_power, fall_power", [(True, 0.0168, 0.060), (False, 0.0528, 0.024)])
+def test_static_power_leaves_out_the_load_from_the_rising_edge(rises_first, rise_power, fall_power):
+    buffer = function.load(BUFFER)
+    sequence, copies = plan.arc_copies(buffer)
+    cycle, copy = sequence[1], copies[2]
+    assert cycle.kind == "static" and copy.load == 0.005
+    time = numpy.linspace(cycle.edge - 1.0, cycle.end, 58001)
+    moved = ramp_wave(time, cycle.edge + 0.05, 0.2, 1.2) - ramp_wave(time, cycle.second_edge + 0.05, 0.2, 1.2)
+    waves = {f"v({copy.node(port)})": moved if rises_first else 1.2 - moved for port in buffer.outputs}
+    # 0.024 pJ between the edges and 0.060 pJ after the second, as in the clock cycle; the window in
+    # which the output rises loses the load's 0.0072 pJ.
+    waves[f"i(v{copy.node('vdd')})"] = -(pulse(time, cycle.edge + 0.5, cycle.edge + 1.5, 20e-6) +
+                                         pulse(time, cycle.second_edge + 0.3, cycle.second_edge + 1.3, 50e-6))
+    figures = measure.cycle_figures(cycle, copy, time, waves, 1.2, buffer.outputs, cycle.end)
+    assert figures["rise_power"] == pytest.approx(rise_power, abs=1e-6)
+    assert figures["fall_power"] == pytest.approx(fall_power, abs=1e-6)
+
+
 # WORST SIDE STATE
 
 def grid_entries(side, figures, skip=0):
@@ -237,18 +313,163 @@ def test_missing_grid_point_fails():
 
 # FIRST EVALUATION
 
-def test_first_evaluation_copies_start_from_the_precharged_spacer():
+def test_probe_copies_start_from_the_precharged_spacer():
     xor = function.load(XOR)
     pairs = plan.first_copies(xor)
     measured = [cycle for cycle in plan.cycles(xor) if cycle.measured]
-    assert len(pairs) == len(measured) * len(deck.SLEWS) * len(deck.LOADS)
+    assert len(pairs) == len(measured) * 4
+    assert {(copy.slew, copy.load) for _, copy in pairs} == {
+        (0.02, 0.001), (0.02, 0.02), (0.5, 0.001), (0.5, 0.02)}
     for cycle, copy in pairs:
-        assert cycle.edge == plan.FIRST_EDGE
+        assert cycle.alone and cycle.index == 0
+        # inputs rise 1 ns before CLK in a clock cycle, so its CLK edge lies 1 ns later
+        assert cycle.edge == (1.5 if cycle.kind == "clock" else 0.5)
         assert set(copy.start.values()) == {0}
         for port, edges in copy.edges.items():
             deck.pwl(edges, copy.start[port], 1.2)
-        assert max(time for edges in copy.edges.values() for time, _, _ in edges) < cycle.end
+        rises = [time for edges in copy.edges.values() for time, level, _ in edges if level]
+        assert min(rises) - deck.ramp(copy.slew) / 2 > 0
+        assert max(rises) < cycle.second_edge
     assert plan.first_copies(function.load(BUFFER)) == []
+
+
+def test_other_points_complete_the_grid():
+    others = plan.other_points()
+    assert len(others) == 21 and not set(others) & set(plan.PROBES)
+    assert set(others) | set(plan.PROBES) == {(slew, load) for slew in deck.SLEWS for load in deck.LOADS}
+
+
+def test_follow_up_copies_cover_the_wanted_cycles_only():
+    xor = function.load(XOR)
+    cycle = [cycle for cycle in plan.cycles(xor) if cycle.measured][3]
+    wanted = {(cycle.output, cycle.related, cycle.side)}
+    pairs = plan.first_copies(xor, plan.other_points(), wanted)
+    assert len(pairs) == 21
+    assert {(copy.output, copy.related, copy.side) for _, copy in pairs} == wanted
+
+
+def probe(side, cell_fall, fall_transition, point=plan.PROBES[0]):
+    return {("Y", "A"): [(point[0], point[1], side, {"cell_fall": cell_fall, "fall_transition": fall_transition})]}
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.20), (0.20, 0.30)])
+def test_running_table_takes_the_larger_side_in_both_orders(first, second):
+    one, two = (("A_N", 0), ("B", 1)), (("A_N", 1), ("B", 0))
+    entries = {("Y", "A"): [(0.02, 0.001, one, {"cell_fall": first}), (0.02, 0.001, two, {"cell_fall": second})]}
+    assert runner.running_table(entries) == {("Y", "A"): {(0.02, 0.001): {"cell_fall": 0.30}}}
+
+
+# A probe at 0.995 of the table (PROBE_MARGIN 0.5 %) sends its cycle to the whole grid; at 0.994 not.
+@pytest.mark.parametrize("figure", ["cell_fall", "fall_transition"])
+@pytest.mark.parametrize("scale, wanted", [(0.9951, True), (0.9949, False), (1.05, True), (0.9, False)])
+def test_probe_just_past_the_margin(figure, scale, wanted):
+    side = (("A_N", 0), ("B", 1))
+    running = {("Y", "A"): {plan.PROBES[0]: {"cell_fall": 0.2, "fall_transition": 0.05}}}
+    figures = {"cell_fall": 0.1, "fall_transition": 0.02}
+    figures[figure] = scale * running[("Y", "A")][plan.PROBES[0]][figure]
+    found = runner.full_grid(probe(side, **figures), running)
+    assert found == ({("Y", "A", side)} if wanted else set())
+
+
+def test_probe_without_a_running_entry_fails():
+    side = (("A_N", 0), ("B", 1))
+    with pytest.raises(runner.CharacteriseError, match="no running-clock entry"):
+        runner.full_grid(probe(side, 0.2, 0.05), {("Y", "A"): {plan.PROBES[1]: {"cell_fall": 0.2}}})
+    with pytest.raises(runner.CharacteriseError, match="no fall_transition"):
+        runner.full_grid(probe(side, 0.2, 0.05), {("Y", "A"): {plan.PROBES[0]: {"cell_fall": 0.2}}})
+
+
+# FIRST EVALUATION INTO THE TABLES
+# A cell's runs with stand-in measurements: every running cycle gives 0.2 ns, every first evaluation
+# 0.1 ns, but for one cycle, whose first evaluation is given by the case at one inner grid point and
+# at one probe, and is near the table elsewhere.
+def stand_in_runs(monkeypatch, tmp_path, special_first, near=0.199):
+    netlist = tmp_path / "sabl_xor2n_1.spice"
+    netlist.write_text(".subckt sabl_xor2n_1 A A_N B B_N CLK Y Y_N VDD VSS\n.ends\n")
+    corner = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+    runs = runner.CellRuns("sabl_xor2n_1", corner, tmp_path, tmp_path / "out")
+    chosen = [cycle for cycle in runs.sequence if cycle.measured and cycle.kind == "data"][0]
+    point = plan.other_points()[7]
+
+    def entries(data, measured, copies, vdd, outputs):
+        found = {}
+        for cycle, copy, _ in measured:
+            if data == "arcs":
+                figures = {"cell_fall": 0.2, "fall_transition": 0.05, "fall_power": 0.002}
+            else:
+                delay = 0.1
+                if (cycle.output, cycle.related, cycle.side) == (chosen.output, chosen.related, chosen.side):
+                    delay = special_first if (copy.slew, copy.load) in (point, plan.PROBES[3]) else near
+                figures = {"cell_fall": delay, "fall_transition": 0.04}
+            found.setdefault((cycle.output, cycle.related), []).append((copy.slew, copy.load, cycle.side, figures))
+        return found
+
+    monkeypatch.setattr(runner, "cycle_entries", entries)
+    return runs, chosen, point
+
+
+@pytest.mark.parametrize("special, written", [(0.25, 0.25), (0.15, 0.2)])
+def test_the_larger_first_evaluation_reaches_the_written_table(monkeypatch, tmp_path, special, written):
+    runs, chosen, point = stand_in_runs(monkeypatch, tmp_path, special)
+    data = {"arcs": "arcs", "first_probes": "first_probes"}
+    assert runs.follow_up(data) is not None
+    assert runs.full_grid == {(chosen.output, chosen.related, chosen.side)}
+    assert len(runs.rest) == 21
+    data["first_rest"] = "first_rest"
+    arcs = runs.arc_tables(data)
+    from sabl import liberty, verilog
+    result = {"cell": "sabl_xor2n_1", "corner": runs.corner, "slews": list(deck.SLEWS), "loads": list(deck.LOADS),
+              "arcs": [dict(arc, tables=dict(arc["tables"], **{
+                  edge: [[0.1] * 5 for _ in range(5)] for edge in ("cell_rise", "rise_transition")
+                  if "cell_rise" in arc["tables"]})) for arc in arcs],
+              "leakage": [{"when": "!CLK", "value": 20.0}],
+              "capacitance": {port: {"rise": 0.002, "fall": 0.002} for port in runs.function.inputs}}
+    for arc in result["arcs"]:
+        for kind in ("rise_power", "fall_power"):
+            if kind.split("_")[0] in [name.split("_")[1] for name in arc["tables"] if name.startswith("cell_")]:
+                arc["tables"].setdefault(kind, [[0.002] * 5 for _ in range(5)])
+    text = liberty.library_text("typ_1p20V_25C", [result], [runs.function])
+    library = verilog.parse_liberty(text)
+    pin, = library.find("cell", "sabl_xor2n_1")[0].find("pin", chosen.output)
+    timing, = [group for group in pin.find("timing") if group.attributes["related_pin"] == chosen.related]
+    for slew, load in (point, plan.PROBES[3]):
+        i, j = deck.SLEWS.index(slew), deck.LOADS.index(load)
+        assert verilog.table_value(timing.find("cell_fall")[0], i, j) == pytest.approx(written)
+    assert verilog.table_value(timing.find("cell_fall")[0], 0, 0) == pytest.approx(0.2)
+
+
+def test_probes_far_under_the_table_leave_out_the_follow_up(monkeypatch, tmp_path):
+    runs, _, _ = stand_in_runs(monkeypatch, tmp_path, 0.1, near=0.1)
+    assert runs.follow_up({"arcs": "arcs", "first_probes": "first_probes"}) is None
+    assert runs.rest == [] and "first_rest" not in runs.decks
+
+
+# LEAKAGE AND PIN CAPACITANCE
+
+def test_precharge_leakage_is_held_with_clk_low():
+    xor = function.load(XOR)
+    precharge, *evaluated = [copy for copy in plan.state_copies(xor) if copy.kind == "leakage"]
+    assert precharge.label == "leakage, precharge"
+    assert precharge.start == {"A": 0, "A_N": 0, "B": 0, "B_N": 0, "CLK": 0}
+    assert precharge.edges == {}
+    assert function.when_text(dict(precharge.side)) == "!A & !A_N & !B & !B_N & !CLK"
+    assert len(evaluated) == 2
+    for copy in evaluated:
+        assert copy.start["CLK"] == 0 and copy.edges == {"CLK": [(1.0, 1, 0.03)]}
+        assert dict(copy.side)["CLK"] == 1
+
+
+@pytest.mark.parametrize("vdd, rise, fall", [(1.2, 0.002, 0.0025), (1.08, 0.00222222, 0.00277778)])
+def test_pin_capacitance_is_charge_over_vdd_in_pf(vdd, rise, fall):
+    xor = function.load(XOR)
+    copy, = [copy for copy in plan.state_copies(xor) if copy.kind == "capacitance" and copy.related == "A"]
+    assert copy.edges["A"] == [(2.0, 1, 0.03), (4.0, 0, 0.03)]
+    time = numpy.linspace(0.0, 8.0, 8001)
+    # 12 uA for 0.2 ns into A as it rises is 2.4 fC, 15 uA back out as it falls is 3.0 fC: 2.4 fC / 1.2 V
+    # = 0.002 pF and 3.0 fC / 1.2 V = 0.0025 pF. The pulse at 7 ns lies past the fall's window.
+    current = pulse(time, 2.0, 2.2, -12e-6) + pulse(time, 4.0, 4.2, 15e-6) + pulse(time, 7.0, 7.2, 50e-6)
+    figures = measure.pin_capacitance(copy, time, {f"i(v{copy.node('A')})": current}, vdd)
+    assert figures == {"rise": pytest.approx(rise, rel=1e-5), "fall": pytest.approx(fall, rel=1e-5)}
 
 
 # LEVEL LIMITS

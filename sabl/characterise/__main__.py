@@ -3,6 +3,7 @@ import json
 import os
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -80,6 +81,11 @@ def state_vectors(copies, inputs):
 
 # TABLES
 EVALUATION = ("cell_fall", "fall_transition")
+# A first-evaluation probe that comes within this fraction of the running-clock table sends its cycle
+# to the whole grid. On the XOR's whole grids an inner point lay up to 0.4 % (cell_fall) and 2.2 %
+# (fall_transition) above its cycle's largest corner, and at every inner point of the two cycles that
+# the rule leaves at their corners (A_N to Y and to Y_N) the first evaluation stayed under the table.
+PROBE_MARGIN = 0.005
 
 
 def worst_tables(entries, label):
@@ -109,62 +115,131 @@ def cycle_entries(data, measured, copies, vdd, outputs):
         where = f"copy {copy.name} ({copy.label}), cycle {cycle.index}"
         figures = measure.finite(
             measure.cycle_figures(cycle, copy, time_ns, waves, vdd, outputs, following), where)
+        if cycle.alone:
+            figures = {figure: figures[figure] for figure in EVALUATION}
         entries.setdefault((cycle.output, cycle.related), []).append((copy.slew, copy.load, cycle.side, figures))
     return entries
+
+
+def merged(*groups):
+    entries = {}
+    for group in groups:
+        for key, found in group.items():
+            entries.setdefault(key, []).extend(found)
+    return entries
+
+
+def running_table(entries):
+    """(output, related) -> (slew, load) -> figure -> the largest running-clock value over side states."""
+    table = {}
+    for key, found in entries.items():
+        for slew, load, _, figures in found:
+            point = table.setdefault(key, {}).setdefault((slew, load), {})
+            for figure, value in figures.items():
+                point[figure] = max(value, point.get(figure, value))
+    return table
+
+
+def full_grid(probes, running, margin=PROBE_MARGIN):
+    """Cycles, as (output, related, side), at least one of whose first-evaluation probes reaches within
+    margin of the running-clock table; only these can raise an entry between the probes."""
+    wanted = set()
+    for key, found in probes.items():
+        for slew, load, side, figures in found:
+            point = running.get(key, {}).get((slew, load))
+            if point is None:
+                raise CharacteriseError(f"{key[1]} to {key[0]}: no running-clock entry at slew {slew} ns, "
+                                        f"load {load} pF")
+            for figure in EVALUATION:
+                if figure not in point or figure not in figures:
+                    raise CharacteriseError(f"{key[1]} to {key[0]}: no {figure} at slew {slew} ns, load {load} pF")
+                if figures[figure] >= (1 - margin) * point[figure]:
+                    wanted.add((key[0], key[1], side))
+    return wanted
+
+
+def arc_results(cell_function, running, first):
+    """Liberty arcs from the running-clock entries and the first-evaluation entries: every table entry is
+    the larger of the two."""
+    results = []
+    for arc in cell_function.arcs():
+        key = (arc.output, arc.related)
+        label = f"{cell_function.cell} {arc.related} to {arc.output}"
+        tables, sides = worst_tables(running.get(key, []) + first.get(key, []), label)
+        results.append({"output": arc.output, "related": arc.related, "sense": arc.sense,
+                        "worst_side_states": sides, "tables": tables})
+    return results
 
 
 # RUNS OF ONE CELL AND CORNER
 class CellRuns:
     def __init__(self, cell, corner, netlists, out):
-        netlist = Path(netlists) / f"{cell}.spice"
-        if not netlist.is_file():
-            raise CharacteriseError(f"{netlist}: no such file; run signoff extract first")
+        self.netlist = Path(netlists) / f"{cell}.spice"
+        if not self.netlist.is_file():
+            raise CharacteriseError(f"{self.netlist}: no such file; run signoff extract first")
         self.cell, self.corner = cell, corner
         self.workdir = Path(out) / cell / corner["name"]
         self.function = function.load(REPOSITORY / "cells" / cell)
         self.sequence, self.copies = plan.arc_copies(self.function)
         self.states = plan.state_copies(self.function)
-        self.first = {}
-        for cycle, copy in plan.first_copies(self.function):
-            self.first.setdefault(f"first_{cycle.kind}", []).append((cycle, copy))
+        self.probes = plan.first_copies(self.function)
+        self.rest = []
+        self.full_grid = set()
         outputs, inputs = self.function.outputs, self.function.inputs
-        self.decks = {"arcs": deck.deck(cell, corner, netlist, self.copies, inputs, outputs,
+        self.decks = {"arcs": deck.deck(cell, corner, self.netlist, self.copies, inputs, outputs,
                                         plan.end_time(self.sequence), arc_vectors(self.copies, outputs),
                                         "data.txt")}
-        for name, pairs in self.first.items():
-            copies = [copy for _, copy in pairs]
-            self.decks[name] = deck.deck(cell, corner, netlist, copies, inputs, outputs,
-                                         max(cycle.end for cycle, _ in pairs),
-                                         arc_vectors(copies, outputs), "data.txt")
-        self.decks["states"] = deck.deck(cell, corner, netlist, self.states, inputs, outputs,
+        if self.probes:
+            self.decks["first_probes"] = self.first_deck(self.probes)
+        self.decks["states"] = deck.deck(cell, corner, self.netlist, self.states, inputs, outputs,
                                          deck.STATES_END, state_vectors(self.states, inputs), "data.txt")
+        self.running = None
 
-    def measure(self, data):
+    @property
+    def name(self):
+        return f"{self.cell} {self.corner['name']}"
+
+    def first_deck(self, pairs):
+        copies = [copy for _, copy in pairs]
+        outputs = self.function.outputs
+        return deck.deck(self.cell, self.corner, self.netlist, copies, self.function.inputs, outputs,
+                         max(cycle.second_edge for cycle, _ in pairs), arc_vectors(copies, outputs), "data.txt")
+
+    def running_entries(self, data):
+        if self.running is None:
+            followings = [after.edge for after in self.sequence[1:]] + [self.sequence[-1].end]
+            measured = [(cycle, copy, following) for copy in self.copies
+                        for cycle, following in zip(self.sequence, followings) if cycle.measured]
+            self.running = cycle_entries(data, measured, self.copies, self.corner["vdd"], self.function.outputs)
+        return self.running
+
+    def first_entries(self, data, pairs):
+        copies = [copy for _, copy in pairs]
+        return cycle_entries(data, [(cycle, copy, cycle.second_edge) for cycle, copy in pairs], copies,
+                             self.corner["vdd"], self.function.outputs)
+
+    def follow_up(self, data):
+        """The deck of the other grid points for every cycle whose probes need them, or None."""
+        if not self.probes:
+            return None
+        probes = self.first_entries(data["first_probes"], self.probes)
+        self.full_grid = full_grid(probes, running_table(self.running_entries(data["arcs"])))
+        if not self.full_grid:
+            return None
+        self.rest = plan.first_copies(self.function, plan.other_points(), self.full_grid)
+        self.decks["first_rest"] = self.first_deck(self.rest)
+        return self.decks["first_rest"]
+
+    def arc_tables(self, data):
+        first = {}
+        if self.probes:
+            first = merged(self.first_entries(data["first_probes"], self.probes),
+                           self.first_entries(data["first_rest"], self.rest) if self.rest else {})
+        return arc_results(self.function, self.running_entries(data["arcs"]), first)
+
+    def state_figures(self, data):
         vdd = self.corner["vdd"]
-        outputs, inputs = self.function.outputs, self.function.inputs
-        followings = [after.edge for after in self.sequence[1:]] + [self.sequence[-1].end]
-        running = [(cycle, copy, following) for copy in self.copies
-                   for cycle, following in zip(self.sequence, followings) if cycle.measured]
-        entries = cycle_entries(data["arcs"], running, self.copies, vdd, outputs)
-        first_entries = {}
-        for name, pairs in self.first.items():
-            copies = [copy for _, copy in pairs]
-            measured = cycle_entries(data[name], [(cycle, copy, cycle.end) for cycle, copy in pairs],
-                                     copies, vdd, outputs)
-            for key, found in measured.items():
-                first_entries.setdefault(key, []).extend(
-                    (slew, load, side, {figure: figures[figure] for figure in EVALUATION})
-                    for slew, load, side, figures in found)
-        arc_results = []
-        for arc in self.function.arcs():
-            key = (arc.output, arc.related)
-            label = f"{self.cell} {arc.related} to {arc.output}"
-            tables, sides = worst_tables(entries.get(key, []) + first_entries.get(key, []), label)
-            result = {"output": arc.output, "related": arc.related, "sense": arc.sense,
-                      "worst_side_states": sides, "tables": tables}
-            if key in first_entries:
-                result["first_evaluation"] = worst_tables(first_entries[key], label)[0]
-            arc_results.append(result)
+        inputs = self.function.inputs
         time_ns, waves = measure.read_data(data["states"], state_vectors(self.states, inputs))
         leakage, capacitance = [], {}
         for copy in self.states:
@@ -176,30 +251,79 @@ class CellRuns:
             else:
                 capacitance[copy.related] = measure.finite(measure.pin_capacitance(copy, time_ns, waves, vdd),
                                                            where)
-        return {"arcs": arc_results, "leakage": leakage, "capacitance": capacitance}
+        return leakage, capacitance
+
+    def measure(self, data):
+        leakage, capacitance = self.state_figures(data)
+        return {"arcs": self.arc_tables(data), "leakage": leakage, "capacitance": capacitance}
+
+    def cycles_text(self, cycles):
+        return [f"{related} to {output}, {function.state_text(side)}" for output, related, side in sorted(cycles)]
 
     def write(self, data, seconds):
         result = self.measure(data)
+        probed = {(cycle.output, cycle.related, cycle.side) for cycle, _ in self.probes}
         result.update({
             "cell": self.cell,
             "corner": self.corner,
             "slews": list(deck.SLEWS),
             "loads": list(deck.LOADS),
             "copies": len(self.copies),
-            "first_evaluation_copies": sum(len(pairs) for pairs in self.first.values()),
+            "first_evaluation": {"probe_copies": len(self.probes), "other_copies": len(self.rest),
+                                 "whole_grid": self.cycles_text(self.full_grid),
+                                 "probes_only": self.cycles_text(probed - self.full_grid)},
             "cycles": len(self.sequence),
-            "seconds": round(sum(seconds.values()), 1),
+            "seconds": {name: round(value, 1) for name, value in seconds.items()},
             "generator": "python -m sabl.characterise",
         })
         (self.workdir.parent / f"{self.corner['name']}.json").write_text(json.dumps(result, indent=1) + "\n")
 
     def summary(self, seconds):
-        first = sum(len(pairs) for pairs in self.first.values())
-        text = f"{self.cell} {self.corner['name']}: {len(self.copies)} arc copies, arcs {seconds['arcs']:.1f} s"
-        if first:
-            runs = ", ".join(f"{name.removeprefix('first_')} {seconds[name]:.1f} s" for name in self.first)
-            text += f", {first} first-evaluation copies ({runs})"
+        text = f"{self.name}: {len(self.copies)} arc copies, arcs {seconds['arcs']:.1f} s"
+        if self.probes:
+            text += (f", first evaluation {len(self.probes)} probe copies {seconds['first_probes']:.1f} s, "
+                     f"{len(self.rest)} more for {len(self.full_grid)} of {len(self.probes) // len(plan.PROBES)} "
+                     f"cycles")
+            if self.rest:
+                text += f" {seconds['first_rest']:.1f} s"
         return text + f", leakage and capacitance {seconds['states']:.1f} s"
+
+
+# SCHEDULE
+class Progress:
+    """Prints each ngspice run as it starts and ends; make would otherwise hold every line to the end."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.started = self.finished = 0
+
+    def run(self, cell_runs, name):
+        with self.lock:
+            self.started += 1
+            print(f"started {cell_runs.name} {name} (run {self.started})", flush=True)
+        try:
+            data, seconds = simulate(cell_runs.workdir / name, cell_runs.decks[name])
+        except CharacteriseError:
+            with self.lock:
+                print(f"failed {cell_runs.name} {name}", flush=True)
+            raise
+        with self.lock:
+            self.finished += 1
+            print(f"finished {cell_runs.name} {name} in {seconds:.1f} s ({self.finished} of {self.started} "
+                  f"started runs done)", flush=True)
+        return data, seconds
+
+
+def characterise_cell(cell_runs, futures, pool, progress):
+    """Waits for a cell's first runs, adds the first-evaluation follow-up where the probes need it, and
+    writes the cell's tables."""
+    results = {name: future.result() for name, future in futures.items()}
+    data = {name: result[0] for name, result in results.items()}
+    seconds = {name: result[1] for name, result in results.items()}
+    if cell_runs.follow_up(data) is not None:
+        data["first_rest"], seconds["first_rest"] = pool.submit(progress.run, cell_runs, "first_rest").result()
+    cell_runs.write(data, seconds)
+    return cell_runs.summary(seconds)
 
 
 def main(argv=None):
@@ -224,23 +348,24 @@ def main(argv=None):
             except (CharacteriseError, function.FunctionError, ValueError) as error:
                 failures += 1
                 print(f"{cell} {name}: {error}", file=sys.stderr)
-    # Every ngspice run goes into one pool, largest decks first, so the long XOR runs start at once.
+    # Every ngspice run goes into one pool, largest decks first, so the long XOR runs start at once;
+    # follow-up runs join the queue as their cells' first runs end.
     order = sorted(((len(text), index, name) for index, cell_runs in enumerate(prepared)
                     for name, text in cell_runs.decks.items()), reverse=True)
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = {(index, name): pool.submit(simulate, prepared[index].workdir / name,
-                                              prepared[index].decks[name])
-                   for _, index, name in order}
-        for index, cell_runs in enumerate(prepared):
+    progress = Progress()
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool, \
+            ThreadPoolExecutor(max_workers=max(1, len(prepared))) as drivers:
+        futures = {}
+        for _, index, name in order:
+            futures.setdefault(index, {})[name] = pool.submit(progress.run, prepared[index], name)
+        cells_done = [(cell_runs, drivers.submit(characterise_cell, cell_runs, futures.get(index, {}), pool, progress))
+                      for index, cell_runs in enumerate(prepared)]
+        for cell_runs, done in cells_done:
             try:
-                results = {name: futures[(index, name)].result() for name in cell_runs.decks}
-                data = {name: result[0] for name, result in results.items()}
-                seconds = {name: result[1] for name, result in results.items()}
-                cell_runs.write(data, seconds)
-                print(cell_runs.summary(seconds))
+                print(done.result(), flush=True)
             except (CharacteriseError, measure.MeasureError, function.FunctionError, ValueError) as error:
                 failures += 1
-                print(f"{cell_runs.cell} {cell_runs.corner['name']}: {error}", file=sys.stderr)
+                print(f"{cell_runs.name}: {error}", file=sys.stderr, flush=True)
     return 1 if failures else 0
 
 

@@ -102,7 +102,7 @@ def cycle_figures(cycle, copy, time, waves, vdd, outputs, following):
                 raise MeasureError(f"{where}: the other rail fell too, so the stage decided wrongly")
         require_level(time, output, second, False, vdd, where, "the evaluated output")
         figures["fall_power"] = supply_energy(time, current, vdd, first, second)
-        if cycle.kind == "clock":
+        if cycle.kind == "clock" and not cycle.alone:
             figures["cell_rise"], figures["rise_transition"] = edge(time, output, vdd, cycle.second_edge,
                                                                     copy.slew, True, where)
             figures["rise_power"] = supply_energy(time, current, vdd, second, last) - load_energy

@@ -30,6 +30,7 @@ class Cycle:
     side: tuple          # (port, level) of the other inputs
     edge: float          # 50 % time of CLK rising, or of a static input leaving the spacer
     measured: bool = True
+    alone: bool = False  # a first evaluation, measured up to CLK falling
 
     @property
     def high(self):
@@ -117,23 +118,43 @@ def arc_copies(function):
 # While CLK is low for long, S and S_N creep up from VDD less a threshold towards VDD, and the first
 # evaluation after that is up to 10 % slower than in a running clock. Each measured cycle of an
 # n-type cell also runs alone from the DC state with CLK low, one copy a grid point, and the
-# evaluation tables keep the larger of the two.
-def first_copies(function):
+# evaluation tables keep the larger of the two. A cycle runs first at the grid's four corners; the
+# other points follow only where a corner comes near the running-clock table (__main__.full_grid).
+# A copy starts FIRST_LEAD before its first source edge, since nothing moves before it, and stops
+# when CLK falls, since only the evaluation is kept.
+PROBES = ((deck.SLEWS[0], deck.LOADS[0]), (deck.SLEWS[0], deck.LOADS[-1]),
+          (deck.SLEWS[-1], deck.LOADS[0]), (deck.SLEWS[-1], deck.LOADS[-1]))
+FIRST_LEAD = 0.5
+
+
+def alone_cycle(cycle):
+    lead = FIRST_LEAD + (EARLY if cycle.kind == "clock" else 0.0)
+    return replace(cycle, index=0, edge=lead, alone=True)
+
+
+def first_copies(function, points=PROBES, cycles_wanted=None):
+    """(cycle alone, copy) for each measured cycle at each (slew, load) of points; cycles_wanted
+    limits them to those cycles, named by (output, related, side)."""
     if function.style != "n-type":
         return []
     pairs = []
     for cycle in cycles(function):
         if not cycle.measured:
             continue
-        alone = replace(cycle, index=0, edge=FIRST_EDGE)
-        for slew in deck.SLEWS:
-            for load in deck.LOADS:
-                edges, start = ntype_edges(function, [alone], slew)
-                copy = Copy(f"k{len(pairs)}", "first", output=cycle.output, related=cycle.related,
-                            side=cycle.side, slew=slew, load=load, start=start, edges=edges,
-                            label=f"first evaluation, {alone.label}, slew {slew} ns, load {load} pF")
-                pairs.append((alone, copy))
+        if cycles_wanted is not None and (cycle.output, cycle.related, cycle.side) not in cycles_wanted:
+            continue
+        single = alone_cycle(cycle)
+        for slew, load in points:
+            edges, start = ntype_edges(function, [single], slew)
+            copy = Copy(f"k{len(pairs)}", "first", output=cycle.output, related=cycle.related,
+                        side=cycle.side, slew=slew, load=load, start=start, edges=edges,
+                        label=f"first evaluation, {single.label}, slew {slew} ns, load {load} pF")
+            pairs.append((single, copy))
     return pairs
+
+
+def other_points(points=PROBES):
+    return tuple((slew, load) for slew in deck.SLEWS for load in deck.LOADS if (slew, load) not in points)
 
 
 # LEAKAGE AND PIN CAPACITANCE COPIES
