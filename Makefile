@@ -3,20 +3,42 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 LCVENV := build/lcvenv
 CELLS := sabl_buf_1 sabl_xor2n_1
+# Kit cells of the energy benches: the load inverter and the reference XOR.
+KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+BENCH_CELLS := sabl_xor2n_1 sabl_buf_1 sg13g2_xor2_1
 
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
+# BUILT FILES
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+MEASUREMENTS := $(foreach cell,$(CELLS),$(CORNERS:%=build/characterise/$(cell)/%.json))
+BUILT_LIB := $(CORNERS:%=build/lib/sabl_%.lib)
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+
+# SOURCES
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+PLACEMENTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
+FUNCTIONS := $(CELLS:%=cells/%/function.toml)
+LAYOUT_CODE := sabl/tech.py sabl/cdl.py $(wildcard sabl/layout/*.py)
+CHARACTERISE_CODE := $(wildcard sabl/characterise/*.py)
+
 # STEP TIMES
 # $(call timed,STEP,COMMAND) echoes the command, prints its wall time and exits with its status.
+# .ci/run reads the "=== STEP: N s" lines.
 timed = @echo "=== $(1)"; echo '$(2)'; start=$$(date +%s); $(2); status=$$?; \
 	echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv layouts lef extract characterise liberty lib verilog views crosscheck energy-crosscheck check \
-	test signoff \
-	lclayout-trial clean
+.PHONY: all venv layouts lef extract characterise liberty lib verilog views crosscheck energy-crosscheck \
+	energy-early check test signoff lclayout-trial clean
 
 all: layouts liberty verilog
+
+.DELETE_ON_ERROR:
 
 # ENVIRONMENT
 # The venv sees the system site packages because klayout comes with $(PYTHON_EXE).
@@ -27,56 +49,78 @@ $(VENV)/.done: pyproject.toml
 venv: $(VENV)/.done
 
 # LAYOUTS AND LEF
-layouts: $(VENV)/.done
+# Each build step is a file target on its inputs, so that make check reuses a current build.
+$(GDS) $(BUILT_LEF) &: $(SCHEMATICS) $(PLACEMENTS) $(LAYOUT_CODE) | $(VENV)/.done
 	$(call timed,layouts,$(PYTHON) -m sabl.layout.generator $(addprefix cells/,$(CELLS)) --gds build/gds --lef build/lef)
+
+layouts: $(GDS) $(BUILT_LEF)
 
 lef: layouts
 	cp build/lef/*.lef lef/
 
-# CHARACTERISATION, LIBERTY AND VERILOG
+# EXTRACTION
 # Liberty comes from the netlists that signoff extract writes, as signoff's own runs use them.
-# The Verilog models take their specify delays from the committed typical Liberty, so after
-# make lib run make views.
-# The energy cross-checks and python -m sabl.energy --corner load each output with kit inverters,
-# extracted here beside our cells; under signoff the benches get theirs from signoff.
-extract: layouts
-	$(call timed,extract,signoff extract signoff/sabl.toml && signoff extract signoff/sabl.toml sg13g2_inv_1)
+# The energy cross-checks and python -m sabl.energy --corner take the kit's cells of the benches
+# from here too; under signoff the benches get theirs from signoff.
+$(EXTRACTED) $(KIT_EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/sabl.toml
+	$(call timed,extract,signoff extract signoff/sabl.toml && signoff extract signoff/sabl.toml $(KIT_CELLS))
 
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
+
+# CHARACTERISATION, LIBERTY AND VERILOG
 # The runs take every core this process may use, unless JOBS says otherwise. nproc is no guide
 # here: it follows OMP_NUM_THREADS, which is 1 for ngspice.
-characterise: extract
+$(MEASUREMENTS) &: $(EXTRACTED) $(FUNCTIONS) $(CHARACTERISE_CODE) signoff/sabl.limits.toml signoff/sabl.toml \
+		| $(VENV)/.done
 	$(call timed,characterise,$(PYTHON) -m sabl.characterise $(if $(JOBS),--jobs $(JOBS)))
 
-liberty: characterise
+characterise: $(MEASUREMENTS)
+
+$(BUILT_LIB) &: $(MEASUREMENTS) $(FUNCTIONS) $(PLACEMENTS) sabl/liberty.py sabl/layout/template.py
 	$(call timed,liberty,$(PYTHON) -m sabl.liberty)
+
+liberty: $(BUILT_LIB)
 
 lib: liberty
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 
-verilog: $(VENV)/.done
+# The Verilog models take their specify delays from the committed typical Liberty, so after
+# make lib run make views.
+$(BUILT_VERILOG) &: lib/sabl_typ_1p20V_25C.lib $(FUNCTIONS) sabl/verilog.py | $(VENV)/.done
 	$(call timed,verilog,$(PYTHON) -m sabl.verilog)
+
+verilog: $(BUILT_VERILOG)
 
 views: verilog
 	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # SECOND SIMULATION
 # Single-cell decks of every leakage state and of one arc's energy against the committed Liberty.
-crosscheck: extract
+crosscheck: $(EXTRACTED) | $(VENV)/.done
 	$(call timed,crosscheck,$(PYTHON) -m sabl.crosscheck && \
 		$(PYTHON) -m sabl.crosscheck --corner slow_1p08V_125C)
 
 # ENERGY BENCH CROSS-CHECKS
 # Ideal loads on the rails against C VDD^2, and a Metal2 wire lengthened in a copy of the XOR's layout
 # against the kit's per-area and per-length capacitance.
-energy-crosscheck: extract
+energy-crosscheck: $(EXTRACTED) $(KIT_EXTRACTED) $(GDS) | $(VENV)/.done
 	$(call timed,energy crosscheck,$(PYTHON) -m sabl.energy_crosscheck $(if $(JOBS),--jobs $(JOBS)))
+
+# EARLY-INPUT ENERGY RUNS
+# Not part of check: they gate nothing. Each bench runs with inputs after CLK rises and with inputs
+# valid before it, on the netlists of make extract; the figures go to build/energy-early/.
+energy-early: $(EXTRACTED) $(KIT_EXTRACTED) | $(VENV)/.done
+	@mkdir -p build/energy-early
+	$(call timed,energy early,for corner in $(CORNERS); do for cell in $(BENCH_CELLS); do \
+		$(PYTHON) -m sabl.energy $$cell --corner $$corner --early > build/energy-early/$$cell.$$corner.txt \
+		|| exit 1; echo "wrote build/energy-early/$$cell.$$corner.txt"; done; done)
 
 # CHECKS
 test: $(VENV)/.done
 	$(call timed,tests,$(PYTHON) -m pytest -q tests)
 
-signoff: layouts liberty verilog
+signoff: $(GDS) $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG) | $(VENV)/.done
 	$(call timed,signoff,signoff run signoff/sabl.toml)
 
 check: test crosscheck energy-crosscheck signoff
