@@ -95,3 +95,44 @@ def test_make_signoff_keeps_the_status_of_signoff(tmp_path, status):
     assert (result.returncode == 0) == (status == 0), result.stdout + result.stderr
     assert (tmp_path / "calls").read_text() == "signoff run signoff/sabl.toml\n"
     assert "=== signoff: " in result.stdout
+
+
+def make_rules():
+    """Each target's prerequisites, from make's own database; nothing is run."""
+    result = subprocess.run(["make", "--no-print-directory", "-pq"], cwd=ROOT, capture_output=True, text=True)
+    rules = {}
+    for line in result.stdout.splitlines():
+        target, colon, rest = line.partition(": ")
+        if colon and not line.startswith(("#", "\t")) and " " not in target and "=" not in target:
+            rules.setdefault(target, set()).update(rest.replace("|", " ").split())
+    if not rules:
+        pytest.fail(f"make printed no rules: {result.stderr}")
+    return rules
+
+
+def test_make_extract_writes_every_cell_the_benches_use():
+    from sabl import energy
+    with open(ROOT / "signoff" / "sabl.toml", "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    wanted = {cell for entry in benches for cell in energy.bench_cells(energy.setup(entry["command"].split()[-1]))}
+    rules = make_rules()
+    assert {cell for cell in wanted if f"build/extracted/{cell}.spice" in rules} == wanted
+    assert "sg13g2_xor2_1" in wanted
+
+
+@pytest.mark.parametrize("target, inputs", [
+    ("build/gds/sabl_xor2n_1.gds", {"cells/sabl_xor2n_1/sabl_xor2n_1.cdl", "cells/sabl_xor2n_1/sabl_xor2n_1.toml",
+                                    "sabl/tech.py", "sabl/layout/generator.py"}),
+    ("build/extracted/sabl_xor2n_1.spice", {"build/gds/sabl_xor2n_1.gds", "signoff/sabl.toml"}),
+    ("build/characterise/sabl_xor2n_1/slow_1p08V_125C.json",
+     {"build/extracted/sabl_xor2n_1.spice", "cells/sabl_xor2n_1/function.toml", "sabl/characterise/plan.py",
+      "signoff/sabl.limits.toml"}),
+    ("build/lib/sabl_typ_1p20V_25C.lib", {"build/characterise/sabl_xor2n_1/typ_1p20V_25C.json", "sabl/liberty.py"}),
+    ("build/verilog/sabl_xor2n_1.v", {"lib/sabl_typ_1p20V_25C.lib", "sabl/verilog.py"}),
+    ("signoff", {"build/gds/sabl_buf_1.gds", "build/lef/sabl_xor2n_1.lef", "build/lib/sabl_slow_1p08V_125C.lib",
+                 "build/verilog/sabl_buf_1.v"}),
+])
+def test_build_steps_are_files_on_their_inputs(target, inputs):
+    rules = make_rules()
+    assert target in rules
+    assert inputs <= rules[target]

@@ -30,7 +30,7 @@ module sabl_xor2n_1 (A, A_N, B, B_N, CLK, Y, Y_N);
   assign Y_N = y_n_rail;
 
   specify
-    (A => Y) = 0.2205;
+    (A => Y) = 0.2206;
     (A_N => Y) = 0.2272;
     (B => Y) = 0.2155;
     (B_N => Y) = 0.2163;
