@@ -116,15 +116,20 @@ def rows(steps, checks, cells, benches, faults, characterised):
             projection = (max(sense) * (PLANNED_CELLS - PLANNED_STATIC) + max(static) * PLANNED_STATIC) / CORES
     table.append((CHARACTERISATION, steps.get("characterise"), ALLOWANCES[CHARACTERISATION], projection))
     table.append((BLOCK, None, ALLOWANCES[BLOCK], None))
+    # signoff runs its checks side by side, so their times add up to more than its own; each row takes
+    # the share of signoff's time that its checks' times give it.
     signoff = steps.get("signoff")
-    if signoff is None or "spec" not in checks or "faults" not in checks:
+    together = sum(checks.values())
+    if signoff is None or "spec" not in checks or "faults" not in checks or together <= 0:
         table += [(DRAWN, None, ALLOWANCES[DRAWN], None), (SPEC, None, ALLOWANCES[SPEC], None),
                   (FAULTS, None, ALLOWANCES[FAULTS], None)]
     else:
-        drawn = signoff - checks["spec"] - checks["faults"]
+        spec = signoff * checks["spec"] / together
+        fault_runs = signoff * checks["faults"] / together
+        drawn = signoff - spec - fault_runs
         table += [(DRAWN, drawn, ALLOWANCES[DRAWN], drawn * scale),
-                  (SPEC, checks["spec"], ALLOWANCES[SPEC], checks["spec"] / benches * PLANNED_BENCHES),
-                  (FAULTS, checks["faults"], ALLOWANCES[FAULTS], checks["faults"] / faults * PLANNED_FAULTS)]
+                  (SPEC, spec, ALLOWANCES[SPEC], spec / benches * PLANNED_BENCHES),
+                  (FAULTS, fault_runs, ALLOWANCES[FAULTS], fault_runs / faults * PLANNED_FAULTS)]
     return table
 
 

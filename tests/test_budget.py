@@ -20,7 +20,7 @@ LOG = """=== install
 === verilog: 1 s
 signoff 1.6c: sabl (cells, ihp-sg13g2); logs in build/signoff/sabl
 OPEN  routed       0 of 1 items passed, 0 s
-N/A   lock         there is no ../shared/lock, so nothing was compared
+N/A   lock         nothing was compared
 PASS  abutment     1 of 1 items passed, 67 s
 PASS  spec         21 of 21 items passed, 150 s
 PASS  faults       2 of 2 items passed, 80 s
@@ -60,7 +60,8 @@ def test_missing_log_fails_the_command(tmp_path, capsys):
 
 # PROJECTION
 # Two cells now, nine planned: per-cell steps scale by 4.5, the spec benches by 10 over 3, the faults
-# by 3 over 2, characterisation by eight sense-amplifier cells and one static cell on two cores.
+# by 3 over 2, characterisation by eight sense-amplifier cells and one static cell on two cores. The
+# log's checks add up to 297 s in signoff's 300 s: spec takes 150/297 of it, faults 80/297.
 
 def characterised(sense=600.0, static=20.0):
     return {"sabl_xor2n_1": (sense, False), "sabl_buf_1": (static, True)}
@@ -72,9 +73,10 @@ def test_rows_by_hand():
              budget.rows(steps, checks, ["sabl_buf_1", "sabl_xor2n_1"], 3, 2, characterised())}
     assert table[budget.BASE] == (133, pytest.approx(125 + 8 * 4.5))
     assert table[budget.CHARACTERISATION] == (300, pytest.approx((600 * 8 + 20) / 2))
-    assert table[budget.DRAWN] == (70, pytest.approx(70 * 4.5))
-    assert table[budget.SPEC] == (150, pytest.approx(500))
-    assert table[budget.FAULTS] == (80, pytest.approx(120))
+    spec, faults = 300 * 150 / 297, 300 * 80 / 297
+    assert table[budget.DRAWN] == (pytest.approx(300 - spec - faults), pytest.approx((300 - spec - faults) * 4.5))
+    assert table[budget.SPEC] == (pytest.approx(spec), pytest.approx(spec / 3 * 10))
+    assert table[budget.FAULTS] == (pytest.approx(faults), pytest.approx(faults / 2 * 3))
     assert table[budget.BLOCK] == (None, None)
 
 
@@ -86,12 +88,14 @@ def test_the_dearest_sense_amplifier_cell_stands_for_all_in_both_orders(first, s
     assert table[budget.CHARACTERISATION] == pytest.approx((600 * 8 + 20) / 2)
 
 
-@pytest.mark.parametrize("spec, flagged", [(216, False), (217, True)])
-def test_a_projection_just_past_its_allowance_is_flagged(spec, flagged):
-    steps, checks = budget.read_log(LOG.replace("items passed, 150 s", f"items passed, {spec} s"))
+@pytest.mark.parametrize("signoff, flagged", [(432, False), (433, True)])
+def test_a_projection_just_past_its_allowance_is_flagged(signoff, flagged):
+    # spec and faults share a signoff of 432 s evenly: 216 s over three benches is 720 s for ten,
+    # the allowance itself
+    log = "=== tests: 5 s\nPASS  spec  1 of 1 items passed, 100 s\nPASS  faults  2 of 2 items passed, 100 s\n"
+    steps, checks = budget.read_log(log + f"=== signoff: {signoff} s\n")
     text = budget.report(budget.rows(steps, checks, ["a", "b"], 3, 2, characterised()), 2)
     line, = [line for line in text.splitlines() if line.startswith(budget.SPEC)]
-    # 216 s over three benches is 720 s for ten, the allowance itself
     assert line.endswith("over") == flagged
 
 

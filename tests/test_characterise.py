@@ -394,7 +394,7 @@ def stand_in_runs(monkeypatch, tmp_path, special_first, near=0.199):
     def entries(data, measured, copies, vdd, outputs):
         found = {}
         for cycle, copy, _ in measured:
-            if data == "arcs":
+            if data.startswith("arcs"):
                 figures = {"cell_fall": 0.2, "fall_transition": 0.05, "fall_power": 0.002}
             else:
                 delay = 0.1
@@ -411,11 +411,11 @@ def stand_in_runs(monkeypatch, tmp_path, special_first, near=0.199):
 @pytest.mark.parametrize("special, written", [(0.25, 0.25), (0.15, 0.2)])
 def test_the_larger_first_evaluation_reaches_the_written_table(monkeypatch, tmp_path, special, written):
     runs, chosen, point = stand_in_runs(monkeypatch, tmp_path, special)
-    data = {"arcs": "arcs", "first_probes": "first_probes"}
-    assert runs.follow_up(data) is not None
+    data = {name: name for name in runs.decks}
+    assert runs.follow_up(data) == ["first_rest_0"]
     assert runs.full_grid == {(chosen.output, chosen.related, chosen.side)}
-    assert len(runs.rest) == 21
-    data["first_rest"] = "first_rest"
+    assert len(runs.rest) == 21 and "first_rest_0" in runs.decks
+    data["first_rest_0"] = "first_rest_0"
     arcs = runs.arc_tables(data)
     from sabl import liberty, verilog
     result = {"cell": "sabl_xor2n_1", "corner": runs.corner, "slews": list(deck.SLEWS), "loads": list(deck.LOADS),
@@ -440,8 +440,8 @@ def test_the_larger_first_evaluation_reaches_the_written_table(monkeypatch, tmp_
 
 def test_probes_far_under_the_table_leave_out_the_follow_up(monkeypatch, tmp_path):
     runs, _, _ = stand_in_runs(monkeypatch, tmp_path, 0.1, near=0.1)
-    assert runs.follow_up({"arcs": "arcs", "first_probes": "first_probes"}) is None
-    assert runs.rest == [] and "first_rest" not in runs.decks
+    assert runs.follow_up({name: name for name in runs.decks}) == []
+    assert runs.rest == [] and not [name for name in runs.decks if name.startswith("first_rest")]
 
 
 # LEAKAGE AND PIN CAPACITANCE
@@ -486,3 +486,14 @@ def test_rail_levels_just_past_their_limits(high, level, fails):
             measure.require_level(time, wave, 1.0, high, 1.2, "case", "the rail")
     else:
         measure.require_level(time, wave, 1.0, high, 1.2, "case", "the rail")
+
+
+def test_one_arcs_run_a_slew_and_every_copy_measured(monkeypatch, tmp_path):
+    runs, _, _ = stand_in_runs(monkeypatch, tmp_path, 0.25)
+    assert list(runs.arc_groups) == [f"arcs_{index}" for index in range(len(deck.SLEWS))]
+    for (name, copies), slew in zip(runs.arc_groups.items(), deck.SLEWS):
+        assert {copy.slew for copy in copies} == {slew} and name in runs.decks
+    assert sorted(copy.name for copies in runs.arc_groups.values() for copy in copies) == \
+        sorted(copy.name for copy in runs.copies)
+    table = runner.running_table(runs.running_entries({name: name for name in runs.decks}))
+    assert all(len(points) == len(deck.SLEWS) * len(deck.LOADS) for points in table.values())

@@ -10,7 +10,7 @@ module sabl_buf_1 (A, A_N, Y, Y_N);
   assign Y_N = !A;
 
   specify
-    (A_N => Y) = (0.0668, 0.0634);
-    (A => Y_N) = (0.0669, 0.0635);
+    (A_N => Y) = (0.0663, 0.0628);
+    (A => Y_N) = (0.0663, 0.0629);
   endspecify
 endmodule

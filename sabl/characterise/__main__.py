@@ -186,9 +186,14 @@ class CellRuns:
         self.rest = []
         self.full_grid = set()
         outputs, inputs = self.function.outputs, self.function.inputs
-        self.decks = {"arcs": deck.deck(cell, corner, self.netlist, self.copies, inputs, outputs,
-                                        plan.end_time(self.sequence), arc_vectors(self.copies, outputs),
-                                        "data.txt")}
+        # One arcs run per slew: five copies of one slew step about as fast as 25 of five slews do,
+        # whose edges all set time points.
+        self.arc_groups = {f"arcs_{index}": [copy for copy in self.copies if copy.slew == slew]
+                           for index, slew in enumerate(deck.SLEWS)}
+        self.decks = {name: deck.deck(cell, corner, self.netlist, copies, inputs, outputs, plan.end_time(self.sequence),
+                                      arc_vectors(copies, outputs), "data.txt")
+                      for name, copies in self.arc_groups.items()}
+        self.rest_groups = {}
         if self.probes:
             self.decks["first_probes"] = self.first_deck(self.probes)
         self.decks["states"] = deck.deck(cell, corner, self.netlist, self.states, inputs, outputs,
@@ -208,9 +213,12 @@ class CellRuns:
     def running_entries(self, data):
         if self.running is None:
             followings = [after.edge for after in self.sequence[1:]] + [self.sequence[-1].end]
-            measured = [(cycle, copy, following) for copy in self.copies
-                        for cycle, following in zip(self.sequence, followings) if cycle.measured]
-            self.running = cycle_entries(data, measured, self.copies, self.corner["vdd"], self.function.outputs)
+            found = []
+            for name, copies in self.arc_groups.items():
+                measured = [(cycle, copy, following) for copy in copies
+                            for cycle, following in zip(self.sequence, followings) if cycle.measured]
+                found.append(cycle_entries(data[name], measured, copies, self.corner["vdd"], self.function.outputs))
+            self.running = merged(*found)
         return self.running
 
     def first_entries(self, data, pairs):
@@ -219,23 +227,24 @@ class CellRuns:
                              self.corner["vdd"], self.function.outputs)
 
     def follow_up(self, data):
-        """The deck of the other grid points for every cycle whose probes need them, or None."""
+        """Names of the runs, one a cycle, of the other grid points for every cycle whose probes need them."""
         if not self.probes:
-            return None
+            return []
         probes = self.first_entries(data["first_probes"], self.probes)
-        self.full_grid = full_grid(probes, running_table(self.running_entries(data["arcs"])))
-        if not self.full_grid:
-            return None
-        self.rest = plan.first_copies(self.function, plan.other_points(), self.full_grid)
-        self.decks["first_rest"] = self.first_deck(self.rest)
-        return self.decks["first_rest"]
+        self.full_grid = full_grid(probes, running_table(self.running_entries(data)))
+        for index, cycle in enumerate(sorted(self.full_grid)):
+            pairs = plan.first_copies(self.function, plan.other_points(), {cycle})
+            self.rest_groups[f"first_rest_{index}"] = pairs
+            self.rest += pairs
+            self.decks[f"first_rest_{index}"] = self.first_deck(pairs)
+        return list(self.rest_groups)
 
     def arc_tables(self, data):
         first = {}
         if self.probes:
             first = merged(self.first_entries(data["first_probes"], self.probes),
-                           self.first_entries(data["first_rest"], self.rest) if self.rest else {})
-        return arc_results(self.function, self.running_entries(data["arcs"]), first)
+                           *[self.first_entries(data[name], pairs) for name, pairs in self.rest_groups.items()])
+        return arc_results(self.function, self.running_entries(data), first)
 
     def state_figures(self, data):
         vdd = self.corner["vdd"]
@@ -279,13 +288,13 @@ class CellRuns:
         (self.workdir.parent / f"{self.corner['name']}.json").write_text(json.dumps(result, indent=1) + "\n")
 
     def summary(self, seconds):
-        text = f"{self.name}: {len(self.copies)} arc copies, arcs {seconds['arcs']:.1f} s"
+        arcs = sum(seconds[name] for name in self.arc_groups)
+        text = f"{self.name}: {len(self.copies)} arc copies in {len(self.arc_groups)} runs {arcs:.1f} s"
         if self.probes:
+            rest = sum(seconds[name] for name in self.rest_groups)
             text += (f", first evaluation {len(self.probes)} probe copies {seconds['first_probes']:.1f} s, "
                      f"{len(self.rest)} more for {len(self.full_grid)} of {len(self.probes) // len(plan.PROBES)} "
-                     f"cycles")
-            if self.rest:
-                text += f" {seconds['first_rest']:.1f} s"
+                     f"cycles {rest:.1f} s")
         return text + f", leakage and capacitance {seconds['states']:.1f} s"
 
 
@@ -318,10 +327,11 @@ def characterise_cell(cell_runs, futures, pool, progress):
     """Waits for a cell's first runs, adds the first-evaluation follow-up where the probes need it, and
     writes the cell's tables."""
     results = {name: future.result() for name, future in futures.items()}
+    follow_up = {name: pool.submit(progress.run, cell_runs, name)
+                 for name in cell_runs.follow_up({name: result[0] for name, result in results.items()})}
+    results.update({name: future.result() for name, future in follow_up.items()})
     data = {name: result[0] for name, result in results.items()}
     seconds = {name: result[1] for name, result in results.items()}
-    if cell_runs.follow_up(data) is not None:
-        data["first_rest"], seconds["first_rest"] = pool.submit(progress.run, cell_runs, "first_rest").result()
     cell_runs.write(data, seconds)
     return cell_runs.summary(seconds)
 
