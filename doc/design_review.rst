@@ -4,9 +4,9 @@ Design review cases
 We build a small library of Sense Amplifier Based Logic (SABL) cells for IHP SG13G2, in
 which every cell's differential pull-down network discharges all of its internal nodes in
 every cycle so that the energy drawn does not depend on the data. This note lists the cases
-of the design review of the plan, its first round (rows 1 to 17) and its second round (rows
-18 to 21), and of a later review of the plan (S1 to S3), with the fix and the test or run that
-covers each.
+of the design review of the plan, its first round (rows 1 to 17), its second round (rows 18
+to 21) and its third round on the routed block (rows 22 to 25), and of a later review of the
+plan (S1 to S3), with the fix and the test or run that covers each.
 
 The later review read the plan alone; nothing was simulated for S1 to S3. "Not built yet"
 marks a test that belongs to a part we have not started; those parts hold a row each in
@@ -66,8 +66,8 @@ Cases
      - ``python -m sabl.energy_crosscheck`` in ``make check``: 5 fF on both rails of
        sabl_xor2n_1 added 7.38 fJ against 7.20 fJ (+2.5 %) at typ; 10 fF on Y added
        15.22 against 14.40 fJ to the cycles in which Y falls and left the others within
-       0.1 %; tests/test_energy.py plants a result just past each limit on both sides
-       (doc/energy.md)
+       0.1 %; tests/test_energy.py plants a result just past each limit on both sides and
+       checks that the command exits non-zero on a failing comparison (doc/energy.md)
      - built
    * - 6
      - On 2 cores the planned steps exceed the CI budget; characterisation alone is about
@@ -75,12 +75,13 @@ Cases
      - blocks the library
      - One batched ngspice run per cell and corner; measured step times replace the
        budget table.
-     - the step times that ``make check`` prints in .ci/run; one whole .ci/run on a fresh
-       clone held to two cores with taskset, with the first two cells characterised at two
-       corners and the energy benches and their faults in signoff, spent 917 s in make
-       check (characterise 348 s, signoff 426 s, energy crosscheck 109 s, crosscheck 12 s,
-       install 11 s, tests 6 s)
-     - timings built; the budget table is replaced as characterisation and the block land
+     - the step times that ``make check`` prints in .ci/run, and beside them each step's
+       allowance and the projection for nine cells (``python -m sabl.budget``); one whole
+       .ci/run on a fresh clone held to two cores with taskset spent 706 s in make check
+       (characterise 215 s, signoff 336 s, energy crosscheck 107 s), against 1084 s for
+       the commit before issue 16 on the same machine (doc/characterisation.md, "CI time")
+     - timings and budget built; the projection stays over the plan's allowances, on
+       signoff/pending (plan:budget:characterisation, plan:budget:signoff_drawn)
    * - 7
      - Swapping both input pairs of the XOR leaves its function unchanged, so the fault
        is never caught.
@@ -233,6 +234,49 @@ Cases
        routed-pair report and block energy study: not built yet
      - cell part built; block part open, on signoff/pending (plan:check:routed_pairs,
        plan:block:adder4, plan:layout:rail_split_xor2n)
+   * - 22
+     - Our gates' CLK-to-output arcs make OpenSTA count every rail after an n-type gate as
+       clock network, so TritonCTS buffers one rail of a pair, or stops on dont_touch.
+     - blocks the routed check
+     - CTS gets the clock nets by name; dont_touch stays on the pair nets and is lifted from
+       instances for CTS alone; the final-netlist test admits new cells only on CLK and
+       CLK_N.
+     - not built yet (block): the final-netlist test, with a planted buffer on one rail that
+       must fail it
+     - open, on signoff/pending (plan:block:adder4)
+   * - 23
+     - On two cores nine cells and the block pass 60 minutes: the XOR's characterisation
+       costs 283 + 287 CPU-s, 61 % of it first-evaluation runs, and every bench and fault
+       adds to signoff.
+     - blocks the library
+     - An allowance per step; first-evaluation runs only where they change the table; the
+       early-input runs out of signoff; .ci/run prints each step's time and the projection
+       for nine cells.
+     - .ci/run prints each step's time, its allowance and the projection for nine cells
+       (tests/test_budget.py, tests/test_ci.py, a garbled step time fails .ci/run); the
+       first evaluation runs at the grid's corners and over the whole grid only for the
+       10 of the XOR's 12 cycles that need it, its delay and slew tables within 0.7 % of
+       the whole-grid run (tests/test_characterise.py); ``make energy-early`` holds the
+       early-input runs.
+       Two-core make check 1084 s before, 706 s after; projected 5919 s before, 3566 s
+       after, against 3300 s planned (doc/characterisation.md, "CI time")
+     - built; characterisation and the drawn checks stay over their allowances, on
+       signoff/pending (plan:budget:characterisation, plan:budget:signoff_drawn)
+   * - 24
+     - Splitting a fat wire at a via stack or a pin landing puts two stacks side by side one
+       track apart, whose middle pads break the minimum space and area.
+     - blocks the routed check
+     - Stagger stacks and pin landings diagonally, grow each middle pad away from its
+       partner, and run the kit's DRC on the split design.
+     - not built yet (fat-wire routing)
+     - open, on signoff/pending (plan:block:fat_wires)
+   * - 25
+     - At the pins of a split pair the rail to the far bar runs 0.42 um further, over the
+       0.03 fF flag and 2 % on short hops.
+     - wrong result
+     - At each pin the near rail runs one track past its via, over the far bar.
+     - not built yet (fat-wire routing): the routed-pair report of the fat-routed block
+     - open, on signoff/pending (plan:block:fat_wires, plan:check:routed_pairs)
    * - S1
      - sabl_dff_1's Liberty times Q only from the rising edge, so the hold race of a
        skewed downstream flip-flop sampling Q on its way back to the spacer after CLK
@@ -260,7 +304,7 @@ Cases
      - not built yet (AND-NAND)
      - open, on signoff/pending
 
-Severities of rows 1 to 21 are those of the design review of the plan. S1 to S3 are graded
+Severities of rows 1 to 25 are those of the design review of the plan. S1 to S3 are graded
 on the same scale: S3 fails signoff's logic check the way row 1 does.
 
 Rules for the parts not built yet

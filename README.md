@@ -13,18 +13,31 @@ The kit's sg13g2_xor2_1 is 8 sites, and under the same energy bench its NED is 1
 
 ## Set-up
 
+The project needs, on the machine (none of them is in this repository):
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off command, a tool of the machine; `signoff help` lists its checks |
+| ngspice (45) | characterisation, the energy benches and the cross-checks, and signoff's own runs |
+| Magic and Netgen | extraction and LVS inside signoff |
+| KLayout's Python module in `$PYTHON_EXE` | the layout generator and the tests; the venv in build/ sees that Python's packages |
+| the IHP SG13G2 kit under `$PDK_ROOT` | rules, layer map, models and kit cells |
+| make 4.3 or newer | grouped targets; .ci/run installs make where it is missing |
+
+Export both variables before anything else, for example `export PDK_ROOT=/path/to/pdks PYTHON_EXE=/path/to/python3`; make and every Python command read them, and they are not guessed.
+
 Two commands:
 
 ```
-make          # builds the venv, every cell's GDS and LEF, the Liberty and the Verilog, into build/
+make          # builds the venv, every cell's GDS and LEF, the extracted netlists, the characterisation, the Liberty and the Verilog, into build/
 make check    # unit tests, the second simulation of the Liberty, the energy bench's cross-checks, then the whole sign-off
 ```
 
-`make check` is the test command: .ci/run installs make where it is missing, runs `make check`, prints signoff/pending and exits with the status of `make check`. The Makefile prints each step's wall time.
+`make` runs the whole characterisation, which is most of its time: about 4 minutes on two cores (doc/characterisation.md, "CI time"). Every build step is a file target on its inputs, so `make check` after `make` reuses what is current and rebuilds only what a changed source reaches; a clean clone builds everything. `make check` is the test command: .ci/run installs make where it is missing, runs `make check`, prints each step's time beside its allowance with the projection for nine cells (python -m sabl.budget), prints signoff/pending and exits with the status of `make check`.
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen (used by signoff), and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sabl.toml` is signed off; `SIGNOFF OPEN` means every failure stands on signoff/pending.
+`make check` exits 0 when signoff's last line is `SIGNOFF OPEN`: every failure then stands on signoff/pending, which lists everything not met yet. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sabl.toml` is signed off.
 
-`make lef` copies the rebuilt LEF views into lef/, `make lib` the rebuilt Liberty into lib/ and `make views` the rebuilt Verilog models into cells/NAME/; signoff's rebuilt check compares each committed view with the one rebuilt. The Verilog takes its specify delays from the committed typical Liberty, so run `make lib` before `make views`. `make lclayout-trial` reruns the LibreCell trial of doc/lclayout.md in a venv of its own (lclayout 0.0.18 with klayout 0.29.12); it is not part of `make check`.
+`make lef` copies the rebuilt LEF views into lef/, `make lib` the rebuilt Liberty into lib/ and `make views` the rebuilt Verilog models into cells/NAME/; signoff's rebuilt check compares each committed view with the one rebuilt. The Verilog takes its specify delays from the committed typical Liberty, so run `make lib` before `make views`. `make energy-early` runs every energy bench at both corners with inputs valid before CLK rises as well, into build/energy-early/; those figures gate nothing and are not part of `make check`. `make lclayout-trial` reruns the LibreCell trial of doc/lclayout.md in a venv of its own (lclayout 0.0.18 with klayout 0.29.12); it is not part of `make check`.
 
 ## Layout
 
@@ -39,14 +52,14 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 ## Characterisation and models
 
 - `cells/NAME/function.toml` gives each cell's logic: an n-type cell's DPDN branch per rail (its Liberty function is `!(CLK & branch)`), a static cell's function per output, and the legal input expression, which equals the `legal` key of signoff/sabl.toml.
-- `python -m sabl.characterise` runs ngspice on the netlists of `signoff extract` (build/extracted/) at each corner of the limits file: one run a cell and corner holds the 25 grid points (5 slews by 5 loads) as copies that go through every arc and side state in turn; n-type cells add each arc and side state alone from a long precharge (two runs, clock and data cycles), and the evaluation tables keep the larger figure; one more run holds the leakage states and pin capacitances. Runs go in parallel up to `--jobs`.
+- `python -m sabl.characterise` runs ngspice on the netlists of `signoff extract` (build/extracted/) at each corner of the limits file: five runs a cell and corner, one a slew, hold the 25 grid points (5 slews by 5 loads) as copies that go through every arc and side state in turn; n-type cells add each arc and side state alone from a long precharge, at the grid's four corners and, for the cycles whose corners come within 0.5 % of the running-clock table, at the other 21 points in one more run a cycle, and the evaluation tables keep the larger figure; one more run holds the leakage states and pin capacitances. Runs go in parallel up to `--jobs`, and each run prints a line as it starts and ends.
 - `python -m sabl.liberty` writes lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib and refuses a missing, garbled or non-positive figure. `python -m sabl.verilog` writes the models; `python -m sabl.verilog --check` compares every specify delay with its Liberty entry.
 - `python -m sabl.crosscheck [--corner NAME]` repeats every leakage state and the energy of one arc (sabl_xor2n_1, CLK to Y) in single-cell decks and compares them with the committed Liberty; `make check` runs it at both corners.
 - doc/characterisation.md gives the conditions, the figures, the kit comparison, the second simulation, the run times and what signoff's arcs check found.
 
 ## Energy and balance
 
-- `python -m sabl.energy CELL` runs a cell for 64 counted cycles of a de Bruijn sequence, driven by our own extracted cells with inputs arriving after CLK rises (the spec figures) and once more with inputs valid before it, four sg13g2_inv_1 inputs on each output, and prints energy per cycle, NED, NSD, the rail split and the output pair's mismatch. signoff runs it as the benches `xor2n`, `buf` and `kit_xor2` (sg13g2_xor2_1 under the same bench) and judges the locked spec rows; `--corner NAME` runs it outside signoff on the netlists of `make extract`.
+- `python -m sabl.energy CELL` runs a cell for 64 counted cycles of a de Bruijn sequence, driven by our own extracted cells with inputs arriving after CLK rises (the spec figures), four sg13g2_inv_1 inputs on each output, and prints energy per cycle, NED, NSD, the rail split and the output pair's mismatch. signoff runs it as the benches `xor2n`, `buf` and `kit_xor2` (sg13g2_xor2_1 under the same bench) and judges the locked spec rows; `--corner NAME` runs it outside signoff on the netlists of `make extract`, and `--early` adds a run with inputs valid before CLK rises (`make energy-early`).
 - `python -m sabl.energy_crosscheck` (in `make check`) adds ideal loads to the XOR's rails and compares the energy with C VDD^2, and extracts a copy of the XOR with one Metal2 wire 2 um longer against the kit's per-area and per-length capacitance.
 - tests/faults/ holds the planted faults that signoff's faults check applies to a copy: a doubled load on one XOR rail (caught by the NED row) and A and A_N swapped on the XOR (caught by logic).
 - doc/energy.md gives the bench's conditions, the figures per corner and input timing, the XOR's balancing before and after, the cross-checks and the faults.
@@ -55,7 +68,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 | folder | contents |
 |---|---|
-| sabl/ | technology module, CDL reader, DPDN check, wiring sums, layout generator and LEF writer, sizing bench code, characteriser, Liberty and Verilog writers, energy bench and its cross-checks |
+| sabl/ | technology module, CDL reader, DPDN check, wiring sums, layout generator and LEF writer, sizing bench code, characteriser, Liberty and Verilog writers, energy bench and its cross-checks, the CI time budget |
 | cells/ | schematics, placement descriptions, logic descriptions, Verilog models, sizing notes with their benches |
 | lef/ | committed LEF views, written by the generator |
 | lib/ | committed Liberty, written by python -m sabl.liberty |

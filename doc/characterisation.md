@@ -10,38 +10,38 @@ We characterise every cell on the netlist that `signoff extract signoff/sabl.tom
 | thresholds | delay at 50 %, transitions 20 to 80 %, as the kit's Liberty |
 | loads | both output rails carry the table load, as a block's pairs do |
 | ngspice | one thread, gear, reltol 1e-4, 10 ps maximum step |
-| copies | one copy of the cell a grid point, each with its own VDD source, inputs and loads: 25 copies in one run per cell and corner |
+| copies | one copy of the cell a grid point, each with its own VDD source, inputs and loads: 25 copies per cell and corner, in five runs of one slew each |
 | n-type sequence | 13 cycles: one for history, then every arc and side state in turn. A clock cycle is 2.4 ns high and 2.4 ns low, with the inputs valid 1 ns before CLK rises and falling 0.5 ns after it falls (RZ). A data cycle holds CLK high 3.8 ns; the other inputs arrive 0.5 ns and the timed one 2 ns after CLK rises, with sharp CLK edges |
 | static sequence | 3 cycles: the related RO rail falls and rises again, 2.4 ns apart |
 | worst case | each table entry is the largest over the arc's side states (for CLK to Y: A = B = 1 and A_N = B_N = 1) |
-| first evaluation | each measured n-type cycle also runs alone from the DC state with CLK and every input low, as after a long precharge: 300 more copies of the XOR in two runs (clock and data cycles). Evaluation delays and fall transitions keep the larger of this and the running clock |
+| first evaluation | each measured n-type cycle also runs alone from the DC state with CLK and every input low, as after a long precharge, first at the grid's four corners (48 copies of the XOR in one run); a cycle whose corner reaches within 0.5 % of the running-clock table then runs the other 21 points (210 copies for 10 of the XOR's 12 cycles, one run a cycle). Each copy starts 0.5 ns before its first edge and stops when CLK falls. Evaluation delays and fall transitions keep the larger of this and the running clock |
 | energy | VDD times the charge from the copy's VDD source: fall_power over the evaluation (CLK rise to CLK fall), rise_power over the following precharge less the load's C VDD squared; static cells per input edge the same way |
 | leakage | a second run of 60 ns per cell and corner: each state is held (n-type states are evaluated at 1 ns) and leakage is the mean power of every source over the last 5 ns, never a DC operating point |
 | pin capacitance | charge from the pin's source over a full swing, divided by VDD, with the other pairs at the spacer (n-type: CLK high) |
 
-The Verilog model of an n-type cell precharges both rails while CLK is low and, while CLK is high, drops the rail whose branch conducts first and holds that decision until CLK falls. Its specify delays are the typical Liberty's entries at the second slew and the fourth load (0.05 ns, 11.5 fF); tests/test_verilog.py checks each of them against the committed Liberty.
+The Verilog model of an n-type cell precharges both rails while CLK is low and, while CLK is high, drops the rail whose branch conducts and holds that decision until CLK falls; each output pair decides on its own. A rail whose branch may conduct because an input rail is x or z, or whose CLK is unknown while its branch may conduct or it has left the spacer, goes to x, so that an unset input shows in a block's gate-level run. tests/test_verilog.py runs both models in Icarus Verilog with x on every input rail. Its specify delays are the typical Liberty's entries at the second slew and the fourth load (0.05 ns, 11.5 fF); tests/test_verilog.py checks each of them against the committed Liberty.
 
 ## Figures
 
-From lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib at input slew 0.05 ns and 11.5 fF on each rail.
+From lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib as issue 16 rewrote them, at input slew 0.05 ns and 11.5 fF on each rail.
 
 | figure | typical | slow |
 |---|---|---|
-| sabl_xor2n_1, CLK rise to Y fall (evaluation) | 225.5 ps | 361.5 ps |
-| sabl_xor2n_1, CLK fall to Y rise (precharge) | 136.8 ps | 201.9 ps |
-| sabl_xor2n_1, late data input to Y or Y_N fall | 212.4 to 227.2 ps | 344.0 to 366.4 ps |
-| sabl_xor2n_1, energy per cycle beyond the load (rise_power + fall_power, CLK to Y) | 16.6 fJ | 13.0 fJ |
+| sabl_xor2n_1, CLK rise to Y fall (evaluation) | 225.2 ps | 360.9 ps |
+| sabl_xor2n_1, CLK fall to Y rise (precharge) | 136.3 ps | 201.4 ps |
+| sabl_xor2n_1, late data input to Y or Y_N fall | 212.4 to 226.8 ps | 344.0 to 365.9 ps |
+| sabl_xor2n_1, energy per cycle beyond the load (rise_power + fall_power, CLK to Y) | 16.5 fJ | 13.0 fJ |
 | sabl_xor2n_1, leakage: precharge / Y low / Y_N low | 22.4 / 191.6 / 191.6 pW | 33.9 / 613.9 / 613.9 pW |
 | sabl_xor2n_1, pin capacitance A, A_N, B, B_N, CLK | 1.53, 1.52, 2.02, 2.10, 3.95 fF | 1.49, 1.48, 2.00, 2.09, 3.82 fF |
-| sabl_buf_1, A_N to Y rise / fall | 66.8 / 63.4 ps | 93.7 / 91.8 ps |
+| sabl_buf_1, A_N to Y rise / fall | 66.3 / 62.8 ps | 93.2 / 91.3 ps |
 | sabl_buf_1, leakage: one rail high / spacer | 98.8 / 136.0 pW | 523.9 / 848.5 pW |
 
 Against the kit, read from its own Liberty at the same slew and load (linear between its grid points):
 
 | corner | sabl_xor2n_1 CLK to Y (evaluation) | sg13g2_xor2_1 A to X, slowest state | ratio |
 |---|---|---|---|
-| typical | 225.5 ps | 149.3 ps (rise, B low) | 1.51 |
-| slow | 361.5 ps | 225.1 ps (rise, B low) | 1.61 |
+| typical | 225.2 ps | 149.3 ps (rise, B low) | 1.51 |
+| slow | 360.9 ps | 225.1 ps (rise, B low) | 1.60 |
 
 The SABL gate is 22 sites against the kit's 8, and its energy does not follow the data: under the same energy bench its NED is 0.013 against the kit cell's 1.00 (doc/energy.md).
 
@@ -52,12 +52,14 @@ The SABL gate is 22 sites against the kit's 8, and its energy does not follow th
 | comparison | typical | slow | limit |
 |---|---|---|---|
 | leakage, all six states of both cells | within 0.01 % | within 0.01 % | 10 % |
-| sabl_xor2n_1 CLK to Y, one cycle less the load (rise_power + fall_power) | 15.23 against 16.60 fJ (-8.3 %) | -6.6 % | 15 % |
-| the same, evaluation only (fall_power) | 2.20 against 2.35 fJ (-6.6 %) | -5.7 % | 25 % |
-| the same, precharge less the load (rise_power) | 13.03 against 14.25 fJ (-8.6 %) | -6.8 % | 25 % |
-| hand count, 9.40 fF times VDD squared | 13.54 against 16.60 fJ (18.5 % low) | 15.8 % low | factor 1.6 |
+| sabl_xor2n_1 CLK to Y, one cycle less the load (rise_power + fall_power) | 15.82 against 17.12 fJ (-7.6 %) | -5.6 % | 15 % |
+| the same, evaluation only (fall_power) | 2.80 against 2.97 fJ (-5.7 %) | -5.0 % | 15 % |
+| the same, precharge less the load (rise_power) | 13.02 against 14.15 fJ (-8.0 %) | -5.7 % | 25 % |
+| hand count, 9.40 fF times VDD squared | 13.54 against 17.12 fJ (20.9 % low) | 17.9 % low | factor 1.6 |
 
-Conditions of the energy run: CLK slew 0.05 ns, 11.5 fF on both rails, A = B = 1 held through every cycle, CLK rising every 4.8 ns and 2.4 ns high, the second cycle measured. The Liberty keeps the worse of the two input states in a sequence that changes state from cycle to cycle; the held state of this run costs about 3 % less charge, which is 7 to 8 % of the energy beyond the load. The hand count takes Y and the inner nets (S, S_N, DA, DA_N, Z) with their wiring, the gates they drive and their junctions at zero bias; it leaves out the load, Y_N and the clocked gates.
+Conditions of the energy run: CLK slew 0.05 ns, 20 fF on both rails, A = B = 1 held through every cycle, CLK rising every 4.8 ns and 2.4 ns high, the second cycle measured. The Liberty keeps the worse of the two input states in a sequence that changes state from cycle to cycle, and this run holds one state, so it lies under the table. The hand count takes Y and the inner nets (S, S_N, DA, DA_N, Z) with their wiring, the gates they drive and their junctions at zero bias; it leaves out the load, Y_N and the clocked gates.
+
+The check finds its table entry by the slew and load it simulated, read against the template's input_net_transition and total_output_net_capacitance, and prints them on every line. It compares at the largest load because there fall_power stands apart from the entries a wrong read would give: the entry one load step down is 20.7 % lower, and the transposed entry (0.5 ns, 2.5 fF) 33 % (typical) and 31 % (slow) lower, both past the evaluation limit, which we tightened from 25 to 15 % for this. The command refuses a table in which those entries lie within the limit. With the lookup transposed in a copy of the code, the evaluation line failed at +41.0 % (typical) and +37.4 % (slow) and the command exited 1; the committed Liberty with its tables transposed made it exit 2. fall_power moves only a few percent from one slew to the next, so a read one slew step off is caught by the unit tests and not by the energy.
 
 Leakage agrees almost exactly because both runs reach the same steady state with the same models and netlist: the comparison catches a wrong state, a wrong sign or unit and a missing input source (19 % of the buffer's figure, 41 % of the evaluated XOR's), not a model error. With the evaluated XOR state's leakage doubled in a copy of the Liberty the command failed that one line and exited 1.
 
@@ -76,7 +78,18 @@ We now run every measured cycle of an n-type cell once more from that DC state a
 | CLK to Y or Y_N (evaluation) | -6.2 to +3.4 % | -3.0 to +5.5 % |
 | fall transitions, all arcs | -10.2 to +1.7 % | -17.2 to +1.9 % |
 
-A probe of the data cycles with the other inputs valid 1 ns before CLK, against them arriving 0.5 ns after CLK as in the tables, differed by at most 2.3 % (typical) and 2.1 % (slow), either way round (200 copies a corner, not kept in the flow). B to Y at 0.12 ns and 2.5 fF is now 154.4 ps in our table against signoff's 154.5 ps.
+The first evaluation cost 61 % of the XOR's characterisation, so it now runs only where it can change a table. Over the whole grids above, each cycle's difference moves smoothly across slew and load, and its largest value lies at or near a corner of the grid: an inner point lay at most 0.4 % above its cycle's largest corner in cell_fall and 2.2 % in fall_transition. Each cycle therefore runs first at the four corners (0.02 and 0.5 ns by 1 and 20 fF); a cycle goes on to the other 21 points when a corner's first evaluation reaches within 0.5 % of the running-clock table (the largest over side states) in either figure. For the XOR this sends the CLK, A, B and B_N cycles to the whole grid and leaves A_N to Y and A_N to Y_N at their corners, whose first evaluation stays under the table at every point of the whole grid (at most -0.3 %). The copies also start 0.5 ns before their first edge rather than 2 ns (nothing moves before it) and stop when CLK falls, since only the evaluation is kept.
+
+We compared the tables with the whole-grid run on the same netlists (build/characterise of `make` before this change against `python -m sabl.characterise --out` after each step):
+
+| step | delays and transitions | energies |
+|---|---|---|
+| first evaluation at the corners, the rest where needed, shorter copies | -0.41 to +0.37 % (fall_transition and cell_fall at typical; under 0.15 % at slow) | equal |
+| and the arcs in one run a slew, the follow-ups in one run a cycle | -0.68 to +0.51 % (cell_rise and rise_transition at typical) | -2.8 to +1.1 %, the extremes on the XOR's fall_power at typical (entries of 0.7 to 1.8 fJ, at most 0.02 fJ apart); rise_power within 0.5 % |
+
+All of it lies inside signoff's arcs tolerance (5 % or 2 ps for delays and slews, a factor of 1.35 for a pin's rise plus fall energy), and the committed Liberty is the second step's. The differences come from the time steps of smaller decks, not from skipped points: the two skipped cycles never set an entry. The buffer's fall_power entries lie within 0.01 fJ of zero either way and change sign between the runs. A cell whose inner points rise above its corners by more than the margin could still set an entry that a skipped cycle would have raised; signoff's arcs check, which starts from the DC state, remains the check on that.
+
+A probe of the data cycles with the other inputs valid 1 ns before CLK, against them arriving 0.5 ns after CLK as in the tables, differed by at most 2.3 % (typical) and 2.1 % (slow), either way round (200 copies a corner, not kept in the flow). In the signoff run of issue 16's fresh-clone .ci/run, B to Y at 0.12 ns and 2.5 fF is 152.6 ps in our table against 155.2 ps in signoff's deck (-1.7 %), and B_N to Y_N at 0.02 ns and 2.5 fF 110.7 against 114.1 ps (-3.0 %), both inside its 5 %.
 
 Outside the tables: the SABL sequence keeps RZ inputs low through the precharge. With the side inputs held high through a long precharge instead (as from a static source through a buffer), the DPDN's inner nodes charge up with S and S_N, and the first CLK evaluation at the typical corner was up to 18 % slower than the running-clock table (own run of the four clock cycles, 100 copies). signoff's clock arc from such a DC point, 0.25 ns slew and 20 fF, took 370 ps against our table's 354 ps.
 
@@ -97,13 +110,34 @@ The lighter rail discharges through S_N, the always-on MN2 and the conducting br
 
 ## Run time
 
-One run per cell and corner for the arcs, two more for an n-type cell's first evaluations (clock and data cycles) and one for leakage and pin capacitance, all in one pool of `--jobs` runs at once (by default every core the process may use), largest decks first.
+Per cell and corner: five arcs runs (one a slew), for an n-type cell one run of first-evaluation probes and one follow-up run for each cycle that needs the whole grid, and one run for leakage and pin capacitance. Every run goes into one pool of `--jobs` runs at once (by default every core the process may use), largest decks first; the follow-up runs join the queue when their cell's arcs and probe runs have ended. Each run prints a line as it starts and as it ends.
 
-| cell | corner | arcs | first evaluation, clock / data | leakage and capacitance |
+We ran .ci/run on fresh clones of the commit before issue 16 and of issue 16's change, one after the other on the same machine, each held to two cores with taskset and with nothing else running (seconds of one ngspice thread, summed over a group of runs):
+
+| cell | corner | arcs, before / after | first evaluation, before (clock + data) / after (probes + follow-ups) | leakage and capacitance, before / after |
 |---|---|---|---|---|
-| sabl_buf_1 | typical | 4.3 s | none (static) | 2.4 s |
-| sabl_buf_1 | slow | 4.0 s | none (static) | 2.3 s |
-| sabl_xor2n_1 | typical | 97.9 s | 53.5 / 119.2 s | 11.9 s |
-| sabl_xor2n_1 | slow | 98.0 s | 53.6 / 124.3 s | 11.2 s |
+| sabl_buf_1 | typical | 6.8 / 6.6 s (5 runs) | none (static) | 3.6 / 3.9 s |
+| sabl_buf_1 | slow | 7.0 / 6.5 s | none | 3.9 / 2.8 s |
+| sabl_xor2n_1 | typical | 173.0 / 96.9 s | 71.8 + 146.5 / 21.0 + 68.4 s | 22.9 / 14.9 s |
+| sabl_xor2n_1 | slow | 182.1 / 101.9 s | 73.1 + 151.8 / 19.2 + 67.7 s | 23.5 / 17.9 s |
 
-Measured in `.ci/run` on a fresh clone held to two cores with taskset: the characterise step took 294 s and the whole `.ci/run` 5 min 58 s (install 11 s, tests 4 s, crosscheck 9 s, liberty and verilog 1 s, signoff 36 s). On all eight cores the characterise step took 121 s. Each step's wall time in CI is printed by `make check`.
+The characterise step took 437 s before and 215 s after. The leakage run is the same deck in both, and it ran faster after, we think because the two cores no longer shared their cache with decks of 200 and 300 copies. An earlier session's machine gave 98 s for the XOR's arcs as one run, so these figures compare with each other and not with older ones.
+
+## CI time
+
+The same two runs, step by step (`make check`, two cores), with the projection for nine cells and the block that python -m sabl.budget prints at the end of .ci/run. signoff runs its checks side by side, so each signoff row takes the share of signoff's time that its checks' own times give it.
+
+| step | before | after | allowance | nine cells, before | nine cells, after |
+|---|---|---|---|---|---|
+| install, tests, layouts, extraction, cross-checks | 148 s | 155 s | 240 s | 172 s | 176 s |
+| characterisation, two corners | 437 s | 215 s | 900 s | 3389 s | 1641 s |
+| block | not built | not built | 480 s | - | - |
+| signoff: drawn checks, logic, arcs, routed | 295 s | 207 s | 600 s | 1328 s | 934 s |
+| signoff: spec benches | 133 s | 78 s | 720 s | 443 s | 259 s |
+| signoff: faults | 71 s | 51 s | 360 s | 106 s | 76 s |
+| make check | 1084 s | 706 s | 3300 s | 5919 s | 3566 s |
+
+- The nine-cell figures count the block at its allowance. A sense-amplifier cell's characterisation is the XOR's CPU time over both corners, eight of them and one static cell, on two cores; the signoff rows grow with cells (drawn), with benches (ten, the kit's xor2 among them) and with faults (three that run signoff's checks).
+- Characterisation halved, from pruning the first evaluation (probes, follow-ups, shorter copies) and from smaller decks; the spec benches lost their early-input runs. signoff checks that did the same work in both runs moved by up to a third (drc 137 against 88 s, arcs 315 against 194 s), since they share two cores side by side; that is the noise of the signoff rows.
+- Projected, characterisation is still 1.8 times its allowance and the drawn checks 1.6 times theirs; the whole stays under the 60-minute limit but over the plan's 55 minutes. Both stand on signoff/pending (plan:budget:characterisation, plan:budget:signoff_drawn).
+- `make` on a clean clone runs install, layouts, extraction, characterisation, Liberty and Verilog: 234 s of the run after.

@@ -1,6 +1,6 @@
 # Energy and balance benches
 
-`python -m sabl.energy CELL` is the library's own energy measurement. signoff runs it as one `[[bench]]` command per cell at each corner (signoff/sabl.toml: `xor2n`, `buf`, `kit_xor2`) on the netlists that its pex check extracts, and judges the figures it prints against the locked spec rows. Outside signoff, `--corner NAME` runs it on the netlists of `make extract`.
+`python -m sabl.energy CELL` is the library's own energy measurement. signoff runs it as one `[[bench]]` command per cell at each corner (signoff/sabl.toml: `xor2n`, `buf`, `kit_xor2`) on the netlists that its pex check extracts, and judges the figures it prints against the locked spec rows. Outside signoff, `--corner NAME` runs it on the netlists of `make extract`, and `--early` adds the early-input run. `make energy-early` runs every bench at both corners with `--early` into build/energy-early/; those runs gate nothing, so signoff's benches leave them out.
 
 ## The bench
 
@@ -12,18 +12,20 @@ Each run clocks the cell for 68 cycles of a de Bruijn sequence over its input al
 | cell under test | its own VDD source; energy per cycle is VDD times the charge from that source from one CLK rise (50 %) to the next |
 | loads | four sg13g2_inv_1 inputs on each output, extracted, on their own supply |
 | late inputs (spec figures) | ideal RZ sources 0.1 ns after CLK rises feed a sabl_xor2n_1 with B held at 0, whose RO pair goes through sabl_buf_1 where the cell takes RZ inputs; the buffer under test takes that RO pair directly |
-| early inputs (printed only) | ideal RO sources fall 0.6 ns before CLK rises and return 0.1 ns after it falls, through sabl_buf_1 where the cell takes RZ inputs, straight into the buffer under test |
+| early inputs (make energy-early only) | ideal RO sources fall 0.6 ns before CLK rises and return 0.1 ns after it falls, through sabl_buf_1 where the cell takes RZ inputs, straight into the buffer under test |
 | kit reference | sg13g2_xor2_1 under the same bench, one rail of each input pair (the sabl_buf_1 output Y) as its data |
 | decision | each counted cycle, just before CLK falls, the rail that left its spacer must be the one the cell's branches or functions name; a wrong or missing decision fails the run |
-| simulator | ngspice, one thread a run, gear, reltol 1e-4, 10 ps maximum step; late and early runs in parallel |
+| simulator | ngspice, one thread a run, gear, reltol 1e-4, 10 ps maximum step; with `--early` the late and early runs in parallel |
+| measured source | the deck writer reads back every deck it writes and refuses one in which anything but the cell under test, through its VDD pin, sits on the measured source |
+| input timing | a late run fails when an input arrives at or before the CLK rise of its cycle, an early run when one arrives at or after it |
 
-Printed figures: `energy_fj`, `energy_min_fj`, `energy_max_fj`, `ned` = (max - min) / max and `nsd` = standard deviation / mean (population), as section IV of the Tiri and Verbauwhede paper defines them; the same with `_early`; the measured input arrival at the cell (`arrival_min_ps`, `arrival_max_ps`, after the CLK rise); the mean energy of the cycles in which each output rail switched and their difference in % of the larger (`rail_split_pct`); and `mismatch_pct`, |C1 - C2| / max(C1, C2) of the output pair's summed extracted capacitors. The sense and inner pairs named under `mirrored` in cells/NAME/function.toml are printed beside it (`mismatch_s_pct`, `mismatch_da_pct`) and judged by nothing, as design review row 19 asks.
+Printed figures: `energy_fj`, `energy_min_fj`, `energy_max_fj`, `ned` = (max - min) / max and `nsd` = standard deviation / mean (population), as section IV of the Tiri and Verbauwhede paper defines them; with `--early`, the same with `_early`; the measured input arrival at the cell (`arrival_min_ps`, `arrival_max_ps`, after the CLK rise); the mean energy of the cycles in which each output rail switched and their difference in % of the larger (`rail_split_pct`); and `mismatch_pct`, |C1 - C2| / max(C1, C2) of the output pair's summed extracted capacitors. The sense and inner pairs named under `mirrored` in cells/NAME/function.toml are printed beside it (`mismatch_s_pct`, `mismatch_da_pct`) and judged by nothing, as design review row 19 asks.
 
 Each [[bench]] lists the cell under test, our driver cells and sg13g2_inv_1, so that $SIGNOFF_NETLIST holds all of them from signoff's own extraction. signoff refuses a binding row on a bench that holds only kit cells; the kit reference bench holds our drivers too, which it uses. tests/test_energy.py checks each list against `energy.bench_cells`.
 
 ## Figures
 
-From `signoff run signoff/sabl.toml` on this change (build/signoff/sabl/spec/NAME/CORNER/command.log). Energies in fJ; late inputs are the spec figures.
+Late rows: `signoff run signoff/sabl.toml` at the commit that last changed the layout or the bench's conditions (3fa789e; build/signoff/sabl/spec/NAME/CORNER/command.log), repeated to the printed digits by the signoff run of the fresh-clone .ci/run of issue 16. Early rows: `make energy-early` on issue 16's change (build/energy-early/CELL.CORNER.txt), on the netlists of `make extract`, which gave the same late figures to the printed digits and the same early figures as the signoff run at 3fa789e. Energies in fJ; late inputs are the spec figures.
 
 | cell | corner | inputs | mean | min | max | NED | NSD | rail split |
 |---|---|---|---|---|---|---|---|---|
@@ -107,4 +109,4 @@ One more hand check of the energy level: the Liberty's internal energy of CLK to
 
 ## Run time
 
-In that signoff run on eight cores the spec check (three benches at two corners) took 93 s and the faults 73 s; one ngspice run of a bench took 24 to 74 s (the bench prints its own), with other runs sharing the cores. In a fresh-clone .ci/run held to two cores, spec took 261 s and faults 157 s of signoff's 426 s, and `make energy-crosscheck` 109 s.
+In the fresh-clone .ci/run of issue 16, held to two cores, one late-only ngspice run of a bench took 27 to 69 s (the bench prints its own), and signoff's spec check took 202 s and its faults 132 s, side by side with its other checks in signoff's 336 s. The run of the commit before, with the early runs still in the benches, took 324 s and 173 s of 499 s. `make energy-early` (three benches at two corners, late and early runs in parallel) took 336 s on two cores while other runs shared the machine. `make energy-crosscheck` took 107 s. doc/characterisation.md, "CI time", gives every step.
