@@ -186,11 +186,12 @@ class CellRuns:
         self.rest = []
         self.full_grid = set()
         outputs, inputs = self.function.outputs, self.function.inputs
-        # One arcs run per slew: five copies of one slew step about as fast as 25 of five slews do,
-        # whose edges all set time points.
+        # One arcs run per slew: the XOR's five copies of one slew ran in an eighth of the time of all
+        # 25, whose edges at five slews all set time points, so the five runs cost about 60 % of one.
         self.arc_groups = {f"arcs_{index}": [copy for copy in self.copies if copy.slew == slew]
                            for index, slew in enumerate(deck.SLEWS)}
-        self.decks = {name: deck.deck(cell, corner, self.netlist, copies, inputs, outputs, plan.end_time(self.sequence),
+        end = plan.end_time(self.sequence)
+        self.decks = {name: deck.deck(cell, corner, self.netlist, copies, inputs, outputs, end,
                                       arc_vectors(copies, outputs), "data.txt")
                       for name, copies in self.arc_groups.items()}
         self.rest_groups = {}
@@ -217,7 +218,8 @@ class CellRuns:
             for name, copies in self.arc_groups.items():
                 measured = [(cycle, copy, following) for copy in copies
                             for cycle, following in zip(self.sequence, followings) if cycle.measured]
-                found.append(cycle_entries(data[name], measured, copies, self.corner["vdd"], self.function.outputs))
+                found.append(cycle_entries(data[name], measured, copies, self.corner["vdd"],
+                                           self.function.outputs))
             self.running = merged(*found)
         return self.running
 
@@ -368,7 +370,8 @@ def main(argv=None):
         futures = {}
         for _, index, name in order:
             futures.setdefault(index, {})[name] = pool.submit(progress.run, prepared[index], name)
-        cells_done = [(cell_runs, drivers.submit(characterise_cell, cell_runs, futures.get(index, {}), pool, progress))
+        cells_done = [(cell_runs, drivers.submit(characterise_cell, cell_runs, futures.get(index, {}), pool,
+                                                 progress))
                       for index, cell_runs in enumerate(prepared)]
         for cell_runs, done in cells_done:
             try:
