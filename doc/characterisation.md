@@ -112,7 +112,7 @@ The lighter rail discharges through S_N, the always-on MN2 and the conducting br
 
 Per cell and corner: five arcs runs (one a slew), for an n-type cell one run of first-evaluation probes and one follow-up run for each cycle that needs the whole grid, and one run for leakage and pin capacitance. Every run goes into one pool of `--jobs` runs at once (by default every core the process may use), largest decks first; the follow-up runs join the queue when their cell's arcs and probe runs have ended. Each run prints a line as it starts and as it ends.
 
-We ran .ci/run on fresh clones of the commit before issue 16 and of issue 16's change, one after the other on the same machine, each held to two cores with taskset and with nothing else running (seconds of one ngspice thread, summed over a group of runs):
+We ran .ci/run on fresh clones of the commit before issue 16 (70bd2e3) and of issue 16's change (1332668, whose code the later commits of the issue only reformat), one after the other on the same machine, each held to two cores with taskset and with nothing else running (seconds of one ngspice thread, summed over a group of runs):
 
 | cell | corner | arcs, before / after | first evaluation, before (clock + data) / after (probes + follow-ups) | leakage and capacitance, before / after |
 |---|---|---|---|---|
@@ -141,3 +141,4 @@ The same two runs, step by step (`make check`, two cores), with the projection f
 - Characterisation halved, from pruning the first evaluation (probes, follow-ups, shorter copies) and from smaller decks; the spec benches lost their early-input runs. signoff checks that did the same work in both runs moved by up to a third (drc 137 against 88 s, arcs 315 against 194 s), since they share two cores side by side; that is the noise of the signoff rows.
 - Projected, characterisation is still 1.8 times its allowance and the drawn checks 1.6 times theirs; the whole stays under the 60-minute limit but over the plan's 55 minutes. Both stand on signoff/pending (plan:budget:characterisation, plan:budget:signoff_drawn).
 - `make` on a clean clone runs install, layouts, extraction, characterisation, Liberty and Verilog: 234 s of the run after.
+- A second fresh-clone run at the issue's last commit, on the same machine and two cores, gave make check 732 s, characterise 238 s (the XOR's follow-ups 91 s a corner against 68 s) and a projection of 3783 s: the spread between two runs of the same code.
