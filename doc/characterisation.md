@@ -121,7 +121,7 @@ We ran .ci/run on fresh clones of the commit before issue 16 (70bd2e3) and of is
 | sabl_xor2n_1 | typical | 173.0 / 96.9 s | 71.8 + 146.5 / 21.0 + 68.4 s | 22.9 / 14.9 s |
 | sabl_xor2n_1 | slow | 182.1 / 101.9 s | 73.1 + 151.8 / 19.2 + 67.7 s | 23.5 / 17.9 s |
 
-The characterise step took 437 s before and 215 s after. The leakage run is the same deck in both, and it ran faster after, we think because the two cores no longer shared their cache with decks of 200 and 300 copies. An earlier session's machine gave 98 s for the XOR's arcs as one run, so these figures compare with each other and not with older ones.
+The characterise step took 437 s before and 215 s after. The leakage run is the same deck in both, and it ran faster after, we think because the two cores no longer shared their cache with decks of 200 and 300 copies. The characterisation issue's two-core CI run gave 98 s for the XOR's arcs as one run on an earlier machine, so these figures compare with each other and not with older ones.
 
 ## CI time
 
