@@ -9,7 +9,7 @@ from pathlib import Path
 
 from sabl import wiring
 from sabl.characterise import deck, function, measure
-from sabl.characterise.__main__ import CharacteriseError, corners, simulate
+from sabl.characterise.__main__ import CharacteriseError, corner_named, corners, simulate
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 EXTRACTED = REPOSITORY / "build" / "extracted"
@@ -528,10 +528,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.corner:
-            all_corners = corners()
-            if args.corner not in all_corners:
-                raise EnergyError(f"no corner {args.corner} in the limits file")
-            corner = all_corners[args.corner]
+            corner = corner_named(corners(), args.corner)
             workdir = REPOSITORY / "build" / "energy" / args.cell / args.corner
             header = corner_header(corner, workdir / "header.spice")
             netlists, vdd = None, corner["vdd"]
@@ -545,7 +542,8 @@ def main(argv=None):
             if not netlists[0].is_file():
                 raise EnergyError(f"{netlists[0]}: no such file")
         figures, text = bench_figures(args.cell, vdd, header, netlists, workdir, args.jobs, args.early)
-    except (EnergyError, function.FunctionError, measure.MeasureError, wiring.WiringError, OSError) as error:
+    except (EnergyError, CharacteriseError, function.FunctionError, measure.MeasureError, wiring.WiringError,
+            OSError) as error:
         print(f"cannot run: {error}", file=sys.stderr)
         return 1
     print(text)

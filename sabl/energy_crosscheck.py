@@ -12,7 +12,7 @@ import klayout.db as db
 from sabl import energy, wiring
 from sabl.crosscheck import within_fraction
 from sabl.characterise import function, measure
-from sabl.characterise.__main__ import CharacteriseError, corners
+from sabl.characterise.__main__ import CharacteriseError, corner_named, corners
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CELL = "sabl_xor2n_1"
@@ -195,17 +195,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     work = REPOSITORY / "build" / "energy_crosscheck"
     try:
-        all_corners = corners()
-        if CORNER not in all_corners:
-            raise CrosscheckError(f"no corner {CORNER} in the limits file")
-        corner = all_corners[CORNER]
+        corner = corner_named(corners(), CORNER)
         header = energy.corner_header(corner, work / "header.spice")
         results = wire_runs(work / "wire")
         results += load_runs(header, corner["vdd"], work / "loads", args.jobs)
         if not results:
             raise CrosscheckError("no comparison was made")
-    except (CrosscheckError, CharacteriseError, energy.EnergyError, function.FunctionError, measure.MeasureError,
-            wiring.WiringError, OSError) as error:
+    except (CrosscheckError, CharacteriseError, energy.EnergyError, function.FunctionError,
+            measure.MeasureError, wiring.WiringError, OSError) as error:
         print(f"cannot run: {error}", file=sys.stderr)
         return 1
     for _, text in results:

@@ -422,6 +422,18 @@ def test_outside_signoff_the_bench_needs_a_corner(monkeypatch, capsys):
     assert "--corner" in capsys.readouterr().err
 
 
+def limits_without_corners():
+    raise energy.CharacteriseError("signoff/sabl.limits.toml: no [[corner]]")
+
+
+@pytest.mark.parametrize("found, said", [(lambda: {"slow_1p08V_125C": {"vdd": 1.08}}, "no corner typ_1p20V_25C"),
+                                         (limits_without_corners, "no [[corner]]")])
+def test_a_corner_the_limits_file_lacks_fails_the_bench(monkeypatch, capsys, found, said):
+    monkeypatch.setattr(energy, "corners", found)
+    assert energy.main(["sabl_xor2n_1", "--corner", "typ_1p20V_25C"]) == 1
+    assert said in capsys.readouterr().err
+
+
 EARLY_FIGURES = ("energy_early_fj", "energy_min_early_fj", "energy_max_early_fj", "ned_early", "nsd_early",
                  "arrival_early_min_ps", "arrival_early_max_ps", "energy_y_early_fj", "energy_y_n_early_fj",
                  "rail_split_early_pct")

@@ -29,6 +29,12 @@ def corners(limits=LIMITS):
     return {entry["name"]: entry for entry in entries}
 
 
+def corner_named(found, name):
+    if name not in found:
+        raise CharacteriseError(f"no corner {name} in the limits file")
+    return found[name]
+
+
 def library_cells(configuration=CONFIGURATION):
     with open(configuration, "rb") as handle:
         return tomllib.load(handle)["library"]["cells"]
@@ -183,7 +189,6 @@ class CellRuns:
         self.sequence, self.copies = plan.arc_copies(self.function)
         self.states = plan.state_copies(self.function)
         self.probes = plan.first_copies(self.function)
-        self.rest = []
         self.full_grid = set()
         outputs, inputs = self.function.outputs, self.function.inputs
         # One arcs run per slew: the XOR's five copies of one slew ran in an eighth of the time of all
@@ -200,6 +205,10 @@ class CellRuns:
         self.decks["states"] = deck.deck(cell, corner, self.netlist, self.states, inputs, outputs,
                                          deck.STATES_END, state_vectors(self.states, inputs), "data.txt")
         self.running = None
+
+    @property
+    def rest(self):
+        return [pair for pairs in self.rest_groups.values() for pair in pairs]
 
     @property
     def name(self):
@@ -237,7 +246,6 @@ class CellRuns:
         for index, cycle in enumerate(sorted(self.full_grid)):
             pairs = plan.first_copies(self.function, plan.other_points(), {cycle})
             self.rest_groups[f"first_rest_{index}"] = pairs
-            self.rest += pairs
             self.decks[f"first_rest_{index}"] = self.first_deck(pairs)
         return list(self.rest_groups)
 
