@@ -141,4 +141,4 @@ The same two runs, step by step (`make check`, two cores), with the projection f
 - Characterisation halved, from pruning the first evaluation (probes, follow-ups, shorter copies) and from smaller decks; the spec benches lost their early-input runs. signoff checks that did the same work in both runs moved by up to a third (drc 137 against 88 s, arcs 315 against 194 s), since they share two cores side by side; that is the noise of the signoff rows.
 - Projected, characterisation is still 1.8 times its allowance and the drawn checks 1.6 times theirs; the whole stays under the 60-minute limit but over the plan's 55 minutes. Both stand on signoff/pending (plan:budget:characterisation, plan:budget:signoff_drawn).
 - `make` on a clean clone runs install, layouts, extraction, characterisation, Liberty and Verilog: 234 s of the run after.
-- A second fresh-clone run at the issue's last commit, on the same machine and two cores, gave make check 732 s, characterise 238 s (the XOR's follow-ups 91 s a corner against 68 s) and a projection of 3783 s: the spread between two runs of the same code.
+- A second fresh-clone run at 9c3e91c, whose code differs from 1332668 only in a comment and folded lines, on the same machine and two cores, gave make check 732 s, characterise 238 s (the XOR's follow-ups 91 s a corner against 68 s) and a projection of 3783 s: the spread between two runs of the same code.
