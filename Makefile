@@ -2,11 +2,11 @@ PYTHON_EXE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 LCVENV := build/lcvenv
-CELLS := sabl_buf_1 sabl_xor2n_1
+CELLS := sabl_buf_1 sabl_xor2n_1 sabl_and2n_1 sabl_xor2p_1
 # Kit cells of the energy benches: the load inverter and the reference XOR.
 KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-BENCH_CELLS := sabl_xor2n_1 sabl_buf_1 sg13g2_xor2_1
+BENCH_CELLS := sabl_xor2n_1 sabl_and2n_1 sabl_xor2p_1 sabl_buf_1 sg13g2_xor2_1
 
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
@@ -24,7 +24,7 @@ BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 PLACEMENTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
 FUNCTIONS := $(CELLS:%=cells/%/function.toml)
-LAYOUT_CODE := sabl/tech.py sabl/cdl.py $(wildcard sabl/layout/*.py)
+LAYOUT_CODE := sabl/tech.py sabl/cdl.py $(wildcard sabl/layout/*.py) $(wildcard sabl/layout/stages/*.toml)
 CHARACTERISE_CODE := $(wildcard sabl/characterise/*.py)
 
 # STEP TIMES

@@ -25,7 +25,8 @@ ORDERS = {1: 6, 2: 3, 3: 2}     # inputs: window length of the de Bruijn sequenc
 
 # INPUT TIMING (ns after the CLK rise of the cycle)
 # Late: ideal RZ sources feed a driver XOR, whose RO pair goes through sabl_buf_1 where the cell
-# takes RZ inputs. Early: ideal RO sources fall while CLK is still low, as a static source would.
+# takes RZ inputs and straight in where it takes RO. Early: ideal RO sources fall while CLK is
+# still low, as a static source would.
 SOURCE_RISE = 0.1
 SOURCE_RETURN = PERIOD / 2 + 0.1
 EARLY_VALUE = -0.6
@@ -41,6 +42,7 @@ KIT_CELLS = {"sg13g2_xor2_1": {"inputs": ("A", "B"), "outputs": ("X",), "functio
 
 SUPPLY = "vdut"
 AUXILIARY = "vaux"
+STYLES = ("n-type", "p-type", "static")
 
 
 class EnergyError(Exception):
@@ -128,12 +130,23 @@ def worst_mismatch(found, pairs):
 @dataclass
 class Setup:
     cell: str
-    kind: str                       # n-type, static or kit
+    kind: str                       # n-type, p-type, static or kit
     inputs: tuple                   # data inputs: pair names for our cells, rails for the kit's
     outputs: tuple
     logic: dict                     # output: Expression over the input state
     pairs: tuple = ()               # output pairs
     mirrored: tuple = ()            # inner pairs printed beside the output pairs
+    clock: str = None               # clock pin; a p-type cell's takes the complement of CLK
+
+    @property
+    def buffered(self):
+        """The cell takes RZ inputs, so the driver XOR's RO pair goes through sabl_buf_1 first."""
+        return self.kind in ("n-type", "kit")
+
+    @property
+    def rz_outputs(self):
+        """The output rail that leaves its spacer rises; an n-type cell's RO rail falls."""
+        return self.kind in ("p-type", "static")
 
     def state(self, levels):
         if self.kind == "kit":
@@ -157,6 +170,8 @@ def setup(cell, cells=REPOSITORY / "cells"):
         logic = {output: function.Expression(text, entry["inputs"]) for output, text in entry["function"].items()}
         return Setup(cell, "kit", entry["inputs"], entry["outputs"], logic)
     described = function.load(Path(cells) / cell)
+    if described.style not in STYLES:
+        raise EnergyError(f"{cell}: the bench has no drive for style {described.style}")
     inputs = tuple(port for port in described.data if f"{port}_N" in described.data)
     if sorted(described.data) != sorted(inputs + tuple(f"{port}_N" for port in inputs)):
         raise EnergyError(f"{cell}: every data input must be one rail of a pair")
@@ -164,7 +179,8 @@ def setup(cell, cells=REPOSITORY / "cells"):
     pairs = tuple((port, f"{port}_N") for port in outputs if f"{port}_N" in outputs)
     if not pairs:
         raise EnergyError(f"{cell}: no output pair")
-    return Setup(cell, described.style, inputs, outputs, dict(described.logic), pairs, tuple(described.mirrored))
+    return Setup(cell, described.style, inputs, outputs, dict(described.logic), pairs, tuple(described.mirrored),
+                 described.clock)
 
 
 # DECK
@@ -184,7 +200,7 @@ def instance(name, cell, ports, nodes):
 
 def bench_cells(bench):
     """The cell under test first, then our driver cells and the load, as the [[bench]] entry lists them."""
-    drivers = [DRIVER_GATE] + ([DRIVER_BUFFER] if bench.kind != "static" else [])
+    drivers = [DRIVER_GATE] + ([DRIVER_BUFFER] if bench.buffered else [])
     return [bench.cell] + [cell for cell in drivers + [LOAD_CELL] if cell != bench.cell]
 
 
@@ -288,13 +304,20 @@ def build_deck(bench, sequence, early, vdd, header, netlists, extra=()):
               f"V{SUPPLY} {SUPPLY} 0 {vdd}",
               f"V{AUXILIARY} {AUXILIARY} 0 {vdd}"]
     ramp = deck.ramp(CLOCK_SLEW)
-    lines.append(f"Vclk clk 0 pulse(0 {vdd} {FIRST_RISE - ramp / 2:.6g}n {ramp:.6g}n {ramp:.6g}n "
-                 f"{PERIOD / 2 - ramp:.6g}n {PERIOD:.6g}n)")
+    timing = (f"{FIRST_RISE - ramp / 2:.6g}n {ramp:.6g}n {ramp:.6g}n "
+              f"{PERIOD / 2 - ramp:.6g}n {PERIOD:.6g}n")
+    lines.append(f"Vclk clk 0 pulse(0 {vdd} {timing})")
     nodes = {"VDD": SUPPLY, "VSS": "0", "CLK": "clk"}
+    if bench.kind == "p-type":
+        if not bench.clock:
+            raise EnergyError(f"{bench.cell}: a p-type cell needs its clock pin named")
+        # same edges as CLK, inverted, so the cell evaluates in the half period its drivers do
+        lines.append(f"Vclk_n clk_n 0 pulse({vdd} 0 {timing})")
+        nodes[bench.clock] = "clk_n"
     for name in bench.inputs:
         value = [levels[name] for levels in sequence]
         inverse = [1 - level for level in value]
-        rz_input = bench.kind != "static"
+        rz_input = bench.buffered
         true, complement = name.lower(), f"{name.lower()}_n"
         nodes[name] = true
         if bench.kind != "kit":
@@ -346,10 +369,11 @@ def decided_at(cycle):
 
 def arrival(bench, levels, time, waves, vdd, cycle, where, early=False):
     """50 % time (ns after the CLK rise) of the input rails that leave their spacer in this cycle:
-    the rails at 1 of RZ inputs rise, the rails at 0 of RO inputs fall. A late run's inputs must
-    arrive after CLK rises and an early run's before it, or the run is not the one it is named."""
+    the rails at 1 of RZ inputs rise, the rails at 0 of RO inputs (a p-type cell's or the buffer's)
+    fall. A late run's inputs must arrive after CLK rises and an early run's before it, or the run
+    is not the one it is named."""
     found = []
-    rises = bench.kind != "static"
+    rises = bench.buffered
     for rail, level in bench.state(levels).items():
         if level != rises:
             continue
@@ -385,9 +409,10 @@ def measure_run(bench, sequence, data, vectors, vdd, where, early=False):
                     raise EnergyError(f"{label}: {output} is {int(found)}, {level} expected")
             rails.append(None)
         else:
-            low = bench.kind == "n-type"
+            # an RZ rail leaves its spacer by rising, an RO rail by falling
             moved = [output for output in bench.outputs
-                     if (measure.value_at(time, waves[f"v({output.lower()})"], when) < 0.5 * vdd) == low]
+                     if (measure.value_at(time, waves[f"v({output.lower()})"], when) > 0.5 * vdd)
+                     == bench.rz_outputs]
             if moved != expected:
                 raise EnergyError(f"{label}: {' '.join(moved) or 'no rail'} left the spacer, "
                                   f"{' '.join(expected)} expected")
@@ -469,18 +494,22 @@ def corner_header(corner, path):
     return path
 
 
-def conditions(bench, figures, seconds, vdd):
+def conditions(bench, figures, seconds, vdd, netlists, balanced=True):
     """The comment lines printed above the figures: the bench, each run's input timing and its ngspice time."""
     count = len(bench.inputs)
-    driver = ("a driver sabl_xor2n_1 (B held at 0) through sabl_buf_1" if bench.kind != "static"
-              else "a driver sabl_xor2n_1 (B held at 0)")
+    driver = ("a driver sabl_xor2n_1 (B held at 0) through sabl_buf_1" if bench.buffered
+              else "a driver sabl_xor2n_1 (B held at 0), its RO pair straight into the cell")
+    clock = f", {bench.clock} the complement of CLK" if bench.kind == "p-type" else ""
     lines = [f"# {bench.cell}: {CYCLES} counted cycles of B({2 ** count},{ORDERS[count]}) after {WARM_UP} warm-up "
-             f"cycles, CLK period {PERIOD} ns, VDD {vdd:g} V, {LOAD_GATES} {LOAD_CELL} inputs on each output, "
+             f"cycles, CLK period {PERIOD} ns{clock}, VDD {vdd:g} V, {LOAD_GATES} {LOAD_CELL} inputs on each output, "
              "energy from the cell's own VDD between CLK rises",
+             f"# netlists: {' '.join(str(path) for path in netlists)}",
              f"# late: inputs from {driver}, {figures['arrival_min_ps']:.0f} to {figures['arrival_max_ps']:.0f} ps "
              "after CLK rises (the spec figures)"]
+    if not balanced:
+        lines.append("# balance: not measured (--no-balance), so no mismatch figure is printed")
     if "early" in seconds:
-        source = "through sabl_buf_1" if bench.kind != "static" else "straight into the cell"
+        source = "through sabl_buf_1" if bench.buffered else "straight into the cell"
         lines.append(f"# early: ideal RO sources {source}, inputs {-figures['arrival_early_min_ps']:.0f} to "
                      f"{-figures['arrival_early_max_ps']:.0f} ps before CLK rises (printed only)")
         lines.append(f"# runs: late and early, ngspice one thread each: late {seconds['late']:.1f} s, "
@@ -492,25 +521,27 @@ def conditions(bench, figures, seconds, vdd):
 
 
 def extracted_netlists(bench, folder=EXTRACTED):
-    """Outside signoff: the netlists that make extract writes, one file a cell."""
+    """Outside signoff: one file a cell, CELL.spice, from make extract or another folder."""
     paths = [Path(folder) / f"{cell}.spice" for cell in bench_cells(bench)]
     for path in paths:
         if not path.is_file():
-            raise EnergyError(f"{path}: no such file; make extract writes it")
+            made = "; make extract writes it" if Path(folder) == EXTRACTED else ""
+            raise EnergyError(f"{path}: no such file{made}")
     return paths
 
 
-def bench_figures(cell, vdd, header, netlists, workdir, jobs=2, early=False):
+def bench_figures(cell, vdd, header, netlists, workdir, jobs=2, early=False, folder=EXTRACTED, balanced=True):
     bench = setup(cell)
     if netlists is None:
-        netlists = extracted_netlists(bench)
+        netlists = extracted_netlists(bench, folder)
     runs = [Run("late", False)] + ([Run("early", True)] if early else [])
     results, seconds = run_all(bench, runs, vdd, header, netlists, workdir, jobs)
     figures = figures_of(bench, *results["late"])
     if early:
         figures.update(figures_of(bench, *results["early"], suffix="_early"))
-    figures.update(balance(bench, netlists))
-    return figures, conditions(bench, figures, seconds, vdd)
+    if balanced:
+        figures.update(balance(bench, netlists))
+    return figures, conditions(bench, figures, seconds, vdd, netlists, balanced)
 
 
 def main(argv=None):
@@ -518,9 +549,17 @@ def main(argv=None):
         prog="python -m sabl.energy",
         description="Energy per cycle, NED, NSD, rail split and output-pair mismatch of one cell. Under "
                     "signoff it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the cell, its drivers and its load) "
-                    "and $SIGNOFF_DIR; with --corner it runs on the netlists of make extract.")
+                    "and $SIGNOFF_DIR; with --corner it runs on CELL.spice files in --netlists.")
     parser.add_argument("cell")
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
+    parser.add_argument("--netlists", type=Path, metavar="FOLDER",
+                        help="with --corner: the folder of CELL.spice files for the cell, its drivers and its "
+                             "load (default build/extracted, from make extract)")
+    parser.add_argument("--work", type=Path, metavar="FOLDER",
+                        help="with --corner: where the decks and waveforms go (default build/energy/CELL/CORNER)")
+    parser.add_argument("--no-balance", action="store_true",
+                        help="with --corner: leave out the output-pair mismatch, for netlists without "
+                             "parasitic capacitors such as pre-layout ones")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--early", action="store_true",
                         help="add the early-input run (inputs before CLK rises) and print its _early figures; "
@@ -529,10 +568,16 @@ def main(argv=None):
     try:
         if args.corner:
             corner = corner_named(corners(), args.corner)
-            workdir = REPOSITORY / "build" / "energy" / args.cell / args.corner
+            workdir = args.work or REPOSITORY / "build" / "energy" / args.cell / args.corner
             header = corner_header(corner, workdir / "header.spice")
             netlists, vdd = None, corner["vdd"]
         else:
+            # signoff's spec rows judge the mismatch on its own extraction
+            given = [option for option, value in (("--netlists", args.netlists), ("--work", args.work),
+                                                  ("--no-balance", args.no_balance)) if value]
+            if given:
+                raise EnergyError(f"{' '.join(given)} needs --corner; under signoff the bench takes "
+                                  "$SIGNOFF_NETLIST and $SIGNOFF_DIR")
             missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                        if not os.environ.get(name)]
             if missing:
@@ -541,7 +586,8 @@ def main(argv=None):
             workdir, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
             if not netlists[0].is_file():
                 raise EnergyError(f"{netlists[0]}: no such file")
-        figures, text = bench_figures(args.cell, vdd, header, netlists, workdir, args.jobs, args.early)
+        figures, text = bench_figures(args.cell, vdd, header, netlists, workdir, args.jobs, args.early,
+                                      args.netlists or EXTRACTED, not args.no_balance)
     except (EnergyError, CharacteriseError, function.FunctionError, measure.MeasureError, wiring.WiringError,
             OSError) as error:
         print(f"cannot run: {error}", file=sys.stderr)

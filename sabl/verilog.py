@@ -149,6 +149,42 @@ def rail_pairs(cell_function):
     return pairs
 
 
+def clocked_model(cell_function):
+    """Rails of an n-type cell, or of a p-type cell as its dual: an n-type rail is 1 at the spacer and
+    falls while CLK is high once its branch conducts; a p-type rail is 0 at the spacer and rises while
+    CLK_N is low once its branch conducts on the falling RO rails."""
+    clock = cell_function.clock
+    ntype = cell_function.style == "n-type"
+    spacer = "1'b1" if ntype else "1'b0"
+    precharging, evaluating = ("1'b0", "1'b1") if ntype else ("1'b1", "1'b0")
+    rails = {output: f"{output.lower()}_rail" for output in cell_function.outputs}
+    branches = {output: verilog_expression(cell_function.texts[output]) for output in cell_function.outputs}
+    lines = [f"  reg {', '.join(rails.values())};", ""]
+    if ntype:
+        lines += ["  // PRECHARGE, THEN EACH PAIR DECIDES ONCE",
+                  "  // While its branch or the clock is unknown, a rail that may fall goes to x rather than",
+                  "  // holding the spacer, so that an unset input shows downstream."]
+    else:
+        lines += ["  // PREDISCHARGE, THEN EACH PAIR DECIDES ONCE",
+                  "  // Each branch is written on the falling rails of the RO inputs. While its branch or the",
+                  "  // clock is unknown, a rail that may rise goes to x rather than holding the spacer, so",
+                  "  // that an unset input shows downstream."]
+    lines += ["  always @* begin", f"    if ({clock} === {precharging}) begin"]
+    lines += [f"      {rail} = {spacer};" for rail in rails.values()]
+    lines.append(f"    end else if ({clock} === {evaluating}) begin")
+    for pair in rail_pairs(cell_function):
+        at_spacer = " && ".join(f"{rails[output]} === {spacer}" for output in pair)
+        lines.append(f"      if ({at_spacer}) begin")
+        lines += [f"        {rails[output]} = {'~' if ntype else ''}({branches[output]});" for output in pair]
+        lines.append("      end")
+    lines.append("    end else begin")
+    lines += [f"      if ({rail} !== {spacer} || ({branches[output]}) !== 1'b0) {rail} = 1'bx;"
+              for output, rail in rails.items()]
+    lines += ["    end", "  end", ""]
+    lines += [f"  assign {output} = {rail};" for output, rail in rails.items()]
+    return lines
+
+
 def module_text(cell_function, delays, liberty_name):
     cell = cell_function.cell
     ports = cell_function.inputs + cell_function.outputs
@@ -162,28 +198,8 @@ def module_text(cell_function, delays, liberty_name):
         f"  output {', '.join(cell_function.outputs)};",
         "",
     ]
-    if cell_function.style == "n-type":
-        clock = cell_function.clock
-        rails = {output: f"{output.lower()}_rail" for output in cell_function.outputs}
-        branches = {output: verilog_expression(cell_function.texts[output]) for output in cell_function.outputs}
-        lines += [f"  reg {', '.join(rails.values())};", "",
-                  "  // PRECHARGE, THEN EACH PAIR DECIDES ONCE",
-                  "  // While its branch or the clock is unknown, a rail that may fall goes to x rather than",
-                  "  // holding the spacer, so that an unset input shows downstream.",
-                  "  always @* begin",
-                  f"    if ({clock} === 1'b0) begin"]
-        lines += [f"      {rail} = 1'b1;" for rail in rails.values()]
-        lines.append(f"    end else if ({clock} === 1'b1) begin")
-        for pair in rail_pairs(cell_function):
-            spacer = " && ".join(f"{rails[output]} === 1'b1" for output in pair)
-            lines.append(f"      if ({spacer}) begin")
-            lines += [f"        {rails[output]} = ~({branches[output]});" for output in pair]
-            lines.append("      end")
-        lines.append("    end else begin")
-        lines += [f"      if ({rail} !== 1'b1 || ({branches[output]}) !== 1'b0) {rail} = 1'bx;"
-                  for output, rail in rails.items()]
-        lines += ["    end", "  end", ""]
-        lines += [f"  assign {output} = {rail};" for output, rail in rails.items()]
+    if cell_function.style in function.CLOCKED:
+        lines += clocked_model(cell_function)
     else:
         lines += [f"  assign {output} = {verilog_expression(cell_function.texts[output])};"
                   for output in cell_function.outputs]
@@ -236,6 +252,7 @@ def specify_mismatches(verilog_text, library, cell, tolerance=5e-5):
 def main(argv=None):
     from sabl.characterise.__main__ import library_cells
     parser = argparse.ArgumentParser(prog="python -m sabl.verilog")
+    parser.add_argument("cells", nargs="*", help="default: the library's cells in signoff/sabl.toml")
     parser.add_argument("--liberty", default=SOURCE_LIBERTY)
     parser.add_argument("--out", default="build/verilog", help="folder for the written models")
     parser.add_argument("--check", action="store_true",
@@ -244,7 +261,7 @@ def main(argv=None):
     try:
         library = parse_liberty(Path(args.liberty).read_text())
         failures = 0
-        for cell in library_cells():
+        for cell in args.cells or library_cells():
             cell_function = function.load(REPOSITORY / "cells" / cell)
             if args.check:
                 path = REPOSITORY / "cells" / cell / f"{cell}.v"

@@ -122,7 +122,8 @@ def test_characterisation_needs_run_times(tmp_path):
 
 
 def test_the_library_counts_its_cells_benches_and_faults(tmp_path):
-    assert budget.library(ROOT / "signoff" / "sabl.toml") == (["sabl_buf_1", "sabl_xor2n_1"], 3, 2)
+    assert budget.library(ROOT / "signoff" / "sabl.toml") == (
+        ["sabl_buf_1", "sabl_xor2n_1", "sabl_and2n_1", "sabl_xor2p_1"], 5, 4)
     path = tmp_path / "sabl.toml"
     path.write_text('[library]\ncells = ["sabl_buf_1"]\n')
     with pytest.raises(BudgetError, match="0 energy benches"):

@@ -10,7 +10,10 @@ from sabl.characterise.function import FunctionError
 from sabl.characterise.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 XOR = ROOT / "cells" / "sabl_xor2n_1"
+XOR_P = ROOT / "cells" / "sabl_xor2p_1"
+AND_NAND = ROOT / "cells" / "sabl_and2n_1"
 BUFFER = ROOT / "cells" / "sabl_buf_1"
 XOR_PORTS = {"A": "I", "A_N": "I", "B": "I", "B_N": "I", "CLK": "I", "Y": "O", "Y_N": "O",
              "VDD": "B", "VSS": "B"}
@@ -58,11 +61,115 @@ def test_leakage_states_of_the_xor():
 def test_signoff_legal_keys_equal_the_function_files():
     with open(ROOT / "signoff" / "sabl.toml", "rb") as handle:
         entries = {entry["name"]: entry for entry in tomllib.load(handle)["cell"]}
-    for folder in (XOR, BUFFER):
-        cell_function = function.load(folder)
-        assert entries[folder.name]["legal"] == cell_function.legal_text
-        if cell_function.clock:
-            assert entries[folder.name]["precharge"] == f"!{cell_function.clock}"
+    assert {XOR.name, BUFFER.name} <= set(entries)
+    for name, entry in entries.items():
+        cell_function = function.load(ROOT / "cells" / name)
+        assert entry["legal"] == cell_function.legal_text
+        assert entry.get("precharge") == cell_function.precharge
+
+
+def test_precharge_keys_of_each_style():
+    assert function.load(XOR).precharge == "!CLK"
+    assert function.load(XOR_P).precharge == "CLK_N"
+    assert function.load(BUFFER).precharge is None
+
+
+# P-TYPE FUNCTIONS AND ARCS
+
+def test_ptype_rails_rise_on_their_branches_while_the_clock_is_low():
+    xor = function.load(XOR_P)
+    assert (xor.style, xor.clock, xor.active, xor.spacer, xor.evaluation_edge) == ("p-type", "CLK_N", 0, 1, "rise")
+    assert xor.liberty_function("Y") == "!CLK_N & ((!A_N & !B) | (!A & !B_N))"
+    assert xor.liberty_function("Y_N") == "!CLK_N & ((!A_N & !B_N) | (!A & !B))"
+    spacer = {"A": 1, "A_N": 1, "B": 1, "B_N": 1}
+    assert [xor.level(output, spacer) for output in xor.outputs] == [0, 0]
+    # A = 1 and B = 0: A_N and B fall, so Y rises and Y_N stays low
+    state = {"A": 1, "A_N": 0, "B": 0, "B_N": 1}
+    assert [xor.level(output, state) for output in xor.outputs] == [1, 0]
+    assert [xor.level(output, dict(state, A=0, A_N=1)) for output in xor.outputs] == [0, 1]
+
+
+def test_ptype_legal_states_hold_the_spacer_and_no_falling_pair():
+    xor = function.load(XOR_P)
+    states = [function.state_text(sorted(state.items())) for state in xor.legal_states()]
+    assert len(states) == 9 and "A=1 A_N=1 B=1 B_N=1" in states
+    assert not [state for state in states if "A=0 A_N=0" in state or "B=0 B_N=0" in state]
+
+
+def test_ptype_arcs_rise_from_the_falling_rails():
+    arcs = {(arc.output, arc.related): arc for arc in function.load(XOR_P).arcs()}
+    assert len(arcs) == 10
+    clock = arcs[("Y", "CLK_N")]
+    assert clock.edges == ("rise", "fall") and clock.sense == "negative_unate"
+    assert [function.state_text(side) for side in clock.side_states] == \
+        ["A=0 A_N=1 B=1 B_N=0", "A=1 A_N=0 B=0 B_N=1"]
+    expected = {("Y", "A"): "A_N=1 B=1 B_N=0", ("Y", "A_N"): "A=1 B=0 B_N=1",
+                ("Y", "B"): "A=1 A_N=0 B_N=1", ("Y", "B_N"): "A=0 A_N=1 B=1",
+                ("Y_N", "A"): "A_N=1 B=0 B_N=1", ("Y_N", "A_N"): "A=1 B=1 B_N=0",
+                ("Y_N", "B"): "A=0 A_N=1 B_N=1", ("Y_N", "B_N"): "A=1 A_N=0 B=1"}
+    for key, side in expected.items():
+        arc = arcs[key]
+        assert arc.edges == ("rise",) and arc.sense == "negative_unate"
+        assert [function.state_text(state) for state in arc.side_states] == [side]
+
+
+def test_ptype_leakage_states_are_predischarge_and_each_rail_high():
+    states = function.load(XOR_P).leakage_states()
+    assert [name for name, _ in states] == ["predischarge", "Y high", "Y_N high"]
+    assert states[0][1] == {"A": 1, "A_N": 1, "B": 1, "B_N": 1, "CLK_N": 1}
+    for name, state in states[1:]:
+        assert state["CLK_N"] == 0
+        assert function.load(XOR_P).level(name.split()[0], state) == 1
+
+
+def test_and_nand_rail_y_has_arcs_from_all_four_input_rails():
+    # review case S3: Y's pass-gate path needs A or A_N as well as B_N
+    arcs = {(arc.output, arc.related): arc for arc in function.load(AND_NAND).arcs()}
+    assert set(arcs) == {("Y", "CLK"), ("Y", "A"), ("Y", "A_N"), ("Y", "B"), ("Y", "B_N"),
+                         ("Y_N", "CLK"), ("Y_N", "A"), ("Y_N", "B")}
+    assert [function.state_text(side) for side in arcs[("Y", "A")].side_states] == ["A_N=0 B=0 B_N=1"]
+    assert [function.state_text(side) for side in arcs[("Y", "A_N")].side_states] == \
+        ["A=0 B=0 B_N=1", "A=0 B=1 B_N=0"]
+    assert all(arc.edges == ("fall",) and arc.sense == "negative_unate"
+               for (output, related), arc in arcs.items() if related != "CLK")
+
+
+def test_and_nand_y_holds_with_a_n_high_and_b_at_the_spacer():
+    and_nand = function.load(AND_NAND)
+    assert and_nand.level("Y", {"A": 0, "A_N": 1, "B": 0, "B_N": 0}) == 1
+    assert and_nand.level("Y", {"A": 0, "A_N": 1, "B": 1, "B_N": 0}) == 0
+    assert and_nand.level("Y", {"A": 0, "A_N": 0, "B": 0, "B_N": 1}) == 1
+
+
+XOR_P_PORTS = {"A": "I", "A_N": "I", "B": "I", "B_N": "I", "CLK_N": "I", "Y": "O", "Y_N": "O",
+               "VDD": "B", "VSS": "B"}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ptype_no_clock.toml", "a p-type cell needs its clock input named"),
+    ("ptype_clock_clk.toml", "a p-type cell needs its clock input named, one of A, A_N, B, B_N, CLK_N"),
+    ("ptype_unknown_rail.toml", "names C_N, which is not an input"),
+    ("ptype_high_rails.toml", "the branch of Y, .* conducts with every input at the spacer"),
+    ("ptype_mixed_rails.toml", "the branch of Y, .* stops conducting when A leaves the spacer; "
+                               "write it on the falling rails"),
+])
+def test_garbled_ptype_function_files_are_refused(tmp_path, case, message):
+    folder = tmp_path / "sabl_xor2p_1"
+    folder.mkdir()
+    (folder / "sabl_xor2p_1.cdl").write_text((XOR_P / "sabl_xor2p_1.cdl").read_text())
+    (folder / "function.toml").write_text((CASES / case).read_text())
+    with pytest.raises(FunctionError, match=message):
+        function.load(folder)
+
+
+@pytest.mark.parametrize("branches, message", [
+    ({"Y": "(A & B) | (A_N & B_N)", "Y_N": "!A | !B"}, "the branch of Y_N, .* conducts with every input"),
+    ({"Y": "(A & B) | (!A & B_N)", "Y_N": "(A & B_N) | (A_N & B)"},
+     "stops conducting when A leaves the spacer; write it on the rising rails"),
+])
+def test_ntype_branch_on_the_wrong_rails_is_refused(branches, message):
+    with pytest.raises(FunctionError, match=message):
+        function.CellFunction("sabl_xor2n_1", XOR_PORTS, xor_description(branches=branches))
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -126,7 +233,7 @@ def test_data_cycle_holds_the_timed_input_back():
     sequence = plan.cycles(xor)
     cycle = next(cycle for cycle in sequence if (cycle.output, cycle.related) == ("Y_N", "B_N"))
     assert function.state_text(cycle.side) == "A=1 A_N=0 B=0"
-    edges, _ = plan.ntype_edges(xor, sequence, 0.05)
+    edges, _ = plan.clocked_edges(xor, sequence, 0.05)
     rises = {port: [time for time, level, _ in edges[port] if level and
                     cycle.edge <= time < cycle.second_edge] for port in ("A", "B_N")}
     assert rises == {"A": [pytest.approx(cycle.edge + plan.SIDE)], "B_N": [pytest.approx(cycle.arrival)]}
@@ -135,7 +242,7 @@ def test_data_cycle_holds_the_timed_input_back():
 def test_rz_inputs_return_half_a_nanosecond_after_clk_falls():
     xor = function.load(XOR)
     sequence = plan.cycles(xor)
-    edges, _ = plan.ntype_edges(xor, sequence, 0.05)
+    edges, _ = plan.clocked_edges(xor, sequence, 0.05)
     for cycle in sequence:
         assert [time for time, level, _ in edges["CLK"] if not level and cycle.edge <= time < cycle.end] == \
             [pytest.approx(cycle.second_edge)]
@@ -151,6 +258,47 @@ def test_rz_inputs_return_half_a_nanosecond_after_clk_falls():
             rises = {port for port in xor.data
                      for time, level, _ in edges[port] if level and time == pytest.approx(cycle.edge - 1.0)}
             assert rises == high
+
+
+def test_ptype_clock_falls_to_evaluate_and_ro_inputs_fall_and_return():
+    xor = function.load(XOR_P)
+    sequence = plan.cycles(xor)
+    assert len(sequence) == 13 and {cycle.evaluation for cycle in sequence} == {"rise"}
+    edges, start = plan.clocked_edges(xor, sequence, 0.05)
+    assert start == {port: 1 for port in xor.inputs}
+    for cycle in sequence:
+        clock = [(time, level) for time, level, _ in edges["CLK_N"] if cycle.edge <= time < cycle.end - 0.1]
+        assert clock == [(pytest.approx(cycle.edge), 0), (pytest.approx(cycle.second_edge), 1)]
+        low = {port for port, level in cycle.side if not level}
+        if cycle.kind == "data":
+            low.add(cycle.related)
+        for port in xor.data:
+            rises = [time for time, level, _ in edges[port] if level and cycle.second_edge <= time < cycle.end]
+            assert rises == ([pytest.approx(cycle.second_edge + plan.RETURN)] if port in low else [])
+            falls = [time for time, level, _ in edges[port] if not level and cycle.edge - 1.5 <= time < cycle.second_edge]
+            if port not in low:
+                assert falls == []
+            elif cycle.kind == "clock":
+                assert falls == [pytest.approx(cycle.edge - plan.EARLY)]
+            elif port == cycle.related:
+                assert falls == [pytest.approx(cycle.arrival)]
+            else:
+                assert falls == [pytest.approx(cycle.edge + plan.SIDE)]
+    for copy in plan.arc_copies(xor)[1]:
+        for port, found in copy.edges.items():
+            deck.pwl(found, copy.start[port], 1.2)
+
+
+def test_ptype_probe_copies_start_from_the_predischarged_spacer():
+    xor = function.load(XOR_P)
+    pairs = plan.first_copies(xor)
+    assert len(pairs) == 12 * 4
+    for cycle, copy in pairs:
+        assert cycle.alone and cycle.evaluation == "rise"
+        assert set(copy.start.values()) == {1}
+        falls = [time for edges in copy.edges.values() for time, level, _ in edges if not level]
+        assert min(falls) - deck.ramp(copy.slew) / 2 > 0 and max(falls) < cycle.second_edge
+        assert [level for _, level, _ in copy.edges["CLK_N"]] == [0, 1]
 
 
 def test_ramp_of_a_20_to_80_slew():
@@ -276,6 +424,64 @@ def test_static_power_leaves_out_the_load_from_the_rising_edge(rises_first, rise
     assert figures["fall_power"] == pytest.approx(fall_power, abs=1e-6)
 
 
+def ptype_waves(copy, cycle, time, rising_other):
+    high = 1.2
+    output = numpy.maximum(numpy.zeros_like(time), ramp_wave(time, cycle.arrival + 0.1, 0.2, high) -
+                           ramp_wave(time, cycle.second_edge + 0.05, 0.2, high))
+    other = ramp_wave(time, cycle.arrival + 0.1, 0.2, high) if rising_other else numpy.zeros_like(time)
+    partner = "Y_N" if cycle.output == "Y" else "Y"
+    return {f"v({copy.node(cycle.output)})": output, f"v({copy.node(partner)})": other,
+            f"i(v{copy.node('vdd')})": numpy.zeros_like(time)}
+
+
+def test_ptype_clock_cycle_times_the_rise_then_the_fall():
+    xor = function.load(XOR_P)
+    sequence, copies = plan.arc_copies(xor)
+    cycle, copy = sequence[1], copies[2]
+    assert cycle.kind == "clock" and (copy.slew, copy.load) == (0.02, 0.005)
+    time = numpy.linspace(cycle.edge - 1.0, cycle.end, 58001)
+    waves = ptype_waves(copy, cycle, time, False)
+    # 20 uA for 1 ns in evaluation is 0.024 pJ and 50 uA for 1 ns in predischarge 0.060 pJ; the rising
+    # output's load, 0.005 pF x 1.2 V^2 = 0.0072 pJ, comes off the evaluation: 0.0168 pJ.
+    waves[f"i(v{copy.node('vdd')})"] = -(pulse(time, cycle.edge + 0.5, cycle.edge + 1.5, 20e-6) +
+                                         pulse(time, cycle.second_edge + 0.3, cycle.second_edge + 1.3, 50e-6))
+    figures = measure.cycle_figures(cycle, copy, time, waves, 1.2, xor.outputs, cycle.end)
+    assert set(figures) == {"cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition",
+                            "fall_power"}
+    # output 50 % at 0.2 ns after the clock edge, and back down 0.15 ns after the second edge
+    assert figures["cell_rise"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["rise_transition"] == pytest.approx(0.12, abs=1e-3)
+    assert figures["cell_fall"] == pytest.approx(0.15, abs=1e-3)
+    assert figures["rise_power"] == pytest.approx(0.0168, abs=1e-6)
+    assert figures["fall_power"] == pytest.approx(0.060, abs=1e-6)
+
+
+def test_ptype_data_cycle_times_the_rise_only_and_refuses_both_rails_rising():
+    xor = function.load(XOR_P)
+    sequence, copies = plan.arc_copies(xor)
+    cycle = next(cycle for cycle in sequence if cycle.kind == "data")
+    copy = copies[0]
+    time = numpy.linspace(cycle.edge - 1.0, cycle.end, 20001)
+    figures = measure.cycle_figures(cycle, copy, time, ptype_waves(copy, cycle, time, False), 1.2,
+                                    xor.outputs, cycle.end)
+    assert set(figures) == {"cell_rise", "rise_transition", "rise_power"}
+    assert figures["cell_rise"] == pytest.approx(0.2, abs=1e-3)
+    with pytest.raises(MeasureError, match="the other rail rose too"):
+        measure.cycle_figures(cycle, copy, time, ptype_waves(copy, cycle, time, True), 1.2,
+                              xor.outputs, cycle.end)
+
+
+def test_ptype_output_high_before_evaluation_fails():
+    xor = function.load(XOR_P)
+    sequence, copies = plan.arc_copies(xor)
+    cycle, copy = sequence[1], copies[0]
+    time = numpy.linspace(cycle.edge - 1.0, cycle.end, 20001)
+    waves = ptype_waves(copy, cycle, time, False)
+    waves[f"v({copy.node(cycle.output)})"] = numpy.full_like(time, 1.2)
+    with pytest.raises(MeasureError, match="the output before evaluation is at 1.200 V"):
+        measure.cycle_figures(cycle, copy, time, waves, 1.2, xor.outputs, cycle.end)
+
+
 # WORST SIDE STATE
 
 def grid_entries(side, figures, skip=0):
@@ -302,6 +508,17 @@ def test_first_evaluation_and_running_clock_give_the_larger(running, alone):
     tables, _ = runner.worst_tables(entries, "case")
     assert tables["cell_fall"][4][0] == 0.22
     assert tables["fall_power"][4][0] == 0.002
+
+
+@pytest.mark.parametrize("first, second", [(0.30, 0.20), (0.20, 0.30)])
+def test_ptype_worst_rise_is_taken_in_both_orders(first, second):
+    sequence = plan.cycles(function.load(XOR_P))
+    one, two = sequence[1].side, sequence[2].side
+    entries = grid_entries(one, {"cell_rise": first, "rise_transition": second}) + \
+        grid_entries(two, {"cell_rise": second, "rise_transition": first})
+    tables, sides = runner.worst_tables(entries, "case")
+    assert tables["cell_rise"][1][4] == tables["rise_transition"][1][4] == 0.30
+    assert sides == [function.state_text(one if first > second else two)]
 
 
 def test_missing_grid_point_fails():
@@ -371,6 +588,21 @@ def test_probe_just_past_the_margin(figure, scale, wanted):
     assert found == ({("Y", "A", side)} if wanted else set())
 
 
+# The same margin on a p-type cell's rise; its fall figures send nothing to the whole grid.
+@pytest.mark.parametrize("figure", ["cell_rise", "rise_transition"])
+@pytest.mark.parametrize("scale, wanted", [(0.9951, True), (0.9949, False)])
+def test_ptype_probe_just_past_the_margin(figure, scale, wanted):
+    side = (("A_N", 1), ("B", 1), ("B_N", 0))
+    running = {("Y", "A"): {plan.PROBES[0]: {"cell_rise": 0.2, "rise_transition": 0.05}}}
+    figures = {"cell_rise": 0.1, "rise_transition": 0.02}
+    figures[figure] = scale * running[("Y", "A")][plan.PROBES[0]][figure]
+    probes = {("Y", "A"): [(*plan.PROBES[0], side, figures)]}
+    kept = runner.evaluation_figures("rise")
+    assert runner.full_grid(probes, running, figures_kept=kept) == ({("Y", "A", side)} if wanted else set())
+    with pytest.raises(runner.CharacteriseError, match="no cell_fall"):
+        runner.full_grid(probes, running)
+
+
 def test_probe_without_a_running_entry_fails():
     side = (("A_N", 0), ("B", 1))
     with pytest.raises(runner.CharacteriseError, match="no running-clock entry"):
@@ -421,7 +653,7 @@ def test_the_larger_first_evaluation_reaches_the_written_table(monkeypatch, tmp_
     result = {"cell": "sabl_xor2n_1", "corner": runs.corner, "slews": list(deck.SLEWS), "loads": list(deck.LOADS),
               "arcs": [dict(arc, tables=dict(arc["tables"], **{
                   edge: [[0.1] * 5 for _ in range(5)] for edge in ("cell_rise", "rise_transition")
-                  if "cell_rise" in arc["tables"]})) for arc in arcs],
+                  if arc["related"] == "CLK"})) for arc in arcs],
               "leakage": [{"when": "!CLK", "value": 20.0}],
               "capacitance": {port: {"rise": 0.002, "fall": 0.002} for port in runs.function.inputs}}
     for arc in result["arcs"]:
@@ -444,7 +676,103 @@ def test_probes_far_under_the_table_leave_out_the_follow_up(monkeypatch, tmp_pat
     assert runs.rest == [] and not [name for name in runs.decks if name.startswith("first_rest")]
 
 
+def ptype_stand_in_runs(monkeypatch, tmp_path, special_first):
+    netlist = tmp_path / "sabl_xor2p_1.spice"
+    netlist.write_text(".subckt sabl_xor2p_1 A A_N B B_N CLK_N Y Y_N VDD VSS\n.ends\n")
+    corner = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+    runs = runner.CellRuns("sabl_xor2p_1", corner, tmp_path, tmp_path / "out")
+    chosen = [cycle for cycle in runs.sequence if cycle.measured and cycle.kind == "clock"][0]
+
+    def entries(data, measured, copies, vdd, outputs):
+        found = {}
+        for cycle, copy, _ in measured:
+            if data.startswith("arcs"):
+                figures = {"cell_rise": 0.2, "rise_transition": 0.05, "rise_power": 0.002}
+                if cycle.kind == "clock":
+                    figures.update(cell_fall=0.1, fall_transition=0.03, fall_power=0.004)
+            else:
+                delay = 0.1
+                if (cycle.output, cycle.related, cycle.side) == (chosen.output, chosen.related, chosen.side):
+                    delay = special_first
+                figures = {"cell_rise": delay, "rise_transition": 0.04}
+            found.setdefault((cycle.output, cycle.related), []).append((copy.slew, copy.load, cycle.side, figures))
+        return found
+
+    monkeypatch.setattr(runner, "cycle_entries", entries)
+    return runs, chosen
+
+
+@pytest.mark.parametrize("special, written", [(0.25, 0.25), (0.15, 0.2)])
+def test_ptype_first_evaluation_reaches_the_rise_table(monkeypatch, tmp_path, special, written):
+    runs, chosen = ptype_stand_in_runs(monkeypatch, tmp_path, special)
+    assert "first_probes" in runs.decks and len(runs.probes) == 48
+    data = {name: name for name in runs.decks}
+    follow_ups = runs.follow_up(data)
+    assert follow_ups == (["first_rest_0"] if special > 0.2 else [])
+    data.update({name: name for name in follow_ups})
+    arcs = {(arc["output"], arc["related"]): arc for arc in runs.arc_tables(data)}
+    tables = arcs[(chosen.output, chosen.related)]["tables"]
+    assert tables["cell_rise"][0][0] == pytest.approx(written)
+    assert tables["cell_fall"][0][0] == pytest.approx(0.1)
+    assert set(arcs[("Y", "A")]["tables"]) == {"cell_rise", "rise_transition", "rise_power"}
+
+
+def test_ptype_first_evaluation_keeps_the_rise(tmp_path):
+    xor = function.load(XOR_P)
+    cycle, copy = plan.first_copies(xor)[0]
+    assert cycle.kind == "clock"
+    time = numpy.linspace(0.0, cycle.second_edge, 4001)
+    waves = ptype_waves(copy, cycle, time, False)
+    vectors = runner.arc_vectors([copy], xor.outputs)
+    path = tmp_path / "data.txt"
+    numpy.savetxt(path, numpy.column_stack([time * 1e-9] + [waves[vector] for vector in vectors]),
+                  header=" ".join(["time"] + vectors), comments="")
+    entries = runner.cycle_entries(path, [(cycle, copy, cycle.second_edge)], [copy], 1.2, xor.outputs)
+    (slew, load, side, figures), = entries[(cycle.output, "CLK_N")]
+    assert (slew, load, side) == (copy.slew, copy.load, cycle.side)
+    assert set(figures) == {"cell_rise", "rise_transition"}
+    assert figures["cell_rise"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_ptype_decks_drive_clk_n_and_ro_inputs(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    runs, _ = ptype_stand_in_runs(monkeypatch, tmp_path, 0.1)
+    text = runs.decks["arcs_0"]
+    assert "Xk0 a_k0 a_n_k0 b_k0 b_n_k0 clk_n_k0 y_k0 y_n_k0 vdd_k0 0 sabl_xor2p_1" in text
+    assert "Vclk_n_k0 clk_n_k0 0 pwl(0n 1.2 " in text and "Va_k0 a_k0 0 pwl(0n 1.2 " in text
+
+
 # LEAKAGE AND PIN CAPACITANCE
+
+def test_ptype_leakage_and_capacitance_copies():
+    xor = function.load(XOR_P)
+    copies = plan.state_copies(xor)
+    predischarge, *evaluated = [copy for copy in copies if copy.kind == "leakage"]
+    assert predischarge.label == "leakage, predischarge"
+    assert predischarge.start == {"A": 1, "A_N": 1, "B": 1, "B_N": 1, "CLK_N": 1} and predischarge.edges == {}
+    assert function.when_text(dict(predischarge.side)) == "A & A_N & B & B_N & CLK_N"
+    assert [copy.label for copy in evaluated] == ["leakage, Y high", "leakage, Y_N high"]
+    for copy in evaluated:
+        assert copy.start["CLK_N"] == 1 and copy.edges == {"CLK_N": [(1.0, 0, 0.03)]}
+    capacitance = {copy.related: copy for copy in copies if copy.kind == "capacitance"}
+    assert set(capacitance) == set(xor.inputs)
+    a = capacitance["A"]
+    assert a.start == {"A": 1, "A_N": 1, "B": 1, "B_N": 1, "CLK_N": 1}
+    assert a.edges == {"CLK_N": [(1.0, 0, 0.03)], "A": [(2.0, 0, 0.03), (4.0, 1, 0.03)]}
+    clock = capacitance["CLK_N"]
+    assert clock.start == {"A": 1, "A_N": 1, "B": 1, "B_N": 1, "CLK_N": 1}
+    assert clock.edges == {"CLK_N": [(2.0, 0, 0.03), (4.0, 1, 0.03)]}
+
+
+def test_ptype_pin_capacitance_names_the_fall_first():
+    copy, = [copy for copy in plan.state_copies(function.load(XOR_P))
+             if copy.kind == "capacitance" and copy.related == "B_N"]
+    time = numpy.linspace(0.0, 8.0, 8001)
+    # 15 uA out of B_N for 0.2 ns as it falls is 3.0 fC, 12 uA in as it rises 2.4 fC
+    current = pulse(time, 2.0, 2.2, 15e-6) + pulse(time, 4.0, 4.2, -12e-6)
+    figures = measure.pin_capacitance(copy, time, {f"i(v{copy.node('B_N')})": current}, 1.2)
+    assert figures == {"fall": pytest.approx(0.0025, rel=1e-5), "rise": pytest.approx(0.002, rel=1e-5)}
+
 
 def test_precharge_leakage_is_held_with_clk_low():
     xor = function.load(XOR)

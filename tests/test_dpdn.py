@@ -8,8 +8,11 @@ from sabl import cdl, dpdn
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-XOR = ROOT / "cells" / "sabl_xor2n_1" / "sabl_xor2n_1.cdl"
-BUFFER = ROOT / "cells" / "sabl_buf_1" / "sabl_buf_1.cdl"
+CELLS = ROOT / "cells"
+XOR = CELLS / "sabl_xor2n_1" / "sabl_xor2n_1.cdl"
+XOR_P = CELLS / "sabl_xor2p_1" / "sabl_xor2p_1.cdl"
+AND = CELLS / "sabl_and2n_1" / "sabl_and2n_1.cdl"
+BUFFER = CELLS / "sabl_buf_1" / "sabl_buf_1.cdl"
 
 FUNCTIONS = {
     "sabl_xor2n_1": (XOR, lambda v: v["A"] ^ v["B"]),
@@ -18,6 +21,10 @@ FUNCTIONS = {
     "and2_moved": (CASES / "and2_moved.cdl", lambda v: v["A"] & v["B"]),
     "xor3": (CASES / "xor3.cdl", lambda v: v["A"] ^ v["B"] ^ v["C"]),
     "maj3": (CASES / "maj3.cdl", lambda v: int(v["A"] + v["B"] + v["C"] >= 2)),
+    "sabl_and2n_1": (AND, lambda v: v["A"] & v["B"]),
+    "sabl_xor2p_1": (XOR_P, lambda v: v["A"] ^ v["B"]),
+    "xor2p": (CASES / "xor2p.cdl", lambda v: 1 - (v["A"] ^ v["B"])),
+    "ptype_cvsl_and2": (CASES / "ptype_cvsl_and2.cdl", lambda v: v["A"] & v["B"]),
 }
 
 
@@ -30,14 +37,22 @@ def without(*devices):
             if line.split()[:1] and line.split()[0] in devices]
 
 
-def xor_variant(tmp_path, name, *edits):
-    text = XOR.read_text().replace("sabl_xor2n_1", name)
+def variant(source, tmp_path, name, *edits):
+    text = source.read_text().replace(source.stem, name)
     for old, new in edits:
         assert old in text, old
         text = text.replace(old, new)
     path = tmp_path / f"{name}.cdl"
     path.write_text(text)
     return path
+
+
+def xor_variant(tmp_path, name, *edits):
+    return variant(XOR, tmp_path, name, *edits)
+
+
+def ptype_variant(tmp_path, name, *edits):
+    return variant(CASES / "xor2p.cdl", tmp_path, name, *edits)
 
 
 def cannot_run(path, words):
@@ -49,7 +64,8 @@ def cannot_run(path, words):
 
 # CASES THAT PASS
 
-@pytest.mark.parametrize("path", [XOR, CASES / "and2_pass.cdl", CASES / "xor3.cdl", CASES / "maj3.cdl"],
+@pytest.mark.parametrize("path", [XOR, AND, CASES / "and2_pass.cdl", CASES / "xor3.cdl", CASES / "maj3.cdl",
+                                  XOR_P, CASES / "xor2p.cdl"],
                          ids=lambda path: path.stem)
 def test_special_dpdn_passes(path):
     assert floating(path) == []
@@ -58,7 +74,32 @@ def test_special_dpdn_passes(path):
 
 def test_xor_nodes_found():
     net = dpdn.network(cdl.read(XOR))
-    assert (net.inputs, net.foot, net.top, net.internal) == (["A", "B"], "Z", ["S", "S_N"], ["DA", "DA_N"])
+    assert (net.kind, net.inputs, net.foot, net.top, net.internal) == (
+        "nmos", ["A", "B"], "Z", ["S", "S_N"], ["DA", "DA_N"])
+
+
+def test_p_type_xor_nodes_found():
+    net = dpdn.network(cdl.read(XOR_P))
+    assert (net.kind, net.inputs, net.foot, net.clocks, net.top, net.internal) == (
+        "pmos", ["A", "B"], "Z", ["CLK_N"], ["S", "S_N"], ["DA", "DA_N"])
+    assert sorted(d.name for d in net.devices) == ["MPA", "MPA_N", "MPB0", "MPB1", "MPB2", "MPB3"]
+
+
+def test_p_type_xor_passes():
+    # plan:check:dpdn_ptype
+    assert dpdn.check(XOR_P) == (0, "sabl_xor2p_1: pass: internal nodes DA DA_N and foot Z reach "
+                                    "S or S_N at all 4 inputs")
+    assert dpdn.check(CASES / "xor2p.cdl")[0] == 0
+
+
+def test_rails_that_conduct():
+    # A=1: an RZ pair raises A, an RO pair drops A_N
+    levels = {"A": 1, "B": 0}
+    assert dpdn.rail_levels(levels) == {"A": 1, "A_N": 0, "B": 0, "B_N": 1}
+    n_type = dpdn.network(cdl.read(XOR))
+    p_type = dpdn.network(cdl.read(XOR_P))
+    assert dpdn.conducting(n_type, dpdn.rail_levels(levels)) == {"A", "B_N"}
+    assert dpdn.conducting(p_type, dpdn.rail_levels(levels)) == {"A_N", "B"}
 
 
 def test_pass_gate_node_is_internal():
@@ -108,6 +149,21 @@ def test_moved_device_floats_w_only_at_a_b_low():
     assert floating(CASES / "and2_moved.cdl") == [("W", {"A": 0, "B": 0})]
 
 
+def test_p_type_cvsl_and_nand_floats_w_at_a_b_low():
+    # W hangs between A_N and B_N, both of which stay high when A and B are 0
+    assert floating(CASES / "ptype_cvsl_and2.cdl") == [("W", {"A": 0, "B": 0})]
+    assert dpdn.check(CASES / "ptype_cvsl_and2.cdl") == (1, "ptype_cvsl_and2: FAIL: W floats at A=0 B=0")
+
+
+def test_p_type_floating_inputs_are_named(tmp_path):
+    # A=1 B=1 is the one input whose branch ran through MPB3; DA_N also loses it at A=0 B=1,
+    # where B_N is the falling rail and MPB2 on B is off
+    path = ptype_variant(tmp_path, "xor2p_open", (
+        "MPB3 S B_N DA_N VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1\n", ""))
+    assert dpdn.check(path) == (1, "xor2p_open: FAIL: DA_N floats at A=0 B=1, A=1 B=1; "
+                                   "Z floats at A=1 B=1")
+
+
 def test_every_floating_input_is_named(tmp_path):
     text = (CASES / "and2_pass.cdl").read_text().replace("and2_pass", "and2_open")
     line = "MNA_N S A_N W VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1\n"
@@ -120,13 +176,15 @@ def test_every_floating_input_is_named(tmp_path):
 
 @pytest.mark.parametrize("name", FUNCTIONS)
 def test_case_realises_its_function(name):
-    # One top node reaches the foot per input, S when Y falls, so each case is the gate it claims
+    # One top node reaches the foot per input, S when Y falls (n-type) or rises (p-type),
+    # so each case is the gate it claims
     path, function = FUNCTIONS[name]
     net = dpdn.network(cdl.read(path))
     for levels in dpdn.differential_inputs(net.inputs):
-        seen = dpdn.reached(net.devices, levels, [net.foot])
-        falling = [node for node in net.top if node in seen]
-        assert falling == [net.top[function(levels)]], (name, levels)
+        seen = dpdn.reached(net.devices, dpdn.conducting(net, dpdn.rail_levels(levels)), [net.foot])
+        joined = [node for node in net.top if node in seen]
+        value = function(levels) if net.kind == "nmos" else 1 - function(levels)
+        assert joined == [net.top[value]], (name, levels)
 
 
 # CHECK CANNOT RUN
@@ -143,8 +201,8 @@ def test_no_dpdn():
     cannot_run(CASES / "sense_only.cdl", "no DPDN")
 
 
-def test_buffer_has_no_foot():
-    cannot_run(BUFFER, "no foot")
+def test_buffer_gates_both_types():
+    cannot_run(BUFFER, "data inputs gate both NMOS (MN0 MN1) and PMOS (MP0 MP1)")
 
 
 def test_unpaired_input():
@@ -190,6 +248,48 @@ def test_three_top_nodes(tmp_path):
     cannot_run(path, "3 top nodes (DA S S_N)")
 
 
+def test_device_cut_off_from_the_foot(tmp_path):
+    path = xor_variant(tmp_path, "xor_stray", (
+        "* foot", "MNX Q A R VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1\n* foot"))
+    cannot_run(path, "MNX (Q R) cannot reach the foot Z even with every device on")
+
+
+# P-TYPE NETWORKS THAT CANNOT RUN
+
+def test_p_type_device_cut_off_from_the_foot(tmp_path):
+    path = ptype_variant(tmp_path, "xor2p_stray", (
+        "* foot", "MPX Q A R VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1\n* foot"))
+    cannot_run(path, "MPX (Q R) cannot reach the foot Z even with every device on")
+
+
+def test_p_type_two_foot_nodes(tmp_path):
+    path = ptype_variant(tmp_path, "xor2p_two_feet", (
+        "* foot", "* foot\nMPF1 DA CLK_N VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1"))
+    cannot_run(path, "2 foot nodes (DA Z)")
+
+
+def test_p_type_no_foot(tmp_path):
+    path = ptype_variant(tmp_path, "xor2p_footless", (
+        "MPF Z CLK_N VDD VDD sg13_lv_pmos m=1 w=2.00u l=0.13u ng=1\n", ""))
+    cannot_run(path, "no foot: no clocked PMOS touches the DPUN")
+
+
+def test_nmos_foot_does_not_serve_a_dpun(tmp_path):
+    path = ptype_variant(tmp_path, "xor2p_nmos_foot", (
+        "MPF Z CLK_N VDD VDD sg13_lv_pmos m=1 w=2.00u l=0.13u ng=1",
+        "MNF Z CLK_N VSS VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=1"))
+    cannot_run(path, "no foot: no clocked PMOS touches the DPUN")
+
+
+@pytest.mark.parametrize("source", [XOR, CASES / "xor2p.cdl"], ids=["n-type", "p-type"])
+def test_both_types_in_one_network(tmp_path, source):
+    path = variant(source, tmp_path, "mixed", (
+        "* foot", "MNX DA A Z VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1\n"
+                  "MPX DA_N A_N Z VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1\n* foot"))
+    line = cannot_run(path, "data inputs gate both NMOS (")
+    assert "MNX" in line and "MPX" in line
+
+
 # COMMAND LINE
 
 def run(*paths):
@@ -198,8 +298,9 @@ def run(*paths):
 
 
 @pytest.mark.parametrize("path, code", [
-    (XOR, 0), (CASES / "cvsl_and2.cdl", 1), (CASES / "garbled.cdl", 2)],
-    ids=["pass", "floating", "cannot-run"])
+    (XOR, 0), (CASES / "cvsl_and2.cdl", 1), (CASES / "garbled.cdl", 2),
+    (XOR_P, 0), (CASES / "ptype_cvsl_and2.cdl", 1)],
+    ids=["pass", "floating", "cannot-run", "p-type-pass", "p-type-floating"])
 def test_command_exit_code(path, code):
     result = run(path)
     assert result.returncode == code, result.stderr
@@ -218,9 +319,160 @@ def test_command_without_files():
     assert run().returncode == 2
 
 
-# LISTED MISSES
+def test_command_refuses_a_garbled_p_type_network(tmp_path):
+    path = ptype_variant(tmp_path, "xor2p_two_feet", (
+        "* foot", "* foot\nMPF1 DA CLK_N VDD VDD sg13_lv_pmos m=1 w=1.00u l=0.13u ng=1"))
+    result = run(path)
+    assert result.returncode == 2, result.stdout
+    assert result.stdout == "xor2p_two_feet: cannot run: 2 foot nodes (DA Z), expected one\n"
 
-@pytest.mark.xfail(strict=True, reason="p-type gates: the check walks NMOS DPDNs only, "
-                                       "so a DPUN cell such as sabl_xor2p_1 cannot run (exit 2)")
-def test_p_type_xor_passes():
-    assert dpdn.check(CASES / "xor2p.cdl")[0] == 0
+
+def test_function_takes_one_schematic():
+    result = run(XOR, XOR_P, "--function", CELLS / "sabl_xor2n_1" / "function.toml")
+    assert result.returncode == 2
+    assert "--function takes one schematic" in result.stderr
+
+
+# BRANCHES AGAINST THE DRAWN NETWORK
+
+@pytest.mark.parametrize("cell", ["sabl_xor2n_1", "sabl_and2n_1", "sabl_xor2p_1"])
+def test_committed_function_matches_its_network(cell):
+    code, line = dpdn.check(CELLS / cell / f"{cell}.cdl", CELLS / cell / "function.toml")
+    assert code == 0, line
+    kind = "DPUN" if cell.endswith("p_1") else "DPDN"
+    assert line.endswith(f"; branches of Y on S and Y_N on S_N match the {kind} at all 9 legal rail levels")
+
+
+def test_sense_nodes():
+    subckt = cdl.read(XOR_P)
+    assert dpdn.sense_nodes(subckt, dpdn.network(subckt)) == {"Y": "S", "Y_N": "S_N"}
+
+
+def branch_check(path, view):
+    return dpdn.check(path, CASES / view)
+
+
+def test_branch_ignoring_the_pass_gate_fails():
+    # review case S3: Y claims B_N alone, while the drawn path also waits for A or A_N
+    assert branch_check(AND, "dpdn_and2n_ignores_a.toml") == (
+        1, "sabl_and2n_1: FAIL: branch of Y is true at A=0 A_N=0 B=0 B_N=1 where S is open")
+
+
+def test_branch_missing_a_path_fails():
+    assert branch_check(AND, "dpdn_and2n_drops_path.toml") == (
+        1, "sabl_and2n_1: FAIL: branch of Y is false at A=0 A_N=1 B=0 B_N=1 where S joins Z")
+
+
+def test_both_rails_conducting_are_compared_where_legal():
+    assert branch_check(AND, "dpdn_and2n_both_rails.toml") == (
+        1, "sabl_and2n_1: FAIL: branch of Y_N is false at A=1 A_N=1 B=0 B_N=1 where S_N joins Z")
+
+
+def test_p_type_branches_on_high_rails_fail():
+    # on complete inputs both forms give the XOR; the half-spacer level tells them apart
+    assert branch_check(XOR_P, "dpdn_xor2p_high_rails.toml") == (
+        1, "sabl_xor2p_1: FAIL: branch of Y is true at A=0 A_N=1 B=1 B_N=1 where S is open; "
+           "branch of Y_N is true at A=0 A_N=1 B=1 B_N=1 where S_N is open")
+
+
+def test_p_type_exchanged_branches_fail_both_ways():
+    assert branch_check(XOR_P, "dpdn_xor2p_swapped.toml") == (
+        1, "sabl_xor2p_1: FAIL: branch of Y is true at A=0 A_N=1 B=0 B_N=1 where S is open; "
+           "branch of Y_N is false at A=0 A_N=1 B=0 B_N=1 where S_N joins Z")
+
+
+def test_floating_node_and_wrong_branch_both_reported(tmp_path):
+    code, line = dpdn.check(moved_device(tmp_path / "moved"), CASES / "dpdn_and2n_drops_path.toml")
+    assert code == 1
+    assert line.split("; ") == ["sabl_and2n_1: FAIL: W floats at A=0 B=0",
+                                "branch of Y is false at A=0 A_N=1 B=0 B_N=0 where S joins Z"]
+
+
+# BRANCH CHECK CANNOT RUN
+
+REFUSED_VIEWS = [
+    (XOR, "dpdn_garbled.toml", "dpdn_garbled.toml: Illegal character"),
+    (XOR, "dpdn_no_branches.toml", "no [branches] table"),
+    (XOR, "dpdn_one_output.toml", "branches are given for Y, the schematic's outputs are Y Y_N"),
+    (XOR, "dpdn_unknown_rail.toml", "names C, which is not an input of the cell"),
+    (XOR, "dpdn_unreadable_branch.toml", "cannot read '(A & B_N) | & (A_N & B)'"),
+    (XOR, "absent.toml", "absent.toml: no such file"),
+    (XOR_P, "dpdn_xor2p_wrong_clock.toml", "clock is CLK, the foot is gated by CLK_N"),
+    (AND, "dpdn_and2n_complete_only.toml",
+     "the legal expression excludes A=0 A_N=0 B=0 B_N=0, where no input pair"),
+    (AND, "dpdn_and2n_hides_s3.toml",
+     "the legal expression excludes A=0 A_N=0 B=0 B_N=1, where no input pair"),
+]
+
+
+@pytest.mark.parametrize("path, view, words", REFUSED_VIEWS,
+                         ids=[Path(view).stem for _, view, _ in REFUSED_VIEWS])
+def test_function_view_cannot_run(path, view, words):
+    code, line = dpdn.check(path, CASES / view)
+    assert code == 2, line
+    assert words in line
+
+
+@pytest.mark.parametrize("path, view, words", [
+    (XOR_P, CELLS / "sabl_xor2n_1" / "function.toml",
+     "style is n-type, the drawn DPUN makes the cell p-type"),
+    (XOR, CELLS / "sabl_xor2p_1" / "function.toml",
+     "style is p-type, the drawn DPDN makes the cell n-type"),
+], ids=["n-view-on-p-cell", "p-view-on-n-cell"])
+def test_function_view_of_the_other_type(path, view, words):
+    code, line = dpdn.check(path, view)
+    assert code == 2, line
+    assert words in line
+
+
+def test_output_over_no_sense_node(tmp_path):
+    path = xor_variant(tmp_path, "xor_loose_y", ("MN0 Y Y_N S VSS", "MN0 Y Y_N VSS VSS"))
+    assert dpdn.check(path)[0] == 0
+    code, line = dpdn.check(path, CELLS / "sabl_xor2n_1" / "function.toml")
+    assert (code, line) == (2, "xor_loose_y: cannot run: output Y sits over 0 sense nodes (none), "
+                               "expected one")
+
+
+def test_outputs_sharing_a_sense_node(tmp_path):
+    path = xor_variant(tmp_path, "xor_shared", ("MN0 Y Y_N S VSS", "MN0 Y Y_N S_N VSS"))
+    code, line = dpdn.check(path, CELLS / "sabl_xor2n_1" / "function.toml")
+    assert (code, line) == (2, "xor_shared: cannot run: outputs Y and Y_N share the sense node S_N")
+
+
+@pytest.mark.parametrize("view, code", [
+    ("function.toml", 0), ("dpdn_and2n_ignores_a.toml", 1), ("dpdn_garbled.toml", 2)],
+    ids=["pass", "mismatch", "cannot-run"])
+def test_command_branch_check_exit_code(view, code):
+    path = CELLS / "sabl_and2n_1" / view if view == "function.toml" else CASES / view
+    result = run(AND, "--function", path)
+    assert result.returncode == code, result.stdout + result.stderr
+    assert len(result.stdout.splitlines()) == 1
+
+
+# THE AND-NAND'S MOVED DEVICE
+# The fault entry applies its patch to the cell's schematic and needs the command to fail.
+
+def moved_device(folder):
+    lines = AND.read_text().splitlines(keepends=True)
+    moved = [number for number, line in enumerate(lines) if line.split()[:1] == ["MNA_N"]]
+    assert len(moved) == 1
+    words = lines[moved[0]].split()
+    assert words[1:4] == ["S", "A_N", "W"], words
+    words[3] = "Z"
+    lines[moved[0]] = " ".join(words) + "\n"
+    folder.mkdir()
+    path = folder / AND.name
+    path.write_text("".join(lines))
+    return path
+
+
+def test_command_passes_the_and_nand():
+    result = run(AND)
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.startswith("sabl_and2n_1: pass: internal nodes P W and foot Z")
+
+
+def test_command_fails_the_and_nand_with_its_device_moved(tmp_path):
+    result = run(moved_device(tmp_path / "moved"))
+    assert result.returncode == 1, result.stdout
+    assert result.stdout == "sabl_and2n_1: FAIL: W floats at A=0 B=0\n"

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from sabl import energy, energy_crosscheck, wiring
-from sabl.characterise import measure
+from sabl.characterise import function, measure
 from sabl.energy import EnergyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -162,7 +162,10 @@ def test_mismatch_of_a_net_without_capacitance_fails():
 
 def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, wrong="swapped", stop=None, arrive=0.31):
     """A wrdata file whose supply current gives each counted window the energy asked for. Input rails
-    at 1 cross 50 % 'arrive' ns after their CLK rise; in wrong_cycle the outputs decide as 'wrong' says."""
+    that leave their spacer cross 50 % 'arrive' ns after their CLK rise: the rails at 1 rise where the
+    cell takes RZ inputs, the rails at 0 fall where it takes RO. The rail that decides leaves its
+    spacer 0.5 ns after CLK rises, falling from VDD for an n-type cell and rising from 0 for a p-type
+    one; in wrong_cycle the outputs decide as 'wrong' says."""
     end = energy.clock_rise(energy.WARM_UP + energy.CYCLES) if stop is None else stop
     boundaries = [energy.clock_rise(cycle) for cycle in range(len(sequence))]
     edges = [t + arrive + d for t in boundaries for d in (-0.01, 0.01)]
@@ -179,24 +182,27 @@ def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, wrong
         return numpy.interp(time, [t for t, _ in points], [v for _, v in points])
 
     columns = {f"i(v{energy.SUPPLY})": current}
+    spacer = 0.0 if bench.rz_outputs else VDD
     for output in bench.outputs:
         points = []
         for cycle, levels in enumerate(sequence):
             start = energy.clock_rise(cycle)
-            falls = output in bench.switched(levels)
+            leaves = output in bench.switched(levels)
             if cycle == wrong_cycle:
-                falls = {"swapped": not falls, "none": False, "both": True}[wrong]
-            if falls:
-                points += [(start + 0.5, VDD), (start + 0.55, 0.0), (start + 2.2, 0.0), (start + 2.25, VDD)]
-        columns[f"v({output.lower()})"] = wave(points, VDD)
+                leaves = {"swapped": not leaves, "none": False, "both": True}[wrong]
+            if leaves:
+                points += [(start + 0.5, spacer), (start + 0.55, VDD - spacer), (start + 2.2, VDD - spacer),
+                           (start + 2.25, spacer)]
+        columns[f"v({output.lower()})"] = wave(points, spacer)
+    spacer = 0.0 if bench.buffered else VDD
     for rail in [name for name in bench.inputs] + [f"{name}_N" for name in bench.inputs]:
         points = []
         for cycle, levels in enumerate(sequence):
             start = energy.clock_rise(cycle)
-            if bench.state(levels)[rail]:
-                points += [(start + arrive - 0.01, 0.0), (start + arrive + 0.01, VDD),
-                           (start + 2.3, VDD), (start + 2.32, 0.0)]
-        columns[f"v({rail.lower()})"] = wave(points, 0.0)
+            if bool(bench.state(levels)[rail]) == bench.buffered:
+                points += [(start + arrive - 0.01, spacer), (start + arrive + 0.01, VDD - spacer),
+                           (start + 2.3, VDD - spacer), (start + 2.32, spacer)]
+        columns[f"v({rail.lower()})"] = wave(points, spacer)
     path = tmp_path / "data.txt"
     with open(path, "w") as handle:
         handle.write("time " + " ".join(columns) + "\n")
@@ -295,7 +301,8 @@ def test_empty_or_garbled_simulator_output_fails(tmp_path, text):
 # DECK
 
 PORTS = {"sabl_xor2n_1": "A A_N B B_N CLK Y Y_N VDD VSS", "sabl_buf_1": "A A_N Y Y_N VDD VSS",
-         "sg13g2_inv_1": "Y A VDD VSS", "sg13g2_xor2_1": "X A B VDD VSS"}
+         "sg13g2_inv_1": "Y A VDD VSS", "sg13g2_xor2_1": "X A B VDD VSS",
+         "sabl_xor2p_1": "A A_N B B_N CLK_N Y Y_N VDD VSS", "sabl_and2n_1": "A A_N B B_N CLK Y Y_N VDD VSS"}
 
 
 def fake_netlist(folder, ports=PORTS):
@@ -327,7 +334,7 @@ def on_the_supply(text):
 
 
 @pytest.mark.parametrize("early", [False, True], ids=["late", "early"])
-@pytest.mark.parametrize("cell", ["sabl_xor2n_1", "sabl_buf_1", "sg13g2_xor2_1"])
+@pytest.mark.parametrize("cell", ["sabl_xor2n_1", "sabl_and2n_1", "sabl_buf_1", "sg13g2_xor2_1"])
 def test_only_the_cell_under_test_draws_on_the_measured_source(tmp_path, cell, early):
     bench = energy.setup(cell)
     text, vectors = energy.build_deck(bench, energy.input_sequence(bench.inputs), early, VDD, tmp_path / "h",
@@ -356,7 +363,7 @@ PINNED_PORTS = {cell: names.split() for cell, names in PORTS.items()}
     (f"Xdut a a_n b b_n {energy.SUPPLY} y y_n {energy.SUPPLY} 0 sabl_xor2n_1", "CLK VDD on vdut"),
     ("Xdut a a_n b b_n clk y y_n vaux 0 sabl_xor2n_1", "no port on vdut"),
     (f"Xdut a a_n b b_n clk y y_n {energy.SUPPLY} sabl_xor2n_1", "8 nodes for the 9 ports"),
-    (f"Xdut a b x {energy.SUPPLY} 0 sabl_and2n_1", "did not read")])
+    (f"Xdut a b c x {energy.SUPPLY} 0 sabl_maj3n_1", "did not read")])
 def test_supply_pinning_of_a_hand_written_deck(line, refused):
     text = (f"* hand-written\nV{energy.SUPPLY} {energy.SUPPLY} 0 1.2\nVclk clk 0 pulse(0 1.2 1n)\n"
             f"Xload y load_y vaux 0 sg13g2_inv_1\n{line}\n.control\nsave i(v{energy.SUPPLY}) {energy.SUPPLY}\n"
@@ -439,9 +446,9 @@ EARLY_FIGURES = ("energy_early_fj", "energy_min_early_fj", "energy_max_early_fj"
                  "rail_split_early_pct")
 
 
-def fake_simulate(written):
+def fake_simulate(written, bench=None):
     """Stands in for ngspice: keeps each deck and writes waveforms whose inputs arrive as the run's name says."""
-    bench = energy.setup("sabl_xor2n_1")
+    bench = bench or energy.setup("sabl_xor2n_1")
     sequence = energy.input_sequence(bench.inputs)
 
     def simulate(workdir, text):
@@ -473,7 +480,7 @@ def test_the_early_run_only_on_request(monkeypatch, tmp_path, capsys, where, ear
         monkeypatch.setattr(energy, "REPOSITORY", tmp_path)
         monkeypatch.setattr(energy, "corners", lambda: {"typ_1p20V_25C": {
             "name": "typ_1p20V_25C", "process": "tt", "temp": 25, "vdd": VDD}})
-        monkeypatch.setattr(energy, "extracted_netlists", lambda bench: netlists)
+        monkeypatch.setattr(energy, "extracted_netlists", lambda bench, folder: netlists)
         arguments = ["sabl_xor2n_1", "--corner", "typ_1p20V_25C"]
         folder = tmp_path / "build" / "energy" / "sabl_xor2n_1" / "typ_1p20V_25C"
     assert energy.main(arguments + (["--early"] if early else [])) == 0
@@ -506,6 +513,347 @@ def test_the_kit_cell_takes_single_rails():
 def test_an_unknown_cell_fails():
     with pytest.raises(Exception, match="nokit_xor2_1"):
         energy.setup("nokit_xor2_1")
+
+
+# P-TYPE BENCH
+
+def p_type_bench():
+    """sabl_xor2p_1 read from its function file alone, so that these tests do not lean on the
+    characteriser's reader; test_the_p_type_cell_reads_as_its_stand_in compares the two."""
+    with open(ROOT / "cells" / "sabl_xor2p_1" / "function.toml", "rb") as handle:
+        described = tomllib.load(handle)
+    data = ("A", "A_N", "B", "B_N")
+    logic = {output: function.Expression(text, data) for output, text in described["branches"].items()}
+    return energy.Setup("sabl_xor2p_1", described["style"], ("A", "B"), ("Y", "Y_N"), logic, (("Y", "Y_N"),),
+                        tuple(tuple(pair) for pair in described["mirrored"]), described["clock"])
+
+
+@pytest.mark.parametrize("a, b, rises", [(0, 0, "Y_N"), (0, 1, "Y"), (1, 0, "Y"), (1, 1, "Y_N")])
+def test_the_p_type_rail_that_rises_carries_the_xor(a, b, rises):
+    bench = p_type_bench()
+    assert bench.rz_outputs and not bench.buffered and bench.clock == "CLK_N"
+    assert bench.switched({"A": a, "B": b}) == [rises]
+
+
+def test_the_p_type_cell_reads_as_its_stand_in():
+    bench, stand_in = energy.setup("sabl_xor2p_1"), p_type_bench()
+    assert (bench.kind, bench.inputs, bench.outputs, bench.pairs, bench.mirrored, bench.clock) == \
+        (stand_in.kind, stand_in.inputs, stand_in.outputs, stand_in.pairs, stand_in.mirrored, stand_in.clock)
+    for a, b in itertools.product((0, 1), repeat=2):
+        assert bench.switched({"A": a, "B": b}) == stand_in.switched({"A": a, "B": b})
+
+
+def test_the_p_type_bench_lists_no_buffer():
+    assert energy.bench_cells(p_type_bench()) == ["sabl_xor2p_1", "sabl_xor2n_1", "sg13g2_inv_1"]
+
+
+def pulse_wave(line, times):
+    """The level of an ngspice pulse source at each time (ns)."""
+    fields = line.split("pulse(")[1].rstrip(")").split()
+    low, high = float(fields[0]), float(fields[1])
+    delay, rise, fall, width, period = (float(field.rstrip("n")) for field in fields[2:7])
+    phase = numpy.mod(numpy.asarray(times) - delay, period)
+    level = numpy.interp(phase, [0, rise, rise + width, rise + width + fall, period], [0, 1, 1, 0, 0])
+    level[numpy.asarray(times) < delay] = 0
+    return low + (high - low) * level
+
+
+def instances(text):
+    """Each instance line of a deck as its cell and a port-to-node map."""
+    found = {}
+    for line in text.split(".control")[0].splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX":
+            found[tokens[0]] = (tokens[-1], dict(zip(PORTS[tokens[-1]].split(), tokens[1:-1])))
+    return found
+
+
+def test_the_p_type_deck_takes_the_driver_xors_straight(tmp_path):
+    bench = p_type_bench()
+    text, vectors = energy.build_deck(bench, energy.input_sequence(bench.inputs), False, VDD, tmp_path / "h",
+                                      fake_netlist(tmp_path))
+    found = instances(text)
+    cells = sorted(cell for cell, _ in found.values())
+    assert cells == sorted(["sabl_xor2p_1"] + ["sabl_xor2n_1"] * 2 + ["sg13g2_inv_1"] * 2 * energy.LOAD_GATES)
+    cell, dut = found["Xdut"]
+    assert cell == "sabl_xor2p_1" and dut["VDD"] == energy.SUPPLY and dut["CLK_N"] == "clk_n"
+    for name in bench.inputs:
+        _, gate = found[f"Xgate_{name}"]
+        assert (gate["Y"], gate["Y_N"]) == (dut[name], dut[f"{name}_N"])
+        assert gate["CLK"] == "clk" and gate["B"] == "0" and gate["VDD"] == energy.AUXILIARY
+    assert [f"v({dut[rail]})" for rail in ("A", "B", "A_N", "B_N")] == vectors[-4:]
+
+
+@pytest.mark.parametrize("early", [False, True], ids=["late", "early"])
+def test_the_p_type_clock_is_the_complement_of_clk(tmp_path, early):
+    bench = p_type_bench()
+    text, _ = energy.build_deck(bench, energy.input_sequence(bench.inputs), early, VDD, tmp_path / "h",
+                                fake_netlist(tmp_path))
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("Vclk")}
+    assert sorted(sources) == ["Vclk", "Vclk_n"] and sources["Vclk_n"].split()[1] == "clk_n"
+    times = numpy.linspace(0.0, energy.clock_rise(8), 4001)
+    clock, complement = pulse_wave(sources["Vclk"], times), pulse_wave(sources["Vclk_n"], times)
+    assert clock.max() == pytest.approx(VDD) and clock.min() == pytest.approx(0.0)
+    assert clock + complement == pytest.approx(numpy.full_like(times, VDD))
+    assert instances(text)["Xdut"][1]["CLK_N"] == "clk_n"
+
+
+def test_the_early_p_type_deck_drives_the_cell_from_ideal_ro_sources(tmp_path):
+    bench = p_type_bench()
+    text, _ = energy.build_deck(bench, energy.input_sequence(bench.inputs), True, VDD, tmp_path / "h",
+                                fake_netlist(tmp_path))
+    assert sorted(cell for cell, _ in instances(text).values()) == \
+        sorted(["sabl_xor2p_1"] + ["sg13g2_inv_1"] * 2 * energy.LOAD_GATES)
+    for name in bench.inputs:
+        for rail, source in ((name.lower(), f"V{name}_ro"), (f"{name.lower()}_n", f"V{name}_ro_n")):
+            line = next(line for line in text.splitlines() if line.startswith(f"{source} "))
+            assert line.split()[1] == rail and f"0n {VDD:.6g}" in line
+
+
+@pytest.mark.parametrize("early", [False, True], ids=["late", "early"])
+def test_only_the_p_type_cell_draws_on_the_measured_source(tmp_path, early):
+    bench = p_type_bench()
+    text, _ = energy.build_deck(bench, energy.input_sequence(bench.inputs), early, VDD, tmp_path / "h",
+                                fake_netlist(tmp_path))
+    assert on_the_supply(text) == {f"V{energy.SUPPLY}": [energy.SUPPLY], "Xdut": ["VDD"]}
+
+
+@pytest.mark.parametrize("moved", ["Xgate_A", "Xgate_B", "Xload_Y_N_3"])
+def test_a_driver_moved_onto_the_measured_source_fails_the_p_type_deck(tmp_path, moved):
+    bench = p_type_bench()
+    text, _ = energy.build_deck(bench, energy.input_sequence(bench.inputs), False, VDD, tmp_path / "h",
+                                fake_netlist(tmp_path))
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(f"{moved} "))
+    assert f" {energy.AUXILIARY} " in lines[index]
+    lines[index] = lines[index].replace(f" {energy.AUXILIARY} ", f" {energy.SUPPLY} ")
+    with pytest.raises(EnergyError, match=f"{moved} \\(VDD\\) on the measured source"):
+        energy.pin_supply("\n".join(lines) + "\n", PINNED_PORTS)
+
+
+def test_a_p_type_cell_without_its_clock_pin_fails(tmp_path):
+    bench = p_type_bench()
+    bench.clock = None
+    with pytest.raises(EnergyError, match="clock pin"):
+        energy.build_deck(bench, energy.input_sequence(bench.inputs), False, VDD, tmp_path / "h",
+                          fake_netlist(tmp_path))
+
+
+def test_measured_p_type_windows_give_the_energies_written(tmp_path):
+    bench = p_type_bench()
+    sequence = energy.input_sequence(bench.inputs)
+
+    def cycle_energy(cycle):
+        return 32.0 if "Y" in bench.switched(sequence[cycle]) else 31.0
+
+    path, vectors = written_run(tmp_path, bench, sequence, cycle_energy, arrive=0.28)
+    energies, rails, arrivals = energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+    counted = range(energy.WARM_UP, energy.WARM_UP + energy.CYCLES)
+    assert rails == [bench.switched(sequence[cycle]) for cycle in counted]
+    assert energies == pytest.approx([cycle_energy(cycle) for cycle in counted], rel=1e-4)
+    figures = energy.figures_of(bench, energies, rails, arrivals)
+    assert figures["energy_y_fj"] == pytest.approx(32.0, rel=1e-4)
+    assert figures["energy_y_n_fj"] == pytest.approx(31.0, rel=1e-4)
+    assert figures["arrival_min_ps"] == pytest.approx(280, abs=1)
+    assert len(arrivals) == 2 * energy.CYCLES
+
+
+@pytest.mark.parametrize("wrong, said", [("none", "no rail left"), ("both", "Y Y_N left"), ("swapped", None)])
+@pytest.mark.parametrize("cycle", [0, 37, energy.CYCLES - 1])
+def test_a_p_type_cycle_without_one_rising_rail_fails(tmp_path, wrong, said, cycle):
+    bench = p_type_bench()
+    sequence = energy.input_sequence(bench.inputs)
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, wrong_cycle=energy.WARM_UP + cycle,
+                                wrong=wrong)
+    if said is None:
+        expected = bench.switched(sequence[energy.WARM_UP + cycle])[0]
+        other = "Y_N" if expected == "Y" else "Y"
+        said = f"{other} left the spacer, {expected} expected"
+    with pytest.raises(EnergyError, match=f"cycle {cycle}: {said}"):
+        energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+
+
+# a p-type cell's inputs are RO: the 50 % fall of the rails at 0 against CLK's rise, in ns
+@pytest.mark.parametrize("early, arrive, refused", [
+    (False, 0.001, None), (False, -0.001, "before CLK rises; the late run"), (False, -0.55, "the late run"),
+    (True, -0.001, None), (True, 0.001, "after CLK rises; the early run"), (True, 0.31, "the early run")])
+def test_p_type_arrival_is_the_fall_of_its_ro_inputs(tmp_path, early, arrive, refused):
+    bench = p_type_bench()
+    sequence = energy.input_sequence(bench.inputs)
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, arrive=arrive)
+    if refused:
+        with pytest.raises(EnergyError, match=refused):
+            energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made", early)
+    else:
+        arrivals = energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made", early)[2]
+        assert min(arrivals) == pytest.approx(arrive, abs=1e-6) and max(arrivals) == pytest.approx(arrive, abs=1e-6)
+
+
+
+# AND-NAND BENCH
+
+def test_the_and_nand_runs_as_an_n_type_cell():
+    bench = energy.setup("sabl_and2n_1")
+    assert (bench.kind, bench.clock, bench.buffered, bench.rz_outputs) == ("n-type", "CLK", True, False)
+    assert bench.mirrored == (("S", "S_N"),)
+    assert energy.bench_cells(bench) == ["sabl_and2n_1", "sabl_xor2n_1", "sabl_buf_1", "sg13g2_inv_1"]
+    falls = {(a, b): bench.switched({"A": a, "B": b}) for a, b in itertools.product((0, 1), repeat=2)}
+    assert falls == {(0, 0): ["Y"], (0, 1): ["Y"], (1, 0): ["Y"], (1, 1): ["Y_N"]}
+
+
+def test_the_and_nand_deck_has_its_drivers_loads_and_own_supply(tmp_path):
+    bench = energy.setup("sabl_and2n_1")
+    text, _ = energy.build_deck(bench, energy.input_sequence(bench.inputs), False, VDD, tmp_path / "h",
+                                fake_netlist(tmp_path))
+    found = instances(text)
+    assert found["Xdut"] == ("sabl_and2n_1", {"A": "a", "A_N": "a_n", "B": "b", "B_N": "b_n", "CLK": "clk",
+                                              "Y": "y", "Y_N": "y_n", "VDD": energy.SUPPLY, "VSS": "0"})
+    assert sorted(cell for cell, _ in found.values()) == sorted(
+        ["sabl_and2n_1"] + ["sabl_xor2n_1", "sabl_buf_1"] * 2 + ["sg13g2_inv_1"] * 2 * energy.LOAD_GATES)
+    assert "clk_n" not in text
+
+
+@pytest.mark.parametrize("dearer", ["Y", "Y_N"])
+def test_the_and_nand_split_weighs_each_rail_by_its_own_cycles(tmp_path, dearer):
+    # Y_N falls in one pattern of four, so a mean over all cycles would sit near Y's
+    bench = energy.setup("sabl_and2n_1")
+    sequence = energy.input_sequence(bench.inputs)
+
+    def cycle_energy(cycle):
+        return 31.0 if dearer in bench.switched(sequence[cycle]) else 30.0
+
+    path, vectors = written_run(tmp_path, bench, sequence, cycle_energy)
+    energies, rails, arrivals = energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+    assert sum(rail == ["Y_N"] for rail in rails) == energy.CYCLES // 4
+    figures = energy.figures_of(bench, energies, rails, arrivals)
+    cheaper = "Y_N" if dearer == "Y" else "Y"
+    assert figures[f"energy_{dearer.lower()}_fj"] == pytest.approx(31.0, rel=1e-4)
+    assert figures[f"energy_{cheaper.lower()}_fj"] == pytest.approx(30.0, rel=1e-4)
+    assert figures["rail_split_pct"] == pytest.approx(100 / 31, rel=1e-3)
+
+
+@pytest.mark.parametrize("wrong", ["none", "both", "swapped"])
+def test_an_and_nand_cycle_with_a_wrong_decision_fails(tmp_path, wrong):
+    bench = energy.setup("sabl_and2n_1")
+    sequence = energy.input_sequence(bench.inputs)
+    cycle = next(cycle for cycle in range(energy.WARM_UP, energy.WARM_UP + energy.CYCLES)
+                 if bench.switched(sequence[cycle]) == ["Y_N"])
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, wrong_cycle=cycle, wrong=wrong)
+    said = {"none": "no rail left", "both": "Y Y_N left", "swapped": "Y left the spacer, Y_N expected"}[wrong]
+    with pytest.raises(EnergyError, match=f"cycle {cycle - energy.WARM_UP}: {said}"):
+        energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+
+
+def test_the_and_nand_balance_prints_its_one_mirrored_pair(tmp_path):
+    path = tmp_path / "sabl_and2n_1.spice"
+    path.write_text(".subckt sabl_and2n_1 A A_N B B_N CLK Y Y_N VDD VSS\nCw0 Y VSS 1e-15\nCw1 Y_N VSS 1.02e-15\n"
+                    "Cw2 S VSS 3e-15\nCw3 S_N VSS 2e-15\n.ends\n")
+    figures = energy.balance(energy.setup("sabl_and2n_1"), [path])
+    assert sorted(figures) == ["mismatch_pct", "mismatch_s_pct", "mismatch_y_pct"]
+    assert figures["mismatch_pct"] == pytest.approx(100 * 0.02 / 1.02)
+    assert figures["mismatch_s_pct"] == pytest.approx(100 / 3)
+
+
+# OTHER NETLISTS
+
+def netlist_folder(folder, cells, capacitors=True):
+    """One CELL.spice a cell, as make extract writes them; without capacitors, as a pre-layout netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    parasitics = ("Cw0 Y VSS 1e-15\nCw1 Y_N VSS 1.01e-15\nCw2 S VSS 2e-15\nCw3 S_N VSS 2e-15\n"
+                  "Cw4 DA VSS 1e-15\nCw5 DA_N VSS 1e-15\n")
+    for cell in cells:
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} {PORTS[cell]}\n"
+                                              f"{parasitics if capacitors else ''}"
+                                              f"XM0 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n.ends\n")
+    return folder
+
+
+def corner_outside_signoff(monkeypatch, tmp_path, written, bench=None):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setattr(energy, "REPOSITORY", tmp_path)
+    monkeypatch.setattr(energy, "corners", lambda: {"slow_1p08V_125C": {
+        "name": "slow_1p08V_125C", "process": "ss", "temp": 125, "vdd": VDD}})
+    monkeypatch.setattr(energy, "simulate", fake_simulate(written, bench))
+    if bench:
+        monkeypatch.setattr(energy, "setup", lambda cell: bench)
+    return ["--corner", "slow_1p08V_125C"]
+
+
+@pytest.mark.parametrize("cell", ["sabl_xor2n_1", "sabl_and2n_1"])
+def test_the_bench_runs_on_a_folder_of_netlists(monkeypatch, tmp_path, capsys, cell):
+    written = []
+    arguments = corner_outside_signoff(monkeypatch, tmp_path, written, energy.setup(cell))
+    folder = netlist_folder(tmp_path / "prelayout", energy.bench_cells(energy.setup(cell)))
+    work = tmp_path / "scratch"
+    assert energy.main([cell, "--netlists", str(folder), "--work", str(work)] + arguments) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["mismatch_pct"]) == pytest.approx(100 * 0.01 / 1.01, rel=1e-4)
+    deck = (work / "late" / "deck.sp").read_text()
+    assert all(f".include {(folder / f'{name}.spice').resolve()}" in deck
+               for name in energy.bench_cells(energy.setup(cell)))
+    assert (work / "header.spice").is_file() and not (tmp_path / "build").exists()
+    assert str(folder) in out
+
+
+def test_the_p_type_bench_prints_the_names_the_spec_rows_read(monkeypatch, tmp_path, capsys):
+    bench = p_type_bench()
+    written = []
+    arguments = corner_outside_signoff(monkeypatch, tmp_path, written, bench)
+    folder = netlist_folder(tmp_path / "extracted", energy.bench_cells(bench))
+    assert energy.main(["sabl_xor2p_1", "--netlists", str(folder), "--early"] + arguments) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert {"energy_fj", "energy_min_fj", "energy_max_fj", "ned", "nsd", "arrival_min_ps", "arrival_max_ps",
+            "energy_y_fj", "energy_y_n_fj", "rail_split_pct", "mismatch_pct", "mismatch_y_pct", "mismatch_s_pct",
+            "mismatch_da_pct"} | set(EARLY_FIGURES) == set(printed)
+    assert float(printed["ned"]) == pytest.approx(1 / 31, rel=1e-3)
+    assert "CLK_N the complement of CLK" in out and "its RO pair straight into the cell" in out
+    assert "early: ideal RO sources straight into the cell" in out
+    folder = tmp_path / "build" / "energy" / "sabl_xor2p_1" / "slow_1p08V_125C"
+    assert " sabl_buf_1" not in (folder / "late" / "deck.sp").read_text()
+
+
+def test_a_pre_layout_netlist_needs_no_balance_said(monkeypatch, tmp_path, capsys):
+    written = []
+    arguments = corner_outside_signoff(monkeypatch, tmp_path, written)
+    folder = netlist_folder(tmp_path / "prelayout", energy.bench_cells(energy.setup("sabl_xor2n_1")), False)
+    assert energy.main(["sabl_xor2n_1", "--netlists", str(folder)] + arguments) == 1
+    assert "no capacitors" in capsys.readouterr().err
+    assert energy.main(["sabl_xor2n_1", "--netlists", str(folder), "--no-balance"] + arguments) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert "ned" in printed and not [name for name in printed if "mismatch" in name]
+    assert "# balance: not measured (--no-balance)" in out
+
+
+def test_a_folder_without_a_drivers_netlist_fails(monkeypatch, tmp_path, capsys):
+    written = []
+    arguments = corner_outside_signoff(monkeypatch, tmp_path, written)
+    folder = netlist_folder(tmp_path / "prelayout", ["sabl_xor2n_1", "sg13g2_inv_1"])
+    assert energy.main(["sabl_xor2n_1", "--netlists", str(folder)] + arguments) == 1
+    err = capsys.readouterr().err
+    assert "sabl_buf_1.spice: no such file" in err and "make extract" not in err and not written
+
+
+def test_a_garbled_netlist_in_the_folder_fails(monkeypatch, tmp_path, capsys):
+    written = []
+    arguments = corner_outside_signoff(monkeypatch, tmp_path, written)
+    folder = netlist_folder(tmp_path / "prelayout", energy.bench_cells(energy.setup("sabl_and2n_1")))
+    (folder / "sabl_buf_1.spice").write_text((ROOT / "tests" / "cases" / "energy_buf_cut_short.spice").read_text())
+    assert energy.main(["sabl_and2n_1", "--netlists", str(folder)] + arguments) == 1
+    assert "no .subckt sabl_buf_1" in capsys.readouterr().err and not written
+
+
+@pytest.mark.parametrize("option", [["--netlists", "elsewhere"], ["--work", "elsewhere"], ["--no-balance"]])
+def test_under_signoff_the_other_netlist_options_are_refused(monkeypatch, tmp_path, capsys, option):
+    netlists = fake_netlist(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlists[0]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert energy.main(["sabl_xor2n_1"] + option) == 1
+    assert f"{option[0]} needs --corner" in capsys.readouterr().err
 
 
 # CROSS-CHECKS

@@ -9,11 +9,15 @@ import pytest
 from sabl import cdl
 from sabl.cdl import CdlError
 from sabl.layout import lef
-from sabl.layout.generator import PlacementError, build, load, main
+from sabl.layout.generator import STAGE_FILES, STAGES, PlacementError, build, device_entry, load, main, with_stage
 
 ROOT = Path(__file__).resolve().parents[1]
 BUFFER = ROOT / "cells" / "sabl_buf_1"
 XOR = ROOT / "cells" / "sabl_xor2n_1"
+AND = ROOT / "cells" / "sabl_and2n_1"
+PXOR = ROOT / "cells" / "sabl_xor2p_1"
+CELLS = [BUFFER, XOR, AND, PXOR]
+CELL_IDS = ["buffer", "xor", "and", "pxor"]
 PIN_TRACKS = [0.84, 1.26, 1.68, 2.10, 2.52, 2.94]
 PAIRS = [("A", "A_N"), ("B", "B_N"), ("Y", "Y_N")]
 
@@ -50,7 +54,7 @@ def signals(schematic):
 
 # REAL CELLS
 
-@pytest.mark.parametrize("folder, sites", [(BUFFER, 6), (XOR, 22)], ids=["buffer", "xor"])
+@pytest.mark.parametrize("folder, sites", [(BUFFER, 6), (XOR, 22), (AND, 22), (PXOR, 22)], ids=CELL_IDS)
 def test_cell_builds_with_pins_on_tracks(folder, sites):
     schematic, placement = load(folder)
     cell = build(schematic, placement)
@@ -60,7 +64,7 @@ def test_cell_builds_with_pins_on_tracks(folder, sites):
         assert any(y in PIN_TRACKS and x2 - x1 >= 1.1 - 1e-9 for x1, x2, y in bars[port]), port
 
 
-@pytest.mark.parametrize("folder", [BUFFER, XOR], ids=["buffer", "xor"])
+@pytest.mark.parametrize("folder", CELLS, ids=CELL_IDS)
 def test_pairs_on_adjacent_tracks(folder):
     schematic, placement = load(folder)
     bars = pin_bars(build(schematic, placement))
@@ -71,6 +75,159 @@ def test_pairs_on_adjacent_tracks(folder):
         (u1, u2, v), = bars[complement]
         assert abs(y - v) == pytest.approx(0.42), (true, complement)
         assert max(x1, u1) < min(x2, u2), (true, complement)
+
+
+# SHARED SENSE STAGE
+
+def cell_placement(folder):
+    with open(folder / f"{folder.name}.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def stage_refused(folder, words, placement=None, schematic=None, stage=None):
+    placement = placement if placement is not None else cell_placement(folder)
+    schematic = schematic if schematic is not None else cdl.read(folder / f"{folder.name}.cdl")
+    with pytest.raises(PlacementError, match=words):
+        build(schematic, with_stage(placement, stage))
+
+
+def stage_file(kind):
+    with open(STAGES / STAGE_FILES[kind], "rb") as handle:
+        return tomllib.load(handle)
+
+
+@pytest.mark.parametrize("folder, kind", [(XOR, "n-type"), (AND, "n-type"), (PXOR, "p-type")],
+                         ids=["xor", "and", "pxor"])
+def test_gates_take_their_sense_stage_from_the_shared_description(folder, kind):
+    placement = cell_placement(folder)
+    stage = stage_file(kind)
+    assert placement["stage"]["kind"] == kind
+    own = {device_entry(text, cdl.read(folder / f"{folder.name}.cdl"))[0].name
+           for row in ("nmos", "pmos") for island in placement.get(row, {}).get("islands", [])
+           for text in island["devices"]}
+    assert not own & set(stage["devices"])
+    assert stage["foot"] in own
+    schematic, merged = load(folder)
+    cell = build(schematic, merged)
+    drawn = {name[2:] for name in cell.anchors}
+    assert set(stage["devices"]) <= drawn
+
+
+def test_n_and_p_stages_are_duals():
+    n, p = stage_file("n-type"), stage_file("p-type")
+    swap = {"N": "P", "P": "N"}
+    assert sorted(n["devices"]) == sorted(name[0] + swap[name[1]] + name[2:] for name in p["devices"])
+    assert (n["foot"], n["clock"], p["foot"], p["clock"]) == ("MNF", "CLK", "MPF", "CLK_N")
+    assert n["axis"] == p["axis"]
+    assert n["tracks"]["y"] == p["tracks"]["y_n"] and n["tracks"]["y_n"] == p["tracks"]["y"]
+
+
+def test_stage_of_unknown_kind():
+    placement = cell_placement(XOR)
+    placement["stage"]["kind"] = "q-type"
+    with pytest.raises(PlacementError, match="no sense stage of kind 'q-type'"):
+        with_stage(placement)
+
+
+def test_stage_without_a_column():
+    placement = cell_placement(XOR)
+    del placement["stage"]["at"]
+    with pytest.raises(PlacementError, match="gives no column"):
+        with_stage(placement)
+
+
+def test_stage_device_missing_from_the_schematic():
+    schematic = cdl.read(XOR / "sabl_xor2n_1.cdl")
+    schematic.devices = [device for device in schematic.devices if device.name != "MN2"]
+    stage_refused(XOR, "the sense stage needs MN2", schematic=schematic)
+
+
+def test_stage_device_placed_by_the_cell():
+    placement = cell_placement(XOR)
+    placement["nmos"]["islands"].append({"at": 20, "devices": ["MN0"]})
+    stage_refused(XOR, "MN0 belongs to the sense stage", placement=placement)
+
+
+def test_stage_foot_left_out_of_the_network():
+    placement = cell_placement(XOR)
+    placement["nmos"]["islands"][1]["devices"] = ["MNA_N"]
+    placement["nmos"]["islands"].append({"at": 14, "devices": ["MNA~"]})
+    stage_refused(XOR, "does not place the stage's foot MNF", placement=placement)
+
+
+def test_stage_foot_must_be_clocked():
+    schematic = cdl.read(XOR / "sabl_xor2n_1.cdl")
+    schematic.device("MNF").gate = "VDD"
+    stage_refused(XOR, "foot MNF has VDD on its gate, not CLK", schematic=schematic)
+
+
+def test_n_stage_in_a_p_type_cell():
+    placement = cell_placement(PXOR)
+    placement["stage"]["kind"] = "n-type"
+    placement["tracks"] = {key: value for key, value in placement["tracks"].items()
+                           if key not in ("strip", "upper_strip", "clock")}
+    stage_refused(PXOR, "the sense stage needs MPC0", placement=placement)
+
+
+def test_stage_track_clash():
+    placement = cell_placement(XOR)
+    placement["tracks"]["strip"] = 0.70
+    with pytest.raises(PlacementError, match="track strip is 0.7 in the cell and 0.63 in the stage"):
+        with_stage(placement)
+
+
+def test_stage_mirror_clash():
+    placement = cell_placement(XOR)
+    placement["mirror"] = {"Y": "S_N"}
+    with pytest.raises(PlacementError, match="the cell mirrors Y onto S_N, the stage onto Y_N"):
+        with_stage(placement)
+
+
+def test_stage_axis_given_twice():
+    placement = cell_placement(XOR)
+    placement["axis"] = "c31"
+    with pytest.raises(PlacementError, match="both the cell and its stage give a mirror axis"):
+        with_stage(placement)
+
+
+# LONG GATES
+
+def long_gate_cell(length, sites=22):
+    schematic = cdl.read(PXOR / "sabl_xor2p_1.cdl")
+    schematic.device("MNC0").l = length
+    placement = cell_placement(PXOR)
+    placement["sites"] = sites
+    return build(schematic, with_stage(placement))
+
+
+def predischarge_gate(cell):
+    """MNC0's gate: the leftmost CLK_N poly box of the device's own height, W plus both end caps."""
+    height = round(cdl.read(PXOR / "sabl_xor2p_1.cdl").device("MNC0").w + 2 * 0.18, 3)
+    boxes = [shape.box for shape in cell.shapes if shape.layer == "GatPoly" and shape.net == "CLK_N"
+             and round(shape.box[3] - shape.box[1], 3) == height]
+    return min(boxes)
+
+
+def test_long_gate_widens_its_column():
+    normal = long_gate_cell(0.13, sites=26)
+    long = long_gate_cell(1.0, sites=26)
+    widened = 1.0 - 0.13
+    # the predischarge gate at stage column 1 grows to 1.0 um, centred half the growth further right
+    gate, before = predischarge_gate(long), predischarge_gate(normal)
+    assert round(gate[2] - gate[0], 3) == 1.0 and round(before[2] - before[0], 3) == 0.13
+    assert (gate[0] + gate[2]) / 2 == pytest.approx((before[0] + before[2]) / 2 + widened / 2, abs=1e-3)
+    # everything right of it moves by the whole growth, everything left stays
+    def pin(cell, net):
+        (x1, _, x2, _), = [box for name, box in cell.pins if name == net]
+        return x1, x2
+    assert pin(long, "Y")[0] == pytest.approx(pin(normal, "Y")[0] + widened, abs=1e-3)
+    assert pin(long, "A") == pytest.approx(pin(normal, "A"), abs=1e-3)
+
+
+def test_long_gate_past_the_cell_edge():
+    long_gate_cell(1.0, sites=26)
+    with pytest.raises(PlacementError, match="does not fit"):
+        long_gate_cell(1.0, sites=22)
 
 
 # REFUSED PLACEMENTS
@@ -242,7 +399,7 @@ def kit_lef_layers(kinds):
     return {name for name, kind in found if kind in kinds}
 
 
-@pytest.mark.parametrize("folder, internal", [(BUFFER, False), (XOR, True)], ids=["buffer", "xor"])
+@pytest.mark.parametrize("folder, internal", [(BUFFER, False), (XOR, True), (AND, True), (PXOR, True)], ids=CELL_IDS)
 def test_lef_obstruction_exactly_for_internal_metal(folder, internal):
     text, cell, schematic = lef_text(folder)
     drawn = any(shape.layer in lef.LAYERS and shape.net not in schematic.ports for shape in cell.shapes)
@@ -250,7 +407,7 @@ def test_lef_obstruction_exactly_for_internal_metal(folder, internal):
     assert ("  OBS" in text.splitlines()) == internal
 
 
-@pytest.mark.parametrize("folder", [BUFFER, XOR], ids=["buffer", "xor"])
+@pytest.mark.parametrize("folder", CELLS, ids=CELL_IDS)
 def test_lef_writes_every_routing_and_cut_shape(folder):
     text, cell, schematic = lef_text(folder)
     drawn = {shape.layer for shape in cell.shapes}

@@ -1,4 +1,5 @@
 import copy
+import re
 import json
 from pathlib import Path
 
@@ -151,11 +152,12 @@ def test_missing_and_garbled_measurement_files(tmp_path):
         liberty.read_results(tmp_path, ["sabl_xor2n_1"], "typ_1p20V_25C")
 
 
-def test_committed_libraries_hold_both_cells_at_their_corner():
+def test_committed_libraries_hold_every_cell_at_their_corner():
     for corner, vdd in (("typ_1p20V_25C", "1.2"), ("slow_1p08V_125C", "1.08")):
         library = verilog.parse_liberty((ROOT / "lib" / f"sabl_{corner}.lib").read_text())
         assert library.attributes["nom_voltage"] == vdd
-        assert {cell.names[0] for cell in library.find("cell")} == {"sabl_buf_1", "sabl_xor2n_1"}
+        assert {cell.names[0] for cell in library.find("cell")} == {
+            "sabl_buf_1", "sabl_xor2n_1", "sabl_and2n_1", "sabl_xor2p_1"}
 
 
 @pytest.mark.parametrize("value, fails", [(0.0, True), (1e-9, False)])
@@ -166,3 +168,86 @@ def test_delay_just_above_zero_is_the_limit(value, fails):
             text_of(result)
     else:
         assert "1e-09" in text_of(result)
+
+
+# P-TYPE CELLS
+
+def test_ptype_library_reads_back():
+    _, result = measurements("sabl_xor2p_1")
+    result["leakage"] = [{"when": "A & A_N & B & B_N & CLK_N", "value": 25.0},
+                         {"when": "!A & A_N & B & !B_N & !CLK_N", "value": 180.0}]
+    text = text_of(result, "sabl_xor2p_1")
+    assert "p-type cells: clock pin CLK_N" in text and "n-type cells" not in text
+    cell, = verilog.parse_liberty(text).find("cell", "sabl_xor2p_1")
+    assert [group.attributes["when"] for group in cell.find("leakage_power")] == \
+        ["A & A_N & B & B_N & CLK_N", "!A & A_N & B & !B_N & !CLK_N"]
+    pins = {pin.names[0]: pin for pin in cell.find("pin")}
+    assert pins["CLK_N"].attributes["direction"] == "input" and "CLK" not in pins
+    assert pins["Y"].attributes["function"] == "!CLK_N & ((!A_N & !B) | (!A & !B_N))"
+    assert pins["Y_N"].attributes["function"] == "!CLK_N & ((!A_N & !B_N) | (!A & !B))"
+    for output in ("Y", "Y_N"):
+        timings = {timing.attributes["related_pin"]: timing for timing in pins[output].find("timing")}
+        assert set(timings) == {"A", "A_N", "B", "B_N", "CLK_N"}
+        for related, timing in timings.items():
+            assert timing.attributes["timing_type"] == "combinational"
+            assert timing.attributes["timing_sense"] == "negative_unate"
+            kinds = [group.kind for group in timing.groups]
+            if related == "CLK_N":
+                assert kinds == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+            else:
+                assert kinds == ["cell_rise", "rise_transition"]
+        powers = {power.attributes["related_pin"]: [group.kind for group in power.groups]
+                  for power in pins[output].find("internal_power")}
+        assert powers == {"CLK_N": ["rise_power", "fall_power"], **{port: ["rise_power"]
+                                                                     for port in ("A", "A_N", "B", "B_N")}}
+
+
+def test_library_of_both_types_carries_both_notes():
+    functions, results = zip(measurements("sabl_xor2n_1"), measurements("sabl_xor2p_1"))
+    text = liberty.library_text("typ_1p20V_25C", list(results), list(functions))
+    assert "n-type cells: RZ inputs" in text and "p-type cells: clock pin CLK_N" in text
+    assert {cell.names[0] for cell in verilog.parse_liberty(text).find("cell")} == {"sabl_xor2n_1", "sabl_xor2p_1"}
+
+
+def ptype_damaged(change):
+    _, result = measurements("sabl_xor2p_1")
+    change(result)
+    return result
+
+
+def data_arc(result, related="A"):
+    return next(arc for arc in result["arcs"] if arc["related"] == related)
+
+
+def timed_on_the_fall(arc):
+    tables = arc["tables"]
+    for old, new in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("rise_power", "fall_power")):
+        tables[new] = tables.pop(old)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: timed_on_the_fall(data_arc(r)),
+     "A to Y: the tables are cell_fall, fall_transition; the cell's function times the output's rise"),
+    (lambda r: data_arc(r, "B_N")["tables"].update(cell_fall=table(0.1), fall_transition=table(0.05),
+                                                   fall_power=table(0.002)),
+     "B_N to Y: the tables are cell_rise, rise_transition, cell_fall, fall_transition; "
+     "the cell's function times the output's rise"),
+    (lambda r: data_arc(r)["tables"].update(rise_transition=data_arc(r)["tables"].pop("cell_rise"),
+                                            fall_transition=table(0.05)),
+     "A to Y: the tables are rise_transition, fall_transition; the cell's function times the output's rise"),
+    (lambda r: r["arcs"].remove(data_arc(r, "A_N")), "lack the arcs A_N to Y"),
+    (lambda r: r["capacitance"].pop("CLK_N"), "no CLK_N"),
+])
+def test_garbled_ptype_measurements_fail(change, message):
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        text_of(ptype_damaged(change), "sabl_xor2p_1")
+
+
+def test_ntype_clock_arc_without_its_rise_fails():
+    def change(result):
+        tables = result["arcs"][0]["tables"]
+        for kind in ("cell_rise", "rise_transition", "rise_power"):
+            tables.pop(kind)
+    with pytest.raises(LibertyError, match=re.escape("CLK to Y: the tables are cell_fall, fall_transition; "
+                                                     "the cell's function times the output's fall and rise")):
+        text_of(damaged(change))

@@ -1,9 +1,12 @@
 import importlib.util
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from sabl import sizing
+from sabl.characterise.function import Expression
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -93,3 +96,178 @@ def test_garbled_output_fails():
 def test_may_miss_entry_must_name_the_bench(may_miss):
     with pytest.raises(SystemExit, match="names no copy or kind"):
         sizing.wanted_measurements(XOR.KINDS, XOR.COPIES, may_miss)
+
+
+XOR_P = bench("sabl_xor2p_1", "xor2p")
+AND = bench("sabl_and2n_1", "and2n")
+AND_CDL = (ROOT / "cells" / "sabl_and2n_1" / "sabl_and2n_1.cdl").read_text()
+
+
+def branches(cell):
+    with open(ROOT / "cells" / cell / "function.toml", "rb") as handle:
+        return tomllib.load(handle)["branches"]
+
+
+def level(pwl_line, time):
+    numbers = [float(x.rstrip("p")) * (1e-12 if x.endswith("p") else 1.0)
+               for x in re.search(r"pwl\((.*)\)", pwl_line).group(1).split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def measurement_line(name, value, targ):
+    return f"{name:<20}=  {value:e} targ=  {targ:e} trig=  {targ - value:e}\n"
+
+
+# P-TYPE XOR: RO INPUTS AND RISING RAIL
+
+@pytest.mark.parametrize("cycle", list(sizing.REPORTED))
+def test_ro_inputs_lower_one_rail_per_pair(cycle):
+    vdd = 1.2
+    lines = XOR_P.ro_copy_sources("late", 200e-12, 200e-12, 300e-12, vdd)
+    rails = {line.split()[0][1:].removesuffix("_late"): line for line in lines if "pwl(" in line}
+    a, b = sizing.SEQUENCE[cycle]
+    middle = sizing.clock_rise(cycle) + 700e-12
+    low = {name for name, line in rails.items() if level(line, middle) < 0.1 * vdd}
+    assert low == {"an" if a else "a", "bn" if b else "b"}
+    spacer = sizing.clock_fall(cycle) + sizing.INPUT_RETURN + 400e-12
+    assert all(level(line, spacer) == pytest.approx(vdd) for line in rails.values())
+
+
+@pytest.mark.parametrize("a, b", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_xor2p_rising_rail_follows_its_branches(a, b):
+    low = {"A": a == 0, "A_N": a == 1, "B": b == 0, "B_N": b == 1}
+    rails = {name: int(not is_low) for name, is_low in low.items()}
+    rising = {rail for rail, text in branches("sabl_xor2p_1").items() if Expression(text, tuple(rails))(rails)}
+    assert rising == {XOR_P.rising_rail(a, b).upper().replace("YN", "Y_N")}
+
+
+def test_xor2p_deck_watches_the_quiet_rail_from_below():
+    text = XOR_P.deck("tt")
+    assert re.search(r"^\.meas tran hold_ready_1 max v\(yn_ready\)", text, re.M)
+    assert re.search(r"^\.meas tran hold_ready_2 max v\(y_ready\)", text, re.M)
+    assert re.search(r"^\.meas tran inner_ready_1 min ", text, re.M)
+    assert not re.search(r"^Vclk clk ", text, re.M)
+    assert len(re.findall(r"^Vclk_n clk_n 0 pulse\(\{vdd\} 0 ", text, re.M)) == 1
+
+
+def test_xor2p_header_without_clock_fails():
+    with pytest.raises(SystemExit, match="no single CLK source"):
+        XOR_P.complement_clock(["* title", "Vload vload 0 {vdd}"])
+
+
+def test_xor2p_complete_run_passes():
+    sizing.judge("ss", 0, complete(XOR_P), sizing.wanted_measurements(XOR_P.KINDS, XOR_P.COPIES,
+                                                                       XOR_P.MAY_MISS), "ngspice.out")
+
+
+@pytest.mark.parametrize("name, fails", [("clk_ready_1", True), ("hold_chain_2", True), ("inner_late_3", True),
+                                         ("slew_ready_4", True), ("clk_chain_2", False), ("slew_late_1", False)])
+def test_xor2p_missing_figure(name, fails):
+    values = complete(XOR_P)
+    del values[name]
+    wanted = sizing.wanted_measurements(XOR_P.KINDS, XOR_P.COPIES, XOR_P.MAY_MISS)
+    if fails:
+        with pytest.raises(SystemExit, match=name):
+            sizing.judge("ss", 0, values, wanted, "ngspice.out")
+    else:
+        sizing.judge("ss", 0, values, wanted, "ngspice.out")
+
+
+# CROSSINGS OUTSIDE THEIR PHASE
+
+@pytest.mark.parametrize("module", [XOR_P, AND], ids=["xor2p", "and2n"])
+@pytest.mark.parametrize("offset, dropped", [(-1e-12, False), (1e-12, True)])
+def test_crossing_past_the_end_of_its_phase_is_dropped(module, offset, dropped):
+    cycle = 2
+    end = sizing.clock_fall(cycle)
+    text = (measurement_line(f"clk_late_{cycle}", 0.5e-9, end + offset)
+            + measurement_line(f"pre_late_{cycle}", 0.3e-9, sizing.clock_rise(cycle + 1) + offset))
+    expected = {f"clk_late_{cycle}", f"pre_late_{cycle}"} if dropped else set()
+    assert module.outside_phase(text, sizing.COPIES) == expected
+
+
+def test_crossing_of_a_late_cycle_is_not_read_as_this_one():
+    text = measurement_line("clk_chain_2", 6.4e-9, sizing.clock_rise(2) + 6.4e-9)
+    assert AND.outside_phase(text, sizing.COPIES) == {"clk_chain_2"}
+
+
+# AND-NAND: FALLING RAIL, Z-SIDE VARIANT
+
+@pytest.mark.parametrize("a, b", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_and2n_falling_rail_follows_its_branches(a, b):
+    rails = {"A": a, "A_N": 1 - a, "B": b, "B_N": 1 - b}
+    falling = {rail for rail, text in branches("sabl_and2n_1").items() if Expression(text, tuple(rails))(rails)}
+    assert falling == {AND.falling_rail(a, b).upper().replace("YN", "Y_N")}
+
+
+def devices(text):
+    return {line.split()[0]: tuple(line.split()[1:4]) for line in text.splitlines() if line[:1] == "M"}
+
+
+def test_z_side_moves_only_the_pass_gate_and_mnb_n():
+    before, after = devices(AND_CDL), devices(AND.z_side(AND_CDL))
+    assert {name for name in before if before[name] != after[name]} == {"MNP", "MNP_N", "MNB_N"}
+    assert after["MNP"] == ("P", "A", "Z")
+    assert after["MNP_N"] == ("P", "A_N", "Z")
+    assert after["MNB_N"] == ("S", "B_N", "P")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("MNP S A P", "MNP P A Z"), "not drawn as the S-side pass gate"),
+    (("MNB_N P B_N Z", "MNB_N Z B_N P"), "not drawn as the S-side pass gate"),
+    (("MNB_N P B_N Z VSS", "* MNB_N"), "has no MNB_N"),
+])
+def test_z_side_refuses_another_schematic(edit, message):
+    assert edit[0] in AND_CDL
+    with pytest.raises(SystemExit, match=message):
+        AND.z_side(AND_CDL.replace(edit[0], edit[1]))
+
+
+def test_z_side_refuses_a_device_drawn_twice():
+    line = next(line for line in AND_CDL.splitlines() if line.startswith("MNP "))
+    with pytest.raises(SystemExit, match="not drawn as the S-side pass gate"):
+        AND.z_side(AND_CDL + line + "\n")
+
+
+def test_capacitance_copies_hold_clk_low():
+    text = AND.deck("tt")
+    lines = [line for line in text.splitlines() if line.startswith("Xcap_")]
+    assert len(lines) == len(AND.capacitance_copies()) == 12
+    assert all(line.split()[5] == "0" for line in lines)
+
+
+# AND-NAND: NED AND INPUT CAPACITANCE
+
+@pytest.mark.parametrize("energies", [[30.0, 29.7, 29.4, 29.9], [29.4, 29.9, 30.0, 29.7]])
+def test_ned_takes_greatest_and_least_in_any_order(energies):
+    assert AND.normalized_energy_deviation(energies) == pytest.approx(0.6 / 30.0)
+
+
+@pytest.mark.parametrize("energies", [[], [30.0], [-1.0, -2.0]])
+def test_ned_refuses_too_few_or_negative_energies(energies):
+    with pytest.raises(SystemExit, match="NED needs"):
+        AND.normalized_energy_deviation(energies)
+
+
+def test_input_capacitance_is_charge_over_vdd():
+    values = {AND.capacitance_tag("b", "spacer"): -0.9e-15}
+    assert AND.input_capacitance(values, "b", "spacer", 1.2) == pytest.approx(0.75)
+
+
+def test_input_capacitance_refuses_charge_returned():
+    values = {AND.capacitance_tag("b", "spacer"): 0.1e-15}
+    with pytest.raises(SystemExit, match="drew"):
+        AND.input_capacitance(values, "b", "spacer", 1.2)
+
+
+def test_and2n_missing_capacitance_fails():
+    values = complete(AND)
+    values.update({AND.capacitance_tag(rail, state): -1e-15 for rail, state in AND.capacitance_copies()})
+    sizing.judge("tt", 0, values, AND.wanted(), "ngspice.out")
+    del values["cin_bn_complement"]
+    with pytest.raises(SystemExit, match="cin_bn_complement"):
+        sizing.judge("tt", 0, values, AND.wanted(), "ngspice.out")

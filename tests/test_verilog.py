@@ -88,8 +88,8 @@ def test_garbled_liberty_fails(text, message):
 
 
 def test_cell_missing_from_liberty_fails(library):
-    with pytest.raises(VerilogError, match="no cell sabl_and2n_1"):
-        verilog.liberty_delays(library, "sabl_and2n_1")
+    with pytest.raises(VerilogError, match="no cell sabl_dff_1"):
+        verilog.liberty_delays(library, "sabl_dff_1")
 
 
 def test_check_command_fails_on_a_mismatched_copy(tmp_path):
@@ -105,10 +105,11 @@ def test_check_command_fails_on_a_mismatched_copy(tmp_path):
                                              '"' + ", ".join(numbers) + '"') + text[row_end:]
     copy = tmp_path / "typ.lib"
     copy.write_text(planted)
-    good = subprocess.run([sys.executable, "-m", "sabl.verilog", "--check", "--liberty", str(TYPICAL)],
+    # the cells that the committed Liberty holds
+    good = subprocess.run([sys.executable, "-m", "sabl.verilog", *CELLS, "--check", "--liberty", str(TYPICAL)],
                           cwd=ROOT, capture_output=True, text=True)
     assert good.returncode == 0, good.stderr
-    bad = subprocess.run([sys.executable, "-m", "sabl.verilog", "--check", "--liberty", str(copy)],
+    bad = subprocess.run([sys.executable, "-m", "sabl.verilog", *CELLS, "--check", "--liberty", str(copy)],
                          cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1 and "differ" in bad.stdout and "in specify" in bad.stderr
 
@@ -172,10 +173,6 @@ def settled(logic, state):
     return str(found.pop()) if len(found) == 1 else "x"
 
 
-def evaluated_rail(branch_level):
-    return {"1": "0", "0": "1"}.get(branch_level, "x")
-
-
 def text_state(state):
     return {port: str(level) for port, level in state.items()}
 
@@ -184,111 +181,187 @@ def complete_states(cell_function):
     return [text_state(state) for state in cell_function.legal_states() if cell_function.complete(state)]
 
 
+# CLOCKED MODELS
+# sabl_xor2n_1 takes its delays from the committed typical Liberty. The p-type XOR and the AND-NAND
+# are not in it yet, so their models are written without a specify block, which leaves the levels
+# read STEP_NS after each step unchanged.
+CLOCKED = ("sabl_xor2n_1", "sabl_xor2p_1")
+SEQUENCE_FILES = {"sabl_xor2n_1": SEQUENCES,
+                  "sabl_xor2p_1": ROOT / "tests" / "cases" / "ptype_xor2p_sequences.toml",
+                  "sabl_and2n_1": ROOT / "tests" / "cases" / "and2n_s3_sequences.toml"}
+
+
 @pytest.fixture(scope="module")
-def xor(library):
-    return written(library, "sabl_xor2n_1")
+def models(library):
+    found = {"sabl_xor2n_1": written(library, "sabl_xor2n_1")}
+    for cell in ("sabl_xor2p_1", "sabl_and2n_1"):
+        cell_function = function.load(ROOT / "cells" / cell)
+        found[cell] = cell_function, verilog.module_text(cell_function, {}, "no library")
+    return found
+
+
+def spacer_rail(cell_function):
+    """An output rail at the spacer: 1 for an n-type cell (RO), 0 for a p-type cell (RZ)."""
+    return "1" if cell_function.style == "n-type" else "0"
+
+
+def evaluate(cell_function):
+    return {cell_function.clock: str(cell_function.active)}
+
+
+def precharge(cell_function):
+    return {cell_function.clock: str(1 - cell_function.active)}
+
+
+def evaluated_rail(cell_function, branch_level):
+    if cell_function.style == "n-type":
+        return {"1": "0", "0": "1"}.get(branch_level, "x")
+    return branch_level
 
 
 def spacer(cell_function):
-    return dict({port: "0" for port in cell_function.data}, **{cell_function.clock: "0"})
+    return dict({port: str(cell_function.spacer) for port in cell_function.data}, **precharge(cell_function))
 
 
-# N-TYPE MODEL
 def sequences():
-    with open(SEQUENCES, "rb") as handle:
-        return tomllib.load(handle)["sequence"]
+    for cell, path in SEQUENCE_FILES.items():
+        with open(path, "rb") as handle:
+            for sequence in tomllib.load(handle)["sequence"]:
+                yield pytest.param(cell, sequence, id=f"{cell}: {sequence['name']}")
 
 
 def pairs(text):
     return dict(item.split("=") for item in text.split())
 
 
-@pytest.mark.parametrize("sequence", sequences(), ids=lambda sequence: sequence["name"])
-def test_xor_hand_worked_sequence(tmp_path, xor, sequence):
-    cell_function, text = xor
+@pytest.mark.parametrize("cell, sequence", sequences())
+def test_hand_worked_sequence(tmp_path, models, cell, sequence):
+    cell_function, text = models[cell]
     steps = [pairs(step["set"]) for step in sequence["steps"]]
     expected = [pairs(step["expect"]) for step in sequence["steps"]]
     assert simulate_cell(tmp_path, cell_function, text, steps) == expected
 
 
 def unknown_rail_cases():
-    cell_function = function.load(ROOT / "cells" / "sabl_xor2n_1")
-    for state in complete_states(cell_function):
-        for port in cell_function.data:
-            name = " ".join(f"{other}={level}" for other, level in state.items() if other != port)
-            yield pytest.param(port, state, id=f"{port}=x {name}")
+    for cell in CLOCKED:
+        cell_function = function.load(ROOT / "cells" / cell)
+        for state in complete_states(cell_function):
+            for port in cell_function.data:
+                name = " ".join(f"{other}={level}" for other, level in state.items() if other != port)
+                yield pytest.param(cell, port, state, id=f"{cell} {port}=x {name}")
 
 
-@pytest.mark.parametrize("order", ["inputs after CLK", "inputs before CLK"])
-@pytest.mark.parametrize("port, state", unknown_rail_cases())
-def test_xor_rail_whose_branch_may_conduct_goes_to_x(tmp_path, xor, port, state, order):
-    cell_function, text = xor
+@pytest.mark.parametrize("order", ["inputs after the clock", "inputs before the clock"])
+@pytest.mark.parametrize("cell, port, state", unknown_rail_cases())
+def test_rail_whose_branch_may_conduct_goes_to_x(tmp_path, models, cell, port, state, order):
+    cell_function, text = models[cell]
     vector = dict(state, **{port: "x"})
-    clock = cell_function.clock
-    if order == "inputs after CLK":
-        steps = [spacer(cell_function), {clock: "1"}, vector]
+    if order == "inputs after the clock":
+        steps = [spacer(cell_function), evaluate(cell_function), vector]
     else:
-        steps = [spacer(cell_function), vector, {clock: "1"}]
-    expected = {output: evaluated_rail(settled(cell_function.logic[output], vector))
+        steps = [spacer(cell_function), vector, evaluate(cell_function)]
+    expected = {output: evaluated_rail(cell_function, settled(cell_function.logic[output], vector))
                 for output in cell_function.outputs}
     assert "x" in expected.values()
     assert simulate_cell(tmp_path, cell_function, text, steps)[-1] == expected
 
 
 def unknown_clock_cases():
-    cell_function = function.load(ROOT / "cells" / "sabl_xor2n_1")
-    for state in complete_states(cell_function):
-        name = " ".join(f"{port}={level}" for port, level in state.items())
-        yield pytest.param(None, state, id=f"CLK=x {name}")
-        for port in cell_function.data:
-            yield pytest.param(port, state, id=f"CLK=x {port}=x {name}")
+    for cell in CLOCKED:
+        cell_function = function.load(ROOT / "cells" / cell)
+        clock = cell_function.clock
+        for state in complete_states(cell_function):
+            name = " ".join(f"{port}={level}" for port, level in state.items())
+            yield pytest.param(cell, None, state, id=f"{cell} {clock}=x {name}")
+            for port in cell_function.data:
+                yield pytest.param(cell, port, state, id=f"{cell} {clock}=x {port}=x {name}")
 
 
-@pytest.mark.parametrize("port, state", unknown_clock_cases())
-def test_xor_unknown_clock_keeps_only_a_rail_that_cannot_fall(tmp_path, xor, port, state):
-    cell_function, text = xor
+@pytest.mark.parametrize("cell, port, state", unknown_clock_cases())
+def test_unknown_clock_keeps_only_a_rail_that_cannot_leave_the_spacer(tmp_path, models, cell, port, state):
+    cell_function, text = models[cell]
     vector = dict(state, **({port: "x"} if port else {}))
     steps = [spacer(cell_function), vector, {cell_function.clock: "x"}]
-    expected = {output: "1" if settled(cell_function.logic[output], vector) == "0" else "x"
+    expected = {output: spacer_rail(cell_function) if settled(cell_function.logic[output], vector) == "0" else "x"
                 for output in cell_function.outputs}
     assert "x" in expected.values()
     assert simulate_cell(tmp_path, cell_function, text, steps)[-1] == expected
 
 
 def legal_cases():
-    cell_function = function.load(ROOT / "cells" / "sabl_xor2n_1")
-    for state in cell_function.legal_states():
-        yield pytest.param(text_state(state), id=" ".join(f"{port}={level}" for port, level in state.items()))
+    for cell in CLOCKED:
+        cell_function = function.load(ROOT / "cells" / cell)
+        for state in cell_function.legal_states():
+            yield pytest.param(cell, text_state(state),
+                               id=f"{cell} " + " ".join(f"{port}={level}" for port, level in state.items()))
 
 
-@pytest.mark.parametrize("order", ["inputs after CLK", "inputs before CLK"])
-@pytest.mark.parametrize("state", legal_cases())
-def test_xor_legal_input_evaluates_and_precharges_as_the_function(tmp_path, xor, state, order):
-    cell_function, text = xor
-    clock = cell_function.clock
-    if order == "inputs after CLK":
-        steps = [spacer(cell_function), {clock: "1"}, state, {clock: "0"}]
+@pytest.mark.parametrize("order", ["inputs after the clock", "inputs before the clock"])
+@pytest.mark.parametrize("cell, state", legal_cases())
+def test_legal_input_evaluates_and_precharges_as_the_function(tmp_path, models, cell, state, order):
+    cell_function, text = models[cell]
+    if order == "inputs after the clock":
+        steps = [spacer(cell_function), evaluate(cell_function), state, precharge(cell_function)]
     else:
-        steps = [spacer(cell_function), state, {clock: "1"}, {clock: "0"}]
+        steps = [spacer(cell_function), state, evaluate(cell_function), precharge(cell_function)]
     levels = {output: str(cell_function.level(output, {port: int(level) for port, level in state.items()}))
               for output in cell_function.outputs}
-    precharged = {output: "1" for output in cell_function.outputs}
+    precharged = {output: spacer_rail(cell_function) for output in cell_function.outputs}
     assert simulate_cell(tmp_path, cell_function, text, steps)[-2:] == [levels, precharged]
 
 
-@pytest.mark.parametrize("state", complete_states(function.load(ROOT / "cells" / "sabl_xor2n_1")),
-                         ids=lambda state: " ".join(f"{port}={level}" for port, level in state.items()))
-def test_xor_decision_holds_until_precharge(tmp_path, xor, state):
-    cell_function, text = xor
-    clock = cell_function.clock
+def decision_cases():
+    for cell in CLOCKED:
+        for state in complete_states(function.load(ROOT / "cells" / cell)):
+            yield pytest.param(cell, state, id=f"{cell} " + " ".join(f"{port}={level}" for port, level in state.items()))
+
+
+@pytest.mark.parametrize("cell, state", decision_cases())
+def test_decision_holds_until_precharge(tmp_path, models, cell, state):
+    cell_function, text = models[cell]
     others = [text_state(other) for other in cell_function.legal_states() if text_state(other) != state]
-    steps = [spacer(cell_function), dict(state, **{clock: "1"}), *others, {clock: "0"}]
+    steps = [spacer(cell_function), dict(state, **evaluate(cell_function)), *others, precharge(cell_function)]
     decided = {output: str(cell_function.level(output, {port: int(level) for port, level in state.items()}))
                for output in cell_function.outputs}
     results = simulate_cell(tmp_path, cell_function, text, steps)
     assert sorted(decided.values()) == ["0", "1"]
     assert results[1:-1] == [decided] * (len(others) + 1)
-    assert results[-1] == {output: "1" for output in cell_function.outputs}
+    assert results[-1] == {output: spacer_rail(cell_function) for output in cell_function.outputs}
+
+
+def ptype_library():
+    """A typical Liberty holding sabl_xor2p_1 with stand-in tables: each entry names its arc, edge and
+    table point, so that a delay read from the wrong place cannot match."""
+    from sabl import liberty
+    from sabl.characterise import deck
+    cell_function = function.load(ROOT / "cells" / "sabl_xor2p_1")
+    arcs = []
+    for number, arc in enumerate(cell_function.arcs()):
+        tables = {}
+        for offset, edge in enumerate(arc.edges):
+            base = 0.1 + 0.01 * number + 0.3 * offset
+            tables[f"cell_{edge}"] = [[base + 0.001 * i + 0.0001 * j for j in range(5)] for i in range(5)]
+            tables[f"{edge}_transition"] = [[0.05] * 5 for _ in range(5)]
+            tables[f"{edge}_power"] = [[0.002] * 5 for _ in range(5)]
+        arcs.append({"output": arc.output, "related": arc.related, "sense": arc.sense, "tables": tables})
+    result = {"cell": "sabl_xor2p_1", "corner": {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25},
+              "slews": list(deck.SLEWS), "loads": list(deck.LOADS), "arcs": arcs,
+              "leakage": [{"when": "CLK_N", "value": 20.0}],
+              "capacitance": {port: {"rise": 0.002, "fall": 0.002} for port in cell_function.inputs}}
+    return cell_function, verilog.parse_liberty(liberty.library_text("typ_1p20V_25C", [result], [cell_function]))
+
+
+def test_ptype_specify_delays_are_the_rise_and_fall_entries():
+    cell_function, library = ptype_library()
+    text = verilog.module_text(cell_function, verilog.liberty_delays(library, "sabl_xor2p_1"), "a library")
+    assert verilog.specify_mismatches(text, library, "sabl_xor2p_1") == []
+    written_delays = verilog.specify_delays(text)
+    assert len(written_delays) == 10
+    # CLK_N to Y is the first arc: rise 0.1 and fall 0.4 at the second slew and fourth load
+    assert written_delays[("CLK_N", "Y")] == [pytest.approx(0.1013), pytest.approx(0.4013)]
+    # the data arcs carry their rise alone
+    assert written_delays[("A", "Y")] == [pytest.approx(0.1113)]
+    assert "if (CLK_N === 1'b1) begin" in text and "y_rail = ((!A_N & !B) | (!A & !B_N));" in text
 
 
 def test_each_output_pair_decides_on_its_own(tmp_path):

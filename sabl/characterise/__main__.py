@@ -86,7 +86,12 @@ def state_vectors(copies, inputs):
 
 
 # TABLES
-EVALUATION = ("cell_fall", "fall_transition")
+def evaluation_figures(edge):
+    """The figures a first evaluation keeps: the delay and transition of the output leaving its spacer."""
+    return (f"cell_{edge}", f"{edge}_transition")
+
+
+EVALUATION = evaluation_figures("fall")
 # A first-evaluation probe that comes within this fraction of the running-clock table sends its cycle
 # to the whole grid. On the XOR's whole grids an inner point lay up to 0.4 % (cell_fall) and 2.2 %
 # (fall_transition) above its cycle's largest corner, and at every inner point of the two cycles that
@@ -122,7 +127,7 @@ def cycle_entries(data, measured, copies, vdd, outputs):
         figures = measure.finite(
             measure.cycle_figures(cycle, copy, time_ns, waves, vdd, outputs, following), where)
         if cycle.alone:
-            figures = {figure: figures[figure] for figure in EVALUATION}
+            figures = {figure: figures[figure] for figure in evaluation_figures(cycle.evaluation)}
         entries.setdefault((cycle.output, cycle.related), []).append((copy.slew, copy.load, cycle.side, figures))
     return entries
 
@@ -146,9 +151,10 @@ def running_table(entries):
     return table
 
 
-def full_grid(probes, running, margin=PROBE_MARGIN):
+def full_grid(probes, running, margin=PROBE_MARGIN, figures_kept=EVALUATION):
     """Cycles, as (output, related, side), at least one of whose first-evaluation probes reaches within
-    margin of the running-clock table; only these can raise an entry between the probes."""
+    margin of the running-clock table in one of figures_kept; only these can raise an entry between the
+    probes."""
     wanted = set()
     for key, found in probes.items():
         for slew, load, side, figures in found:
@@ -156,7 +162,7 @@ def full_grid(probes, running, margin=PROBE_MARGIN):
             if point is None:
                 raise CharacteriseError(f"{key[1]} to {key[0]}: no running-clock entry at slew {slew} ns, "
                                         f"load {load} pF")
-            for figure in EVALUATION:
+            for figure in figures_kept:
                 if figure not in point or figure not in figures:
                     raise CharacteriseError(f"{key[1]} to {key[0]}: no {figure} at slew {slew} ns, load {load} pF")
                 if figures[figure] >= (1 - margin) * point[figure]:
@@ -242,7 +248,8 @@ class CellRuns:
         if not self.probes:
             return []
         probes = self.first_entries(data["first_probes"], self.probes)
-        self.full_grid = full_grid(probes, running_table(self.running_entries(data)))
+        self.full_grid = full_grid(probes, running_table(self.running_entries(data)),
+                                   figures_kept=evaluation_figures(self.function.evaluation_edge))
         for index, cycle in enumerate(sorted(self.full_grid)):
             pairs = plan.first_copies(self.function, plan.other_points(), {cycle})
             self.rest_groups[f"first_rest_{index}"] = pairs

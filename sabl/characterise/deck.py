@@ -15,9 +15,10 @@ MAX_STEP = "10p"
 STOP_MARGIN = 0.003
 
 # LEAKAGE AND PIN CAPACITANCE (ns)
-# An evaluated state is clocked at 1.0; a pin moves at 2.0 and back at 4.0. Leakage is the mean power
-# of the last 5 ns, long after the evaluation, because sense nodes settle for tens of ns.
-CLOCK_RISE = 1.0
+# An evaluated state's clock starts evaluation at 1.0 (CLK rises, a p-type cell's CLK_N falls); a pin
+# moves at 2.0 and back at 4.0. Leakage is the mean power of the last 5 ns, long after the evaluation,
+# because sense nodes settle for tens of ns.
+CLOCK_EDGE = 1.0
 PIN_MOVE, PIN_BACK = 2.0, 4.0
 STATES_END = 60.0
 LEAKAGE_WINDOW = 5.0

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from sabl import cdl
 
-STYLES = ("n-type", "static")
+STYLES = ("n-type", "p-type", "static")
+CLOCKED = ("n-type", "p-type")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([&|!^()]))")
 
 
@@ -75,9 +76,11 @@ class CellFunction:
         self.inputs = [port for port, direction in ports.items() if direction == "I"]
         self.outputs = [port for port, direction in ports.items() if direction == "O"]
         self.clock = description.get("clock")
-        if self.style == "n-type":
+        if self.style in CLOCKED:
             if self.clock not in self.inputs:
-                raise FunctionError(f"{cell}: an n-type cell needs its clock input named")
+                article = "an" if self.style == "n-type" else "a"
+                raise FunctionError(f"{cell}: {article} {self.style} cell needs its clock input named, "
+                                    f"one of {', '.join(self.inputs)}")
             table = description.get("branches", {})
         else:
             if self.clock is not None:
@@ -93,19 +96,69 @@ class CellFunction:
             raise FunctionError(f"{cell}: no legal expression")
         self.legal_text = description["legal"]
         self.legal = Expression(self.legal_text, self.data)
+        if self.style in CLOCKED:
+            self.check_branches()
         self.mirrored = [tuple(pair) for pair in description.get("mirrored", [])]
         for pair in self.mirrored:
             if len(pair) != 2:
                 raise FunctionError(f"{cell}: a mirrored entry is two nets, got {list(pair)}")
 
+    # LEVELS OF EACH STYLE
+    # An n-type cell evaluates while its clock is high, and its RZ inputs and RO outputs leave the
+    # spacer by rising and falling. A p-type cell is the dual: it evaluates while its clock is low, its
+    # RO inputs fall and its RZ outputs rise. A static cell takes RO inputs.
+    @property
+    def active(self):
+        """Level of an evaluating clock and of an input rail that has left the spacer."""
+        return 0 if self.style == "p-type" else 1
+
+    @property
+    def spacer(self):
+        """Level of both input rails of a pair at the spacer."""
+        return 0 if self.style == "n-type" else 1
+
+    @property
+    def evaluation_edge(self):
+        """Edge of an output rail that leaves its spacer; a static cell has none."""
+        return {"n-type": "fall", "p-type": "rise"}.get(self.style)
+
+    @property
+    def precharge(self):
+        """signoff's precharge key: true while the clock holds the outputs at the spacer."""
+        if self.style not in CLOCKED:
+            return None
+        return f"!{self.clock}" if self.style == "n-type" else self.clock
+
+    def check_branches(self):
+        """A branch conducts only on input rails that have left the spacer: never at the spacer, and never
+        less for one more rail that has left it."""
+        spacer = {port: self.spacer for port in self.data}
+        for output, logic in self.logic.items():
+            if logic(spacer):
+                raise FunctionError(f"{self.cell}: the branch of {output}, '{self.texts[output]}', conducts "
+                                    f"with every input at the spacer")
+            for levels in itertools.product((0, 1), repeat=len(self.data)):
+                state = dict(zip(self.data, levels))
+                if not logic(state):
+                    continue
+                for port in self.data:
+                    if state[port] == self.spacer and not logic(dict(state, **{port: self.active})):
+                        raise FunctionError(
+                            f"{self.cell}: the branch of {output}, '{self.texts[output]}', stops conducting "
+                            f"when {port} leaves the spacer; write it on the "
+                            f"{'rising' if self.active else 'falling'} rails")
+
     # LIBERTY FUNCTIONS
     def liberty_function(self, output):
         if self.style == "n-type":
             return f"!({self.clock} & ({self.texts[output]}))"
+        if self.style == "p-type":
+            return f"!{self.clock} & ({self.texts[output]})"
         return self.texts[output]
 
     def level(self, output, state):
-        """Settled level of an output while clocked: an n-type rail falls only if its branch conducts."""
+        """Settled level of an output while clocked: an n-type rail falls and a p-type rail rises only if
+        its branch conducts."""
         if self.style == "n-type":
             return 0 if self.logic[output](state) else 1
         return int(self.logic[output](state))
@@ -127,32 +180,37 @@ class CellFunction:
                 if self.complete(state) and self.logic[output](state)]
 
     # ARCS
+    # A clock arc times the output leaving its spacer as the clock starts evaluation, then its return;
+    # a data arc times only the output leaving the spacer as the input rail leaves its own.
     def arcs(self):
         found = []
+        evaluation = self.evaluation_edge
         for output in self.outputs:
-            if self.style == "n-type":
+            if self.style in CLOCKED:
                 sides = self.evaluated_states(output)
-                found.append(Arc(output, self.clock, "negative_unate", ("fall", "rise"),
+                returned = "rise" if evaluation == "fall" else "fall"
+                found.append(Arc(output, self.clock, "negative_unate", (evaluation, returned),
                                  tuple(tuple(sorted(state.items())) for state in sides)))
             for port in self.data:
                 sides = self.switching_sides(output, port)
                 if sides:
-                    edges = ("fall",) if self.style == "n-type" else ("fall", "rise")
+                    edges = (evaluation,) if self.style in CLOCKED else ("fall", "rise")
                     found.append(Arc(output, port, self.sense(output, port, sides), edges, sides))
         return found
 
     def switching_sides(self, output, port):
-        """Side states in which a rising port moves the output, with the port low and high both legal."""
+        """Side states in which the port moving to the active level moves the output, with the port at
+        both levels legal; for a clocked cell the moved state is complete."""
         sides = []
         for state in self.legal_states():
-            if state[port]:
+            if state[port] == self.active:
                 continue
-            raised = dict(state, **{port: 1})
-            if not self.legal(raised):
+            moved = dict(state, **{port: self.active})
+            if not self.legal(moved):
                 continue
-            if self.style == "n-type" and not self.complete(raised):
+            if self.style in CLOCKED and not self.complete(moved):
                 continue
-            if self.level(output, state) != self.level(output, raised):
+            if self.level(output, state) != self.level(output, moved):
                 sides.append(tuple(sorted((key, value) for key, value in state.items() if key != port)))
         return tuple(sides)
 
@@ -169,20 +227,23 @@ class CellFunction:
 
     # LEAKAGE AND PIN CAPACITANCE STATES
     def leakage_states(self):
-        """Input levels with the clock, as (name, state) pairs; n-type: precharge, then each rail evaluated."""
+        """Input levels with the clock, as (name, state) pairs; clocked cells: the precharge (a p-type
+        cell's predischarge), then each rail evaluated."""
         if self.style == "static":
             return [(None, state) for state in self.legal_states()]
-        spacer = {port: 0 for port in self.data}
-        states = [("precharge", dict(spacer, **{self.clock: 0}))]
+        spacer = {port: self.spacer for port in self.data}
+        first = "precharge" if self.style == "n-type" else "predischarge"
+        states = [(first, dict(spacer, **{self.clock: 1 - self.active}))]
         for output in self.outputs:
-            states.append((f"{output} low", dict(self.evaluated_states(output)[0], **{self.clock: 1})))
+            states.append((f"{output} {'low' if self.style == 'n-type' else 'high'}",
+                           dict(self.evaluated_states(output)[0], **{self.clock: self.active})))
         return states
 
     def capacitance_side(self, port):
         """Other inputs while a port's capacitance is measured: the spacer, or for a static cell the
         first legal state in which the port may move."""
-        if self.style == "n-type":
-            return {other: 0 for other in self.data if other != port}
+        if self.style in CLOCKED:
+            return {other: self.spacer for other in self.data if other != port}
         for state in self.legal_states():
             if state[port] and self.legal(dict(state, **{port: 0})):
                 return {other: level for other, level in state.items() if other != port}

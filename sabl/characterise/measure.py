@@ -94,18 +94,27 @@ def cycle_figures(cycle, copy, time, waves, vdd, outputs, following):
     load_energy = copy.load * vdd * vdd
     figures = {}
     if cycle.kind in ("clock", "data"):
-        require_level(time, output, first, True, vdd, where, "the output before evaluation")
-        figures["cell_fall"], figures["fall_transition"] = edge(time, output, vdd, cycle.arrival,
-                                                                copy.slew, False, where)
+        # An n-type output falls in evaluation and rises in precharge; a p-type output rises in
+        # evaluation and falls in predischarge. The window in which it rises leaves out the load.
+        evaluation = cycle.evaluation
+        returned = "rise" if evaluation == "fall" else "fall"
+        rises = evaluation == "rise"
+        require_level(time, output, first, not rises, vdd, where, "the output before evaluation")
+        figures[f"cell_{evaluation}"], figures[f"{evaluation}_transition"] = edge(
+            time, output, vdd, cycle.arrival, copy.slew, rises, where)
         for other in others:
-            if numpy.min(other[(time > first) & (time < second)]) < 0.5 * vdd:
-                raise MeasureError(f"{where}: the other rail fell too, so the stage decided wrongly")
-        require_level(time, output, second, False, vdd, where, "the evaluated output")
-        figures["fall_power"] = supply_energy(time, current, vdd, first, second)
+            window = other[(time > first) & (time < second)]
+            if (numpy.max(window) > 0.5 * vdd) if rises else (numpy.min(window) < 0.5 * vdd):
+                raise MeasureError(f"{where}: the other rail {'rose' if rises else 'fell'} too, "
+                                   f"so the stage decided wrongly")
+        require_level(time, output, second, rises, vdd, where, "the evaluated output")
+        figures[f"{evaluation}_power"] = supply_energy(time, current, vdd, first, second) - \
+            (load_energy if rises else 0.0)
         if cycle.kind == "clock" and not cycle.alone:
-            figures["cell_rise"], figures["rise_transition"] = edge(time, output, vdd, cycle.second_edge,
-                                                                    copy.slew, True, where)
-            figures["rise_power"] = supply_energy(time, current, vdd, second, last) - load_energy
+            figures[f"cell_{returned}"], figures[f"{returned}_transition"] = edge(
+                time, output, vdd, cycle.second_edge, copy.slew, not rises, where)
+            figures[f"{returned}_power"] = supply_energy(time, current, vdd, second, last) - \
+                (0.0 if rises else load_energy)
         return figures
     # static: the related RO rail falls at the first edge and rises at the second
     rises_first = value_at(time, output, first) < 0.5 * vdd

@@ -6,12 +6,14 @@ from sabl.characterise.function import state_text
 
 # SCHEDULE (ns)
 # Every grid point is one copy that runs the whole sequence of cycles, one arc and side state a
-# cycle, with RZ inputs returning to zero in each precharge. Times are 50 % points.
+# cycle, with the inputs returning to the spacer in each precharge. Times are 50 % points. A p-type
+# cell runs the same schedule with every level inverted: CLK_N falls where CLK rises, and its RO
+# inputs fall where RZ inputs rise.
 FIRST_EDGE = 2.0
 HIGH = 2.4
 LOW = 2.4
-EARLY = 1.0      # inputs valid before CLK rises
-RETURN = 0.5     # inputs fall after CLK falls
+EARLY = 1.0      # inputs valid before the clock starts evaluation
+RETURN = 0.5     # inputs return after the clock ends it
 # In a data cycle the other inputs arrive 0.5 ns after CLK rises and the timed one at 2 ns, as in a
 # block whose gates all evaluate together. Inputs that rise while CLK is high couple the floating
 # outputs above VDD (to 1.26 V at typ), which makes the late arc up to 10 % slower than with the
@@ -24,13 +26,14 @@ DATA_HIGH = 3.8
 @dataclass(frozen=True)
 class Cycle:
     index: int
-    kind: str            # clock, data (n-type) or static
+    kind: str            # clock, data (clocked cells) or static
     output: str
     related: str
     side: tuple          # (port, level) of the other inputs
-    edge: float          # 50 % time of CLK rising, or of a static input leaving the spacer
+    edge: float          # 50 % time of the clock starting evaluation, or of a static input leaving the spacer
     measured: bool = True
-    alone: bool = False  # a first evaluation, measured up to CLK falling
+    alone: bool = False  # a first evaluation, measured up to the end of evaluation
+    evaluation: str = None     # edge of an output leaving its spacer: fall (n-type), rise (p-type)
 
     @property
     def high(self):
@@ -55,13 +58,16 @@ class Cycle:
 
 def cycles(function):
     found = []
+    evaluation = function.evaluation_edge
     for arc in function.arcs():
         kind = "static" if function.style == "static" else \
             ("clock" if arc.related == function.clock else "data")
         for side in arc.side_states:
             if not found:
-                found.append(Cycle(0, kind, arc.output, arc.related, side, FIRST_EDGE, measured=False))
-            found.append(Cycle(len(found), kind, arc.output, arc.related, side, round(found[-1].end, 6)))
+                found.append(Cycle(0, kind, arc.output, arc.related, side, FIRST_EDGE, measured=False,
+                                   evaluation=evaluation))
+            found.append(Cycle(len(found), kind, arc.output, arc.related, side, round(found[-1].end, 6),
+                               evaluation=evaluation))
     return found
 
 
@@ -70,23 +76,27 @@ def end_time(sequence):
 
 
 # INPUT EDGES
-def ntype_edges(function, sequence, slew):
+def clocked_edges(function, sequence, slew):
+    """Edges of an n-type or p-type cell: the clock and the input rails that leave the spacer go to
+    the cell's active level (n-type 1, p-type 0) and come back; every input starts idle."""
+    active = function.active
+    idle = 1 - active
     edges = {port: [] for port in function.inputs}
     for cycle in sequence:
-        # A data cycle's clock edges are sharp, so the late input starts after CLK is high.
+        # A data cycle's clock edges are sharp, so the late input starts after evaluation has begun.
         clock_slew = deck.QUIET_SLEW if cycle.kind == "data" else slew
-        edges[function.clock] += [(cycle.edge, 1, clock_slew), (cycle.second_edge, 0, clock_slew)]
-        high = dict(cycle.side)
+        edges[function.clock] += [(cycle.edge, active, clock_slew), (cycle.second_edge, idle, clock_slew)]
+        levels = dict(cycle.side)
         if cycle.kind == "data":
-            high[cycle.related] = 1
-            arrivals = {port: cycle.edge + SIDE for port in high}
+            levels[cycle.related] = active
+            arrivals = {port: cycle.edge + SIDE for port in levels}
             arrivals[cycle.related] = cycle.arrival
         else:
-            arrivals = {port: cycle.edge - EARLY for port in high}
-        for port, level in high.items():
-            if level:
-                edges[port] += [(arrivals[port], 1, slew), (cycle.second_edge + RETURN, 0, slew)]
-    return edges, {port: 0 for port in function.inputs}
+            arrivals = {port: cycle.edge - EARLY for port in levels}
+        for port, level in levels.items():
+            if level == active:
+                edges[port] += [(arrivals[port], active, slew), (cycle.second_edge + RETURN, idle, slew)]
+    return edges, {port: idle for port in function.inputs}
 
 
 def static_edges(function, sequence, slew):
@@ -104,7 +114,7 @@ def static_edges(function, sequence, slew):
 
 def arc_copies(function):
     sequence = cycles(function)
-    make = ntype_edges if function.style == "n-type" else static_edges
+    make = static_edges if function.style == "static" else clocked_edges
     copies = []
     for slew in deck.SLEWS:
         for load in deck.LOADS:
@@ -118,10 +128,11 @@ def arc_copies(function):
 # While CLK is low for long, S and S_N creep up from VDD less a threshold towards VDD, and the first
 # evaluation after that is up to 10 % slower than in a running clock. Each measured cycle of an
 # n-type cell also runs alone from the DC state with CLK low, one copy a grid point, and the
-# evaluation tables keep the larger of the two. A cycle runs first at the grid's four corners; the
-# other points follow only where a corner comes near the running-clock table (__main__.full_grid).
-# A copy starts FIRST_LEAD before its first source edge, since nothing moves before it, and stops
-# when CLK falls, since only the evaluation is kept.
+# evaluation tables keep the larger of the two; a p-type cell runs its dual, from CLK_N and every
+# input high. A cycle runs first at the grid's four corners; the other points follow only where a
+# corner comes near the running-clock table (__main__.full_grid). A copy starts FIRST_LEAD before
+# its first source edge, since nothing moves before it, and stops when evaluation ends, since only
+# the evaluation is kept.
 PROBES = ((deck.SLEWS[0], deck.LOADS[0]), (deck.SLEWS[0], deck.LOADS[-1]),
           (deck.SLEWS[-1], deck.LOADS[0]), (deck.SLEWS[-1], deck.LOADS[-1]))
 FIRST_LEAD = 0.5
@@ -135,7 +146,7 @@ def alone_cycle(cycle):
 def first_copies(function, points=PROBES, cycles_wanted=None):
     """(cycle alone, copy) for each measured cycle at each (slew, load) of points; cycles_wanted
     limits them to those cycles, named by (output, related, side)."""
-    if function.style != "n-type":
+    if function.style == "static":
         return []
     pairs = []
     for cycle in cycles(function):
@@ -145,7 +156,7 @@ def first_copies(function, points=PROBES, cycles_wanted=None):
             continue
         single = alone_cycle(cycle)
         for slew, load in points:
-            edges, start = ntype_edges(function, [single], slew)
+            edges, start = clocked_edges(function, [single], slew)
             copy = Copy(f"k{len(pairs)}", "first", output=cycle.output, related=cycle.related,
                         side=cycle.side, slew=slew, load=load, start=start, edges=edges,
                         label=f"first evaluation, {single.label}, slew {slew} ns, load {load} pF")
@@ -160,24 +171,27 @@ def other_points(points=PROBES):
 # LEAKAGE AND PIN CAPACITANCE COPIES
 def state_copies(function):
     copies = []
+    active = function.active
     for label, state in function.leakage_states():
         start = {port: state.get(port, 0) for port in function.inputs}
         edges = {}
-        if function.clock and state.get(function.clock):
-            start[function.clock] = 0
-            edges[function.clock] = [(deck.CLOCK_RISE, 1, deck.QUIET_SLEW)]
+        if function.clock and state.get(function.clock) == active:
+            start[function.clock] = 1 - active
+            edges[function.clock] = [(deck.CLOCK_EDGE, active, deck.QUIET_SLEW)]
         copies.append(Copy(f"k{len(copies)}", "leakage", side=tuple(sorted(state.items())),
                            start=start, edges=edges,
                            label=f"leakage, {label or state_text(sorted(state.items()))}"))
     for port in function.inputs:
-        move = [(deck.PIN_MOVE, 1, deck.QUIET_SLEW), (deck.PIN_BACK, 0, deck.QUIET_SLEW)]
+        # to the active level and back
+        move = [(deck.PIN_MOVE, active, deck.QUIET_SLEW), (deck.PIN_BACK, 1 - active, deck.QUIET_SLEW)]
         if port == function.clock:
-            start = {other: 0 for other in function.inputs}
+            start = {other: function.spacer for other in function.inputs}
+            start[port] = 1 - active
             edges = {port: move}
-        elif function.style == "n-type":
-            # CLK high and the other pairs at the spacer, so no branch conducts.
-            start = dict(function.capacitance_side(port), **{port: 0, function.clock: 0})
-            edges = {function.clock: [(deck.CLOCK_RISE, 1, deck.QUIET_SLEW)], port: move}
+        elif function.clock:
+            # The clock evaluating and the other pairs at the spacer, so no branch conducts.
+            start = dict(function.capacitance_side(port), **{port: 1 - active, function.clock: 1 - active})
+            edges = {function.clock: [(deck.CLOCK_EDGE, active, deck.QUIET_SLEW)], port: move}
         else:
             start = dict(function.capacitance_side(port), **{port: 1})
             edges = {port: [(time, 1 - level, slew) for time, level, slew in move]}

@@ -15,6 +15,9 @@ HALF_PITCH = (RULES["Cnt.a"] + 2 * RULES["Cnt.f"] + RULES["Gat.a"]) / 2
 CONTACT_REACH = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
 PAD = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
 STRIP = RULES["Cnt.a"]
+STAGES = Path(__file__).resolve().parent / "stages"
+STAGE_FILES = {"n-type": "ntype.toml", "p-type": "ptype.toml"}
+ENTRY_KINDS = ("route", "pad", "via", "pin")
 
 
 class PlacementError(Exception):
@@ -71,7 +74,80 @@ def load(cell_dir):
         raise PlacementError(f"{placement_path}: no such file")
     with open(placement_path, "rb") as handle:
         placement = tomllib.load(handle)
-    return schematic, placement
+    return schematic, with_stage(placement)
+
+
+# SHARED SENSE STAGE
+def shifted(value, offset):
+    """A stage anchor moved to the cell's columns: c7 becomes c31 for a stage at column 24."""
+    if isinstance(value, str):
+        match = re.fullmatch(r"c(-?\d+)([+-]\d*\.?\d+)?", value)
+        if match:
+            return f"c{int(match.group(1)) + offset}{match.group(2) or ''}"
+    return value
+
+
+def shifted_entry(entry, offset):
+    moved = dict(entry)
+    if "path" in moved:
+        moved["path"] = [[shifted(x, offset), y] for x, y in moved["path"]]
+    if "at" in moved:
+        moved["at"] = [shifted(moved["at"][0], offset), moved["at"][1]]
+    if "x" in moved:
+        moved["x"] = [shifted(x, offset) for x in moved["x"]]
+    return moved
+
+
+def read_stage(kind):
+    if kind not in STAGE_FILES:
+        raise PlacementError(f"no sense stage of kind '{kind}'; known: {', '.join(STAGE_FILES)}")
+    with open(STAGES / STAGE_FILES[kind], "rb") as handle:
+        return tomllib.load(handle)
+
+
+def with_stage(placement, stage=None):
+    """The cell's own description with the shared sense stage merged in at the cell's column.
+
+    The stage's islands keep their own row heights and contact windows, so a cell's rows may differ
+    from the stage's."""
+    joins = placement.get("stage")
+    if joins is None:
+        return placement
+    if "at" not in joins:
+        raise PlacementError("the stage entry gives no column (at)")
+    stage = stage if stage is not None else read_stage(joins.get("kind"))
+    offset = int(joins["at"])
+    merged = dict(placement)
+    merged["stage_devices"] = list(stage["devices"])
+    merged["stage_foot"] = stage["foot"]
+    merged["stage_clock"] = stage["clock"]
+    tracks = dict(placement.get("tracks", {}))
+    for name, value in stage.get("tracks", {}).items():
+        if name in tracks and abs(float(tracks[name]) - float(value)) > 1e-9:
+            raise PlacementError(f"track {name} is {tracks[name]} in the cell and {value} in the stage")
+        tracks[name] = value
+    merged["tracks"] = tracks
+    mirror = dict(placement.get("mirror", {}))
+    for net, partner in stage.get("mirror", {}).items():
+        if mirror.get(net, partner) != partner:
+            raise PlacementError(f"the cell mirrors {net} onto {mirror[net]}, the stage onto {partner}")
+        mirror[net] = partner
+    merged["mirror"] = mirror
+    if "axis" in stage:
+        if "axis" in placement:
+            raise PlacementError("both the cell and its stage give a mirror axis")
+        merged["axis"] = shifted(stage["axis"], offset)
+    for kind in ("nmos", "pmos"):
+        islands = [dict(island, at=int(island["at"]) + offset, stage=True) for island in stage.get(kind, [])]
+        if not islands:
+            continue
+        row = dict(placement.get(kind, {}))
+        row["islands"] = list(row.get("islands", [])) + islands
+        merged[kind] = row
+    for kind in ENTRY_KINDS:
+        entries = [shifted_entry(entry, offset) for entry in stage.get(kind, [])]
+        merged[kind] = list(placement.get(kind, [])) + entries
+    return merged
 
 
 def device_entry(text, schematic):
@@ -100,9 +176,46 @@ class Builder:
         self.mirror = placement.get("mirror", {})
         self.axis = placement.get("axis")
         self.drawn = {}
+        self.widened = {}
 
     def x(self, index):
-        return self.origin + index * HALF_PITCH
+        """Column position; a gate longer than Gat.a widens its own column and moves every later one."""
+        extra = sum(width for gate, width in self.widened.items() if gate < index)
+        return self.origin + index * HALF_PITCH + extra + self.widened.get(index, 0.0) / 2
+
+    def widen(self):
+        for kind in ("nmos", "pmos"):
+            for island in self.placement.get(kind, {}).get("islands", []):
+                for position, text in enumerate(island["devices"]):
+                    device = device_entry(text, self.schematic)[0]
+                    gate = int(island["at"]) + 2 * position + 1
+                    extra = round(device.l - RULES["Gat.a"], 4)
+                    if extra > 0:
+                        self.widened[gate] = max(self.widened.get(gate, 0.0), extra)
+
+    def check_stage(self):
+        devices = self.placement.get("stage_devices")
+        if devices is None:
+            return
+        names = {device.name for device in self.schematic.devices}
+        for name in devices + [self.placement["stage_foot"]]:
+            if name not in names:
+                raise PlacementError(f"the sense stage needs {name}, which is not in the schematic")
+        clock = self.placement["stage_clock"]
+        if clock not in self.schematic.ports:
+            raise PlacementError(f"the sense stage is clocked by {clock}, which is not a port of the cell")
+        foot = self.schematic.device(self.placement["stage_foot"])
+        if foot.gate != clock:
+            raise PlacementError(f"the stage's foot {foot.name} has {foot.gate} on its gate, not {clock}")
+        placed = [device_entry(text, self.schematic)[0].name
+                  for kind in ("nmos", "pmos")
+                  for island in self.placement.get(kind, {}).get("islands", []) if not island.get("stage")
+                  for text in island["devices"]]
+        for name in placed:
+            if name in devices:
+                raise PlacementError(f"{name} belongs to the sense stage; the cell places only its network and foot")
+        if foot.name not in placed:
+            raise PlacementError(f"the cell does not place the stage's foot {foot.name} in its network")
 
     def build_rows(self):
         for kind in ("nmos", "pmos"):
@@ -119,12 +232,19 @@ class Builder:
                 raise PlacementError(f"{name}: m={device.m}; give each parallel device its own line in the schematic")
             if abs(total - device.w) > 1e-6:
                 raise PlacementError(f"{name}: placed width {total} differs from the schematic's {device.w}")
+        margin = RULES["Act.b"] / 2
+        for shape in self.cell.shapes:
+            if shape.layer == "Activ" and (shape.box[0] < margin - 1e-9 or shape.box[2] > self.cell.width - margin + 1e-9):
+                raise PlacementError(f"diffusion from x = {shape.box[0]:.3f} to {shape.box[2]:.3f} um does not fit "
+                                     f"{self.cell.width:.3f} um with {margin:.3f} um to each edge")
 
     def build_row(self, kind, row):
-        bottom = row.get("bottom")
-        top = row.get("top")
-        contact_low, contact_high = row.get("contacts", [None, None])
         for island in row["islands"]:
+            bottom = island.get("bottom", row.get("bottom"))
+            top = island.get("top", row.get("top"))
+            if (bottom is None) == (top is None):
+                raise PlacementError(f"an {kind} island at column {island['at']} needs either a bottom or a top")
+            contact_low, contact_high = island.get("contacts", row.get("contacts", [None, None]))
             start = int(island["at"])
             entries = [device_entry(text, self.schematic) for text in island["devices"]]
             placed = []
@@ -289,6 +409,8 @@ class Builder:
 
 def build(schematic, placement):
     builder = Builder(schematic, placement)
+    builder.check_stage()
+    builder.widen()
     builder.build_rows()
     builder.build_routes()
     builder.build_pins()

@@ -1,5 +1,6 @@
-* xor2p: p-type SABL XOR2, the dual of sabl_xor2n_1, RO inputs and RZ outputs
-* The DPUN's PMOS conduct on the low rail of each pair, so the NMOS check does not see it
+* xor2p: p-type SABL XOR-XNOR2 drawn as the dual of sabl_xor2n_1, RO inputs and RZ outputs
+* The DPUN's PMOS conduct on the low rail of each pair. MPA and MPA_N sit the other way round from
+* sabl_xor2p_1, so Y rises on A XNOR B
 
 .SUBCKT xor2p A A_N B B_N CLK_N Y Y_N VDD VSS
 *.PININFO A:I A_N:I B:I B_N:I CLK_N:I Y:O Y_N:O VDD:B VSS:B

@@ -1,15 +1,16 @@
 # sabl_xor2n_1 layout
 
-Our klayout.db generator draws this cell from sabl_xor2n_1.cdl and sabl_xor2n_1.toml (`make layouts`). LibreCell's lclayout placed it at the 0.48 um gate pitch but could not route it ("Net 'S_N' has no routing terminal."), and its single gate pitch cannot meet Cnt.f beside shared contacts in the template (doc/lclayout.md).
+Our klayout.db generator draws this cell from sabl_xor2n_1.cdl, sabl_xor2n_1.toml and the shared n-type sense stage in sabl/layout/stages/ntype.toml (`make layouts`). LibreCell's lclayout placed it at the 0.48 um gate pitch but could not route it ("Net 'S_N' has no routing terminal."), and its single gate pitch cannot meet Cnt.f beside shared contacts in the template (doc/lclayout.md).
 
 | item | value |
 |---|---|
 | width | 22 sites, 10.56 um (the kit's sg13g2_xor2_1 is 8) |
-| NMOS row | DPDN and foot on the left (columns 0 to 18), sense stage on the right (columns 26 to 36) |
-| mirror | the sense stage about gate column 31 (MN2), with Y and Y_N swapped |
+| NMOS row | DPDN and foot on the left (columns 0 to 18), the shared sense stage from column 24 (NMOS in columns 26 to 36) |
+| mirror | the sense stage about gate column 31 (MN2), with Y and Y_N swapped, as the stage describes it |
 | pins | B/B_N and A_N/A on 2.52/2.94 um over one span each, CLK on 2.52 um (1.12 um long, ending 0.85 um left of Y's drain wire), Y_N/Y on 1.68/2.10 um over one span |
 | Metal2 | S at 0.63 um from column 0 to 30 (7.65 um), S_N at 1.04 um from column 4 to 32 (7.14 um), under OBS in the LEF |
 
+- The sense stage, its output pins and the CLK line over the PMOS come from the shared n-type stage, which sabl_and2n_1 uses too; this file holds the DPDN, the foot, the input and CLK pins and the joins (S on Metal2 into the stage at column 30, S_N at column 32, the CLK line from the foot to column 25). Moving the cell onto the shared stage left its drawing unchanged: the layer-by-layer XOR of the GDS before and after is empty, so the width and the wiring figures below stand.
 - The DPDN joins S and S_N to both DA and DA_N. In one row that is a crossing, so S and S_N leave the row on Metal2 at two heights, with wires of equal length; everything else stays on Metal1 and GatPoly. The Metal2 sits low in the cell (0.53 to 1.14 um), away from the pin tracks, but the router cannot run Metal2 through that band over the cell.
 - The cross-coupled gates meet their sense nodes through pads placed point-symmetrically about the middle of the output pin pair, so Y and Y_N have wires of the same length and the same kind of neighbour on each side.
 - CLK reaches the foot and both precharge devices through one GatPoly line above the PMOS, at y = 3.42 to 3.55 um.
