@@ -31,10 +31,12 @@ Cases
      - blocks the library
      - Write each rail as its own DPDN branch; the Verilog decides only once a branch
        conducts.
-     - signoff's logic check on sabl_xor2n_1 at both corners with ``precharge = "!CLK"``
-       and the spacer-legal ``!(A & A_N) & !(B & B_N)`` (58 steps each, passes);
-       tests/test_characterise.py checks the Liberty functions ``!(CLK & branch)``
-     - fixed for sabl_xor2n_1; the other gates follow with their cells
+     - signoff's logic check on sabl_xor2n_1 and sabl_and2n_1 at both corners with
+       ``precharge = "!CLK"`` and the spacer-legal ``!(A & A_N) & !(B & B_N)``, and on
+       sabl_xor2p_1 with ``precharge = "CLK_N"`` and ``(A | A_N) & (B | B_N)`` (33 of 33
+       logic items pass over the four cells); tests/test_characterise.py checks the Liberty
+       functions ``!(CLK & branch)`` and, for p-type cells, ``!CLK_N & branch``
+     - fixed for the three gates; the flip-flop follows with its cell
    * - 2
      - At the falling edge the flip-flop's first stage samples D while D's driver is
        already precharging.
@@ -123,13 +125,15 @@ Cases
      - blocks the library
      - Dummy devices balance X, Y and the input rails; the fault gets a second entry run
        by the DPDN floating-node test; an uncaught NED entry is a listed miss.
-     - tests/test_dpdn.py: the moved-device case floats W at A=0 B=0 only. The check
-       walks the foot Z like an inner node: a node hung on Z by a device pair on both
-       rails of an input is accepted, since at every complete input the conducting branch
-       joins Z to a sense node, and the same cell with one branch device removed fails
-       at the input that branch served, naming Z and the nodes behind it. AND-NAND NED
-       row and both fault entries: not built yet (AND-NAND)
-     - floating-node case built; rest open, on signoff/pending
+     - tests/test_dpdn.py: the moved-device case floats W at A=0 B=0 only, and a copy of
+       sabl_and2n_1's schematic with MNA_N moved fails the same way. The check walks the
+       foot Z like an inner node. Spec row ned_and2n met: 0.0139 (typ) and 0.0132 (slow).
+       Faults and2n_moved_ned and and2n_moved_dpdn in signoff/sabl.toml apply
+       tests/faults/and2n_moved.patch (schematic and layout alike, so LVS matches): the DPDN
+       test catches it (W floats at A=0 B=0); the NED row does not, 0.0138 and 0.0136 with
+       the fault (doc/energy.md)
+     - built; the uncaught NED entry is a listed miss on signoff/pending
+       (sabl:faults:and2n_moved_ned), as the plan expects
    * - 11
      - The block's core is smaller than the stock power grid allows, which stops with
        PDN-0185.
@@ -159,8 +163,12 @@ Cases
      - wrong result
      - Both rails of an input pair drive the same number of drains onto X and Y; a check
        holds input pin pairs within 2 %.
-     - not built yet (characteriser, AND-NAND)
-     - open, on signoff/pending
+     - the pass gate sits on the S (X) side: the sizing runs (cells/sabl_and2n_1/sizing.md)
+       gave NED 0.0178 against 0.0237 at typ for the Z side, and on the S side B and B_N
+       draw one equal set of drains; the committed Liberty gives B 1.531 against B_N
+       1.524 fF but A 2.022 against A_N 2.120 fF (4.6 %). The pin-pair check itself is not
+       built yet
+     - open, on signoff/pending (plan:check:pin_pairs, with every pair's figure)
    * - 15
      - dont_touch set at the power-grid step is too late; an earlier repair can buffer one
        rail of a pair.
@@ -191,9 +199,13 @@ Cases
      - blocks the library
      - The shared stage takes each device's W and L from the cell's CDL and widens a
        column for a long gate; the flip-flop's first stage is a variant of it.
-     - not built yet (shared sense stage, flip-flop): LVS of sabl_dff_1 against its CDL
-       and its logic at both corners
-     - open, on signoff/pending (plan:layout:sense_stage, plan:cell:sabl_dff_1)
+     - sabl/layout/stages/ holds the n-type stage (sabl_xor2n_1, sabl_and2n_1) and its p-type
+       dual (sabl_xor2p_1, predischarge W 0.30 L 0.13); the generator takes each device's
+       W and L from the cell's CDL and widens a column by L - 0.13 um for a long gate.
+       tests/test_generator.py: a 1.0 um gate on MNC0 widens its column and moves every
+       later one by 0.87 um, a cell too narrow for it is refused, and the stage's refusals.
+       LVS of sabl_dff_1 and its logic: not built yet (flip-flop)
+     - stage built; the flip-flop's variant open, on signoff/pending (plan:cell:sabl_dff_1)
    * - 19
      - Judging the worst of the output and sense-node pairs at 2 % fails the AND-NAND on
        S against S_N (three DPDN drains against one), a pair whose charge is the same in
@@ -205,7 +217,8 @@ Cases
        pairs under ``mirrored`` in function.toml beside it: sabl_xor2n_1 Y/Y_N 0.27 %
        (met), S/S_N 2.64 % and DA/DA_N 47.7 % printed only; tests/test_energy.py checks
        that an inner pair far apart leaves mismatch_pct alone
-     - built for sabl_xor2n_1 and sabl_buf_1; the other cells follow
+     - built for sabl_xor2n_1, sabl_and2n_1 (S/S_N 1.02 % printed), sabl_xor2p_1 (S/S_N
+       3.03 %, DA/DA_N 47.6 % printed) and sabl_buf_1
    * - 20
      - Comparing an output's extracted capacitance with its drawn area and perimeter
        cannot tell a factor of 2: the XOR's Y extracts 1.144 fF against about 0.5 fF from
@@ -301,8 +314,14 @@ Cases
      - blocks the library
      - ``Y = !(CLK & ((A_N & (B | B_N)) | (B_N & (A | A_N))))`` in both views; arcs to Y
        from all four input rails.
-     - not built yet (AND-NAND)
-     - open, on signoff/pending
+     - sabl_and2n_1's function.toml writes Y's branch as its drawn paths,
+       ``(A_N & B) | ((A | A_N) & B_N)``, which equals the form above at every rail
+       assignment; ``python -m sabl.dpdn CDL --function TOML`` compares each branch with the
+       drawn network at every legal rail assignment, spacer included, and fails a view with
+       ``Y = (A_N & B) | B_N`` (tests/test_dpdn.py); the Liberty has arcs to Y from A, A_N,
+       B and B_N; tests/test_verilog.py runs the S3 case in Icarus; signoff's logic check
+       passes at both corners
+     - fixed
 
 Severities of rows 1 to 25 are those of the design review of the plan. S1 to S3 are graded
 on the same scale: S3 fails signoff's logic check the way row 1 does.
@@ -318,11 +337,3 @@ Rules for the parts not built yet
   plan, section "Circuits"), so measure the least CLK high and low times at each corner
   with alternating data and residual charge left from the cycle before, and write them as
   min_pulse_width.
-- sabl_and2n_1, Liberty and Verilog (S3): write each rail from its branches in the
-  schematic, keeping every pass gate's ``(P | P_N)`` term. For the enhanced DPDN of the
-  paper "A Dynamic and Differential CMOS Logic Style to Resist Power and Timing Attacks on
-  Security IC's", section III, Y is ``!(CLK & ((A_N & (B | B_N)) | (B_N & (A | A_N))))``
-  and Y_N is ``!(CLK & A & B)``. The form ``!(CLK & (A_N | B_N))`` in the plan, section
-  "Verilog and Liberty", holds for complete inputs only and must not be used.
-- sabl_and2n_1, arcs (S3): Y has arcs from A, A_N, B and B_N, since A and A_N drive the
-  pass gate.

@@ -7,9 +7,11 @@ Sense Amplifier Based Logic (SABL) cells for IHP SG13G2. Every cell is a dynamic
 | cell | function in evaluation | sites | layout | sign-off now |
 |---|---|---|---|---|
 | sabl_buf_1 | Y = !A_N, Y_N = !A (RO pair in, RZ pair out) | 6 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0021, mismatch 1.16 %) |
-| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0130, mismatch 0.27 %) |
+| sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator, shared n-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0130, mismatch 0.27 %) |
+| sabl_and2n_1 | Y = A & B, n-type with the enhanced DPDN (pass gate on the S side), RO outputs | 22 | klayout.db generator, shared n-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0139, mismatch 0.27 %) |
+| sabl_xor2p_1 | Y = A ^ B, p-type, CLK_N low evaluates, RO inputs, RZ outputs | 22 | klayout.db generator, shared p-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0124, mismatch 0.13 %) |
 
-The kit's sg13g2_xor2_1 is 8 sites, and under the same energy bench its NED is 1.00. NED and mismatch are the worse corner of the signoff run in doc/energy.md. Everything else the plan asks for stands on signoff/pending.
+The kit's sg13g2_xor2_1 is 8 sites (16 with sg13g2_xnor2_1 for both polarities, 9 for sg13g2_and2_1 with sg13g2_nand2_1), and under the same energy bench its NED is 1.00. NED and mismatch are the worse corner of the signoff run in doc/energy.md. Everything else the plan asks for stands on signoff/pending.
 
 ## Set-up
 
@@ -44,14 +46,15 @@ make check    # unit tests, the second simulation of the Liberty, the energy ben
 - `sabl/tech.py` holds the SG13G2 layout rules by rule name, the kit's template and layer numbers, and the names lclayout reads from a technology file.
 - tests/test_tech.py compares every rule value with the kit's KLayout deck (rule_decks/sg13g2_tech_default.json; M2.c1, which that file lacks, from the report text of sg13g2_maximal.drc) and every layer number with the kit's sg13g2.lyp, all read under $PDK_ROOT.
 - `cells/NAME/NAME.cdl` is the schematic, written directly in CDL. `cells/NAME/NAME.toml` places its devices on a 0.255 um half pitch and lists the wires, pads and pin bars.
+- A gate's description names its sense stage (`[stage]`, kind and first column). sabl/layout/stages/ntype.toml describes the n-type stage once for every n-type gate, and ptype.toml its dual for every p-type gate: precharge (or predischarge) pair, cross-coupled pair, always-on device and output pins, with the joins for S, S_N and the clock line. The cell's own description holds its network, its foot, its input and clock pins and the joins. Each device's W and L come from the CDL, and a gate longer than 0.13 um widens its column and moves every later one. The generator refuses a stage device missing from the schematic or placed by the cell, a foot that is not clocked by the stage's clock or that the cell does not place, a track, mirror or axis that the cell and the stage give differently, and diffusion that does not fit the cell's width.
 - The CDL reader refuses a port without a `*.PININFO` direction and an entry that names no port; the LEF takes every pin direction from the schematic.
 - `python -m sabl.layout.generator cells/NAME` reads both, draws the cell in the kit's template (rails, ties, NWell, pSD) and writes the GDS and the LEF. It refuses a device that is not placed, a width that differs from the schematic, a device with m other than 1 (each parallel device gets its own CDL line), and a pin that is off the six pin tracks or shorter than 1.1 um. The LEF writes Metal1, Via1 and Metal2: pin nets' shapes in their PORT, every other net's in OBS.
-- `python -m sabl.dpdn CDL` walks every complete differential input through a cell's DPDN and fails when an inner node or the foot Z reaches neither sense node. A node hung only on Z passes, because the branch that conducts joins Z to a sense node; an input at which no branch conducts leaves Z open and fails.
+- `python -m sabl.dpdn CDL` walks every complete differential input through a cell's DPDN (NMOS, conducting on the high rails) or DPUN (PMOS, conducting on the falling rails of RO inputs) and fails when an inner node or the foot Z reaches neither sense node. A node hung only on Z passes, because the branch that conducts joins Z to a sense node; an input at which no branch conducts leaves Z open and fails. `--function cells/NAME/function.toml` also compares each output's branch with the drawn network at every rail assignment the legal expression admits, spacer included, and fails a branch that conducts where the network is open or the reverse.
 - `python -m sabl.wiring NETLIST Y:Y_N ...` sums the extracted capacitors on each net of a pair and prints |C1 - C2| / max(C1, C2), wiring only. It reads the netlists that signoff's pex check leaves in build/signoff/sabl/netlists/.
 
 ## Characterisation and models
 
-- `cells/NAME/function.toml` gives each cell's logic: an n-type cell's DPDN branch per rail (its Liberty function is `!(CLK & branch)`), a static cell's function per output, and the legal input expression, which equals the `legal` key of signoff/sabl.toml.
+- `cells/NAME/function.toml` gives each cell's logic: an n-type cell's DPDN branch per rail (its Liberty function is `!(CLK & branch)`), a p-type cell's DPUN branch per rail written on the falling input rails (`!CLK_N & branch`), a static cell's function per output, and the legal input expression, which equals the `legal` key of signoff/sabl.toml.
 - `python -m sabl.characterise` runs ngspice on the netlists of `signoff extract` (build/extracted/) at each corner of the limits file: five runs a cell and corner, one a slew, hold the 25 grid points (5 slews by 5 loads) as copies that go through every arc and side state in turn; n-type cells add each arc and side state alone from a long precharge, at the grid's four corners and, for the cycles whose corners come within 0.5 % of the running-clock table, at the other 21 points in one more run a cycle, and the evaluation tables keep the larger figure; one more run holds the leakage states and pin capacitances. Runs go in parallel up to `--jobs`, and each run prints a line as it starts and ends.
 - `python -m sabl.liberty` writes lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib and refuses a missing, garbled or non-positive figure. `python -m sabl.verilog` writes the models; `python -m sabl.verilog --check` compares every specify delay with its Liberty entry.
 - `python -m sabl.crosscheck [--corner NAME]` repeats every leakage state and the energy of one arc (sabl_xor2n_1, CLK to Y) in single-cell decks and compares them with the committed Liberty; `make check` runs it at both corners.
@@ -59,9 +62,9 @@ make check    # unit tests, the second simulation of the Liberty, the energy ben
 
 ## Energy and balance
 
-- `python -m sabl.energy CELL` runs a cell for 64 counted cycles of a de Bruijn sequence, driven by our own extracted cells with inputs arriving after CLK rises (the spec figures), four sg13g2_inv_1 inputs on each output, and prints energy per cycle, NED, NSD, the rail split and the output pair's mismatch. signoff runs it as the benches `xor2n`, `buf` and `kit_xor2` (sg13g2_xor2_1 under the same bench) and judges the locked spec rows; `--corner NAME` runs it outside signoff on the netlists of `make extract`, and `--early` adds a run with inputs valid before CLK rises (`make energy-early`).
+- `python -m sabl.energy CELL` runs a cell for 64 counted cycles of a de Bruijn sequence, driven by our own extracted cells with inputs arriving after CLK rises (the spec figures), four sg13g2_inv_1 inputs on each output, and prints energy per cycle, NED, NSD, the rail split and the output pair's mismatch. signoff runs it as the benches `xor2n`, `and2n`, `xor2p`, `buf` and `kit_xor2` (sg13g2_xor2_1 under the same bench); the p-type XOR takes its driver XORs' RO pairs straight, with CLK_N the complement of CLK and judges the locked spec rows; `--corner NAME` runs it outside signoff on the netlists of `make extract`, and `--early` adds a run with inputs valid before CLK rises (`make energy-early`).
 - `python -m sabl.energy_crosscheck` (in `make check`) adds ideal loads to the XOR's rails and compares the energy with C VDD^2, and extracts a copy of the XOR with one Metal2 wire 2 um longer against the kit's per-area and per-length capacitance.
-- tests/faults/ holds the planted faults that signoff's faults check applies to a copy: a doubled load on one XOR rail (caught by the NED row) and A and A_N swapped on the XOR (caught by logic).
+- tests/faults/ holds the planted faults that signoff's faults check applies to a copy: a doubled load on one XOR rail (caught by the NED row), A and A_N swapped on the XOR (caught by logic), and the AND-NAND's MNA_N moved back to S-Z (caught by python -m sabl.dpdn; its NED entry is not caught and stands on signoff/pending as a listed miss, as the plan expected).
 - doc/energy.md gives the bench's conditions, the figures per corner and input timing, the XOR's balancing before and after, the cross-checks and the faults.
 
 ## Repository

@@ -12,14 +12,15 @@ We characterise every cell on the netlist that `signoff extract signoff/sabl.tom
 | ngspice | one thread, gear, reltol 1e-4, 10 ps maximum step |
 | copies | one copy of the cell a grid point, each with its own VDD source, inputs and loads: 25 copies per cell and corner, in five runs of one slew each |
 | n-type sequence | 13 cycles: one for history, then every arc and side state in turn. A clock cycle is 2.4 ns high and 2.4 ns low, with the inputs valid 1 ns before CLK rises and falling 0.5 ns after it falls (RZ). A data cycle holds CLK high 3.8 ns; the other inputs arrive 0.5 ns and the timed one 2 ns after CLK rises, with sharp CLK edges |
+| p-type sequence | the n-type schedule with every level inverted: CLK_N falls to evaluate and rises to predischarge, the RO inputs start high and one rail of each pair falls, and the output rail rises; rise delays and rise transitions are the evaluation figures, fall_power the predischarge |
 | static sequence | 3 cycles: the related RO rail falls and rises again, 2.4 ns apart |
 | worst case | each table entry is the largest over the arc's side states (for CLK to Y: A = B = 1 and A_N = B_N = 1) |
-| first evaluation | each measured n-type cycle also runs alone from the DC state with CLK and every input low, as after a long precharge, first at the grid's four corners (48 copies of the XOR in one run); a cycle whose corner reaches within 0.5 % of the running-clock table then runs the other 21 points (210 copies for 10 of the XOR's 12 cycles, one run a cycle). Each copy starts 0.5 ns before its first edge and stops when CLK falls. Evaluation delays and fall transitions keep the larger of this and the running clock |
+| first evaluation | each measured n-type cycle also runs alone from the DC state with CLK and every input low (p-type: CLK_N and every input high), as after a long precharge, first at the grid's four corners (48 copies of the XOR in one run); a cycle whose corner reaches within 0.5 % of the running-clock table then runs the other 21 points (210 copies for 10 of the XOR's 12 cycles, one run a cycle). Each copy starts 0.5 ns before its first edge and stops when CLK falls. Evaluation delays and fall transitions keep the larger of this and the running clock |
 | energy | VDD times the charge from the copy's VDD source: fall_power over the evaluation (CLK rise to CLK fall), rise_power over the following precharge less the load's C VDD squared; static cells per input edge the same way |
 | leakage | a second run of 60 ns per cell and corner: each state is held (n-type states are evaluated at 1 ns) and leakage is the mean power of every source over the last 5 ns, never a DC operating point |
 | pin capacitance | charge from the pin's source over a full swing, divided by VDD, with the other pairs at the spacer (n-type: CLK high) |
 
-The Verilog model of an n-type cell precharges both rails while CLK is low and, while CLK is high, drops the rail whose branch conducts and holds that decision until CLK falls; each output pair decides on its own. A rail whose branch may conduct because an input rail is x or z, or whose CLK is unknown while its branch may conduct or it has left the spacer, goes to x, so that an unset input shows in a block's gate-level run. tests/test_verilog.py runs both models in Icarus Verilog with x on every input rail. Its specify delays are the typical Liberty's entries at the second slew and the fourth load (0.05 ns, 11.5 fF); tests/test_verilog.py checks each of them against the committed Liberty.
+The Verilog model of an n-type cell precharges both rails while CLK is low and, while CLK is high, drops the rail whose branch conducts and holds that decision until CLK falls; each output pair decides on its own. A rail whose branch may conduct because an input rail is x or z, or whose CLK is unknown while its branch may conduct or it has left the spacer, goes to x, so that an unset input shows in a block's gate-level run. The p-type model is its dual: both rails low while CLK_N is high and, while CLK_N is low, the rail whose branch conducts on the falling input rails rises and holds. tests/test_verilog.py runs the models in Icarus Verilog with x on every input rail, and the AND-NAND's review case S3 (Y holds with A_N high and B at the spacer). Its specify delays are the typical Liberty's entries at the second slew and the fourth load (0.05 ns, 11.5 fF); tests/test_verilog.py checks each of them against the committed Liberty.
 
 ## Figures
 
@@ -34,6 +35,33 @@ From lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib as issue 16 rew
 | sabl_xor2n_1, leakage: precharge / Y low / Y_N low | 22.4 / 191.6 / 191.6 pW | 33.9 / 613.9 / 613.9 pW |
 | sabl_xor2n_1, pin capacitance A, A_N, B, B_N, CLK | 1.53, 1.52, 2.02, 2.10, 3.95 fF | 1.49, 1.48, 2.00, 2.09, 3.82 fF |
 | sabl_buf_1, A_N to Y rise / fall | 66.3 / 62.8 ps | 93.2 / 91.3 ps |
+
+The two gates of issue 10, from the Liberty that its change wrote (`make lib` on build/characterise of the same run), same slew and load:
+
+| figure | typical | slow |
+|---|---|---|
+| sabl_and2n_1, CLK rise to Y / Y_N fall (evaluation) | 228.7 / 221.1 ps | 364.5 / 354.0 ps |
+| sabl_and2n_1, CLK fall to Y rise (precharge) | 137.7 ps | 203.8 ps |
+| sabl_and2n_1, late data input to Y or Y_N fall | 211.7 to 224.9 ps | 343.1 to 364.1 ps |
+| sabl_and2n_1, leakage: precharge / Y low / Y_N low | 22.3 / 191.6 / 191.6 pW | 33.9 / 613.9 / 613.9 pW |
+| sabl_and2n_1, pin capacitance A, A_N, B, B_N, CLK | 2.02, 2.12, 1.53, 1.52, 3.95 fF | 2.01, 2.11, 1.49, 1.48, 3.82 fF |
+| sabl_xor2p_1, CLK_N fall to Y / Y_N rise (evaluation) | 280.3 / 274.8 ps | 427.6 / 420.1 ps |
+| sabl_xor2p_1, CLK_N rise to Y fall (predischarge) | 146.3 ps | 238.2 ps |
+| sabl_xor2p_1, late data input to Y or Y_N rise | 269.7 to 285.6 ps | 413.0 to 441.4 ps |
+| sabl_xor2p_1, leakage: predischarge / Y high / Y_N high | 30.4 / 167.5 / 167.5 pW | 977.6 / 443.1 / 443.1 pW |
+| sabl_xor2p_1, pin capacitance A, A_N, B, B_N, CLK_N | 1.46, 1.47, 2.32, 2.41, 4.56 fF | 1.42, 1.43, 2.30, 2.39, 4.39 fF |
+
+CLK to output at the five loads of the grid (1, 2.5, 5, 11.5 and 20 fF, 0.05 ns slew), evaluation edge, worse rail:
+
+| cell | typical | slow |
+|---|---|---|
+| sabl_xor2n_1 | 119.6, 134.4, 159.5, 225.2, 312.1 ps | 185.5, 210.3, 252.1, 360.9, 506.0 ps |
+| sabl_and2n_1 | 122.8, 137.3, 162.2, 228.7, 317.5 ps | 189.8, 214.3, 254.6, 364.5, 512.3 ps |
+| sabl_xor2p_1 | 142.8, 162.0, 194.9, 280.3, 390.9 ps | 213.9, 244.0, 295.1, 427.6, 603.4 ps |
+
+- The AND-NAND shares the XOR's stage and path depth, and its delays lie within 1.6 % of the XOR's.
+- The p-type XOR is 24 % (typical) and 18 % (slow) slower than the n-type one at 11.5 fF: four PMOS in series charge the rising rail. Its sizing note gives the trade against the predischarge device's width (cells/sabl_xor2p_1/sizing.md).
+- In the p-type cell's predischarge state every DPUN device is off on the RO spacer, and its leakage at slow is the highest of the three states (977.6 pW), the reverse of the n-type gates.
 | sabl_buf_1, leakage: one rail high / spacer | 98.8 / 136.0 pW | 523.9 / 848.5 pW |
 
 Against the kit, read from its own Liberty at the same slew and load (linear between its grid points):
@@ -42,6 +70,15 @@ Against the kit, read from its own Liberty at the same slew and load (linear bet
 |---|---|---|---|
 | typical | 225.2 ps | 149.3 ps (rise, B low) | 1.51 |
 | slow | 360.9 ps | 225.1 ps (rise, B low) | 1.60 |
+
+| corner | our gate, evaluation | the kit's cell, slowest arc | ratio |
+|---|---|---|---|
+| typical | sabl_and2n_1 CLK to Y 228.7 ps | sg13g2_and2_1 B to X 115.7 ps (rise) | 1.98 |
+| slow | sabl_and2n_1 364.5 ps | sg13g2_and2_1 175.2 ps | 2.08 |
+| typical | sabl_xor2p_1 CLK_N to Y 280.3 ps | sg13g2_xor2_1 A to X 149.3 ps (rise, B low) | 1.88 |
+| slow | sabl_xor2p_1 427.6 ps | sg13g2_xor2_1 225.1 ps | 1.90 |
+
+A SABL gate gives both polarities at once; the kit needs sg13g2_and2_1 and sg13g2_nand2_1 (9 sites together) or sg13g2_xor2_1 and sg13g2_xnor2_1 (16) for what our 22-site gates give.
 
 The SABL gate is 22 sites against the kit's 8, and its energy does not follow the data: under the same energy bench its NED is 0.013 against the kit cell's 1.00 (doc/energy.md).
 

@@ -1,6 +1,6 @@
 # Energy and balance benches
 
-`python -m sabl.energy CELL` is the library's own energy measurement. signoff runs it as one `[[bench]]` command per cell at each corner (signoff/sabl.toml: `xor2n`, `buf`, `kit_xor2`) on the netlists that its pex check extracts, and judges the figures it prints against the locked spec rows. Outside signoff, `--corner NAME` runs it on the netlists of `make extract`, and `--early` adds the early-input run. `make energy-early` runs every bench at both corners with `--early` into build/energy-early/; those runs gate nothing, so signoff's benches leave them out.
+`python -m sabl.energy CELL` is the library's own energy measurement. signoff runs it as one `[[bench]]` command per cell at each corner (signoff/sabl.toml: `xor2n`, `and2n`, `xor2p`, `buf`, `kit_xor2`) on the netlists that its pex check extracts, and judges the figures it prints against the locked spec rows. Outside signoff, `--corner NAME` runs it on the netlists of `make extract`, and `--early` adds the early-input run. `make energy-early` runs every bench at both corners with `--early` into build/energy-early/; those runs gate nothing, so signoff's benches leave them out. With `--corner`, `--netlists FOLDER` takes the cells from another folder than build/extracted, `--work FOLDER` keeps the decks out of build/, and `--no-balance` leaves out the capacitor sums, which a netlist made from a schematic does not have; it then prints "balance: not measured".
 
 ## The bench
 
@@ -11,8 +11,9 @@ Each run clocks the cell for 68 cycles of a de Bruijn sequence over its input al
 | clock | ideal, 4.0 ns period, 50 % duty, 0.05 ns 20-80 % edges, first rise at 1 ns |
 | cell under test | its own VDD source; energy per cycle is VDD times the charge from that source from one CLK rise (50 %) to the next |
 | loads | four sg13g2_inv_1 inputs on each output, extracted, on their own supply |
-| late inputs (spec figures) | ideal RZ sources 0.1 ns after CLK rises feed a sabl_xor2n_1 with B held at 0, whose RO pair goes through sabl_buf_1 where the cell takes RZ inputs; the buffer under test takes that RO pair directly |
-| early inputs (make energy-early only) | ideal RO sources fall 0.6 ns before CLK rises and return 0.1 ns after it falls, through sabl_buf_1 where the cell takes RZ inputs, straight into the buffer under test |
+| late inputs (spec figures) | ideal RZ sources 0.1 ns after CLK rises feed a sabl_xor2n_1 with B held at 0, whose RO pair goes through sabl_buf_1 where the cell takes RZ inputs (n-type gates); the buffer and the p-type XOR under test take that RO pair directly |
+| early inputs (make energy-early only) | ideal RO sources fall 0.6 ns before CLK rises and return 0.1 ns after it falls, through sabl_buf_1 where the cell takes RZ inputs, straight into the buffer and the p-type XOR under test |
+| p-type clock | CLK_N is an ideal source with CLK's edges inverted, so the p-type cell evaluates in the same half period as its drivers; the rail that left its spacer is the one that rose |
 | kit reference | sg13g2_xor2_1 under the same bench, one rail of each input pair (the sabl_buf_1 output Y) as its data |
 | decision | each counted cycle, just before CLK falls, the rail that left its spacer must be the one the cell's branches or functions name; a wrong or missing decision fails the run |
 | simulator | ngspice, one thread a run, gear, reltol 1e-4, 10 ps maximum step; with `--early` the late and early runs in parallel |
@@ -37,6 +38,14 @@ Late rows: `signoff run signoff/sabl.toml` at the commit that last changed the l
 | sabl_buf_1 | typ | early, 600 ps before CLK | 21.22 | 20.96 | 21.47 | 0.0240 | 0.0086 | 1.23 % |
 | sabl_buf_1 | slow | late, 285 to 294 ps after CLK | 16.74 | 16.72 | 16.76 | 0.0020 | 0.0010 | 0.19 % |
 | sabl_buf_1 | slow | early, 600 ps before CLK | 16.82 | 16.61 | 17.03 | 0.0248 | 0.0088 | 1.27 % |
+| sabl_and2n_1 | typ | late, 272 to 283 ps after CLK | 31.87 | 31.55 | 31.99 | 0.0139 | 0.0043 | 0.91 % (Y 31.94, Y_N 31.65) |
+| sabl_and2n_1 | typ | early, 568 to 564 ps before CLK | 32.34 | 31.97 | 32.59 | 0.0189 | 0.0047 | 0.82 % |
+| sabl_and2n_1 | slow | late, 374 to 394 ps after CLK | 25.15 | 24.90 | 25.24 | 0.0132 | 0.0041 | 0.86 % (Y 25.20, Y_N 24.99) |
+| sabl_and2n_1 | slow | early, 557 to 553 ps before CLK | 25.30 | 25.04 | 25.47 | 0.0170 | 0.0041 | 0.66 % |
+| sabl_xor2p_1 | typ | late, 213 to 229 ps after CLK | 32.27 | 32.04 | 32.45 | 0.0124 | 0.0040 | 0.53 % (Y 32.36, Y_N 32.19) |
+| sabl_xor2p_1 | typ | early, 600 ps before CLK | 33.95 | 33.85 | 34.08 | 0.0066 | 0.0020 | 0.35 % |
+| sabl_xor2p_1 | slow | late, 272 to 300 ps after CLK | 25.42 | 25.25 | 25.57 | 0.0124 | 0.0039 | 0.54 % (Y 25.49, Y_N 25.35) |
+| sabl_xor2p_1 | slow | early, 600 ps before CLK | 26.61 | 26.54 | 26.72 | 0.0067 | 0.0019 | 0.31 % |
 | sg13g2_xor2_1 | typ | late, 288 to 292 ps after CLK | 19.31 | 0.01 | 32.69 | 0.9997 | 0.72 | - |
 | sg13g2_xor2_1 | typ | early, 558 to 556 ps before CLK | 19.53 | -2.70 | 37.39 | 1.072 | 0.66 | - |
 | sg13g2_xor2_1 | slow | late, 397 to 403 ps after CLK | 15.32 | 0.003 | 25.90 | 0.9999 | 0.72 | - |
@@ -47,13 +56,23 @@ Late rows: `signoff run signoff/sabl.toml` at the commit that last changed the l
 | ned_xor2n | 0.0129 | 0.0130 | at most 0.02 | met |
 | mismatch_xor2n (Y/Y_N) | 0.27 % | 0.27 % | at most 2 % | met |
 | nsd_xor2n (stretch) | 0.0036 | 0.0035 | at most 0.005 | met |
+| ned_and2n | 0.0139 | 0.0132 | at most 0.02 | met |
+| mismatch_and2n (Y/Y_N) | 0.27 % | 0.27 % | at most 2 % | met |
+| nsd_and2n (stretch) | 0.0043 | 0.0041 | at most 0.005 | met |
+| ned_xor2p | 0.0124 | 0.0124 | at most 0.02 | met |
+| mismatch_xor2p (Y/Y_N) | 0.13 % | 0.13 % | at most 2 % | met |
+| nsd_xor2p (stretch) | 0.0040 | 0.0039 | at most 0.005 | met |
 | ned_buf | 0.0021 | 0.0020 | at most 0.02 | met |
 | mismatch_buf (Y/Y_N) | 1.16 % | 1.16 % | at most 2 % | met |
 | nsd_buf (stretch) | 0.0010 | 0.0010 | at most 0.005 | met |
 | ned_kit_xor2 | 0.9997 | 0.9999 | at least 0.5 | met |
 
-Printed beside the output pair of sabl_xor2n_1, not judged: S/S_N 2.64 %, DA/DA_N 47.7 %.
+The rows of sabl_and2n_1 and sabl_xor2p_1 come from `signoff run signoff/sabl.toml` on issue 10's change (build/signoff/sabl/spec/NAME/CORNER/command.log), their early rows from `python -m sabl.energy CELL --corner NAME --early` on the netlists of `make extract` of the same layouts (build/energy-early/), which repeated the late figures to the printed digits.
 
+Printed beside the output pair, not judged: sabl_xor2n_1 S/S_N 2.64 %, DA/DA_N 47.7 %; sabl_and2n_1 S/S_N 1.02 %; sabl_xor2p_1 S/S_N 3.03 %, DA/DA_N 47.6 %.
+
+- The AND-NAND and the p-type XOR meet their spec rows as drawn, without balancing by energy, but both rail splits stay over the plan's 0.5 % (signoff/pending, plan:layout:rail_split_and2n and plan:layout:rail_split_xor2p). In the AND-NAND the cycles in which Y falls cost 0.29 fJ more at typical; S there carries three DPDN drains against one on S_N.
+- The p-type XOR's early run spreads less than its late one (NED 0.0066 against 0.0124), the reverse of the n-type gates; its early sources are ideal and go straight into the cell, while the late inputs come from real driver XORs. We have not traced the difference.
 - The XOR spends 1.65 times the kit cell's mean at typical (31.8 against 19.3 fJ) and its spread is 0.41 fJ against 32.7 fJ.
 - The buffer's early run is no block condition for it: an RO input that falls before CLK puts the next value's output edge into the window of the cycle before, so each window holds the return of one value and the arrival of the next. Its spread there follows whether the two use the same rail.
 - Only the cell's own VDD is counted, as the plan and the paper count it. Charge that the cell draws through CLK and its input pins comes from the ideal clock source and the drivers' supply, and the bench does not measure whether that part follows the data; in a block all of it reaches the same supply.
@@ -98,6 +117,8 @@ The split stays over the plan's 0.5 % and NED over the 0.01 margin the energy is
 
 The per-area and per-length values are read from the kit's Magic extraction rules (ihp-sg13g2-extract.tech, `defaultareacap` and `defaultperimeter` of metal2). The copy is written with klayout.db from build/gds and extracted by `signoff extract` in a project of its own under build/energy_crosscheck. The loaded rail costs 1.06 times C VDD^2 rather than 1: the loaded rail falls later and the other one dips further before the decision.
 
+The p-type bench, with its CLK_N source and its RO inputs straight from the driver XORs, was compared the same way once, outside `make check` (`energy_crosscheck.load_runs` on sabl_xor2p_1, typ_1p20V_25C, late inputs, on the netlists of `make extract` of issue 10's layout): 5 fF on both rails added 7.35 fJ against 7.20 fJ (+2.0 %); 10 fF on Y added 14.95 fJ against 14.40 fJ (+3.8 %) to the cycles in which Y rose, and left those in which Y_N rose at 32.13 against 32.19 fJ (-0.2 %). A bench that counted the wrong clock edge or the wrong rail would miss the first two by the whole added charge.
+
 One more hand check of the energy level: the Liberty's internal energy of CLK to Y (16.60 fJ typ, 13.02 fJ slow, held state, 4.8 ns cycle) plus four sg13g2_inv_1 inputs from the kit's Liberty (2.87 and 2.70 fF each) times VDD squared gives 33.1 fJ (typ) and 25.6 fJ (slow), against the bench's means of 31.8 and 25.1 fJ (-3.9 % and -2.0 %).
 
 ## Faults
@@ -106,6 +127,10 @@ One more hand check of the energy level: the Liberty's internal energy of CLK to
 |---|---|---|---|
 | xor_load: eight inverter inputs on Y, four on Y_N | tests/faults/xor_load.patch | spec:ned_xor2n | NED 0.377 (typ) and 0.368 (slow) |
 | xor_swap: A and A_N swapped in the XOR's schematic and layout | tests/faults/xor_swap.patch | logic | Y wrong in 12 of 58 steps at typ |
+| and2n_moved_ned: the AND-NAND's MNA_N moved back from S-W to S-Z, in schematic and layout | tests/faults/and2n_moved.patch | not caught (listed miss, sabl:faults:and2n_moved_ned) | NED 0.0138 (typ) and 0.0136 (slow) against 0.0139 and 0.0132 unpatched |
+| and2n_moved_dpdn: the same patch | tests/faults/and2n_moved.patch | python -m sabl.dpdn on the patched schematic | W floats at A=0 B=0 |
+
+The moved device leaves W floating only at A = B = 0, and the inner DPDN nodes end precharge near 0 V whatever the input (the plan, "Circuits"), so the NED row does not see it, as the plan expected: the patched layout moved NED by -0.0001 at typical and +0.0004 at slow, with the rail split at 0.54 % and 0.48 % against 0.91 % and 0.86 %. The patched layout rearranges the first island (MNA alone, then MNA_N, MNP, MNP_N from Z) and carries W on Metal2; it passes LVS and DRC in a copy. We did not change the design to make the fault visible.
 
 ## Run time
 
