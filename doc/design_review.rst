@@ -81,9 +81,11 @@ Cases
        allowance and the projection for nine cells (``python -m sabl.budget``); one whole
        .ci/run on a fresh clone held to two cores with taskset spent 706 s in make check
        (characterise 215 s, signoff 336 s, energy crosscheck 107 s), against 1084 s for
-       the commit before issue 16 on the same machine (doc/characterisation.md, "CI time")
+       the commit before issue 16 on the same machine; with four cells (issue 10) the same
+       kind of run spent 1247 s (characterise 578 s, signoff 483 s) (doc/characterisation.md,
+       "CI time")
      - timings and budget built; the projection stays over the plan's allowances, on
-       signoff/pending (plan:budget:characterisation, plan:budget:signoff_drawn)
+       signoff/pending (plan:budget:characterisation, plan:budget:total)
    * - 7
      - Swapping both input pairs of the XOR leaves its function unchanged, so the fault
        is never caught.
@@ -272,9 +274,11 @@ Cases
        the whole-grid run (tests/test_characterise.py); ``make energy-early`` holds the
        early-input runs.
        Two-core make check 1084 s before, 706 s after; projected 5919 s before, 3566 s
-       after, against 3300 s planned (doc/characterisation.md, "CI time")
-     - built; characterisation and the drawn checks stay over their allowances, on
-       signoff/pending (plan:budget:characterisation, plan:budget:signoff_drawn)
+       after, against 3300 s planned; with four cells 1247 s, projected 3452 s, the
+       AND-NAND and the p-type XOR sending all 12 cycles to the follow-ups
+       (doc/characterisation.md, "CI time")
+     - built; characterisation stays over its allowance and the whole over the plan's 55
+       minutes, on signoff/pending (plan:budget:characterisation, plan:budget:total)
    * - 24
      - Splitting a fat wire at a via stack or a pin landing puts two stacks side by side one
        track apart, whose middle pads break the minimum space and area.

@@ -168,7 +168,9 @@ def simulate(corner, deck_path, workdir, netlists, wanted):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("PDK_ROOT is not set")
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir / ".spiceinit")
+    # OMP_NUM_THREADS alone left ngspice at two busy threads; num_threads holds it to one.
+    spiceinit = (Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    (workdir / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
     for name, text in netlists.items():
         (workdir / f"{name}.spice").write_text(text)
     shutil.copy(deck_path, workdir / deck_path.name)

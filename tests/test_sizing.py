@@ -271,3 +271,17 @@ def test_and2n_missing_capacitance_fails():
     del values["cin_bn_complement"]
     with pytest.raises(SystemExit, match="cin_bn_complement"):
         sizing.judge("tt", 0, values, AND.wanted(), "ngspice.out")
+
+
+def test_sizing_runs_hold_ngspice_to_one_thread(tmp_path, monkeypatch):
+    calls = []
+
+    def run(command, cwd, env, capture_output, text):
+        calls.append((Path(cwd) / ".spiceinit").read_text())
+        return type("Result", (), {"returncode": 0, "stdout": "delay = 1e-10\n", "stderr": ""})()
+
+    monkeypatch.setattr(sizing.subprocess, "run", run)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n")
+    sizing.simulate("tt", deck, tmp_path / "run", {}, {"delay"})
+    assert calls and calls[0].rstrip().endswith("set num_threads=1")

@@ -102,7 +102,7 @@ Leakage agrees almost exactly because both runs reach the same steady state with
 
 ## signoff's models checks
 
-`signoff run` re-simulates the cells (logic, liberty, arcs). On the committed views logic, liberty and arcs pass at both corners (arcs 100 of 100 items: every leakage state it simulates, every pin capacitance and energy, every arc it draws).
+`signoff run` re-simulates the cells (logic, liberty, arcs). On the committed views logic, liberty and arcs pass at both corners (in issue 10's run with four cells, logic 33 of 33, liberty 52 of 52 and arcs 230 of 230 items: every leakage state it simulates, every pin capacitance and energy, every arc it draws).
 
 A first Liberty, taken in a running clock alone, failed two XOR data arcs at the typical corner and 2.5 fF: B to Y 154.5 ps in signoff's run against 144.1 ps in the table, B_N to Y_N 111.3 against 101.9 ps. signoff starts those runs from a DC operating point with CLK low. There the sense nodes S and S_N sit at 1.08 V (1.11 V once CLK is high): MN0 and MN1 charge them from Y and Y_N only to VDD less a threshold, and they creep up in subthreshold while CLK stays low. In a running clock they start near 0.84 V whatever the precharge, 2.4 to 12 ns (a sweep of the precharge time moved B_N to Y_N by 0.3 ps). The first evaluation after a long precharge therefore needs more charge taken from S or S_N before MN0 or MN1 conducts.
 
@@ -176,6 +176,31 @@ The same two runs, step by step (`make check`, two cores), with the projection f
 
 - The nine-cell figures count the block at its allowance. A sense-amplifier cell's characterisation is the XOR's CPU time over both corners, eight of them and one static cell, on two cores; the signoff rows grow with cells (drawn), with benches (ten, the kit's xor2 among them) and with faults (three that run signoff's checks).
 - Characterisation halved, from pruning the first evaluation (probes, follow-ups, shorter copies) and from smaller decks; the spec benches lost their early-input runs. signoff checks that did the same work in both runs moved by up to a third (drc 137 against 88 s, arcs 315 against 194 s), since they share two cores side by side; that is the noise of the signoff rows.
-- Projected, characterisation is still 1.8 times its allowance and the drawn checks 1.6 times theirs; the whole stays under the 60-minute limit but over the plan's 55 minutes. Both stand on signoff/pending (plan:budget:characterisation, plan:budget:signoff_drawn).
+- Projected, characterisation is still 1.8 times its allowance and the drawn checks 1.6 times theirs; the whole stays under the 60-minute limit but over the plan's 55 minutes. Both stood on signoff/pending (plan:budget:characterisation and plan:budget:signoff_drawn, which issue 10's run replaced with plan:budget:total).
 - `make` on a clean clone runs install, layouts, extraction, characterisation, Liberty and Verilog: 234 s of the run after.
 - A second fresh-clone run at 9c3e91c, whose code differs from 1332668 only in a comment and folded lines, on the same machine and two cores, gave make check 732 s, characterise 238 s (the XOR's follow-ups 91 s a corner against 68 s) and a projection of 3783 s: the spread between two runs of the same code.
+
+### Four cells (issue 10)
+
+A fresh-clone .ci/run of issue 10's change (07976ba), held to two cores with taskset and with nothing else running, exited 0 in 20 min 47 s; make check took 1247 s.
+
+| step | two cells (issue 16, 1332668) | four cells (07976ba) | allowance | nine cells, projected from four |
+|---|---|---|---|---|
+| install, tests, layouts, extraction, cross-checks | 155 s | 186 s | 240 s | 197 s |
+| characterisation, two corners | 215 s | 578 s | 900 s | 1837 s |
+| block | not built | not built | 480 s | - |
+| signoff: drawn checks, logic, arcs, routed | 207 s | 262 s | 600 s | 591 s |
+| signoff: spec benches | 78 s | 146 s | 720 s | 291 s |
+| signoff: faults | 51 s | 75 s | 360 s | 56 s |
+| make check | 706 s | 1247 s | 3300 s | 3452 s |
+
+Seconds of one ngspice thread per gate over both corners in that run (arcs, first-evaluation probes and follow-ups, leakage and capacitance):
+
+| cell | CPU-s | first-evaluation cycles that ran the whole grid, typical / slow |
+|---|---|---|
+| sabl_xor2n_1 | 326 | 10 / 10 of 12 |
+| sabl_and2n_1 | 344 | 12 / 12 of 12 |
+| sabl_xor2p_1 | 456 | 12 / 12 of 12 |
+
+- The p-type XOR costs the most: its follow-ups (97 and 105 s) run the whole grid for every cycle, and its decks are larger (PMOS widths, rising rails timed to the end of a slower edge).
+- A gate costs 163 to 228 s on two cores against the 100 s the plan allows, and the nine-cell projection of characterisation is twice its allowance (signoff/pending, plan:budget:characterisation). The projection of the drawn checks, now taken from four cells, fell under its allowance; the whole projection, 3452 s, stays over the plan's 55 minutes and under the 60-minute limit.
