@@ -163,7 +163,26 @@ def measurements(text):
     return values
 
 
-def simulate(corner, deck_path, workdir, netlists, wanted):
+def late_crossings(text, copies):
+    """Delay, slew and precharge figures whose target crossing falls after their phase has ended.
+
+    ngspice finds a target crossing anywhere after its delay, so a rail that stays on the wrong side
+    of the threshold until a later cycle would give that cycle's crossing; such figures count as
+    missing."""
+    ends = {}
+    for (copy, *_), cycle, *_ in reported_cycles(copies):
+        tag = f"{copy}_{cycle}"
+        ends.update({f"{kind}_{tag}": clock_fall(cycle) for kind in ("clk", "data", "slew")})
+        ends[f"pre_{tag}"] = clock_rise(cycle + 1)
+    late = set()
+    for match in re.finditer(r"^(\w+)\s*=\s*[-+0-9.eE]+\s+targ=\s*([-+0-9.eE]+)", text, re.M):
+        name = match.group(1).lower()
+        if name in ends and float(match.group(2)) > ends[name]:
+            late.add(name)
+    return late
+
+
+def simulate(corner, deck_path, workdir, netlists, wanted, phases=None):
     workdir.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -179,6 +198,9 @@ def simulate(corner, deck_path, workdir, netlists, wanted):
                             capture_output=True, text=True)
     (workdir / "ngspice.out").write_text(result.stdout + result.stderr)
     values = measurements(result.stdout)
+    if phases is not None:
+        for name in late_crossings(result.stdout, phases):
+            del values[name]
     judge(corner, result.returncode, values, wanted, workdir / "ngspice.out")
     return values
 
@@ -213,12 +235,12 @@ def table(corner, heading, copies, values, row):
 
 
 # CORNERS
-def sweep(corners, deck_folder, stem, deck, workdir, netlists, copies, kinds, may_miss, heading, row):
+def sweep(corners, deck_folder, stem, deck, workdir, netlists, copies, kinds, may_miss, heading, row, phases=False):
     wanted = wanted_measurements(kinds, copies, may_miss)
     for corner in corners:
         if corner not in CORNERS:
             raise SystemExit(f"unknown corner '{corner}'")
         deck_path = deck_folder / f"{stem}_{corner}.sp"
         deck_path.write_text(deck(corner))
-        values = simulate(corner, deck_path, Path(workdir) / corner, netlists, wanted)
+        values = simulate(corner, deck_path, Path(workdir) / corner, netlists, wanted, copies if phases else None)
         table(corner, heading, copies, values, row)

@@ -45,12 +45,19 @@ def test_complete_run_passes(module):
 
 
 @pytest.mark.parametrize("name", ["clk_ready_1", "clk_ready_2", "pre_ready_3", "slew_ready_4", "slew_late_2",
-                                  "data_chain_1", "charge_alate_4"])
+                                  "data_alate_1", "pre_chain_2", "charge_alate_4"])
 def test_missing_xor_figure_fails(name):
     values = complete(XOR)
     del values[name]
     with pytest.raises(SystemExit, match=f"missing 1 measurements \\({name}\\)"):
         judged(XOR, values)
+
+
+@pytest.mark.parametrize("name", ["clk_chain_2", "data_chain_4", "slew_chain_1"])
+def test_xor_chain_copy_may_miss_its_delays(name):
+    values = complete(XOR)
+    del values[name]
+    judged(XOR, values)
 
 
 @pytest.mark.parametrize("name", ["delay_ready_1", "slew_ready_2", "pre_late_3", "wrong_late_4"])
@@ -179,20 +186,34 @@ def test_xor2p_missing_figure(name, fails):
 
 # CROSSINGS OUTSIDE THEIR PHASE
 
-@pytest.mark.parametrize("module", [XOR_P, AND], ids=["xor2p", "and2n"])
 @pytest.mark.parametrize("offset, dropped", [(-1e-12, False), (1e-12, True)])
-def test_crossing_past_the_end_of_its_phase_is_dropped(module, offset, dropped):
+def test_crossing_past_the_end_of_its_phase_is_dropped(offset, dropped):
     cycle = 2
     end = sizing.clock_fall(cycle)
     text = (measurement_line(f"clk_late_{cycle}", 0.5e-9, end + offset)
             + measurement_line(f"pre_late_{cycle}", 0.3e-9, sizing.clock_rise(cycle + 1) + offset))
     expected = {f"clk_late_{cycle}", f"pre_late_{cycle}"} if dropped else set()
-    assert module.outside_phase(text, sizing.COPIES) == expected
+    assert sizing.late_crossings(text, sizing.COPIES) == expected
 
 
 def test_crossing_of_a_late_cycle_is_not_read_as_this_one():
     text = measurement_line("clk_chain_2", 6.4e-9, sizing.clock_rise(2) + 6.4e-9)
-    assert AND.outside_phase(text, sizing.COPIES) == {"clk_chain_2"}
+    assert sizing.late_crossings(text, sizing.COPIES) == {"clk_chain_2"}
+
+
+def test_simulate_drops_late_crossings_before_judging(tmp_path, monkeypatch):
+    cycle = 2
+    text = measurement_line(f"clk_late_{cycle}", 0.5e-9, sizing.clock_fall(cycle) + 1e-12)
+
+    def run(command, cwd, env, capture_output, text_mode=None, **_):
+        return type("Result", (), {"returncode": 0, "stdout": text, "stderr": ""})()
+
+    monkeypatch.setattr(sizing.subprocess, "run", lambda *args, **kwargs: run(*args, **kwargs))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n")
+    assert sizing.simulate("tt", deck, tmp_path / "plain", {}, {f"clk_late_{cycle}"})
+    with pytest.raises(SystemExit, match="missing 1 measurements"):
+        sizing.simulate("tt", deck, tmp_path / "phases", {}, {f"clk_late_{cycle}"}, sizing.COPIES)
 
 
 # AND-NAND: FALLING RAIL, Z-SIDE VARIANT

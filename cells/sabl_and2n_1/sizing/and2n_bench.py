@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -150,22 +149,6 @@ def nested_max(terms):
 
 
 # FIGURES
-def outside_phase(text, copies):
-    # ngspice finds a target crossing anywhere after its delay, so a rail that stays on the wrong side of
-    # the threshold until a later cycle would give that cycle's crossing. Such figures count as missing.
-    ends = {}
-    for (copy, *_), cycle, *_ in sizing.reported_cycles(copies):
-        tag = f"{copy}_{cycle}"
-        ends.update({f"{kind}_{tag}": clock_fall(cycle) for kind in ("clk", "data", "slew")})
-        ends[f"pre_{tag}"] = clock_rise(cycle + 1)
-    late = set()
-    for match in re.finditer(r"^(\w+)\s*=\s*[-+0-9.eE]+\s+targ=\s*([-+0-9.eE]+)", text, re.M):
-        name = match.group(1).lower()
-        if name in ends and float(match.group(2)) > ends[name]:
-            late.add(name)
-    return late
-
-
 def normalized_energy_deviation(energies):
     if len(energies) < 2 or max(energies) <= 0:
         raise SystemExit(f"NED needs at least two positive energies, got {energies}")
@@ -241,11 +224,7 @@ def main(argv=None):
             raise SystemExit(f"unknown corner '{corner}'")
         deck_path = work / f"and2n_{corner}.sp"
         deck_path.write_text(deck(corner))
-        values = sizing.simulate(corner, deck_path, work / corner, netlists, set())
-        log = work / corner / "ngspice.out"
-        for name in outside_phase(log.read_text(), COPIES):
-            del values[name]
-        sizing.judge(corner, 0, values, wanted(), log)
+        values = sizing.simulate(corner, deck_path, work / corner, netlists, wanted(), COPIES)
         print(f"pass gate on the {args.variant.upper()} side")
         sizing.table(corner, HEADING, COPIES, values, row)
         balance_report(values, CORNERS[corner]["vdd"])

@@ -13,8 +13,9 @@ LOADS = 4
 KINDS = ("clk", "data", "slew", "hold", "low", "pre", "inner", "charge")
 
 # Inputs this late leave the falling rail above 10 % of VDD when precharge starts, so the fall
-# time can be missing; it prints as "none". Every other figure must be there.
-MAY_MISS = {"alate": ("slew",), "blate": ("slew",), "chain": ("slew",)}
+# time can be missing; it prints as "none". At slow the chain copy's rail can still be above 50 %
+# when CLK falls, and its lowest level is the figure left. Every other figure must be there.
+MAY_MISS = {"alate": ("slew",), "blate": ("slew",), "chain": ("clk", "data", "slew")}
 
 
 def falling_rail(a, b):
@@ -66,8 +67,8 @@ HEADING = (f"{'copy':6} {'cyc':>3} {'A B':>4} {'fall':>4} {'clk->out ps':>11} {'
 
 
 def row(values, a, b, tag, energy):
-    return (f"{falling_rail(a, b):>4} {picoseconds(values[f'clk_{tag}']):>11} "
-            f"{picoseconds(values[f'data_{tag}']):>12} {picoseconds(values.get(f'slew_{tag}')):>7} "
+    return (f"{falling_rail(a, b):>4} {picoseconds(values.get(f'clk_{tag}')):>11} "
+            f"{picoseconds(values.get(f'data_{tag}')):>12} {picoseconds(values.get(f'slew_{tag}')):>7} "
             f"{values[f'hold_{tag}']:10.3f} {values[f'low_{tag}']:9.3f} {picoseconds(values[f'pre_{tag}']):>8} "
             f"{values[f'inner_{tag}']:7.3f} {energy:6.2f}")
 
@@ -75,7 +76,8 @@ def row(values, a, b, tag, energy):
 def main(argv=None):
     args = sizing.arguments(CELL, argv)
     netlists = {CELL: sizing.cell_netlist(CELL, sizing.parse_overrides(args.set))}
-    sizing.sweep(args.corners, HERE, "xor2n", deck, args.work, netlists, COPIES, KINDS, MAY_MISS, HEADING, row)
+    sizing.sweep(args.corners, HERE, "xor2n", deck, args.work, netlists, COPIES, KINDS, MAY_MISS, HEADING, row,
+                 phases=True)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -103,31 +102,11 @@ def deck(corner):
 
 
 # RUN
-def outside_phase(text, copies):
-    # ngspice finds a target crossing anywhere after its delay, so a rail that stays on the wrong side of
-    # the threshold until a later cycle would give that cycle's crossing. Such figures count as missing.
-    ends = {}
-    for (copy, *_), cycle, *_ in sizing.reported_cycles(copies):
-        tag = f"{copy}_{cycle}"
-        ends.update({f"{kind}_{tag}": clock_fall(cycle) for kind in ("clk", "data", "slew")})
-        ends[f"pre_{tag}"] = clock_rise(cycle + 1)
-    late = set()
-    for match in re.finditer(r"^(\w+)\s*=\s*[-+0-9.eE]+\s+targ=\s*([-+0-9.eE]+)", text, re.M):
-        name = match.group(1).lower()
-        if name in ends and float(match.group(2)) > ends[name]:
-            late.add(name)
-    return late
-
-
 def run(corner, work, netlists):
     deck_path = work / f"xor2p_{corner}.sp"
     deck_path.write_text(deck(corner))
-    values = sizing.simulate(corner, deck_path, work / corner, netlists, set())
-    log = work / corner / "ngspice.out"
-    for name in outside_phase(log.read_text(), COPIES):
-        del values[name]
-    sizing.judge(corner, 0, values, sizing.wanted_measurements(KINDS, COPIES, MAY_MISS), log)
-    return values
+    return sizing.simulate(corner, deck_path, work / corner, netlists,
+                           sizing.wanted_measurements(KINDS, COPIES, MAY_MISS), COPIES)
 
 
 # REPORT

@@ -37,7 +37,7 @@ Arrival is the input's 50 % point against CLK's 50 % point. The chain copy stand
 
 ## Results
 
-Command: `$PYTHON_EXE cells/sabl_xor2n_1/sizing/xor2n_bench.py` (decks `xor2n_tt.sp`, `xor2n_ss.sp`). Delays are 50 % to 50 %, the fall time 90 % to 10 %, precharge from CLK falling to the fallen rail back at 90 % of VDD. The bench stops with an error when ngspice misses any figure of any copy, except the fall time of the alate, blate and chain copies, whose rail may not reach 10 % of VDD before precharge (printed as none; at slow it is missing in all three). The figures below were printed again, unchanged, by the bench with that rule.
+Command: `$PYTHON_EXE cells/sabl_xor2n_1/sizing/xor2n_bench.py` (decks `xor2n_tt.sp`, `xor2n_ss.sp`). Delays are 50 % to 50 %, the fall time 90 % to 10 %, precharge from CLK falling to the fallen rail back at 90 % of VDD. The bench stops with an error when ngspice misses any figure of any copy, except the fall time of the alate, blate and chain copies, whose rail may not reach 10 % of VDD before precharge (printed as none; at slow it is missing in all three), and the chain copy's delays. A delay, fall time or precharge whose crossing falls after its phase has ended counts as missing, since ngspice would otherwise take a crossing from precharge or a later cycle (sabl/sizing.py, late_crossings, added with the benches of issue 10). The figures below were printed again by the bench with those rules; only the chain copy's delays at slow changed.
 
 | figure | tt | ss |
 |---|---|---|
@@ -50,12 +50,12 @@ Command: `$PYTHON_EXE cells/sabl_xor2n_1/sizing/xor2n_bench.py` (decks `xor2n_tt
 | energy per cycle, Y falls / Y_N falls, ready | 36.20 / 35.90 fJ | 27.48 / 27.29 fJ |
 | falling rail at CLK fall, alate and blate | 0.027 to 0.033 V | 0.27 to 0.32 V |
 | falling rail at CLK fall, chain | 0.46 V | 0.54 V |
-| CLK to falling rail, chain | 892 ps | 1000 ps |
+| CLK to falling rail, chain | 892 ps | 999 ps in two cycles; none in the other two, where the rail crossed 50 % 2.7 ps after CLK fell |
 
 These figures are from the run with MN2 at 0.30 um, the width in the CDL. The sweep below was run before that change, with MN2 at 0.15 um.
 
 - The decision is right in every copy at both corners, and the losing rail stays above 93 % of VDD.
-- A late decision costs completeness: at slow, inputs finishing 550 ps after CLK leave the falling rail at 0.31 V and the sense nodes near 0.19 V when precharge starts, and the cycle draws about 21.5 fJ instead of 27 fJ. The chain copy decides only 4 ps before CLK falls. At slow and 500 MHz a second n-type level behind a buffer does not finish in one evaluation.
+- A late decision costs completeness: at slow, inputs finishing 550 ps after CLK leave the falling rail at 0.31 V and the sense nodes near 0.19 V when precharge starts, and the cycle draws about 21.5 fJ instead of 27 fJ. The chain copy's falling rail reaches 50 % of VDD at the CLK fall: 0.5 ps before it in two of the four cycles and 2.7 ps after it in the other two. At slow and 500 MHz a second n-type level behind a buffer does not finish in one evaluation.
 - The output fall is slow (600 ps at slow) because the falling rail discharges through four devices in series into about four inverter inputs.
 
 ## Sweep
