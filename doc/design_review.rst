@@ -134,8 +134,10 @@ Cases
        tests/faults/and2n_moved.patch (schematic and layout alike, so LVS matches): the DPDN
        test catches it (W floats at A=0 B=0); the NED row does not, 0.0138 and 0.0136 with
        the fault (doc/energy.md)
-     - built; the uncaught NED entry is a listed miss on signoff/pending
-       (sabl:faults:and2n_moved_ned), as the plan expects
+     - fault entries built; the uncaught NED entry is a listed miss on signoff/pending
+       (sabl:faults:and2n_moved_ned), as the plan expects. The dummy devices are not drawn:
+       S carries three DPDN drains against one on S_N, and the rail split, 0.91 % (typ),
+       stands on signoff/pending (plan:layout:rail_split_and2n)
    * - 11
      - The block's core is smaller than the stock power grid allows, which stops with
        PDN-0185.
