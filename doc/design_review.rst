@@ -129,15 +129,15 @@ Cases
        by the DPDN floating-node test; an uncaught NED entry is a listed miss.
      - tests/test_dpdn.py: the moved-device case floats W at A=0 B=0 only, and a copy of
        sabl_and2n_1's schematic with MNA_N moved fails the same way. The check walks the
-       foot Z like an inner node. Spec row ned_and2n met: 0.0139 (typ) and 0.0132 (slow).
+       foot Z like an inner node. Two 0.30 um load dummies on S_N, one on each rail of A,
+       brought the rail split from 0.91 to 0.22 % (typ); spec row ned_and2n met: 0.0058
+       (typ) and 0.0051 (slow), 0.0139 and 0.0132 before the dummies.
        Faults and2n_moved_ned and and2n_moved_dpdn in signoff/sabl.toml apply
        tests/faults/and2n_moved.patch (schematic and layout alike, so LVS matches): the DPDN
-       test catches it (W floats at A=0 B=0); the NED row does not, 0.0138 and 0.0136 with
+       test catches it (W floats at A=0 B=0); the NED row does not, 0.0093 and 0.0089 with
        the fault (doc/energy.md)
-     - fault entries built; the uncaught NED entry is a listed miss on signoff/pending
-       (sabl:faults:and2n_moved_ned), as the plan expects. The dummy devices are not drawn:
-       S carries three DPDN drains against one on S_N, and the rail split, 0.91 % (typ),
-       stands on signoff/pending (plan:layout:rail_split_and2n)
+     - built; the uncaught NED entry is a listed miss on signoff/pending
+       (sabl:faults:and2n_moved_ned), as the plan expects
    * - 11
      - The block's core is smaller than the stock power grid allows, which stops with
        PDN-0185.
@@ -170,7 +170,7 @@ Cases
      - the pass gate sits on the S (X) side: the sizing runs (cells/sabl_and2n_1/sizing.md)
        gave NED 0.0178 against 0.0237 at typ for the Z side, and on the S side B and B_N
        draw one equal set of drains; the committed Liberty gives B 1.531 against B_N
-       1.524 fF but A 2.022 against A_N 2.120 fF (4.6 %). The pin-pair check itself is not
+       1.524 fF but A 2.796 against A_N 2.952 fF (5.3 %, with the load dummies). The pin-pair check itself is not
        built yet
      - open, on signoff/pending (plan:check:pin_pairs, with every pair's figure)
    * - 15
@@ -221,7 +221,7 @@ Cases
        pairs under ``mirrored`` in function.toml beside it: sabl_xor2n_1 Y/Y_N 0.27 %
        (met), S/S_N 2.64 % and DA/DA_N 47.7 % printed only; tests/test_energy.py checks
        that an inner pair far apart leaves mismatch_pct alone
-     - built for sabl_xor2n_1, sabl_and2n_1 (S/S_N 1.02 % printed), sabl_xor2p_1 (S/S_N
+     - built for sabl_xor2n_1, sabl_and2n_1 (S/S_N 7.16 % printed), sabl_xor2p_1 (S/S_N
        3.03 %, DA/DA_N 47.6 % printed) and sabl_buf_1
    * - 20
      - Comparing an output's extracted capacitance with its drawn area and perimeter

@@ -54,7 +54,7 @@ def signals(schematic):
 
 # REAL CELLS
 
-@pytest.mark.parametrize("folder, sites", [(BUFFER, 6), (XOR, 22), (AND, 22), (PXOR, 22)], ids=CELL_IDS)
+@pytest.mark.parametrize("folder, sites", [(BUFFER, 6), (XOR, 22), (AND, 24), (PXOR, 22)], ids=CELL_IDS)
 def test_cell_builds_with_pins_on_tracks(folder, sites):
     schematic, placement = load(folder)
     cell = build(schematic, placement)

@@ -21,6 +21,9 @@ MNB W B Z VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MNP S A P VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MNP_N S A_N P VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
 MNB_N P B_N Z VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1
+* load dummies on S_N, one on each rail of A, so that S_N carries as many drains as S
+MNDA S_N A S_N VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MNDA_N S_N A_N S_N VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 * foot
 MNF Z CLK VSS VSS sg13_lv_nmos m=1 w=0.90u l=0.13u ng=1
 .ENDS

@@ -8,7 +8,7 @@ Sense Amplifier Based Logic (SABL) cells for IHP SG13G2. Every cell is a dynamic
 |---|---|---|---|---|
 | sabl_buf_1 | Y = !A_N, Y_N = !A (RO pair in, RZ pair out) | 6 | klayout.db generator | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0021, mismatch 1.16 %) |
 | sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator, shared n-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0130, mismatch 0.27 %) |
-| sabl_and2n_1 | Y = A & B, n-type with the enhanced DPDN (pass gate on the S side), RO outputs | 22 | klayout.db generator, shared n-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0139, mismatch 0.27 %) |
+| sabl_and2n_1 | Y = A & B, n-type with the enhanced DPDN (pass gate on the S side, load dummies on S_N), RO outputs | 24 | klayout.db generator, shared n-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0058, mismatch 0.27 %) |
 | sabl_xor2p_1 | Y = A ^ B, p-type, CLK_N low evaluates, RO inputs, RZ outputs | 22 | klayout.db generator, shared p-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0124, mismatch 0.13 %) |
 
 The kit's sg13g2_xor2_1 is 8 sites (16 with sg13g2_xnor2_1 for both polarities, 9 for sg13g2_and2_1 with sg13g2_nand2_1), and under the same energy bench its NED is 1.00. NED and mismatch are the worse corner of the signoff run in doc/energy.md. Everything else the plan asks for stands on signoff/pending.

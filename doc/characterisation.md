@@ -40,11 +40,11 @@ The two gates of issue 10, from the Liberty that its change wrote (`make lib` on
 
 | figure | typical | slow |
 |---|---|---|
-| sabl_and2n_1, CLK rise to Y / Y_N fall (evaluation) | 228.7 / 221.1 ps | 364.5 / 354.0 ps |
-| sabl_and2n_1, CLK fall to Y rise (precharge) | 137.7 ps | 203.8 ps |
-| sabl_and2n_1, late data input to Y or Y_N fall | 211.7 to 224.9 ps | 343.1 to 364.1 ps |
-| sabl_and2n_1, leakage: precharge / Y low / Y_N low | 22.3 / 191.6 / 191.6 pW | 33.9 / 613.9 / 613.9 pW |
-| sabl_and2n_1, pin capacitance A, A_N, B, B_N, CLK | 2.02, 2.12, 1.53, 1.52, 3.95 fF | 2.01, 2.11, 1.49, 1.48, 3.82 fF |
+| sabl_and2n_1, CLK rise to Y / Y_N fall (evaluation) | 232.6 / 234.8 ps | 383.0 / 386.9 ps |
+| sabl_and2n_1, CLK fall to Y rise (precharge) | 142.0 ps | 210.4 ps |
+| sabl_and2n_1, late data input to Y or Y_N fall | 227.8 to 235.6 ps | 371.3 to 385.6 ps |
+| sabl_and2n_1, leakage: precharge / Y low / Y_N low | 23.1 / 197.6 / 197.6 pW | 35.6 / 614.9 / 614.9 pW |
+| sabl_and2n_1, pin capacitance A, A_N, B, B_N, CLK | 2.80, 2.95, 1.53, 1.52, 3.95 fF | 2.78, 2.93, 1.49, 1.48, 3.82 fF |
 | sabl_xor2p_1, CLK_N fall to Y / Y_N rise (evaluation) | 280.3 / 274.8 ps | 427.6 / 420.1 ps |
 | sabl_xor2p_1, CLK_N rise to Y fall (predischarge) | 146.3 ps | 238.2 ps |
 | sabl_xor2p_1, late data input to Y or Y_N rise | 269.7 to 285.6 ps | 413.0 to 441.4 ps |
@@ -56,10 +56,10 @@ CLK to output at the five loads of the grid (1, 2.5, 5, 11.5 and 20 fF, 0.05 ns 
 | cell | typical | slow |
 |---|---|---|
 | sabl_xor2n_1 | 119.6, 134.4, 159.5, 225.2, 312.1 ps | 185.5, 210.3, 252.1, 360.9, 506.0 ps |
-| sabl_and2n_1 | 122.8, 137.3, 162.2, 228.7, 317.5 ps | 189.8, 214.3, 254.6, 364.5, 512.3 ps |
+| sabl_and2n_1 | 131.0, 145.6, 170.6, 234.8, 320.3 ps | 212.3, 237.2, 279.3, 386.9, 527.2 ps |
 | sabl_xor2p_1 | 142.8, 162.0, 194.9, 280.3, 390.9 ps | 213.9, 244.0, 295.1, 427.6, 603.4 ps |
 
-- The AND-NAND shares the XOR's stage and path depth, and its delays lie within 1.6 % of the XOR's.
+- The AND-NAND shares the XOR's stage and path depth; with its load dummies on S_N it is 4 % (typical) and 7 % (slow) slower than the XOR at 11.5 fF, and Y_N, whose sense node carries the dummies, is now its slower rail.
 - The p-type XOR is 24 % (typical) and 18 % (slow) slower than the n-type one at 11.5 fF: four PMOS in series charge the rising rail. Its sizing note gives the trade against the predischarge device's width (cells/sabl_xor2p_1/sizing.md).
 - In the p-type cell's predischarge state every DPUN device is off on the RO spacer, and its leakage at slow is the highest of the three states (977.6 pW), the reverse of the n-type gates.
 | sabl_buf_1, leakage: one rail high / spacer | 98.8 / 136.0 pW | 523.9 / 848.5 pW |
@@ -73,12 +73,12 @@ Against the kit, read from its own Liberty at the same slew and load (linear bet
 
 | corner | our gate, evaluation | the kit's cell, slowest arc | ratio |
 |---|---|---|---|
-| typical | sabl_and2n_1 CLK to Y 228.7 ps | sg13g2_and2_1 B to X 115.7 ps (rise) | 1.98 |
-| slow | sabl_and2n_1 364.5 ps | sg13g2_and2_1 175.2 ps | 2.08 |
+| typical | sabl_and2n_1 CLK to Y_N 234.8 ps | sg13g2_and2_1 B to X 115.7 ps (rise) | 2.03 |
+| slow | sabl_and2n_1 386.9 ps | sg13g2_and2_1 175.2 ps | 2.21 |
 | typical | sabl_xor2p_1 CLK_N to Y 280.3 ps | sg13g2_xor2_1 A to X 149.3 ps (rise, B low) | 1.88 |
 | slow | sabl_xor2p_1 427.6 ps | sg13g2_xor2_1 225.1 ps | 1.90 |
 
-A SABL gate gives both polarities at once; the kit needs sg13g2_and2_1 and sg13g2_nand2_1 (9 sites together) or sg13g2_xor2_1 and sg13g2_xnor2_1 (16) for what our 22-site gates give.
+A SABL gate gives both polarities at once; the kit needs sg13g2_and2_1 and sg13g2_nand2_1 (9 sites together) or sg13g2_xor2_1 and sg13g2_xnor2_1 (16) for what our 22-site XORs and 24-site AND-NAND give.
 
 The SABL gate is 22 sites against the kit's 8, and its energy does not follow the data: under the same energy bench its NED is 0.013 against the kit cell's 1.00 (doc/energy.md).
 

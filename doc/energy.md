@@ -38,10 +38,10 @@ Late rows: `signoff run signoff/sabl.toml` at the commit that last changed the l
 | sabl_buf_1 | typ | early, 600 ps before CLK | 21.22 | 20.96 | 21.47 | 0.0240 | 0.0086 | 1.23 % |
 | sabl_buf_1 | slow | late, 285 to 294 ps after CLK | 16.74 | 16.72 | 16.76 | 0.0020 | 0.0010 | 0.19 % |
 | sabl_buf_1 | slow | early, 600 ps before CLK | 16.82 | 16.61 | 17.03 | 0.0248 | 0.0088 | 1.27 % |
-| sabl_and2n_1 | typ | late, 272 to 283 ps after CLK | 31.87 | 31.55 | 31.99 | 0.0139 | 0.0043 | 0.91 % (Y 31.94, Y_N 31.65) |
-| sabl_and2n_1 | typ | early, 568 to 564 ps before CLK | 32.34 | 31.97 | 32.59 | 0.0189 | 0.0047 | 0.82 % |
-| sabl_and2n_1 | slow | late, 374 to 394 ps after CLK | 25.15 | 24.90 | 25.24 | 0.0132 | 0.0041 | 0.86 % (Y 25.20, Y_N 24.99) |
-| sabl_and2n_1 | slow | early, 557 to 553 ps before CLK | 25.30 | 25.04 | 25.47 | 0.0170 | 0.0041 | 0.66 % |
+| sabl_and2n_1 | typ | late, 272 to 288 ps after CLK | 33.65 | 33.59 | 33.78 | 0.0058 | 0.0015 | 0.22 % (Y 33.63, Y_N 33.70) |
+| sabl_and2n_1 | typ | early, 568 to 561 ps before CLK | 33.86 | 33.60 | 34.08 | 0.0142 | 0.0033 | 0.19 % |
+| sabl_and2n_1 | slow | late, 374 to 403 ps after CLK | 26.62 | 26.57 | 26.71 | 0.0051 | 0.0013 | 0.14 % (Y 26.61, Y_N 26.65) |
+| sabl_and2n_1 | slow | early, 557 to 550 ps before CLK | 26.55 | 26.36 | 26.71 | 0.0132 | 0.0030 | 0.24 % |
 | sabl_xor2p_1 | typ | late, 213 to 229 ps after CLK | 32.27 | 32.04 | 32.45 | 0.0124 | 0.0040 | 0.53 % (Y 32.36, Y_N 32.19) |
 | sabl_xor2p_1 | typ | early, 600 ps before CLK | 33.95 | 33.85 | 34.08 | 0.0066 | 0.0020 | 0.35 % |
 | sabl_xor2p_1 | slow | late, 272 to 300 ps after CLK | 25.42 | 25.25 | 25.57 | 0.0124 | 0.0039 | 0.54 % (Y 25.49, Y_N 25.35) |
@@ -56,9 +56,9 @@ Late rows: `signoff run signoff/sabl.toml` at the commit that last changed the l
 | ned_xor2n | 0.0129 | 0.0130 | at most 0.02 | met |
 | mismatch_xor2n (Y/Y_N) | 0.27 % | 0.27 % | at most 2 % | met |
 | nsd_xor2n (stretch) | 0.0036 | 0.0035 | at most 0.005 | met |
-| ned_and2n | 0.0139 | 0.0132 | at most 0.02 | met |
+| ned_and2n | 0.0058 | 0.0051 | at most 0.02 | met |
 | mismatch_and2n (Y/Y_N) | 0.27 % | 0.27 % | at most 2 % | met |
-| nsd_and2n (stretch) | 0.0043 | 0.0041 | at most 0.005 | met |
+| nsd_and2n (stretch) | 0.0015 | 0.0013 | at most 0.005 | met |
 | ned_xor2p | 0.0124 | 0.0124 | at most 0.02 | met |
 | mismatch_xor2p (Y/Y_N) | 0.13 % | 0.13 % | at most 2 % | met |
 | nsd_xor2p (stretch) | 0.0040 | 0.0039 | at most 0.005 | met |
@@ -67,11 +67,12 @@ Late rows: `signoff run signoff/sabl.toml` at the commit that last changed the l
 | nsd_buf (stretch) | 0.0010 | 0.0010 | at most 0.005 | met |
 | ned_kit_xor2 | 0.9997 | 0.9999 | at least 0.5 | met |
 
-The rows of sabl_and2n_1 and sabl_xor2p_1 come from `signoff run signoff/sabl.toml` on issue 10's change (build/signoff/sabl/spec/NAME/CORNER/command.log), their early rows from `python -m sabl.energy CELL --corner NAME --early` on the netlists of `make extract` of the same layouts (build/energy-early/), which repeated the late figures to the printed digits.
+The rows of sabl_and2n_1 (with its load dummies) and sabl_xor2p_1 come from `signoff run signoff/sabl.toml` on issue 10's change (build/signoff/sabl/spec/NAME/CORNER/command.log), their early rows from `python -m sabl.energy CELL --corner NAME --early` on the netlists of `make extract` of the same layouts (build/energy-early/), which repeated the late figures to the printed digits.
 
-Printed beside the output pair, not judged: sabl_xor2n_1 S/S_N 2.64 %, DA/DA_N 47.7 %; sabl_and2n_1 S/S_N 1.02 %; sabl_xor2p_1 S/S_N 3.03 %, DA/DA_N 47.6 %.
+Printed beside the output pair, not judged: sabl_xor2n_1 S/S_N 2.64 %, DA/DA_N 47.7 %; sabl_and2n_1 S/S_N 7.16 %; sabl_xor2p_1 S/S_N 3.03 %, DA/DA_N 47.6 %.
 
-- The AND-NAND and the p-type XOR meet their spec rows as drawn, without balancing by energy, but both rail splits stay over the plan's 0.5 % (signoff/pending, plan:layout:rail_split_and2n and plan:layout:rail_split_xor2p). In the AND-NAND the cycles in which Y falls cost 0.29 fJ more at typical; S there carries three DPDN drains against one on S_N.
+- The AND-NAND's first layout, without load dummies, met its spec rows (NED 0.0139 typ, 0.0132 slow; mean 31.87 fJ at typ) but its cycles in which Y falls cost 0.29 fJ more at typical, a split of 0.91 % (0.86 % slow): S carries three DPDN drains against one on S_N. Two 0.30 um dummies on S_N, one on each rail of A, as design review row 10 asks, brought the split to 0.22 % and 0.14 % and NED to 0.0058 and 0.0051, for 1.78 fJ (5.6 %) more per cycle and two sites (cells/sabl_and2n_1/sizing.md, "Load dummies").
+- The p-type XOR meets its spec rows as drawn, without balancing by energy, but its rail split stays over the plan's 0.5 % (signoff/pending, plan:layout:rail_split_xor2p).
 - The p-type XOR's early run spreads less than its late one (NED 0.0066 against 0.0124), the reverse of the n-type gates; its early sources are ideal and go straight into the cell, while the late inputs come from real driver XORs. We have not traced the difference.
 - The XOR spends 1.65 times the kit cell's mean at typical (31.8 against 19.3 fJ) and its spread is 0.41 fJ against 32.7 fJ.
 - The buffer's early run is no block condition for it: an RO input that falls before CLK puts the next value's output edge into the window of the cycle before, so each window holds the return of one value and the arrival of the next. Its spread there follows whether the two use the same rail.
@@ -127,10 +128,10 @@ One more hand check of the energy level: the Liberty's internal energy of CLK to
 |---|---|---|---|
 | xor_load: eight inverter inputs on Y, four on Y_N | tests/faults/xor_load.patch | spec:ned_xor2n | NED 0.377 (typ) and 0.368 (slow) |
 | xor_swap: A and A_N swapped in the XOR's schematic and layout | tests/faults/xor_swap.patch | logic | Y wrong in 12 of 58 steps at typ |
-| and2n_moved_ned: the AND-NAND's MNA_N moved back from S-W to S-Z, in schematic and layout | tests/faults/and2n_moved.patch | not caught (listed miss, sabl:faults:and2n_moved_ned) | NED 0.0138 (typ) and 0.0136 (slow) against 0.0139 and 0.0132 unpatched |
+| and2n_moved_ned: the AND-NAND's MNA_N moved back from S-W to S-Z, in schematic and layout | tests/faults/and2n_moved.patch | not caught (listed miss, sabl:faults:and2n_moved_ned) | NED 0.0093 (typ) and 0.0089 (slow) against 0.0058 and 0.0051 unpatched |
 | and2n_moved_dpdn: the same patch | tests/faults/and2n_moved.patch | python -m sabl.dpdn on the patched schematic | W floats at A=0 B=0 |
 
-The moved device leaves W floating only at A = B = 0, and the inner DPDN nodes end precharge near 0 V whatever the input (the plan, "Circuits"), so the NED row does not see it, as the plan expected: the patched layout moved NED by -0.0001 at typical and +0.0004 at slow, with the rail split at 0.54 % and 0.48 % against 0.91 % and 0.86 %. The patched layout rearranges the first island (MNA alone, then MNA_N, MNP, MNP_N from Z) and carries W on Metal2; it passes LVS and DRC in a copy. We did not change the design to make the fault visible.
+The moved device leaves W floating only at A = B = 0, and the inner DPDN nodes end precharge near 0 V whatever the input (the plan, "Circuits"), so the NED row does not see it, as the plan expected: the patched layout raised NED by 0.0035 (typical) and 0.0038 (slow), with the rail split at 0.50 % and 0.43 % against 0.22 % and 0.14 %, still well under the 0.02 limit. On the first layout, before the load dummies, the same patch moved NED by -0.0001 and +0.0004. The patched layout rearranges the first island (the dummies and MNA, then MNA_N, MNP, MNP_N from Z) and carries W on Metal2; it passes LVS and DRC in a copy. We did not change the design to make the fault visible.
 
 ## Run time
 

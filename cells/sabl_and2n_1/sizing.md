@@ -13,6 +13,7 @@ The cell is the n-type SABL sense stage of sabl_xor2n_1 with the enhanced AND-NA
 | MNP, MNP_N | 0.60 | As wide as the devices of the paths they even out. At 0.30 the path through the pass gate lags: 404 ps at slow, and the late copy's NED rose to 0.158 at slow. At 0.90 the NED was 0.053. |
 | MN2 | 0.30 | As in sabl_xor2n_1: the least the layout draws. |
 | MNF | 0.90 | Row limit for NMOS; 0.60 cost 34 ps at slow. |
+| MNDA, MNDA_N | 0.30 | Load dummies on S_N (drain and source both on S_N), one gated by each rail of A, added after the energy bench (Load dummies below). 0.60 over-corrected the rail split in a pre-layout run (Y_N's cycles 0.39 % dearer). |
 
 Three distinct widths: 0.30, 0.60 and 0.90 um, the same as sabl_xor2n_1.
 
@@ -94,6 +95,22 @@ Input capacitance in fF, CLK held low, 60 ps input edge:
 - Pins: on the Z side B and B_N differ by 21 % at typical and 18 % at slow with A at the spacer, and by 2 to 4 % with A valid. The trials gave about the same split (1.73 against 2.22 fF), but there B was the lighter rail; here it is B_N (0.61 against 0.77 fF), and our values are about a third of the trials'. On the Z side MNB_N has its drain on S, while MNB has none on a sense node.
 - On the S side B and B_N are equal in every state, as the trials found. A and A_N are not: 2.3 to 2.8 % apart with B at the spacer and 6.5 to 7.6 % with B valid, A_N heavier. Both of A_N's devices sit on S and join it to W and P together, while A's join S_N to W and S to P. On the Z side A and A_N are within 1.4 %.
 - Neither side gives equal pins in our runs. The S side moves the split from B to A and has the lower NED, so the CDL keeps the S side.
+
+## Load dummies
+
+S carries three DPDN drains (MNA_N, MNP, MNP_N) against one on S_N (MNA), and the energy bench on the first layout found the cycles in which Y falls 0.91 % (typ) dearer than those in which Y_N falls, over the plan's 0.5 % (doc/energy.md). Design review row 10 balances X, Y and the input rails with dummy devices, so S_N now carries MNDA and MNDA_N, 0.30 um each, one on each rail of A, which keeps A and A_N at three gates each.
+
+Pre-layout, with the energy bench's late inputs (`python -m sabl.energy sabl_and2n_1 --corner NAME --netlists FOLDER --no-balance`, the cell from its CDL, drivers and loads extracted):
+
+| schematic | corner | mean | NED | rail split |
+|---|---|---|---|---|
+| no dummies | typ | 31.57 fJ | 0.0161 | 1.05 % (Y dearer) |
+| no dummies | slow | 24.84 fJ | 0.0150 | 0.97 % (Y dearer) |
+| dummies 0.60 um | typ | 34.67 fJ | 0.0095 | 0.39 % (Y_N dearer) |
+| dummies 0.30 um | typ | 33.03 fJ | 0.0091 | 0.27 % (Y_N dearer) |
+| dummies 0.30 um | slow | 26.01 fJ | 0.0087 | 0.22 % (Y_N dearer) |
+
+This bench with the dummies drawn, against the Results above (without them): CLK to Y, ready inputs, 205.3 to 207.9 ps at tt and 310.9 to 317.3 ps at ss; NED over the four patterns 0.0035 (ready) and 0.0043 (late) at tt, 0.0019 and 0.0064 at ss; energy per cycle, ready, 37.35 to 37.48 fJ at tt and 28.27 to 28.32 fJ at ss. Input capacitance at tt, spacer / B high / B_N high: A 1.499 / 1.780 / 1.631 fF, A_N 1.576 / 1.792 / 1.792 fF; B and B_N unchanged.
 
 ## Sweep
 

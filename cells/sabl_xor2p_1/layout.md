@@ -19,10 +19,10 @@ Extracted wiring, from the netlist of `signoff extract` (`python -m sabl.wiring 
 
 | pair | first | second | mismatch |
 |---|---|---|---|
-| Y / Y_N | 1.128 fF | 1.126 fF | 0.13 % |
-| S / S_N | 2.650 fF | 2.573 fF | 2.92 % |
-| A / A_N | 0.729 fF | 0.728 fF | 0.09 % |
-| B / B_N | 0.964 fF | 1.014 fF | 4.88 % |
-| DA / DA_N | 1.392 fF | 0.725 fF | 47.91 % |
+| Y / Y_N | 1.137 fF | 1.136 fF | 0.13 % |
+| S / S_N | 2.656 fF | 2.575 fF | 3.03 % |
+| A / A_N | 0.731 fF | 0.735 fF | 0.50 % |
+| B / B_N | 0.925 fF | 0.974 fF | 5.09 % |
+| DA / DA_N | 1.396 fF | 0.731 fF | 47.62 % |
 
-These are wiring only. The energy bench judges the output pair against the specification's 2 % row; B/B_N repeats the XOR's 4.7 % and waits for the pin-pair check (signoff/pending, plan:check:pin_pairs).
+These are wiring only. The energy bench judges the output pair against the specification's 2 % row; B/B_N repeats the XOR's 4.7 % (5.1 % here) and waits for the pin-pair check (signoff/pending, plan:check:pin_pairs).
