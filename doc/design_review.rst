@@ -81,9 +81,9 @@ Cases
        allowance and the projection for nine cells (``python -m sabl.budget``); one whole
        .ci/run on a fresh clone held to two cores with taskset spent 706 s in make check
        (characterise 215 s, signoff 336 s, energy crosscheck 107 s), against 1084 s for
-       the commit before issue 16 on the same machine; with four cells (issue 10) the same
-       kind of run spent 1247 s (characterise 578 s, signoff 483 s) (doc/characterisation.md,
-       "CI time")
+       the commit before issue 16 on the same machine; with four cells (issue 10) two such
+       runs spent 1247 and 1533 s (characterise 578 and 751 s, signoff 483 and 568 s)
+       (doc/characterisation.md, "CI time")
      - timings and budget built; the projection stays over the plan's allowances, on
        signoff/pending (plan:budget:characterisation, plan:budget:total)
    * - 7
@@ -276,11 +276,12 @@ Cases
        the whole-grid run (tests/test_characterise.py); ``make energy-early`` holds the
        early-input runs.
        Two-core make check 1084 s before, 706 s after; projected 5919 s before, 3566 s
-       after, against 3300 s planned; with four cells 1247 s, projected 3452 s, the
-       AND-NAND and the p-type XOR sending all 12 cycles to the follow-ups
+       after, against 3300 s planned; with four cells 1247 and 1533 s, projected 3452 and
+       4056 s, the AND-NAND and the p-type XOR sending all 12 cycles to the follow-ups
        (doc/characterisation.md, "CI time")
      - built; characterisation stays over its allowance and the whole over the plan's 55
-       minutes, on signoff/pending (plan:budget:characterisation, plan:budget:total)
+       minutes, the slower run's projection over 60, on signoff/pending
+       (plan:budget:characterisation, plan:budget:total)
    * - 24
      - Splitting a fat wire at a via stack or a pin landing puts two stacks side by side one
        track apart, whose middle pads break the minimum space and area.

@@ -35,7 +35,7 @@ make          # builds the venv, every cell's GDS and LEF, the extracted netlist
 make check    # unit tests, the second simulation of the Liberty, the energy bench's cross-checks, then the whole sign-off
 ```
 
-`make` runs the whole characterisation, which is most of its time: about 10 minutes on two cores for the four cells (doc/characterisation.md, "CI time"). Every build step is a file target on its inputs, so `make check` after `make` reuses what is current and rebuilds only what a changed source reaches; a clean clone builds everything. `make check` is the test command: .ci/run installs make where it is missing, runs `make check`, prints each step's time beside its allowance with the projection for nine cells (python -m sabl.budget), prints signoff/pending and exits with the status of `make check`.
+`make` runs the whole characterisation, which is most of its time: 10 to 13 minutes on two cores for the four cells (doc/characterisation.md, "CI time"). Every build step is a file target on its inputs, so `make check` after `make` reuses what is current and rebuilds only what a changed source reaches; a clean clone builds everything. `make check` is the test command: .ci/run installs make where it is missing, runs `make check`, prints each step's time beside its allowance with the projection for nine cells (python -m sabl.budget), prints signoff/pending and exits with the status of `make check`.
 
 `make check` exits 0 when signoff's last line is `SIGNOFF OPEN`: every failure then stands on signoff/pending, which lists everything not met yet. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sabl.toml` is signed off.
 

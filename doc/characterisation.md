@@ -182,25 +182,26 @@ The same two runs, step by step (`make check`, two cores), with the projection f
 
 ### Four cells (issue 10)
 
-A fresh-clone .ci/run of issue 10's change (07976ba), held to two cores with taskset and with nothing else running, exited 0 in 20 min 47 s; make check took 1247 s.
+Two fresh-clone .ci/run runs of issue 10, each held to two cores with taskset and with nothing else of ours running: at 07976ba (the AND-NAND without its load dummies) exit 0 in 20 min 47 s, and at 3bb94fa (with them) exit 0 in 25 min 33 s.
 
-| step | two cells (issue 16, 1332668) | four cells (07976ba) | allowance | nine cells, projected from four |
-|---|---|---|---|---|
-| install, tests, layouts, extraction, cross-checks | 155 s | 186 s | 240 s | 197 s |
-| characterisation, two corners | 215 s | 578 s | 900 s | 1837 s |
-| block | not built | not built | 480 s | - |
-| signoff: drawn checks, logic, arcs, routed | 207 s | 262 s | 600 s | 591 s |
-| signoff: spec benches | 78 s | 146 s | 720 s | 291 s |
-| signoff: faults | 51 s | 75 s | 360 s | 56 s |
-| make check | 706 s | 1247 s | 3300 s | 3452 s |
+| step | two cells (issue 16, 1332668) | four cells (07976ba) | four cells (3bb94fa) | allowance | nine cells, projected (07976ba / 3bb94fa) |
+|---|---|---|---|---|---|
+| install, tests, layouts, extraction, cross-checks | 155 s | 186 s | 214 s | 240 s | 197 / 223 s |
+| characterisation, two corners | 215 s | 578 s | 751 s | 900 s | 1837 / 2239 s |
+| block | not built | not built | not built | 480 s | - |
+| signoff: drawn checks, logic, arcs, routed | 207 s | 262 s | 317 s | 600 s | 591 / 713 s |
+| signoff: spec benches | 78 s | 146 s | 170 s | 720 s | 291 / 341 s |
+| signoff: faults | 51 s | 75 s | 81 s | 360 s | 56 / 61 s |
+| make check | 706 s | 1247 s | 1533 s | 3300 s | 3452 / 4056 s |
 
-Seconds of one ngspice thread per gate over both corners in that run (arcs, first-evaluation probes and follow-ups, leakage and capacitance):
+Seconds of one ngspice thread per gate over both corners (arcs, first-evaluation probes and follow-ups, leakage and capacitance):
 
-| cell | CPU-s | first-evaluation cycles that ran the whole grid, typical / slow |
-|---|---|---|
-| sabl_xor2n_1 | 326 | 10 / 10 of 12 |
-| sabl_and2n_1 | 344 | 12 / 12 of 12 |
-| sabl_xor2p_1 | 456 | 12 / 12 of 12 |
+| cell | CPU-s, 07976ba | CPU-s, 3bb94fa | first-evaluation cycles that ran the whole grid, typical / slow |
+|---|---|---|---|
+| sabl_xor2n_1 | 326 | 446 | 10 / 10 of 12 |
+| sabl_and2n_1 | 344 | 558 | 12 / 12 of 12 |
+| sabl_xor2p_1 | 456 | 472 | 12 / 12 of 12 |
 
-- The p-type XOR costs the most: its follow-ups (97 and 105 s) run the whole grid for every cycle, and its decks are larger (PMOS widths, rising rails timed to the end of a slower edge).
-- A gate costs 163 to 228 s on two cores against the 100 s the plan allows, and the nine-cell projection of characterisation is twice its allowance (signoff/pending, plan:budget:characterisation). The projection of the drawn checks, now taken from four cells, fell under its allowance; the whole projection, 3452 s, stays over the plan's 55 minutes and under the 60-minute limit.
+- The second run was slower in every step, the unchanged XOR's arcs runs too (115.8 against 65.5 s at typical, the same decks), so most of the difference is the machine and not the dummies; the spread between two runs of one code reached 1.7 times before (issue 16). We count the slower run.
+- A gate costs 163 to 279 s on two cores against the 100 s the plan allows, and the nine-cell projection of characterisation is two to two and a half times its allowance (signoff/pending, plan:budget:characterisation). The AND-NAND and the p-type XOR send all 12 cycles to the whole-grid follow-ups.
+- The drawn checks project to 591 and 713 s against 600 s, and the whole to 3452 and 4056 s: over the plan's 55 minutes in both runs and over the 60-minute limit in the slower one (signoff/pending, plan:budget:total). The CI run itself, four cells and no block, took 21 and 26 minutes.

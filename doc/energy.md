@@ -137,4 +137,4 @@ The moved device leaves W floating only at A = B = 0, and the inner DPDN nodes e
 
 In the fresh-clone .ci/run of issue 16, held to two cores, one late-only ngspice run of a bench took 27 to 69 s (the bench prints its own), and signoff's spec check took 202 s and its faults 132 s, side by side with its other checks in signoff's 336 s. The run of the commit before, with the early runs still in the benches, took 324 s and 173 s of 499 s. `make energy-early` (three benches at two corners, late and early runs in parallel) took 336 s on two cores while other runs shared the machine. `make energy-crosscheck` took 107 s. doc/characterisation.md, "CI time", gives every step.
 
-With four cells (issue 10's fresh-clone run, two cores), one late run took 30 to 71 s; signoff's spec check, five benches at two corners, took 302 s and its faults (four entries) 155 s, side by side in signoff's 483 s, and `make energy-crosscheck` 102 s.
+With four cells (issue 10's fresh-clone runs at 07976ba and 3bb94fa, two cores), one late run took 30 to 71 s in the first; signoff's spec check, five benches at two corners, took 302 and 383 s and its faults (four entries) 155 and 182 s, side by side in signoff's 483 and 568 s, and `make energy-crosscheck` 102 and 142 s.
