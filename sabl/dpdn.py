@@ -1,12 +1,11 @@
 import argparse
 import itertools
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from sabl import cdl
-from sabl.characterise.function import Expression, FunctionError
+from sabl.characterise import function
 
 CLOCKS = ("CLK", "CLK_N")
 
@@ -153,7 +152,7 @@ def label(levels):
 @dataclass
 class Branches:
     rails: list
-    legal: Expression
+    legal: function.Expression
     logic: dict
     sense: dict
 
@@ -180,39 +179,23 @@ def sense_nodes(subckt, net):
 
 
 def read_branches(path, subckt, net):
-    path = Path(path)
-    if not path.is_file():
-        raise DpdnError(f"{path}: no such file")
-    with open(path, "rb") as handle:
-        try:
-            description = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise DpdnError(f"{path}: {error}") from None
+    """The cell's logic as the characteriser and the view writers read it, once its style and clock
+    are those of the drawn network."""
     style = KINDS[net.kind]["style"]
-    if description.get("style") != style:
-        raise DpdnError(f"{path}: style is {description.get('style', 'not given')}, "
-                        f"the drawn {net.network_name} makes the cell {style}")
-    if description.get("clock") not in net.clocks:
-        raise DpdnError(f"{path}: clock is {description.get('clock', 'not given')}, "
-                        f"the foot is gated by {' '.join(net.clocks)}")
-    table = description.get("branches")
-    if not isinstance(table, dict):
-        raise DpdnError(f"{path}: no [branches] table")
-    sense = sense_nodes(subckt, net)
-    if set(table) != set(sense):
-        raise DpdnError(f"{path}: branches are given for {' '.join(sorted(table)) or 'no output'}, "
-                        f"the schematic's outputs are {' '.join(sense)}")
-    if "legal" not in description:
-        raise DpdnError(f"{path}: no legal expression")
-    rails = [rail for name in net.inputs for rail in (name, name + "_N")]
     try:
-        if not all(isinstance(text, str) for text in [description["legal"], *table.values()]):
-            raise FunctionError("an expression is not a string")
-        legal = Expression(description["legal"], rails)
-        logic = {output: Expression(table[output], rails) for output in sense}
-    except FunctionError as error:
-        raise DpdnError(f"{path}: {error}") from None
-    return Branches(rails, legal, logic, sense)
+        description = function.read_description(path)
+        if description.get("style") != style:
+            raise DpdnError(f"{path}: style is {description.get('style', 'not given')}, "
+                            f"the drawn {net.network_name} makes the cell {style}")
+        if description.get("clock") not in net.clocks:
+            raise DpdnError(f"{path}: clock is {description.get('clock', 'not given')}, "
+                            f"the foot is gated by {' '.join(net.clocks)}")
+        described = function.CellFunction(subckt.name, function.schematic_ports(subckt), description)
+    except function.FunctionError as error:
+        raise DpdnError(str(error).removeprefix(f"{subckt.name}: ")) from None
+    sense = sense_nodes(subckt, net)
+    rails = [rail for name in net.inputs for rail in (name, name + "_N")]
+    return Branches(rails, described.legal, {output: described.logic[output] for output in sense}, sense)
 
 
 def rail_assignments(rails):

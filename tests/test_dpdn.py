@@ -368,11 +368,12 @@ def test_both_rails_conducting_are_compared_where_legal():
         1, "sabl_and2n_1: FAIL: branch of Y_N is false at A=1 A_N=1 B=0 B_N=1 where S_N joins Z")
 
 
-def test_p_type_branches_on_high_rails_fail():
-    # on complete inputs both forms give the XOR; the half-spacer level tells them apart
+def test_p_type_branches_on_high_rails_are_refused():
+    # on complete inputs both forms give the XOR; at the RO spacer the high-rail form already conducts,
+    # which the cell's function reader refuses before any rail level is compared
     assert branch_check(XOR_P, "dpdn_xor2p_high_rails.toml") == (
-        1, "sabl_xor2p_1: FAIL: branch of Y is true at A=0 A_N=1 B=1 B_N=1 where S is open; "
-           "branch of Y_N is true at A=0 A_N=1 B=1 B_N=1 where S_N is open")
+        2, "sabl_xor2p_1: cannot run: the branch of Y, '(A_N & B) | (A & B_N)', conducts with every "
+           "input at the spacer")
 
 
 def test_p_type_exchanged_branches_fail_both_ways():
@@ -392,8 +393,8 @@ def test_floating_node_and_wrong_branch_both_reported(tmp_path):
 
 REFUSED_VIEWS = [
     (XOR, "dpdn_garbled.toml", "dpdn_garbled.toml: Illegal character"),
-    (XOR, "dpdn_no_branches.toml", "no [branches] table"),
-    (XOR, "dpdn_one_output.toml", "branches are given for Y, the schematic's outputs are Y Y_N"),
+    (XOR, "dpdn_no_branches.toml", "logic is given for no output, the schematic's outputs are Y, Y_N"),
+    (XOR, "dpdn_one_output.toml", "logic is given for Y, the schematic's outputs are Y, Y_N"),
     (XOR, "dpdn_unknown_rail.toml", "names C, which is not an input of the cell"),
     (XOR, "dpdn_unreadable_branch.toml", "cannot read '(A & B_N) | & (A_N & B)'"),
     (XOR, "absent.toml", "absent.toml: no such file"),

@@ -441,3 +441,13 @@ def test_lef_refuses_a_port_without_direction():
     del schematic.directions["A_N"]
     with pytest.raises(CdlError, match="sabl_buf_1: port A_N has no direction in the schematic"):
         lef.text(cell, schematic)
+
+
+@pytest.mark.parametrize("length, fits", [(0.31, True), (0.315, False)], ids=["at-the-margin", "5-nm-past"])
+def test_long_gate_just_past_the_edge_margin(length, fits):
+    # the rightmost diffusion ends 0.18 um inside the Act.b / 2 margin of the 22-site cell
+    if fits:
+        long_gate_cell(length)
+    else:
+        with pytest.raises(PlacementError, match="does not fit"):
+            long_gate_cell(length)

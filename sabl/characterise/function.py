@@ -254,17 +254,24 @@ def when_text(state):
     return " & ".join(port if level else f"!{port}" for port, level in state.items())
 
 
-def load(cell_dir):
-    cell_dir = Path(cell_dir)
-    name = cell_dir.name
-    schematic = cdl.read(cell_dir / f"{name}.cdl")
-    path = cell_dir / "function.toml"
+def read_description(path):
+    path = Path(path)
     if not path.is_file():
         raise FunctionError(f"{path}: no such file")
     with open(path, "rb") as handle:
         try:
-            description = tomllib.load(handle)
+            return tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise FunctionError(f"{path}: {error}") from None
-    ports = {port: schematic.directions[port] for port in schematic.ports}
-    return CellFunction(name, ports, description)
+
+
+def schematic_ports(schematic):
+    return {port: schematic.directions[port] for port in schematic.ports}
+
+
+def load(cell_dir):
+    cell_dir = Path(cell_dir)
+    name = cell_dir.name
+    schematic = cdl.read(cell_dir / f"{name}.cdl")
+    description = read_description(cell_dir / "function.toml")
+    return CellFunction(name, schematic_ports(schematic), description)

@@ -1,5 +1,5 @@
 # sabl_xor2p_1 with its branches written on the high rails, as an n-type cell's would be. A PMOS
-# conducts on the falling rail, so the branch check must fail.
+# conducts on the falling rail, so the branch check must refuse it.
 
 style = "p-type"
 clock = "CLK_N"
