@@ -2,11 +2,11 @@ PYTHON_EXE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 LCVENV := build/lcvenv
-CELLS := sabl_buf_1 sabl_xor2n_1 sabl_and2n_1 sabl_xor2p_1
+CELLS := sabl_buf_1 sabl_xor2n_1 sabl_and2n_1 sabl_xor2p_1 sabl_dff_1
 # Kit cells of the energy benches: the load inverter and the reference XOR.
 KIT_CELLS := sg13g2_inv_1 sg13g2_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-BENCH_CELLS := sabl_xor2n_1 sabl_and2n_1 sabl_xor2p_1 sabl_buf_1 sg13g2_xor2_1
+BENCH_CELLS := sabl_xor2n_1 sabl_and2n_1 sabl_xor2p_1 sabl_dff_1 sabl_buf_1 sg13g2_xor2_1
 
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
@@ -18,6 +18,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 MEASUREMENTS := $(foreach cell,$(CELLS),$(CORNERS:%=build/characterise/$(cell)/%.json))
 BUILT_LIB := $(CORNERS:%=build/lib/sabl_%.lib)
+FLIPFLOP := $(CORNERS:%=build/flipflop/sabl_dff_1/%.json)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 
 # SOURCES
@@ -33,7 +34,7 @@ CHARACTERISE_CODE := $(wildcard sabl/characterise/*.py)
 timed = @echo "=== $(1)"; echo '$(2)'; start=$$(date +%s); $(2); status=$$?; \
 	echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv layouts lef extract characterise liberty lib verilog views crosscheck energy-crosscheck \
+.PHONY: all venv layouts lef extract characterise flipflop liberty lib verilog views crosscheck energy-crosscheck \
 	energy-early check test signoff lclayout-trial clean
 
 all: layouts liberty verilog
@@ -76,8 +77,17 @@ $(MEASUREMENTS) &: $(EXTRACTED) $(FUNCTIONS) $(CHARACTERISE_CODE) signoff/sabl.l
 
 characterise: $(MEASUREMENTS)
 
-$(BUILT_LIB) &: $(MEASUREMENTS) $(FUNCTIONS) $(PLACEMENTS) sabl/liberty.py sabl/layout/template.py
-	$(call timed,liberty,$(PYTHON) -m sabl.liberty)
+# The flip-flop's setup, hold and least pulse widths come from our own bench, since signoff does not
+# simulate them; the Liberty writer takes them from its figures and the bench then reads them back.
+$(FLIPFLOP) &: $(EXTRACTED) $(KIT_EXTRACTED) cells/sabl_dff_1/function.toml sabl/flipflop.py \
+		$(CHARACTERISE_CODE) | $(VENV)/.done
+	$(call timed,flipflop,$(PYTHON) -m sabl.flipflop $(if $(JOBS),--jobs $(JOBS)))
+
+flipflop: $(FLIPFLOP)
+
+$(BUILT_LIB) &: $(MEASUREMENTS) $(FLIPFLOP) $(FUNCTIONS) $(PLACEMENTS) sabl/liberty.py sabl/layout/template.py
+	$(call timed,liberty,$(PYTHON) -m sabl.liberty && for corner in $(CORNERS); do \
+		$(PYTHON) -m sabl.flipflop --check-liberty build/lib/sabl_$$corner.lib --corner $$corner || exit 1; done)
 
 liberty: $(BUILT_LIB)
 

@@ -33,32 +33,49 @@ Cases
        conducts.
      - signoff's logic check on sabl_xor2n_1 and sabl_and2n_1 at both corners with
        ``precharge = "!CLK"`` and the spacer-legal ``!(A & A_N) & !(B & B_N)``, and on
-       sabl_xor2p_1 with ``precharge = "CLK_N"`` and ``(A | A_N) & (B | B_N)`` (33 of 33
-       logic items pass over the four cells); tests/test_characterise.py checks the Liberty
-       functions ``!(CLK & branch)`` and, for p-type cells, ``!CLK_N & branch``
-     - fixed for the three gates; the flip-flop follows with its cell
+       sabl_xor2p_1 with ``precharge = "CLK_N"`` and ``(A | A_N) & (B | B_N)``, and on
+       sabl_dff_1 with ``legal = "D ^ D_N"`` (41 of 41 logic items pass over the five cells);
+       tests/test_characterise.py checks the Liberty functions ``!(CLK & branch)`` and, for
+       p-type cells, ``!CLK_N & branch``
+     - fixed
    * - 2
      - At the falling edge the flip-flop's first stage samples D while D's driver is
        already precharging.
      - wrong result
      - Balanced inverter-pair delay inside the cell, as in the paper's section III.B.2.
-     - not built yet (flip-flop)
-     - open, on signoff/pending
+     - sabl_dff_1 takes D through one static inverter per rail into its master (DI = !D_N,
+       DI_N = !D), whose long PMOS (W 0.30, L 1.00) return DI and DI_N high slowly and hold
+       the master's branch on after D returns; the sizing bench found the least clean return
+       at 150, 100 and 50 ps after CLK falls at ss for L 0.13, 0.50 and 1.00
+       (cells/sabl_dff_1/sizing.md). ``python -m sabl.flipflop`` drives D from the most
+       lightly loaded RZ driver (sabl_xor2n_1 through sabl_buf_1, no other load) and gives
+       hold 37.7 / 38.7 ps (D / D_N, typ) and 60.9 / 112.4 ps (slow), against D returning
+       134 ps (typ) and 198 ps (slow) after CLK falls in the energy bench's block timing;
+       the figures are in the Liberty and ``--check-liberty`` fails a Liberty that differs
+     - fixed
    * - 3
      - At the rising edge the second stage evaluates while the first predischarges, and
        neither Q rail falls.
      - blocks the library
      - Weak, late first-stage predischarge; Q buffered through an inverter pair (RZ).
-     - not built yet (flip-flop)
-     - open, on signoff/pending
+     - sabl_dff_1's predischarge devices MNW0 and MNW1 are W 0.30, L 1.50; its sizing bench
+       reproduces the fault with L 0.13 (no Q at tt or ss) and finds L 1.00 marginal at ss
+       (cells/sabl_dff_1/sizing.md). signoff's logic check passes the flip-flop at both
+       corners, and the energy bench checks the capture in all 64 cycles of B(2,6) at both
+       corners
+     - fixed
    * - 4
      - The flip-flop's legal expression admits D = D_N = 1, for which Liberty and
        transistors disagree; setup and hold were filed as a permanent pending row.
      - blocks the release
      - Legal ``D ^ D_N``, next_state ``D``; setup, hold and late D in our own bench, with
        no pending row.
-     - not built yet (flip-flop)
-     - open, on signoff/pending
+     - signoff/sabl.toml gives sabl_dff_1 ``legal = "D ^ D_N"``, and its logic check passes;
+       arcs notes setup and hold as not simulated, and no pending row stands for them.
+       ``python -m sabl.flipflop`` measures them per rail and edge, and its late-D copy gives
+       the spacer or the right value, never the wrong one, at both corners
+       (doc/characterisation.md, "The flip-flop")
+     - fixed
    * - 5
      - Comparing mean energy with extracted wire capacitance times VDD squared misses a
        correct cell by 4 times and lets a factor of 2 through.
@@ -150,8 +167,12 @@ Cases
        sampling edge and the capture stalls.
      - blocks the library
      - D takes an RZ pair; hold is D's valid rail returning to the spacer.
-     - not built yet (flip-flop)
-     - open, on signoff/pending
+     - sabl_dff_1 takes D RZ, and the hold bench times D's valid rail returning to the
+       spacer from an RZ driver. With D's rails straight on the master's PMOS, which
+       conduct at the RZ spacer, the sizing bench captured a D = 1 arriving 200 ps or more
+       after CLK falls as a 0 at both corners, so the cell turns D into an RO pair inside
+       (row 2). The routed block's 64 output words belong to its energy study: not built yet
+     - cell part fixed; the block part open, on signoff/pending (plan:block:adder4)
    * - 13
      - Leakage from a DC operating point lands an evaluated XOR on its metastable point.
      - wrong result
@@ -159,7 +180,10 @@ Cases
      - python -m sabl.characterise holds each state for 60 ns and averages the last 5 ns;
        signoff's arcs check, which simulates three states of sabl_buf_1 and two of
        sabl_xor2n_1's three at each corner, agrees on every one, and python -m
-       sabl.crosscheck repeats all six in single-cell decks (doc/characterisation.md)
+       sabl.crosscheck repeats all six in single-cell decks (doc/characterisation.md).
+       sabl_dff_1 holds no node statically, so its states run 10 us in a run of their own;
+       signoff compares one of its three states and notes the two that its DC point loses,
+       and python -m sabl.crosscheck repeats all three, within 1.1 % at both corners
      - fixed
    * - 14
      - A pass gate on the Z side raises the AND-NAND's NED and splits B and B_N pin
@@ -208,8 +232,11 @@ Cases
        W and L from the cell's CDL and widens a column by L - 0.13 um for a long gate.
        tests/test_generator.py: a 1.0 um gate on MNC0 widens its column and moves every
        later one by 0.87 um, a cell too narrow for it is refused, and the stage's refusals.
-       LVS of sabl_dff_1 and its logic: not built yet (flip-flop)
-     - stage built; the flip-flop's variant open, on signoff/pending (plan:cell:sabl_dff_1)
+       sabl_dff_1 places the p-type stage as its master with MNW0 and MNW1 at L 1.50, which
+       widens columns 17 and 29 by 1.37 um each, and the n-type stage as its slave, both under
+       the cell's own net and device names ([[stage]] entries; tests/test_generator.py).
+       signoff's lvs and logic pass on it at both corners
+     - fixed
    * - 19
      - Judging the worst of the output and sense-node pairs at 2 % fails the AND-NAND on
        S against S_N (three DPDN drains against one), a pair whose charge is the same in
@@ -222,7 +249,9 @@ Cases
        (met), S/S_N 2.64 % and DA/DA_N 47.7 % printed only; tests/test_energy.py checks
        that an inner pair far apart leaves mismatch_pct alone
      - built for sabl_xor2n_1, sabl_and2n_1 (S/S_N 7.16 % printed), sabl_xor2p_1 (S/S_N
-       3.03 %, DA/DA_N 47.6 % printed) and sabl_buf_1
+       3.03 %, DA/DA_N 47.6 % printed) and sabl_buf_1. sabl_dff_1 judges Q/Q_N and the stage
+       pairs M/M_N, R/R_N and DI/DI_N, of which one rail moves each cycle (1.06 % worst, M/M_N),
+       and prints MS/MS_N 15.1 % and S/S_N 25.6 %
    * - 20
      - Comparing an output's extracted capacitance with its drawn area and perimeter
        cannot tell a factor of 2: the XOR's Y extracts 1.144 fF against about 0.5 fF from
@@ -304,8 +333,14 @@ Cases
      - wrong result
      - CLK-falling arcs for Q and Q_N returning low; hold check of the routed block with
        propagated clocks at every corner.
-     - not built yet (flip-flop, block)
-     - open, on signoff/pending
+     - the Liberty gives Q and Q_N a falling_edge arc from CLK (their return to the spacer)
+       beside the rising_edge arc, and signoff's arcs check compares both with ngspice. The
+       hold bench's chain of two flip-flops, the second clocked 200 ps late, does not capture
+       at either corner: the first one's Q returns 108 ps (typ) and 165 ps (slow) after CLK
+       falls. ``python -m sabl.flipflop --check-liberty`` computes the hold slack from the
+       Liberty, -123 ps (typ) and -87 to -138 ps (slow), and fails when its sign disagrees
+       with the simulation. The block's hold check: not built yet
+     - cell part fixed; the block part open, on signoff/pending (plan:review:S1)
    * - S2
      - The weak first-stage predischarge needs a least CLK high time that no view states;
        a short high phase at the slow corner leaves residual charge that biases the next
@@ -313,8 +348,13 @@ Cases
      - wrong result
      - Measure the least CLK high and low times with alternating data and residual charge
        at each corner; write min_pulse_width.
-     - not built yet (flip-flop)
-     - open, on signoff/pending
+     - ``python -m sabl.flipflop`` sweeps CLK high and low with alternating data and requires
+       M and M_N under 10 % of VDD when the high phase ends: least high 391 ps (typ) and
+       659 ps (slow), least low 246 and 348 ps, written as min_pulse_width_high and _low.
+       Shorter high phases captured the wrong value, not the spacer, in the failing copies
+       (the nearest 22 ps short at slow). signoff's arcs check notes min_pulse_width as not
+       simulated
+     - fixed
    * - S3
      - With A_N high and B at the spacer no path of the enhanced AND-NAND's false branch
        conducts, but the planned ``Y = !(CLK & (A_N | B_N))`` says Y falls.
@@ -336,11 +376,5 @@ on the same scale: S3 fails signoff's logic check the way row 1 does.
 Rules for the parts not built yet
 ---------------------------------
 
-- sabl_dff_1, Liberty (S1): besides the clock-to-output arcs from the rising edge, give Q
-  and Q_N arcs from the falling edge of CLK for their return low to the spacer.
-- Routed block (S1): run a hold check with propagated clocks at every corner, using those
-  falling-edge arcs.
-- sabl_dff_1, characteriser (S2): the first-stage predischarge is deliberately weak (the
-  plan, section "Circuits"), so measure the least CLK high and low times at each corner
-  with alternating data and residual charge left from the cycle before, and write them as
-  min_pulse_width.
+- Routed block (S1): run a hold check with propagated clocks at every corner, using
+  sabl_dff_1's falling-edge arcs.

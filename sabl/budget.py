@@ -32,7 +32,9 @@ CORES = 2
 # MAKE STEPS
 FIXED_STEPS = ("install", "tests", "crosscheck", "energy crosscheck")
 PER_CELL_STEPS = ("layouts", "extract", "liberty", "verilog")
-KNOWN_STEPS = FIXED_STEPS + PER_CELL_STEPS + ("characterise", "signoff")
+KNOWN_STEPS = FIXED_STEPS + PER_CELL_STEPS + ("characterise", "flipflop", "signoff")
+# The flip-flop's setup, hold and pulse-width bench counts as characterisation; the plan has one flip-flop.
+FLIP_FLOPS = ("sabl_dff_1",)
 
 STEP = re.compile(r"^=== (?P<step>[a-z][a-z ]*[a-z]): (?P<seconds>\d+) s$")
 CHECK = re.compile(r"^(?P<verdict>PASS|FAIL|OPEN)\s+(?P<check>[a-z]+)\s+.*, (?P<seconds>\d+) s$")
@@ -114,7 +116,12 @@ def rows(steps, checks, cells, benches, faults, characterised):
         static = [total for total, static in characterised.values() if static]
         if sense and static:
             projection = (max(sense) * (PLANNED_CELLS - PLANNED_STATIC) + max(static) * PLANNED_STATIC) / CORES
-    table.append((CHARACTERISATION, steps.get("characterise"), ALLOWANCES[CHARACTERISATION], projection))
+    measured = steps.get("characterise")
+    if any(cell in FLIP_FLOPS for cell in cells):
+        bench = steps.get("flipflop")
+        measured = None if measured is None or bench is None else measured + bench
+        projection = None if projection is None or bench is None else projection + bench
+    table.append((CHARACTERISATION, measured, ALLOWANCES[CHARACTERISATION], projection))
     table.append((BLOCK, None, ALLOWANCES[BLOCK], None))
     # signoff runs its checks side by side, so their times add up to more than its own; each row takes
     # the share of signoff's time that its checks' times give it.

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -26,6 +27,10 @@ CYCLE_LIMIT = 0.15
 EVALUATION_LIMIT = 0.15
 PRECHARGE_LIMIT = 0.25
 HAND_FACTOR = 1.6
+# The flip-flop's rising-edge window loses the load's C VDD^2, as the XOR's precharge does, and takes
+# its limit; the falling edge takes the evaluation's.
+RISING_LIMIT = PRECHARGE_LIMIT
+FALLING_LIMIT = EVALUATION_LIMIT
 
 # LEAKAGE RUNS (ns)
 # Evaluated states are clocked at 1 ns and measured long after, because the sense nodes settle for
@@ -51,6 +56,32 @@ HIGH = 2.4
 FIRST_RISE = 1.0
 MEASURED_CYCLE = 1
 SLEW_SPAN = 0.6
+
+# FLIP-FLOP (ns)
+# sabl_dff_1 samples the RZ pair D, D_N at the falling edge of CLK, and Q = CLK & IQ. Each leakage state
+# is set by a capture: the rail that gives its IQ rises at DATA_RISE, CLK falls at SAMPLE, the rails
+# then take the state's levels and CLK rises again for a state with CLK high. The cell holds no node
+# statically and its floating nodes creep as C nVT / t, so a state is held to HELD_END, or to
+# HELD_HIGH_END with CLK high, where the slave holds its output only dynamically and loses it within
+# microseconds at the slow corner, and measured over the last HELD_WINDOW, in steps of up to
+# HELD_STEP. The arc run clocks it as ARC_CELL is clocked, falling first, with D's valid rail rising
+# DATA_LEAD before each fall and returning DATA_RETURN after the fall's ramp, as an RZ driver on the
+# same clock returns.
+FLIP_FLOP = "sabl_dff_1"
+FLIP_FLOP_PINS = {"D": "input", "D_N": "input", "CLK": "input", "Q": "output", "Q_N": "output"}
+FLIP_FLOP_GROUP = {"clocked_on": "!CLK", "next_state": "D"}
+FLIP_FLOP_STATE = ("IQ", "IQN")
+FLIP_FLOP_OUTPUT = "Q"
+FLIP_FLOP_ARC_STATE = {"D": 1, "D_N": 0}
+DATA_RISE = 1.0
+SAMPLE = 2.0
+HELD_END = 10000.0
+HELD_HIGH_END = 1000.0
+HELD_WINDOW = 100.0
+HELD_STEP = "2n"
+DATA_LEAD = 1.0
+DATA_RETURN = 0.5
+FIRST_FALL = 2.0
 
 # A run that steps at exactly 10 ps and stops on that grid ends on "timestep too small", so every
 # stop time lies 3 ps past the grid.
@@ -678,6 +709,195 @@ def cell_netlist(library, cell, netlists):
     return path, netlist
 
 
+# FLIP-FLOP FIGURES
+CONFIGURATION = REPOSITORY / "signoff" / "sabl.toml"
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CrosscheckError(f"{path}: no such file")
+    with open(path, "rb") as handle:
+        try:
+            return tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise CrosscheckError(f"{path}: {error}") from None
+
+
+def library_flip_flops(configuration=CONFIGURATION):
+    """The cells of signoff's library whose function file gives the flip-flop style."""
+    cells = read_toml(configuration).get("library", {}).get("cells", [])
+    return [cell for cell in cells
+            if read_toml(REPOSITORY / "cells" / cell / "function.toml").get("style") == "flip-flop"]
+
+
+def flip_flop_figures(library, cell):
+    """Leakage states as (when, pW, every level the when names) and the CLK to Q rise_power and fall_power
+    entries of the flip-flop, checked against the pins, ff group and states that its decks set."""
+    if cell != FLIP_FLOP:
+        raise CrosscheckError(f"{cell}: a flip-flop for which the second simulation has no decks; "
+                              f"it sets the states and clocks of {FLIP_FLOP} only")
+    where = f"{cell} in library {library.name}"
+    group = library.child("cell", cell, f"library {library.name}")
+    if pins(library, cell) != FLIP_FLOP_PINS:
+        raise CrosscheckError(f"{where}: pins {' '.join(pins(library, cell))} do not fit its decks")
+    storage = group.children("ff")
+    if len(storage) != 1 or [word.strip() for word in storage[0].name.split(",")] != list(FLIP_FLOP_STATE) or \
+            {key: storage[0].attributes.get(key) for key in FLIP_FLOP_GROUP} != FLIP_FLOP_GROUP:
+        raise CrosscheckError(f"{where}: no ff ({', '.join(FLIP_FLOP_STATE)}) group clocked on "
+                              f"{FLIP_FLOP_GROUP['clocked_on']} with next_state {FLIP_FLOP_GROUP['next_state']}")
+    names = [pin for pin, direction in FLIP_FLOP_PINS.items() if direction == "input"] + list(FLIP_FLOP_STATE)
+    states = []
+    for when, value in leakage_states(library, cell):
+        levels = state_levels(when, names, f"{cell} leakage_power")
+        if levels["IQ"] == levels["IQN"]:
+            raise CrosscheckError(f'{cell} leakage_power "{when}": IQ and IQN are equal, which no capture sets')
+        states.append((when, value, levels))
+    # On the extracted cell every neighbour of the point, and the transposed entry, lies within 12 % of it
+    # at both corners, inside the limits, so this comparison cannot tell a misread point; the XOR's
+    # run checks the reader.
+    tables = {kind: energy_table(library, cell, FLIP_FLOP_OUTPUT, CLOCK, kind) for kind in ("rise_power", "fall_power")}
+    return states, {kind: table_entry(table, ARC_SLEW, ARC_LOAD) for kind, table in tables.items()}
+
+
+def held_deck(corner, netlist_path, ports, levels, when):
+    """A state set by a capture and held to HELD_END; the rail of D that gives IQ rises before CLK falls."""
+    vdd = CORNERS[corner]["vdd"]
+    half = LEAKAGE_CLOCK_RAMP / 2
+    settle = SAMPLE + 2 * half + DATA_RETURN
+    captured = {"D": levels["IQ"], "D_N": levels["IQN"]}
+    lines = deck_header(f"{FLIP_FLOP} leakage at {corner}, {when}, set by a capture", corner, netlist_path)
+    lines += [instance(FLIP_FLOP, ports), f"Vvdd vdd 0 {vdd}"]
+    clock = [(0, vdd), (SAMPLE - half, vdd), (SAMPLE + half, 0)]
+    if levels[CLOCK]:
+        clock += [(SAMPLE + HIGH - half, 0), (SAMPLE + HIGH + half, vdd)]
+    lines.append(f"Vclk clk 0 {pwl(clock)}")
+    for port, level in captured.items():
+        wave = [(0, 0)]
+        if level:
+            wave += [(DATA_RISE - half, 0), (DATA_RISE + half, vdd)]
+        if levels[port] != level:
+            wave += [(settle - half, level * vdd), (settle + half, levels[port] * vdd)]
+        lines.append(f"V{port.lower()} {port.lower()} 0 {pwl(wave)}")
+    end = held_end(levels)
+    lines += ["", f".tran {MAX_STEP} {end + STOP_PAST:.6g}n 0 {HELD_STEP}"]
+    for source in ["vdd", "clk", "d", "d_n"]:
+        lines.append(f".meas tran current_{source} avg i(v{source}) from={end - HELD_WINDOW:g}n to={end:g}n")
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def held_end(levels):
+    return HELD_HIGH_END if levels[CLOCK] else HELD_END
+
+
+def held_comparison(corner, when, levels, figure, reference):
+    end = held_end(levels)
+    conditions = (f"{corner}, no load, D captured as CLK falls at {SAMPLE:g} ns (ramp {LEAKAGE_CLOCK_RAMP:g} ns), "
+                  f"mean of {end - HELD_WINDOW:g} to {end:g} ns over VDD and the input sources")
+    return Comparison(f'leakage {FLIP_FLOP} "{when}"', figure, reference, "pW",
+                      within_fraction(figure, reference, LEAKAGE_LIMIT), f"{100 * LEAKAGE_LIMIT:g} %", conditions)
+
+
+def flip_flop_windows():
+    """Rising-edge, falling-edge and cycle windows (ns) of the measured cycle, each from the start of a CLK
+    ramp, as the Liberty's rise_power and fall_power split the flip-flop's cycle."""
+    half = ramp(ARC_SLEW) / 2
+    rise = FIRST_FALL + (PERIOD - HIGH) + MEASURED_CYCLE * PERIOD - half
+    fall, following = rise + HIGH, rise + PERIOD
+    return {"rising": (rise, fall), "falling": (fall, following), "cycle": (rise, following)}
+
+
+def flip_flop_arc_deck(corner, netlist_path, ports):
+    vdd = CORNERS[corner]["vdd"]
+    half = ramp(ARC_SLEW) / 2
+    falls = [FIRST_FALL + cycle * PERIOD for cycle in range(MEASURED_CYCLE + 2)]
+    clock = [(0, vdd)]
+    for fall in falls:
+        rise = fall + PERIOD - HIGH
+        clock += [(fall - half, vdd), (fall + half, 0), (rise - half, 0), (rise + half, vdd)]
+    data = [(0, 0)]
+    for fall in falls:
+        back = fall + 2 * half + DATA_RETURN
+        data += [(fall - DATA_LEAD - half, 0), (fall - DATA_LEAD + half, vdd), (back - half, vdd), (back + half, 0)]
+    windows = flip_flop_windows()
+    state = " ".join(f"{port}={level}" for port, level in FLIP_FLOP_ARC_STATE.items())
+    lines = deck_header(f"{FLIP_FLOP} {CLOCK} to {FLIP_FLOP_OUTPUT} internal energy at {corner}, "
+                        f"{state} in every cycle", corner, netlist_path)
+    lines += [instance(FLIP_FLOP, ports), f"Vvdd vdd 0 {vdd}", f"Vclk clk 0 {pwl(clock)}"]
+    for port, level in FLIP_FLOP_ARC_STATE.items():
+        lines.append(f"V{port.lower()} {port.lower()} 0 {pwl(data) if level else 0}")
+    outputs = [pin for pin, direction in FLIP_FLOP_PINS.items() if direction == "output"]
+    lines += [f"Cload_{port.lower()} {port.lower()} 0 {ARC_LOAD}p" for port in outputs]
+    lines += ["", f".tran {MAX_STEP} {windows['cycle'][1] + half + STOP_PAST:.6g}n 0 {MAX_STEP}"]
+    for name, (begin, end) in windows.items():
+        lines.append(f".meas tran charge_{name} integ i(vvdd) from={begin:.6g}n to={end:.6g}n")
+    output = FLIP_FLOP_OUTPUT.lower()
+    other = [port.lower() for port in outputs if port != FLIP_FLOP_OUTPUT][0]
+    begin, end = windows["cycle"]
+    lines += [f".meas tran output_before find v({output}) at={begin:.6g}n",
+              f".meas tran output_evaluated find v({output}) at={windows['rising'][1]:.6g}n",
+              f".meas tran output_after find v({output}) at={end:.6g}n",
+              f".meas tran other_highest max v({other}) from={begin:.6g}n to={end:.6g}n"]
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+HELD_WANTED = ["current_vdd", "current_clk", "current_d", "current_d_n"]
+FLIP_FLOP_WANTED = ["charge_rising", "charge_falling", "charge_cycle", "output_before", "output_evaluated",
+                    "output_after", "other_highest"]
+
+
+def check_flip_flop_waves(values, vdd):
+    problems = []
+    if values["output_before"] > 0.1 * vdd:
+        problems.append(f"{FLIP_FLOP_OUTPUT} is at {values['output_before']:.3f} V before {CLOCK} rises")
+    if values["output_evaluated"] < 0.9 * vdd:
+        problems.append(f"{FLIP_FLOP_OUTPUT} is at {values['output_evaluated']:.3f} V as {CLOCK} falls")
+    if values["output_after"] > 0.1 * vdd:
+        problems.append(f"{FLIP_FLOP_OUTPUT} is at {values['output_after']:.3f} V as {CLOCK} rises again")
+    if values["other_highest"] > 0.5 * vdd:
+        problems.append(f"the other output rises to {values['other_highest']:.3f} V")
+    if problems:
+        raise CrosscheckError(f"{FLIP_FLOP} arc run: " + "; ".join(problems))
+
+
+def flip_flop_arc_comparisons(corner, values, rise_power, fall_power):
+    vdd = CORNERS[corner]["vdd"]
+    check_flip_flop_waves(values, vdd)
+    for entry in (rise_power, fall_power):
+        if not (math.isclose(entry.slew, ARC_SLEW) and math.isclose(entry.load, ARC_LOAD)):
+            raise CrosscheckError(f"{FLIP_FLOP}: the Liberty entry at {entry.point()} is not the simulated point "
+                                  f"{ARC_SLEW:g} ns, {ARC_LOAD:g} pF")
+    energy = {name: -vdd * values[f"charge_{name}"] * 1e12 for name in ("rising", "falling", "cycle")}
+    load_energy = ARC_LOAD * vdd * vdd
+    windows = flip_flop_windows()
+    state = " ".join(f"{port}={level}" for port, level in FLIP_FLOP_ARC_STATE.items())
+    conditions = (f"{corner}, {CLOCK} slew {ARC_SLEW:g} ns (ramp {ramp(ARC_SLEW):.4g} ns), load {ARC_LOAD:g} pF "
+                  f"on both outputs, {state} valid {DATA_LEAD:g} ns before each {CLOCK} fall and back "
+                  f"{DATA_RETURN:g} ns after its ramp, {CLOCK} falling every {PERIOD:g} ns from {FIRST_FALL:g} ns, "
+                  f"{HIGH:g} ns high")
+    arc = f"{FLIP_FLOP} {CLOCK} to {FLIP_FLOP_OUTPUT}"
+
+    def window(name):
+        begin, end = windows[name]
+        return f"{begin:.3f} to {end:.3f} ns"
+
+    rise_at, fall_at = f"rise_power at {rise_power.point()}", f"fall_power at {fall_power.point()}"
+    internal = energy["cycle"] - load_energy
+    total = rise_power.value + fall_power.value
+    rising = energy["rising"] - load_energy
+    return [
+        Comparison(f"energy {arc}, cycle less load {load_energy:.5g} pJ ({rise_at} + {fall_at})", internal, total,
+                   "pJ", within_fraction(internal, total, CYCLE_LIMIT), f"{100 * CYCLE_LIMIT:g} %",
+                   f"{conditions}, window {window('cycle')}"),
+        Comparison(f"energy {arc}, rising edge less load ({rise_at})", rising, rise_power.value, "pJ",
+                   within_fraction(rising, rise_power.value, RISING_LIMIT), f"{100 * RISING_LIMIT:g} %",
+                   f"{conditions}, window {window('rising')}"),
+        Comparison(f"energy {arc}, falling edge ({fall_at})", energy["falling"], fall_power.value, "pJ",
+                   within_fraction(energy["falling"], fall_power.value, FALLING_LIMIT), f"{100 * FALLING_LIMIT:g} %",
+                   f"{conditions}, window {window('falling')}"),
+    ]
+
+
 def run(corner, liberty, netlists, work, workers):
     library, states, fall_power, rise_power = liberty_figures(liberty, corner)
     vdd = CORNERS[corner]["vdd"]
@@ -694,24 +914,54 @@ def run(corner, liberty, netlists, work, workers):
     hand = hand_count(netlist, ARC_OUTPUT)
     arc_wanted = [f"charge_{name}" for name in arc_windows()] + \
         ["output_before", "output_evaluated", "output_after", "other_lowest"]
+    flip_flop = flip_flop_runs(library, liberty, corner, netlists, work)
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         arc_future = pool.submit(simulate, work / f"{ARC_CELL}_arc",
                                  arc_deck(corner, path, netlist.ports, outputs), arc_wanted)
         leakage_futures = [(cell, when, value, levels, pool.submit(simulate, folder, text, wanted))
                            for cell, when, value, levels, folder, text, wanted in leakage_runs]
+        held_futures = [(when, value, levels, pool.submit(simulate, folder, text, HELD_WANTED))
+                        for when, value, levels, folder, text in flip_flop["held"]]
+        flip_flop_arcs = [(entries, pool.submit(simulate, folder, text, FLIP_FLOP_WANTED))
+                          for folder, text, entries in flip_flop["arcs"]]
         comparisons = []
         for cell, when, value, levels, future in leakage_futures:
             figure = leakage_power(future.result(), levels, vdd)
             comparisons.append(leakage_comparison(cell, corner, when, levels, figure, value))
         comparisons += arc_comparisons(corner, arc_future.result(), fall_power, rise_power, hand)
+        for when, value, levels, future in held_futures:
+            comparisons.append(held_comparison(corner, when, levels, leakage_power(future.result(), levels, vdd),
+                                               value))
+        for entries, future in flip_flop_arcs:
+            comparisons += flip_flop_arc_comparisons(corner, future.result(), entries["rise_power"],
+                                                     entries["fall_power"])
     return comparisons
+
+
+def flip_flop_runs(library, liberty, corner, netlists, work):
+    """Decks of every flip-flop of the library, as listed in signoff's configuration or found with an ff
+    group in the Liberty; a listed one that the Liberty lacks fails the run rather than being left out."""
+    runs = {"held": [], "arcs": []}
+    stored = {group.name for group in library.children("cell") if group.children("ff")}
+    for cell in sorted(set(library_flip_flops()) | stored):
+        if cell not in stored:
+            raise CrosscheckError(f"{liberty}: no cell {cell} with an ff group, and signoff's library lists it")
+        states, entries = flip_flop_figures(library, cell)
+        path, netlist = cell_netlist(library, cell, netlists)
+        inputs = [pin for pin, direction in FLIP_FLOP_PINS.items() if direction == "input"]
+        for index, (when, value, levels) in enumerate(states):
+            runs["held"].append((when, value, {port: levels[port] for port in inputs}, work / f"{cell}_leakage{index}",
+                                 held_deck(corner, path, netlist.ports, levels, when)))
+        runs["arcs"].append((work / f"{cell}_arc", flip_flop_arc_deck(corner, path, netlist.ports), entries))
+    return runs
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m sabl.crosscheck",
         description="Second ngspice simulation of the Liberty leakage states and of the internal energy of "
-                    f"{ARC_CELL} {CLOCK} to {ARC_OUTPUT}, and a hand count of that energy.")
+                    f"{ARC_CELL} {CLOCK} to {ARC_OUTPUT} and of {FLIP_FLOP} {CLOCK} to {FLIP_FLOP_OUTPUT}, and a "
+                    "hand count of the first.")
     parser.add_argument("--corner", default="typ_1p20V_25C", choices=sorted(CORNERS))
     parser.add_argument("--liberty", help="default: lib/sabl_CORNER.lib")
     parser.add_argument("--netlists", default=str(REPOSITORY / "build" / "extracted"))

@@ -58,13 +58,15 @@ def network_kind(gated):
     return kinds[0]
 
 
-def network(subckt):
-    inputs = data_inputs(subckt)
+def network(subckt, inputs=None):
+    """The DPDN or DPUN gated by the cell's input pairs, or by the inner pairs named in inputs."""
+    inputs = data_inputs(subckt) if inputs is None else list(inputs)
     rails = set(inputs) | {name + "_N" for name in inputs}
     # A data-gated device with its drain on its source is a load dummy: it
     # connects nothing, so it is left out of the DPDN and of the sense stage.
     dummies = {d.name for d in subckt.devices if d.gate in rails and d.drain == d.source}
-    devices = [d for d in subckt.devices if d.gate in rails and d.name not in dummies]
+    # An inner pair also gates its own stage's cross-coupled devices, whose channels end on the pair.
+    devices = [d for d in subckt.devices if d.gate in rails and d.name not in dummies and not rails & set(d.channel)]
     kind = network_kind(devices)
     words = KINDS[kind]
     nodes = {node for d in devices for node in d.channel}
@@ -243,10 +245,56 @@ def mismatches(net, branches):
 
 # CHECK
 
+def walked(net):
+    faults = floating(net)
+    if faults:
+        by_node = {}
+        for node, levels in faults:
+            by_node.setdefault(node, []).append(label(levels))
+        return [f"{node} floats at {', '.join(inputs)}" for node, inputs in by_node.items()]
+    return []
+
+
+def flip_flop_networks(path, subckt):
+    """A flip-flop's function.toml names the inner pair that gates each stage's network."""
+    try:
+        description = function.read_description(path)
+    except function.FunctionError as error:
+        raise DpdnError(str(error)) from None
+    pairs = description.get("networks")
+    if not pairs or not isinstance(pairs, list):
+        raise DpdnError(f"{path}: a flip-flop names the pair of each stage's network under networks")
+    for pair in pairs:
+        if not isinstance(pair, str) or pair not in subckt.nets() or pair + "_N" not in subckt.nets():
+            raise DpdnError(f"{path}: network pair {pair} is not a pair of nets of the schematic")
+    return [network(subckt, [pair]) for pair in pairs]
+
+
+def check_flip_flop(path, function, subckt):
+    nets = flip_flop_networks(function, subckt)
+    found = []
+    for net in nets:
+        found += [f"{net.network_name} on {net.inputs[0]}: {text}" for text in walked(net)]
+    if found:
+        return 1, f"{subckt.name}: FAIL: {'; '.join(found)}"
+    parts = [f"{net.network_name} on {net.inputs[0]}: internal nodes {' '.join(net.internal) or 'none'} and foot "
+             f"{net.foot} reach {net.top[0]} or {net.top[1]} at both inputs" for net in nets]
+    return 0, f"{subckt.name}: pass: {'; '.join(parts)}"
+
+
+def is_flip_flop(function_path):
+    try:
+        return function.read_description(function_path).get("style") == "flip-flop"
+    except function.FunctionError:
+        return False
+
+
 def check(path, function=None):
     name = Path(path).stem
     try:
         subckt = cdl.read(path)
+        if function and is_flip_flop(function):
+            return check_flip_flop(path, function, subckt)
         net = network(subckt)
         branches = read_branches(function, subckt, net) if function else None
         checked, wrong = mismatches(net, branches) if branches else (0, [])

@@ -42,7 +42,7 @@ KIT_CELLS = {"sg13g2_xor2_1": {"inputs": ("A", "B"), "outputs": ("X",), "functio
 
 SUPPLY = "vdut"
 AUXILIARY = "vaux"
-STYLES = ("n-type", "p-type", "static")
+STYLES = ("n-type", "p-type", "static", "flip-flop")
 
 
 class EnergyError(Exception):
@@ -72,7 +72,7 @@ def de_bruijn(symbols, order):
     return sequence
 
 
-def input_sequence(inputs):
+def input_sequence(inputs, warm_up=WARM_UP):
     """Warm-up cycles (the cyclic sequence's last symbols), the counted cycles and one more, as input levels.
 
     Early inputs of a cycle arrive in the window of the cycle before it, so the last counted window
@@ -84,7 +84,7 @@ def input_sequence(inputs):
     counted = de_bruijn(2 ** count, order)
     if len(counted) != CYCLES:
         raise EnergyError(f"B({2 ** count},{order}) has {len(counted)} symbols, not {CYCLES}")
-    symbols = counted[-WARM_UP:] + counted + counted[:1]
+    symbols = counted[-warm_up:] + counted + counted[:1]
     return [{name: (symbol >> (count - 1 - index)) & 1 for index, name in enumerate(inputs)}
             for symbol in symbols]
 
@@ -137,16 +137,24 @@ class Setup:
     pairs: tuple = ()               # output pairs
     mirrored: tuple = ()            # inner pairs printed beside the output pairs
     clock: str = None               # clock pin; a p-type cell's takes the complement of CLK
+    judged: tuple = ()              # inner pairs judged with the output pairs
+    next_state: object = None       # a flip-flop's Expression over its data inputs
 
     @property
     def buffered(self):
         """The cell takes RZ inputs, so the driver XOR's RO pair goes through sabl_buf_1 first."""
-        return self.kind in ("n-type", "kit")
+        return self.kind in ("n-type", "kit", "flip-flop")
 
     @property
     def rz_outputs(self):
         """The output rail that leaves its spacer rises; an n-type cell's RO rail falls."""
-        return self.kind in ("p-type", "static")
+        return self.kind in ("p-type", "static", "flip-flop")
+
+    @property
+    def warm_up(self):
+        """A flip-flop releases each value a cycle after it samples it, so it takes one more warm-up
+        cycle: every counted cycle then has the five symbols of B(2,6) before it in the run."""
+        return WARM_UP + 1 if self.kind == "flip-flop" else WARM_UP
 
     def state(self, levels):
         if self.kind == "kit":
@@ -161,6 +169,17 @@ class Setup:
         state = self.state(levels)
         if self.kind == "kit":
             return {output: int(self.logic[output](state)) for output in self.outputs}
+        return [output for output in self.outputs if self.logic[output](state)]
+
+    def released(self, sequence, cycle):
+        """The output rails that leave their spacer in a cycle. A flip-flop's outputs carry the D it
+        sampled at the falling edge before the cycle, so its first cycle releases nothing."""
+        if self.kind != "flip-flop":
+            return self.switched(sequence[cycle])
+        if cycle == 0:
+            return []
+        stored = int(self.next_state(self.state(sequence[cycle - 1])))
+        state = dict(self.state(sequence[cycle]), **{self.clock: 1}, **dict(zip(function.STATE, (stored, 1 - stored))))
         return [output for output in self.outputs if self.logic[output](state)]
 
 
@@ -179,8 +198,9 @@ def setup(cell, cells=REPOSITORY / "cells"):
     pairs = tuple((port, f"{port}_N") for port in outputs if f"{port}_N" in outputs)
     if not pairs:
         raise EnergyError(f"{cell}: no output pair")
+    flip_flop = described.style == "flip-flop"
     return Setup(cell, described.style, inputs, outputs, dict(described.logic), pairs, tuple(described.mirrored),
-                 described.clock)
+                 described.clock, tuple(described.judged), described.next_state if flip_flop else None)
 
 
 # DECK
@@ -352,7 +372,7 @@ def build_deck(bench, sequence, early, vdd, header, netlists, extra=()):
         [f"v({nodes[name]})" for name in bench.inputs]
     if bench.kind != "kit":
         vectors += [f"v({nodes[name + '_N']})" for name in bench.inputs]
-    end = clock_rise(WARM_UP + CYCLES) + deck.STOP_MARGIN
+    end = clock_rise(bench.warm_up + CYCLES) + deck.STOP_MARGIN
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
               f"tran {deck.MAX_STEP} {end:.6g}n 0 {deck.MAX_STEP}", f"wrdata data.txt {' '.join(vectors)}",
               "quit", ".endc", ".end"]
@@ -391,16 +411,50 @@ def arrival(bench, levels, time, waves, vdd, cycle, where, early=False):
     return found
 
 
+def returned(bench, levels, time, waves, vdd, cycle, where):
+    """50 % time (ns after the CLK fall) at which a flip-flop's D rails that rose in this cycle return
+    to the spacer. The cell samples D at that falling edge, and a block's D returns after it."""
+    found = []
+    fall = clock_rise(cycle) + PERIOD / 2
+    for rail, level in bench.state(levels).items():
+        if not level:
+            continue
+        wave = waves[f"v({rail.lower()})"]
+        rose = measure.crossing(time, wave, 0.5 * vdd, True, clock_rise(cycle) - PERIOD / 2)
+        back = None if rose is None else measure.crossing(time, wave, 0.5 * vdd, False, rose)
+        if back is None or back > clock_rise(cycle + 1):
+            raise EnergyError(f"{where}: input {rail} does not return to the spacer before CLK rises again")
+        after = back - fall
+        if after <= 0:
+            raise EnergyError(f"{where}: input {rail} returns {-1e3 * after:.1f} ps before CLK falls; the "
+                              "flip-flop samples it at that edge, so the bench needs it after")
+        found.append(after)
+    return found
+
+
+def at_spacer(bench, time, waves, vdd, cycle, where):
+    """A flip-flop's Q and Q_N are RZ: both back at the spacer before CLK rises again."""
+    high = [output for output in bench.outputs
+            if measure.value_at(time, waves[f"v({output.lower()})"], clock_rise(cycle + 1) - 2 * CLOCK_SLEW)
+            > 0.5 * vdd]
+    if high:
+        raise EnergyError(f"{where}: {' '.join(high)} still high before CLK rises again; Q and Q_N return to "
+                          "the spacer while CLK is low")
+
+
 def measure_run(bench, sequence, data, vectors, vdd, where, early=False):
+    """Energy, the rails that left their spacer and the input arrivals of each counted cycle; a
+    flip-flop's run adds the time its D rails return after CLK falls."""
     time, waves = measure.read_data(data, vectors)
-    if time[-1] < clock_rise(WARM_UP + CYCLES):
+    if time[-1] < clock_rise(bench.warm_up + CYCLES):
         raise EnergyError(f"{where}: the run stops at {time[-1]:.3f} ns, before the last cycle ends")
     current = waves[f"i(v{SUPPLY})"]
-    energies, rails, arrivals = [], [], []
-    for cycle in range(WARM_UP, WARM_UP + CYCLES):
-        label = f"{where}, cycle {cycle - WARM_UP}"
+    energies, rails, arrivals, returns = [], [], [], []
+    flip_flop = bench.kind == "flip-flop"
+    for cycle in range(bench.warm_up, bench.warm_up + CYCLES):
+        label = f"{where}, cycle {cycle - bench.warm_up}"
         levels = sequence[cycle]
-        expected = bench.switched(levels)
+        expected = bench.released(sequence, cycle)
         when = decided_at(cycle)
         if bench.kind == "kit":
             for output, level in expected.items():
@@ -414,11 +468,20 @@ def measure_run(bench, sequence, data, vectors, vdd, where, early=False):
                      if (measure.value_at(time, waves[f"v({output.lower()})"], when) > 0.5 * vdd)
                      == bench.rz_outputs]
             if moved != expected:
+                sampled = (f" (D = {sequence[cycle - 1][bench.inputs[0]]} sampled at the falling edge before)"
+                           if flip_flop else "")
                 raise EnergyError(f"{label}: {' '.join(moved) or 'no rail'} left the spacer, "
-                                  f"{' '.join(expected)} expected")
-            rails.append(moved)
+                                  f"{' '.join(expected)} expected{sampled}")
+            # a flip-flop's cycle also holds the D rail that its master samples at the falling edge
+            sampling = [rail for rail, level in bench.state(levels).items() if level] if flip_flop else []
+            rails.append(moved + sampling)
         arrivals += arrival(bench, levels, time, waves, vdd, cycle, label, early)
+        if flip_flop:
+            at_spacer(bench, time, waves, vdd, cycle, label)
+            returns += returned(bench, levels, time, waves, vdd, cycle, label)
         energies.append(measure.supply_energy(time, current, vdd, clock_rise(cycle), clock_rise(cycle + 1)) * 1e3)
+    if flip_flop:
+        return energies, rails, arrivals, returns
     return energies, rails, arrivals
 
 
@@ -428,10 +491,13 @@ def with_suffix(name, suffix):
     return f"{stem}{suffix}{unit}"
 
 
-def figures_of(bench, energies, rails, arrivals, suffix=""):
+def figures_of(bench, energies, rails, arrivals, returns=(), suffix=""):
     figures = {with_suffix(key, suffix): value for key, value in energy_figures(energies).items()}
     figures[f"arrival{suffix}_min_ps"] = min(arrivals) * 1e3
     figures[f"arrival{suffix}_max_ps"] = max(arrivals) * 1e3
+    if returns:
+        figures[f"return{suffix}_min_ps"] = min(returns) * 1e3
+        figures[f"return{suffix}_max_ps"] = max(returns) * 1e3
     splits = []
     for true, complement in bench.pairs:
         switched = [next((rail for rail in moved if rail in (true, complement)), None) for moved in rails]
@@ -441,16 +507,26 @@ def figures_of(bench, energies, rails, arrivals, suffix=""):
         splits.append(split)
     if splits:
         figures[f"rail_split{suffix}_pct"] = max(splits)
+    if bench.kind == "flip-flop":
+        true, complement = bench.inputs[0], f"{bench.inputs[0]}_N"
+        sampled = [next((rail for rail in moved if rail in (true, complement)), None) for moved in rails]
+        first, second, split = rail_split(energies, sampled, (true, complement))
+        figures[f"energy_{true.lower()}{suffix}_fj"] = first
+        figures[f"energy_{complement.lower()}{suffix}_fj"] = second
+        figures[f"sample_split{suffix}_pct"] = split
     return figures
 
 
 def balance(bench, netlists):
-    """Output pairs judged; mirrored inner pairs printed beside them."""
+    """Output pairs and the inner pairs named under judged; mirrored inner pairs printed beside them."""
     if bench.kind == "kit":
         return {}
+    named = [pair[0].lower() for pair in bench.pairs + bench.judged + bench.mirrored]
+    if len(set(named)) != len(named):
+        raise EnergyError(f"{bench.cell}: two pairs would print under one mismatch name")
     text = "\n".join(Path(path).read_text() for path in netlists)
     found = wiring.capacitors(subckt_text(text, bench.cell, " ".join(map(str, netlists))), bench.cell)
-    each, worst = worst_mismatch(found, bench.pairs)
+    each, worst = worst_mismatch(found, bench.pairs + bench.judged)
     figures = {"mismatch_pct": worst}
     figures.update({f"mismatch_{name.lower()}_pct": value for name, value in each.items()})
     if bench.mirrored:
@@ -468,7 +544,7 @@ class Run:
 
 
 def run_all(bench, runs, vdd, header, netlists, workdir, jobs=2):
-    sequence = input_sequence(bench.inputs)
+    sequence = input_sequence(bench.inputs, bench.warm_up)
     decks = {entry.name: build_deck(bench, sequence, entry.early, vdd, header, netlists, entry.extra)
              for entry in runs}
     results, seconds = {}, {}
@@ -500,18 +576,28 @@ def conditions(bench, figures, seconds, vdd, netlists, balanced=True):
     driver = ("a driver sabl_xor2n_1 (B held at 0) through sabl_buf_1" if bench.buffered
               else "a driver sabl_xor2n_1 (B held at 0), its RO pair straight into the cell")
     clock = f", {bench.clock} the complement of CLK" if bench.kind == "p-type" else ""
-    lines = [f"# {bench.cell}: {CYCLES} counted cycles of B({2 ** count},{ORDERS[count]}) after {WARM_UP} warm-up "
-             f"cycles, CLK period {PERIOD} ns{clock}, VDD {vdd:g} V, {LOAD_GATES} {LOAD_CELL} inputs on each output, "
-             "energy from the cell's own VDD between CLK rises",
-             f"# netlists: {' '.join(str(path) for path in netlists)}",
-             f"# late: inputs from {driver}, {figures['arrival_min_ps']:.0f} to {figures['arrival_max_ps']:.0f} ps "
-             "after CLK rises (the spec figures)"]
+    lines = [f"# {bench.cell}: {CYCLES} counted cycles of B({2 ** count},{ORDERS[count]}) after {bench.warm_up} "
+             f"warm-up cycles, CLK period {PERIOD} ns{clock}, VDD {vdd:g} V, {LOAD_GATES} {LOAD_CELL} inputs on each "
+             "output, energy from the cell's own VDD between CLK rises",
+             f"# netlists: {' '.join(str(path) for path in netlists)}"]
+    if bench.kind == "flip-flop":
+        lines += [f"# late: D from {driver}, {figures['arrival_min_ps']:.0f} to {figures['arrival_max_ps']:.0f} ps "
+                  f"after CLK rises, returning {figures['return_min_ps']:.0f} to {figures['return_max_ps']:.0f} ps "
+                  "after CLK falls, where the cell samples it (the spec figures)",
+                  "# each cycle's Q or Q_N carries the D sampled at the falling edge before it, checked in every "
+                  "counted cycle; the rail split groups cycles by that value, the sample split by the D that "
+                  "arrives in the cycle (printed only)"]
+    else:
+        lines.append(f"# late: inputs from {driver}, {figures['arrival_min_ps']:.0f} to "
+                     f"{figures['arrival_max_ps']:.0f} ps after CLK rises (the spec figures)")
     if not balanced:
         lines.append("# balance: not measured (--no-balance), so no mismatch figure is printed")
     if "early" in seconds:
         source = "through sabl_buf_1" if bench.buffered else "straight into the cell"
+        returning = (f", returning {figures['return_early_min_ps']:.0f} to {figures['return_early_max_ps']:.0f} ps "
+                     "after CLK falls" if bench.kind == "flip-flop" else "")
         lines.append(f"# early: ideal RO sources {source}, inputs {-figures['arrival_early_min_ps']:.0f} to "
-                     f"{-figures['arrival_early_max_ps']:.0f} ps before CLK rises (printed only)")
+                     f"{-figures['arrival_early_max_ps']:.0f} ps before CLK rises{returning} (printed only)")
         lines.append(f"# runs: late and early, ngspice one thread each: late {seconds['late']:.1f} s, "
                      f"early {seconds['early']:.1f} s")
     else:

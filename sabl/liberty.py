@@ -11,6 +11,8 @@ from sabl.layout import template
 REPOSITORY = Path(__file__).resolve().parents[1]
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
+# The flip-flop bench writes BENCH/CELL/CORNER.json with these figures (ns), per D rail and edge.
+BENCH_FIGURES = (("setup", "rise"), ("hold", "fall"))
 
 
 class LibertyError(Exception):
@@ -39,6 +41,50 @@ def field(record, key, where):
     return record[key]
 
 
+# FLIP-FLOP BENCH FIGURES
+def bench_figures(figures, cell_function, where):
+    """The bench's setup and hold per D rail and its least CLK pulse widths, checked; setup and hold may be
+    negative, pulse widths may not."""
+    checked = {}
+    for kind, edge in BENCH_FIGURES:
+        rails = field(figures, kind, where)
+        checked[kind] = {}
+        for port in cell_function.data:
+            value = field(field(rails, port, f"{where} {kind}"), edge, f"{where} {kind} {port}")
+            checked[kind][port] = number(value, f"{where} {kind} {port} {edge}", positive=False)
+    widths = field(figures, "min_pulse_width", where)
+    checked["min_pulse_width"] = {level: number(field(widths, level, f"{where} min_pulse_width"),
+                                                f"{where} min_pulse_width {level}")
+                                  for level in ("high", "low")}
+    return checked
+
+
+def read_bench(folder, cell, corner_name):
+    path = Path(folder) / cell / f"{corner_name}.json"
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such file; run the flip-flop bench (python -m sabl.flipflop)")
+    try:
+        figures = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{path}: {error}") from None
+    if not isinstance(figures, dict):
+        raise LibertyError(f"{path}: holds no figures")
+    return figures
+
+
+def constraints(figures, cell_function, port):
+    """Setup and hold of one D rail against the sampling edge: a rail rising is its own value arriving;
+    a rail falling, read as one signal, is the partner rail's value arriving, and so takes the partner's
+    figure. The hold of a rail is its valid level returning to the spacer."""
+    partner = cell_function.partner(port)
+    own = {"setup": "rise", "hold": "fall"}
+    found = {}
+    for kind, edge in own.items():
+        other = "fall" if edge == "rise" else "rise"
+        found[kind] = {edge: figures[kind][port], other: figures[kind][partner]}
+    return found
+
+
 # TEXT
 def values_text(table, indent):
     rows = [", ".join(f"{value:.6g}" for value in row) for row in table]
@@ -60,6 +106,12 @@ STYLE_NOTES = {
     "p-type": ["/* p-type cells: clock pin CLK_N, RO inputs high in predischarge; evaluation delays and rise",
                "   transitions are the larger of a running clock and the first evaluation after a long",
                "   predischarge. */"],
+    "flip-flop": ["/* flip-flops: the RZ pair D, D_N is sampled at the falling edge of CLK; Q and Q_N are RZ, one",
+                  "   of them rising after CLK rises and both low again after CLK falls. Their delays and rise",
+                  "   transitions are the larger of a running clock and the first rise after a long CLK low.",
+                  "   Setup, hold and the least CLK pulse widths come from the flip-flop bench. The cell holds",
+                  "   no node statically: leakage is measured 10 us after the state was set with CLK low, and",
+                  "   1 us after it with an output high, which the slave holds only that long. */"],
 }
 
 
@@ -118,13 +170,38 @@ def header(name, corner, slews, loads, styles):
 
 
 def cell_area(cell):
-    with open(REPOSITORY / "cells" / cell / f"{cell}.toml", "rb") as handle:
+    path = REPOSITORY / "cells" / cell / f"{cell}.toml"
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such file; the area comes from the placement description's sites")
+    with open(path, "rb") as handle:
         sites = int(tomllib.load(handle)["sites"])
     return round(sites * template.SITE * template.HEIGHT, 4)
 
 
-def cell_lines(result, cell_function, area, slews, loads):
+def table_edge(kind):
+    """The output edge a table times: cell_rise and rise_transition time the rise."""
+    return kind.split("_")[1] if kind.startswith("cell_") else kind.split("_")[0]
+
+
+def scalar_group(kind, value, indent):
+    return [f"{indent}{kind} (scalar) {{", f'{indent}  values ("{value:.6g}");', f"{indent}}}"]
+
+
+def constraint_lines(cell_function, port, figures):
+    edge = "falling" if cell_function.sampling_edge == "fall" else "rising"
+    lines = []
+    for kind, values in constraints(figures, cell_function, port).items():
+        lines += ["      timing () {", f'        related_pin : "{cell_function.clock}";',
+                  f"        timing_type : {kind}_{edge};"]
+        for level in ("rise", "fall"):
+            lines += scalar_group(f"{level}_constraint", values[level], "        ")
+        lines.append("      }")
+    return lines
+
+
+def cell_lines(result, cell_function, area, slews, loads, bench=None):
     cell = cell_function.cell
+    flip_flop = cell_function.style == function.FLIP_FLOP
     lines = [f"  cell ({cell}) {{", f"    area : {area:g};"]
     leakage = field(result, "leakage", cell)
     if not isinstance(leakage, list) or not leakage:
@@ -139,19 +216,31 @@ def cell_lines(result, cell_function, area, slews, loads):
         lines += ["    leakage_power () {", f"      value : {value:.6g};", f'      when : "{when}";', "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+    if flip_flop:
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{cell_function.clocked_on.text}";',
+                  f'      next_state : "{cell_function.next_state.text}";', "    }"]
     capacitance = field(result, "capacitance", cell)
     for port in cell_function.inputs:
         where = f"{cell} pin {port}"
         entry = field(capacitance, port, cell)
         rise = number(field(entry, "rise", where), where)
         fall = number(field(entry, "fall", where), where)
-        lines += [f"    pin ({port}) {{", "      direction : input;",
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+        lines += [f"    pin ({port}) {{", "      direction : input;"]
+        if flip_flop and port == cell_function.clock:
+            lines.append("      clock : true;")
+        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      capacitance : {(rise + fall) / 2:.6g};",
                   f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};",
-                  f"      max_transition : {slews[-1]:g};", "    }"]
+                  f"      max_transition : {slews[-1]:g};"]
+        if flip_flop and port == cell_function.clock:
+            lines += [f"      min_pulse_width_{level} : {value:.6g};"
+                      for level, value in bench["min_pulse_width"].items()]
+        elif flip_flop:
+            lines += constraint_lines(cell_function, port, bench)
+        lines.append("    }")
     arcs = field(result, "arcs", cell)
-    edges = {(arc.output, arc.related): arc.edges for arc in cell_function.arcs()}
+    described = {(arc.output, arc.related): arc for arc in cell_function.arcs()}
+    edges = {key: arc.edges for key, arc in described.items()}
     expected = set(edges)
     found = {(field(arc, "output", cell), field(arc, "related", cell)) for arc in arcs}
     if found != expected:
@@ -169,9 +258,7 @@ def cell_lines(result, cell_function, area, slews, loads):
                 continue
             where = f"{cell} {arc['related']} to {output}"
             tables = field(arc, "tables", where)
-            lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
-                      f"        timing_sense : {field(arc, 'sense', where)};",
-                      "        timing_type : combinational;"]
+            sense = field(arc, "sense", where)
             timing_kinds = [kind for kind in TIMING_TABLES if kind in tables]
             if not timing_kinds or len(timing_kinds) % 2:
                 raise LibertyError(f"{where}: delay and transition tables do not come in pairs")
@@ -182,10 +269,17 @@ def cell_lines(result, cell_function, area, slews, loads):
                     sorted(f"{edge}_transition" for edge in wanted):
                 raise LibertyError(f"{where}: the tables are {', '.join(timing_kinds)}; the cell's function "
                                    f"times the output's {' and '.join(wanted)}")
-            for kind in timing_kinds:
-                lines += table_group(kind, "delay_5x5", grid(tables[kind], slews, loads, f"{where} {kind}"),
-                                     "        ")
-            lines.append("      }")
+            # A clock edge's arc takes its sense from its timing type, so only a combinational arc states one.
+            for timing_type, group_edges in cell_function.timing_groups(described[(output, arc["related"])]):
+                lines += ["      timing () {", f'        related_pin : "{arc["related"]}";']
+                if timing_type == "combinational":
+                    lines.append(f"        timing_sense : {sense};")
+                lines.append(f"        timing_type : {timing_type};")
+                for kind in timing_kinds:
+                    if table_edge(kind) in group_edges:
+                        lines += table_group(kind, "delay_5x5",
+                                             grid(tables[kind], slews, loads, f"{where} {kind}"), "        ")
+                lines.append("      }")
             power_kinds = [kind for kind in POWER_TABLES if kind in tables]
             if [kind.split("_")[0] for kind in power_kinds] != \
                     [kind.split("_")[1] for kind in timing_kinds if kind.startswith("cell_")]:
@@ -202,7 +296,9 @@ def cell_lines(result, cell_function, area, slews, loads):
     return lines
 
 
-def library_text(corner_name, results, functions):
+def library_text(corner_name, results, functions, benches=None):
+    """benches: the flip-flop bench's figures by cell, for every flip-flop among the cells."""
+    benches = benches or {}
     if not results:
         raise LibertyError(f"{corner_name}: no measurements")
     first = results[0]
@@ -220,7 +316,13 @@ def library_text(corner_name, results, functions):
     name = f"sabl_{corner_name}"
     lines = header(name, corner, slews, loads, {cell_function.style for cell_function in functions})
     for result, cell_function in zip(results, functions):
-        lines += cell_lines(result, cell_function, cell_area(cell_function.cell), slews, loads)
+        bench = None
+        if cell_function.style == function.FLIP_FLOP:
+            cell = cell_function.cell
+            if cell not in benches:
+                raise LibertyError(f"{cell}: no figures from the flip-flop bench at {corner_name}")
+            bench = bench_figures(benches[cell], cell_function, f"{cell} flip-flop bench at {corner_name}")
+        lines += cell_lines(result, cell_function, cell_area(cell_function.cell), slews, loads, bench)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -246,13 +348,18 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="default: the library's cells in signoff/sabl.toml")
     parser.add_argument("--measurements", default="build/characterise")
     parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--flipflop", default="build/flipflop",
+                        help="the flip-flop bench's figures, FOLDER/CELL/CORNER.json")
     args = parser.parse_args(argv)
     cells = args.cells or library_cells()
     try:
         functions = [function.load(REPOSITORY / "cells" / cell) for cell in cells]
+        flip_flops = [cell_function.cell for cell_function in functions if cell_function.style == function.FLIP_FLOP]
         Path(args.out).mkdir(parents=True, exist_ok=True)
         for corner_name in corners():
-            text = library_text(corner_name, read_results(args.measurements, cells, corner_name), functions)
+            benches = {cell: read_bench(args.flipflop, cell, corner_name) for cell in flip_flops}
+            text = library_text(corner_name, read_results(args.measurements, cells, corner_name), functions,
+                                benches)
             path = Path(args.out) / f"sabl_{corner_name}.lib"
             path.write_text(text)
             print(f"wrote {path}")

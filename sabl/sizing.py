@@ -46,34 +46,44 @@ def picoseconds(value):
 
 
 # CDL TO SPICE
-def spice_netlist(cdl_text, overrides):
+def spice_netlist(cdl_text, overrides, lengths=None):
+    lengths = lengths or {}
     lines = []
-    unused = set(overrides)
+    unused = {"--set": set(overrides), "--length": set(lengths)}
     for line in cdl_text.splitlines():
         if line[:1].upper() == "M":
             name = line.split()[0]
             if name in overrides:
                 line = re.sub(r"\bw=\S+", f"w={overrides[name]}u", line)
-                unused.discard(name)
+                unused["--set"].discard(name)
+            if name in lengths:
+                line = re.sub(r"\bl=\S+", f"l={lengths[name]}u", line)
+                unused["--length"].discard(name)
             line = "X" + line
         lines.append(line)
-    if unused:
-        raise SystemExit(f"--set names no device in the schematic: {', '.join(sorted(unused))}")
+    for option, names in unused.items():
+        if names:
+            raise SystemExit(f"{option} names no device in the schematic: {', '.join(sorted(names))}")
     return "\n".join(lines) + "\n"
 
 
-def parse_overrides(items):
+def parse_overrides(items, option="--set", quantity="WIDTH_UM"):
     overrides = {}
     for item in items:
         name, _, value = item.partition("=")
         if not name or not value:
-            raise SystemExit(f"--set wants NAME=WIDTH_UM, got '{item}'")
-        overrides[name] = float(value)
+            raise SystemExit(f"{option} wants NAME={quantity}, got '{item}'")
+        try:
+            overrides[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"{option} wants NAME={quantity}, got '{item}'") from None
+        if overrides[name] <= 0:
+            raise SystemExit(f"{option} wants a positive size, got '{item}'")
     return overrides
 
 
-def cell_netlist(cell, overrides):
-    return spice_netlist((REPOSITORY / "cells" / cell / f"{cell}.cdl").read_text(), overrides)
+def cell_netlist(cell, overrides, lengths=None):
+    return spice_netlist((REPOSITORY / "cells" / cell / f"{cell}.cdl").read_text(), overrides, lengths)
 
 
 def arguments(cell, argv):

@@ -110,21 +110,64 @@ def table_value(group, slew_index, load_index):
         raise VerilogError(f"{group.kind} has no entry {slew_index + 1}, {load_index + 1}") from None
 
 
-def liberty_delays(library, cell):
-    """(related, output) -> {'rise': ns, 'fall': ns} at the stated table point."""
+def liberty_cell(library, cell):
     groups = library.find("cell", cell)
     if len(groups) != 1:
         raise VerilogError(f"the Liberty has no cell {cell}")
+    return groups[0]
+
+
+def liberty_delays(library, cell):
+    """(related, output) -> {'rise': ns, 'fall': ns} at the stated table point; a flip-flop's output takes
+    its rise from the rising_edge group and its fall from the falling_edge group."""
     delays = {}
-    for pin in groups[0].find("pin"):
+    for pin in liberty_cell(library, cell).find("pin"):
         for timing in pin.find("timing"):
+            found = {edge: timing.find(f"cell_{edge}") for edge in ("rise", "fall")}
+            if not any(found.values()):
+                continue
             related = timing.attributes.get("related_pin")
             entry = delays.setdefault((related, pin.names[0]), {})
-            for edge in ("rise", "fall"):
-                tables = timing.find(f"cell_{edge}")
+            for edge, tables in found.items():
                 if tables:
                     entry[edge] = table_value(tables[0], SLEW_INDEX, LOAD_INDEX)
     return delays
+
+
+def scalar_value(group, where):
+    rows = group.attributes.get("values")
+    try:
+        value, = rows
+        return float(value)
+    except (TypeError, ValueError):
+        raise VerilogError(f"{where} is not one number") from None
+
+
+def liberty_limits(library, cell):
+    """Setup and hold of each data pin against its clock edge, and the least clock pulse widths:
+    (kind, pin, edge) -> ns, with kind setup, hold or width, and a width's edge high or low."""
+    limits = {}
+    for pin in liberty_cell(library, cell).find("pin"):
+        name = pin.names[0]
+        for level in ("high", "low"):
+            value = pin.attributes.get(f"min_pulse_width_{level}")
+            if value is not None:
+                try:
+                    limits[("width", name, level)] = float(value)
+                except ValueError:
+                    raise VerilogError(f"{cell} pin {name}: min_pulse_width_{level} '{value}' "
+                                       "is not a number") from None
+        for timing in pin.find("timing"):
+            kind = timing.attributes.get("timing_type", "")
+            match = re.fullmatch(r"(setup|hold)_(rising|falling)", kind)
+            if not match:
+                continue
+            for edge in ("rise", "fall"):
+                groups = timing.find(f"{edge}_constraint")
+                if len(groups) != 1:
+                    raise VerilogError(f"{cell} pin {name}: {kind} has no single {edge}_constraint")
+                limits[(match.group(1), name, edge)] = scalar_value(groups[0], f"{cell} pin {name} {kind} {edge}")
+    return limits
 
 
 # VERILOG TEXT
@@ -185,7 +228,70 @@ def clocked_model(cell_function):
     return lines
 
 
-def module_text(cell_function, delays, liberty_name):
+def flip_flop_model(cell_function):
+    """The two stages as the transistors run them. While CLK is low the master decides once, as soon as D
+    has exactly one valid rail, and holds that decision; at the rising edge the slave takes it as the ff
+    group's IQ and IQN and the master returns to its spacer. Each output is its Liberty function of CLK
+    and that state. Both rails high race in the master, and an unknown rail may make it decide either
+    way, so both give x; so does an unknown CLK once the run has set it."""
+    clock = cell_function.clock
+    decisions = []
+    for state in cell_function.legal_states():
+        if cell_function.complete(state):
+            condition = " && ".join(f"{port} === 1'b{level}" for port, level in state.items())
+            decisions.append((condition, cell_function.captured(state)))
+    spacer = " && ".join(f"{port} === 1'b0" for port in cell_function.data)
+    lines = ["  reg master, master_n, IQ, IQN, clock_low, clock_set;", "",
+             "  // POWER-UP AT THE SPACER",
+             f"  // Both stages start at the spacer. The first step of {clock} from x to 0 starts an evaluation of",
+             "  // the master, as in the transistors, so the first rising edge releases the D valid then.",
+             "  initial begin", "    master = 1'b0;", "    master_n = 1'b0;", "    IQ = 1'b0;", "    IQN = 1'b0;",
+             "    clock_set = 1'b0;", "  end", "",
+             "  // MASTER: DECIDES ONCE WHILE CLK IS LOW",
+             "  always @* begin",
+             f"    if ({clock} === 1'b0 && master === 1'b0 && master_n === 1'b0) begin"]
+    keyword = "if"
+    for condition, captured in decisions:
+        lines += [f"      {keyword} ({condition}) begin",
+                  f"        master = 1'b{captured['IQ']};", f"        master_n = 1'b{captured['IQN']};", "      end"]
+        keyword = "else if"
+    lines += [f"      else if (!({spacer})) begin", "        master = 1'bx;", "        master_n = 1'bx;", "      end",
+              f"    end else if ({clock} !== 1'b0 && {clock} !== 1'b1 && clock_set && !({spacer})) begin",
+              "      master = 1'bx;", "      master_n = 1'bx;", "    end",
+              "  end", "",
+              "  // SLAVE: TAKES THE MASTER AT THE RISING EDGE",
+              f"  always @({clock}) begin",
+              f"    if ({clock} === 1'b1 && clock_low !== 1'b0) begin",
+              "      IQ = master;", "      IQN = master_n;", "      master = 1'b0;", "      master_n = 1'b0;",
+              "    end",
+              f"    clock_low = {clock} === 1'b0 ? 1'b1 : {clock} === 1'b1 ? 1'b0 : 1'bx;",
+              f"    if ({clock} === 1'b0 || {clock} === 1'b1) clock_set = 1'b1;",
+              "  end", ""]
+    lines += [f"  assign {output} = {verilog_expression(cell_function.texts[output])};"
+              for output in cell_function.outputs]
+    return lines
+
+
+def limit_lines(cell_function, limits):
+    """$setuphold of each data rail's two edges against the sampling edge, and $width of both clock phases."""
+    clock = cell_function.clock
+    sampling = "negedge" if cell_function.sampling_edge == "fall" else "posedge"
+    lines = []
+    for port in cell_function.data:
+        for edge, event in (("rise", "posedge"), ("fall", "negedge")):
+            setup, hold = (limits.get((kind, port, edge)) for kind in ("setup", "hold"))
+            if setup is None or hold is None:
+                raise VerilogError(f"{cell_function.cell}: the Liberty has no setup and hold of {port} {edge}")
+            lines.append(f"    $setuphold({sampling} {clock}, {event} {port}, {setup:.4f}, {hold:.4f});")
+    for level, event in (("high", "posedge"), ("low", "negedge")):
+        width = limits.get(("width", clock, level))
+        if width is None:
+            raise VerilogError(f"{cell_function.cell}: the Liberty has no min_pulse_width_{level} on {clock}")
+        lines.append(f"    $width({event} {clock}, {width:.4f});")
+    return lines
+
+
+def module_text(cell_function, delays, liberty_name, limits=None):
     cell = cell_function.cell
     ports = cell_function.inputs + cell_function.outputs
     lines = [
@@ -200,6 +306,8 @@ def module_text(cell_function, delays, liberty_name):
     ]
     if cell_function.style in function.CLOCKED:
         lines += clocked_model(cell_function)
+    elif cell_function.style == function.FLIP_FLOP:
+        lines += flip_flop_model(cell_function)
     else:
         lines += [f"  assign {output} = {verilog_expression(cell_function.texts[output])};"
                   for output in cell_function.outputs]
@@ -208,6 +316,8 @@ def module_text(cell_function, delays, liberty_name):
         for related in cell_function.inputs:
             if (related, output) in delays:
                 lines.append(f"    ({related} => {output}) = {delay_text(delays[(related, output)])};")
+    if cell_function.style == function.FLIP_FLOP and limits is not None:
+        lines += limit_lines(cell_function, limits)
     lines += ["  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
 
@@ -227,11 +337,50 @@ def specify_delays(verilog_text):
     return delays
 
 
+SETUPHOLD = re.compile(r"\$setuphold\s*\(\s*(?:posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,"
+                       r"\s*([^,;]+),\s*([^,;)]+)\)\s*;")
+WIDTH = re.compile(r"\$width\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*([^,;)]+)\)\s*;")
+
+
+def specify_limits(verilog_text):
+    """(kind, pin, edge) -> ns of the $setuphold and $width checks, keyed as liberty_limits keys them."""
+    body = re.search(r"\bspecify\b(.*?)\bendspecify\b", verilog_text, re.S)
+    if not body:
+        raise VerilogError("no specify block")
+    limits = {}
+    try:
+        for _, event, pin, setup, hold in SETUPHOLD.findall(body.group(1)):
+            edge = "rise" if event == "posedge" else "fall"
+            limits[("setup", pin, edge)], limits[("hold", pin, edge)] = float(setup), float(hold)
+        for event, pin, width in WIDTH.findall(body.group(1)):
+            limits[("width", pin, "high" if event == "posedge" else "low")] = float(width)
+    except ValueError as error:
+        raise VerilogError(f"a timing check's limit is not a number: {error}") from None
+    return limits
+
+
+def limit_mismatches(verilog_text, library, cell, tolerance):
+    stated = liberty_limits(library, cell)
+    written = specify_limits(verilog_text)
+    problems = []
+    for key in sorted(set(stated) | set(written)):
+        kind, pin, edge = key
+        check = f"{kind} of {pin} {edge}"
+        if key not in written:
+            problems.append(f"{check} is in Liberty but not in specify")
+        elif key not in stated:
+            problems.append(f"{check} is in specify but not in Liberty")
+        elif abs(stated[key] - written[key]) > tolerance:
+            problems.append(f"{check} is {written[key]} in specify, {stated[key]} in Liberty")
+    return problems
+
+
 def specify_mismatches(verilog_text, library, cell, tolerance=5e-5):
-    """Each specify delay against its Liberty entry; every difference, missing or extra path is listed."""
+    """Each specify delay and timing check against its Liberty entry; every difference, missing or extra
+    entry is listed."""
     stated = liberty_delays(library, cell)
     written = specify_delays(verilog_text)
-    problems = []
+    problems = limit_mismatches(verilog_text, library, cell, tolerance)
     for key in sorted(set(stated) | set(written)):
         related, output = key
         path = f"({related} => {output})"
@@ -271,7 +420,8 @@ def main(argv=None):
                 failures += bool(problems)
                 print(f"{cell}: {len(problems)} specify delays differ from {args.liberty}")
                 continue
-            text = module_text(cell_function, liberty_delays(library, cell), args.liberty)
+            limits = liberty_limits(library, cell) if cell_function.style == function.FLIP_FLOP else None
+            text = module_text(cell_function, liberty_delays(library, cell), args.liberty, limits)
             Path(args.out).mkdir(parents=True, exist_ok=True)
             (Path(args.out) / f"{cell}.v").write_text(text)
             print(f"wrote {Path(args.out) / f'{cell}.v'}")

@@ -123,8 +123,23 @@ def test_characterisation_needs_run_times(tmp_path):
 
 def test_the_library_counts_its_cells_benches_and_faults(tmp_path):
     assert budget.library(ROOT / "signoff" / "sabl.toml") == (
-        ["sabl_buf_1", "sabl_xor2n_1", "sabl_and2n_1", "sabl_xor2p_1"], 5, 4)
+        ["sabl_buf_1", "sabl_xor2n_1", "sabl_and2n_1", "sabl_xor2p_1", "sabl_dff_1"], 6, 4)
     path = tmp_path / "sabl.toml"
     path.write_text('[library]\ncells = ["sabl_buf_1"]\n')
     with pytest.raises(BudgetError, match="0 energy benches"):
         budget.library(path)
+
+
+def test_the_flip_flop_bench_counts_as_characterisation():
+    steps, checks = budget.read_log(LOG + "=== flipflop: 40 s\n")
+    cells = ["sabl_buf_1", "sabl_xor2n_1", "sabl_dff_1"]
+    table = {row: (measured, projection) for row, measured, _, projection in
+             budget.rows(steps, checks, cells, 3, 2, characterised())}
+    assert table[budget.CHARACTERISATION] == (340, pytest.approx((600 * 8 + 20) / 2 + 40))
+
+
+def test_a_flip_flop_without_its_bench_time_has_no_characterisation_figure():
+    steps, checks = budget.read_log(LOG)
+    table = {row: (measured, projection) for row, measured, _, projection in
+             budget.rows(steps, checks, ["sabl_buf_1", "sabl_dff_1"], 3, 2, characterised())}
+    assert table[budget.CHARACTERISATION] == (None, None)

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -15,6 +16,7 @@ XOR = ROOT / "cells" / "sabl_xor2n_1"
 XOR_P = ROOT / "cells" / "sabl_xor2p_1"
 AND_NAND = ROOT / "cells" / "sabl_and2n_1"
 BUFFER = ROOT / "cells" / "sabl_buf_1"
+FLIP_FLOP = ROOT / "cells" / "sabl_dff_1"
 XOR_PORTS = {"A": "I", "A_N": "I", "B": "I", "B_N": "I", "CLK": "I", "Y": "O", "Y_N": "O",
              "VDD": "B", "VSS": "B"}
 
@@ -825,3 +827,263 @@ def test_one_arcs_run_a_slew_and_every_copy_measured(monkeypatch, tmp_path):
         sorted(copy.name for copy in runs.copies)
     table = runner.running_table(runs.running_entries({name: name for name in runs.decks}))
     assert all(len(points) == len(deck.SLEWS) * len(deck.LOADS) for points in table.values())
+
+
+# FLIP-FLOP
+
+FLIP_FLOP_PORTS = {"D": "I", "D_N": "I", "CLK": "I", "Q": "O", "Q_N": "O", "VDD": "B", "VSS": "B"}
+
+
+def flip_flop_description(**changes):
+    description = {"style": "flip-flop", "clock": "CLK", "clocked_on": "!CLK", "next_state": "D",
+                   "legal": "D ^ D_N", "functions": {"Q": "CLK & IQ", "Q_N": "CLK & IQN"}}
+    description.update(changes)
+    return description
+
+
+def test_flip_flop_reads_as_rz_in_and_rz_out():
+    dff = function.load(FLIP_FLOP)
+    assert (dff.style, dff.clock, dff.active, dff.spacer, dff.evaluation_edge) == ("flip-flop", "CLK", 1, 0, "rise")
+    assert dff.precharge is None and dff.sampling_edge == "fall"
+    assert [dff.liberty_function(output) for output in dff.outputs] == ["CLK & IQ", "CLK & IQN"]
+    assert (dff.clocked_on.text, dff.next_state.text, dff.legal_text) == ("!CLK", "D", "D ^ D_N")
+    assert dff.captured({"D": 1, "D_N": 0}) == {"IQ": 1, "IQN": 0}
+    assert dff.captured({"D": 0, "D_N": 1}) == {"IQ": 0, "IQN": 1}
+    assert (dff.partner("D"), dff.partner("D_N")) == ("D_N", "D")
+
+
+def test_flip_flop_arcs_run_from_both_clock_edges():
+    dff = function.load(FLIP_FLOP)
+    arcs = {(arc.output, arc.related): arc for arc in dff.arcs()}
+    assert set(arcs) == {("Q", "CLK"), ("Q_N", "CLK")}
+    assert [function.state_text(side) for side in arcs[("Q", "CLK")].side_states] == ["D=1 D_N=0"]
+    assert [function.state_text(side) for side in arcs[("Q_N", "CLK")].side_states] == ["D=0 D_N=1"]
+    for arc in arcs.values():
+        assert arc.edges == ("rise", "fall")
+        assert dff.timing_groups(arc) == [("rising_edge", ("rise",)), ("falling_edge", ("fall",))]
+    xor = function.load(XOR)
+    clock = next(arc for arc in xor.arcs() if arc.related == "CLK")
+    assert xor.timing_groups(clock) == [("combinational", ("fall", "rise"))]
+
+
+def test_flip_flop_leakage_states_name_the_captured_state():
+    states = function.load(FLIP_FLOP).leakage_states()
+    assert [name for name, _ in states] == ["CLK low", "Q high", "Q_N high"]
+    assert [function.when_text(dict(sorted(state.items()))) for _, state in states] == \
+        ["!CLK & D & !D_N & IQ & !IQN", "CLK & D & !D_N & IQ & !IQN", "CLK & !D & D_N & !IQ & IQN"]
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"clocked_on": "CLK"}, "samples at the rising edge of CLK"),
+    ({"functions": {"Q": "IQ", "Q_N": "CLK & IQN"}}, "Q = 'IQ' is high while CLK is low"),
+    ({"functions": {"Q": "CLK & IQ", "Q_N": "CLK & IQ & IQN"}}, "never rises for a legal D"),
+    ({"functions": {"Q": "CLK & IQ"}}, "logic is given for Q, the schematic's outputs are Q, Q_N"),
+    ({"next_state": "E"}, "names E, which is not an input"),
+    ({"clock": "D"}, "'!CLK' names CLK"),
+    ({"clock": "CLOCK"}, "needs its clock input named"),
+    ({"judged": [["M", "M_N"], ["R"]]}, "a judged entry is two nets"),
+])
+def test_flip_flop_refusals(changes, message):
+    with pytest.raises(FunctionError, match=re.escape(message) if "'" in message else message):
+        function.CellFunction("sabl_dff_1", FLIP_FLOP_PORTS, flip_flop_description(**changes))
+
+
+@pytest.mark.parametrize("key", ["clocked_on", "next_state", "legal"])
+def test_flip_flop_without_an_expression_is_refused(key):
+    description = flip_flop_description()
+    del description[key]
+    with pytest.raises(FunctionError, match=f"no {key} expression"):
+        function.CellFunction("sabl_dff_1", FLIP_FLOP_PORTS, description)
+
+
+def test_flip_flop_pair_without_a_partner_is_refused():
+    ports = {"D": "I", "CLK": "I", "Q": "O", "Q_N": "O"}
+    dff = function.CellFunction("one_rail", ports, flip_flop_description(legal="D | !D"))
+    with pytest.raises(FunctionError, match="D has no partner rail"):
+        dff.partner("D")
+
+
+def test_flip_flop_cycles_cover_each_output_after_either():
+    sequence = plan.cycles(function.load(FLIP_FLOP))
+    assert [(cycle.output, cycle.measured) for cycle in sequence] == \
+        [("Q_N", False), ("Q", True), ("Q", True), ("Q_N", True), ("Q_N", True), ("Q", False)]
+    assert {cycle.kind for cycle in sequence} == {"clock"} and {cycle.evaluation for cycle in sequence} == {"rise"}
+    assert sequence[0].edge == pytest.approx(plan.FIRST_EDGE + plan.LOW)
+    for before, after in zip(sequence, sequence[1:]):
+        assert after.edge == pytest.approx(before.end)
+        assert before.second_edge - before.edge == pytest.approx(plan.HIGH) == pytest.approx(2.4)
+        assert after.edge - before.second_edge == pytest.approx(plan.LOW) == pytest.approx(2.4)
+
+
+@pytest.mark.parametrize("slew", deck.SLEWS)
+def test_flip_flop_d_comes_before_the_falling_edge_and_returns_after_it(slew):
+    dff = function.load(FLIP_FLOP)
+    sequence = plan.cycles(dff)
+    edges, start = plan.input_edges(dff, sequence, slew)
+    assert start == {"D": 0, "D_N": 0, "CLK": 1}
+    falls = [time for time, level, _ in edges["CLK"] if not level]
+    rises = [time for time, level, _ in edges["CLK"] if level]
+    assert rises == [pytest.approx(cycle.edge) for cycle in sequence]
+    assert falls == [pytest.approx(cycle.edge - plan.LOW) for cycle in sequence] + \
+        [pytest.approx(sequence[-1].second_edge)]
+    for cycle in sequence:
+        sample = cycle.edge - plan.LOW
+        for port in dff.data:
+            valid = dict(cycle.side)[port]
+            came = [time for time, level, _ in edges[port] if level and sample - 1.5 < time < sample]
+            went = [time for time, level, _ in edges[port] if not level and sample < time < cycle.edge]
+            assert came == ([pytest.approx(sample - plan.EARLY)] if valid else [])
+            assert went == ([pytest.approx(sample + deck.ramp(slew) + plan.RETURN)] if valid else [])
+    for port, found in edges.items():
+        deck.pwl(found, start[port], 1.2)
+    # D's return ramp ends before CLK's next rising ramp begins
+    assert sequence[0].edge - plan.LOW + deck.ramp(slew) * 1.5 + plan.RETURN < sequence[0].edge - deck.ramp(slew) / 2
+
+
+def test_flip_flop_first_evaluation_takes_d_while_clk_is_low():
+    dff = function.load(FLIP_FLOP)
+    pairs = plan.first_copies(dff)
+    assert len(pairs) == 2 * len(plan.PROBES)
+    assert {(cycle.output, cycle.side) for cycle, _ in pairs} == \
+        {("Q", (("D", 1), ("D_N", 0))), ("Q_N", (("D", 0), ("D_N", 1)))}
+    for cycle, copy in pairs:
+        assert cycle.alone and cycle.edge == pytest.approx(plan.FIRST_LEAD + plan.EARLY + plan.LOW)
+        assert copy.start == {"D": 0, "D_N": 0, "CLK": 0}
+        clock = deck.pwl(copy.edges["CLK"], copy.start["CLK"], 1.2).split()
+        # CLK starts low, so its first level change is the rise at the cycle's edge
+        assert clock[:2] == ["0n", "0"] and float(clock[2][:-1]) == pytest.approx(cycle.edge - deck.ramp(copy.slew) / 2)
+        valid, = [port for port, level in cycle.side if level]
+        assert copy.edges[valid][0][:2] == (pytest.approx(plan.FIRST_LEAD), 1)
+    rest = plan.first_copies(dff, plan.other_points(), {("Q", "CLK", (("D", 1), ("D_N", 0)))})
+    assert len(rest) == 21 and {cycle.output for cycle, _ in rest} == {"Q"}
+
+
+def test_flip_flop_states_are_set_by_a_capture():
+    dff = function.load(FLIP_FLOP)
+    copies = plan.state_copies(dff)
+    held = [copy for copy in copies if copy.kind == "leakage"]
+    assert [copy.label for copy in held] == ["leakage, CLK low", "leakage, Q high", "leakage, Q_N high"]
+    sample = deck.CLOCK_EDGE + plan.EARLY
+    for copy in held:
+        state = dict(copy.side)
+        assert copy.start == {"D": 0, "D_N": 0, "CLK": 1}
+        clock = [(sample, 0, deck.QUIET_SLEW)] + ([(sample + plan.LOW, 1, deck.QUIET_SLEW)] if state["CLK"] else [])
+        assert copy.edges["CLK"] == clock
+        valid, = [port for port in dff.data if state[port]]
+        assert copy.edges[valid] == [(deck.CLOCK_EDGE, 1, deck.QUIET_SLEW)]
+        assert (state["IQ"], state["IQN"]) == (state["D"], state["D_N"])
+        # an output held high is measured before the slave lets it go
+        assert copy.window_end == (deck.HELD_HIGH_END if state["CLK"] else deck.HELD_END)
+    assert deck.HELD_HIGH_END < deck.HELD_END
+    capacitance = {copy.related: copy for copy in copies if copy.kind == "capacitance"}
+    assert set(capacitance) == {"D", "D_N", "CLK"}
+    assert [copy.name for copy in copies] == [f"k{index}" for index in range(len(copies))]
+    assert capacitance["D"].start == {"D": 0, "D_N": 0, "CLK": 0}
+    assert capacitance["D"].edges == {"CLK": [(1.0, 1, 0.03)], "D": [(2.0, 1, 0.03), (4.0, 0, 0.03)]}
+    assert capacitance["D_N"].start == {"D": 0, "D_N": 0, "CLK": 0}
+    assert capacitance["CLK"].edges == {"CLK": [(2.0, 1, 0.03), (4.0, 0, 0.03)]}
+
+
+def flip_flop_runs(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "sabl_dff_1.spice").write_text(".subckt sabl_dff_1 D D_N CLK Q Q_N VDD VSS\n.ends\n")
+    corner = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
+    return runner.CellRuns("sabl_dff_1", corner, tmp_path, tmp_path / "out")
+
+
+def test_flip_flop_states_are_held_in_a_run_of_their_own(monkeypatch, tmp_path):
+    runs = flip_flop_runs(monkeypatch, tmp_path)
+    assert set(runs.state_groups) == {"held", "states"}
+    assert {copy.kind for copy in runs.state_groups["held"]} == {"leakage"}
+    assert {copy.kind for copy in runs.state_groups["states"]} == {"capacitance"}
+    assert f"tran 10p {deck.HELD_END + deck.STOP_MARGIN:g}n 0 {deck.HELD_STEP}" in runs.decks["held"]
+    assert f"tran 10p {deck.MOVES_END + deck.STOP_MARGIN:g}n 0 10p" in runs.decks["states"]
+    assert "first_probes" in runs.decks and "Vclk_k0 clk_k0 0 pwl(0n 1.2 " in runs.decks["arcs_0"]
+    (tmp_path / "sabl_xor2n_1.spice").write_text(".subckt sabl_xor2n_1 A A_N B B_N CLK Y Y_N VDD VSS\n.ends\n")
+    xor = runner.CellRuns("sabl_xor2n_1", runs.corner, tmp_path, tmp_path / "out")
+    assert set(xor.state_groups) == {"states"} and "held" not in xor.decks
+    assert {copy.window_end for copy in xor.states} == {None}
+    assert f"tran 10p {deck.STATES_END + deck.STOP_MARGIN:g}n 0 10p" in xor.decks["states"]
+
+
+def test_flip_flop_arcs_take_a_finer_step_than_the_gates(monkeypatch, tmp_path):
+    runs = flip_flop_runs(monkeypatch, tmp_path)
+    arcs = [name for name in runs.decks if name.startswith("arcs_")]
+    assert arcs and all(f" 0 {deck.FLIP_FLOP_ARC_STEP}\n" in runs.decks[name] for name in arcs)
+    assert f" 0 {deck.MAX_STEP}\n" in runs.decks["first_probes"]
+    (tmp_path / "sabl_xor2n_1.spice").write_text(".subckt sabl_xor2n_1 A A_N B B_N CLK Y Y_N VDD VSS\n.ends\n")
+    xor = runner.CellRuns("sabl_xor2n_1", runs.corner, tmp_path, tmp_path / "out")
+    assert all(f" 0 {deck.MAX_STEP}\n" in xor.decks[name] for name in xor.decks if name.startswith("arcs_"))
+    assert deck.FLIP_FLOP_ARC_STEP != deck.MAX_STEP
+
+
+def write_data(path, time, columns, vectors):
+    numpy.savetxt(path, numpy.column_stack([time * 1e-9] + [columns.get(vector, numpy.zeros_like(time))
+                                                             for vector in vectors]),
+                  header=" ".join(["time"] + vectors), comments="")
+
+
+def test_flip_flop_leakage_is_the_mean_of_each_held_window(monkeypatch, tmp_path):
+    runs = flip_flop_runs(monkeypatch, tmp_path)
+    low, high, high_n = runs.state_groups["held"]
+    time = numpy.concatenate([numpy.linspace(0.0, deck.HELD_END + 1.0, 100011)])
+    # VDD gives 10 nA outside each copy's window and 1, 3 and 2 nA inside it: 1200, 3600 and 2400 pW.
+    # The CLK source of the states with CLK high takes 0.5 nA back in its window, 600 pW less.
+    columns = {}
+    for copy, inside in ((low, 1e-9), (high, 3e-9), (high_n, 2e-9)):
+        window = (time >= copy.window_end - deck.HELD_WINDOW) & (time <= copy.window_end)
+        columns[f"i(v{copy.node('vdd')})"] = numpy.where(window, -inside, -10e-9)
+        if copy is not low:
+            columns[f"i(v{copy.node('CLK')})"] = numpy.where(window, 0.5e-9, 0.0)
+    held_vectors = runner.state_vectors(runs.state_groups["held"], runs.function.inputs)
+    write_data(tmp_path / "held.txt", time, columns, held_vectors)
+    short = numpy.linspace(0.0, deck.MOVES_END + 0.003, 6004)
+    write_data(tmp_path / "states.txt", short, {},
+               runner.state_vectors(runs.state_groups["states"], runs.function.inputs))
+    leakage, capacitance = runs.state_figures({"held": tmp_path / "held.txt", "states": tmp_path / "states.txt"})
+    assert [(entry["when"], entry["window_ns"]) for entry in leakage] == [
+        ("!CLK & D & !D_N & IQ & !IQN", [9900.0, 10000.0]), ("CLK & D & !D_N & IQ & !IQN", [900.0, 1000.0]),
+        ("CLK & !D & D_N & !IQ & IQN", [900.0, 1000.0])]
+    assert [entry["value"] for entry in leakage] == \
+        [pytest.approx(value, rel=2e-3) for value in (1200.0, 3000.0, 1800.0)]
+    assert set(capacitance) == {"D", "D_N", "CLK"}
+
+
+def test_held_leakage_of_a_run_that_ends_early_fails(monkeypatch, tmp_path):
+    runs = flip_flop_runs(monkeypatch, tmp_path)
+    copy = runs.state_groups["held"][0]
+    time = numpy.linspace(0.0, 9990.0, 1000)
+    waves = {f"i(v{copy.node(port)})": numpy.zeros_like(time) for port in ("vdd", "D", "D_N", "CLK")}
+    with pytest.raises(MeasureError, match="the run ends at 9990.000 ns, before 10000 ns"):
+        measure.leakage_power(copy, time, waves, 1.2, ["D", "D_N", "CLK"], copy.window_end, deck.HELD_WINDOW)
+
+
+def flip_flop_waves(copy, cycle, time, rising_other):
+    high = 1.2
+    output = numpy.maximum(numpy.zeros_like(time), ramp_wave(time, cycle.edge + 0.1, 0.2, high) -
+                           ramp_wave(time, cycle.second_edge + 0.05, 0.2, high))
+    other = ramp_wave(time, cycle.edge + 0.1, 0.2, high) if rising_other else numpy.zeros_like(time)
+    partner = "Q_N" if cycle.output == "Q" else "Q"
+    return {f"v({copy.node(cycle.output)})": output, f"v({copy.node(partner)})": other,
+            f"i(v{copy.node('vdd')})": numpy.zeros_like(time)}
+
+
+def test_flip_flop_cycle_times_the_rise_from_clk_rising_and_the_return_from_clk_falling():
+    dff = function.load(FLIP_FLOP)
+    sequence, copies = plan.arc_copies(dff)
+    cycle, copy = sequence[1], copies[2]
+    assert (copy.slew, copy.load) == (0.02, 0.005)
+    time = numpy.linspace(cycle.edge - 1.0, cycle.end, 58001)
+    waves = flip_flop_waves(copy, cycle, time, False)
+    # 20 uA for 1 ns while CLK is high is 0.024 pJ, less the rising output's 0.005 pF x 1.2 V^2 = 0.0072 pJ;
+    # 50 uA for 1 ns while CLK is low, the master taking the next D, is 0.060 pJ
+    waves[f"i(v{copy.node('vdd')})"] = -(pulse(time, cycle.edge + 0.5, cycle.edge + 1.5, 20e-6) +
+                                         pulse(time, cycle.second_edge + 0.3, cycle.second_edge + 1.3, 50e-6))
+    figures = measure.cycle_figures(cycle, copy, time, waves, 1.2, dff.outputs, cycle.end)
+    assert figures["cell_rise"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["cell_fall"] == pytest.approx(0.15, abs=1e-3)
+    assert figures["rise_power"] == pytest.approx(0.0168, abs=1e-6)
+    assert figures["fall_power"] == pytest.approx(0.060, abs=1e-6)
+    with pytest.raises(MeasureError, match="the other rail rose too"):
+        measure.cycle_figures(cycle, copy, time, flip_flop_waves(copy, cycle, time, True), 1.2, dff.outputs,
+                              cycle.end)

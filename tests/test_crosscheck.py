@@ -392,3 +392,206 @@ def test_leakage_deck_clocks_an_evaluated_state(monkeypatch):
     assert "Vb_n b_n 0 1.2" in text
     assert ".meas tran current_clk avg i(vclk) from=55n to=60n" in text
     assert ".tran 10p 60.003n 0 10p" in text
+
+
+# FLIP-FLOP
+FLIP_FLOP_LIBERTY = CASES / "dff_crosscheck.lib"
+FLIP_FLOP_PORTS = ["D", "D_N", "CLK", "Q", "Q_N", "VDD", "VSS"]
+
+
+def flip_flop_library(tmp_path=None, old=None, new=None):
+    path = FLIP_FLOP_LIBERTY if old is None else variant(tmp_path, FLIP_FLOP_LIBERTY, old, new)
+    return crosscheck.read_liberty(path)
+
+
+def test_reads_the_flip_flop_case():
+    states, entries = crosscheck.flip_flop_figures(flip_flop_library(), "sabl_dff_1")
+    assert [(when, value) for when, value, _ in states] == [
+        ("!CLK & D & !D_N & IQ & !IQN", 512.909), ("CLK & D & !D_N & IQ & !IQN", 1049.3),
+        ("CLK & !D & D_N & !IQ & IQN", 1049.3)]
+    assert states[2][2] == {"CLK": 1, "D": 0, "D_N": 1, "IQ": 0, "IQN": 1}
+    rise, fall = entries["rise_power"], entries["fall_power"]
+    assert (rise.value, rise.slew, rise.load) == (0.00497217, 0.05, 0.02)
+    assert (fall.value, fall.slew, fall.load) == (0.0246427, 0.05, 0.02)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('clocked_on : "!CLK";', 'clocked_on : "CLK";', "no ff (IQ, IQN) group clocked on !CLK with next_state D"),
+    ("ff (IQ, IQN) {", "ff (IQN, IQ) {", "no ff (IQ, IQN) group"),
+    ('when : "CLK & D & !D_N & IQ & !IQN";', 'when : "CLK & D & !D_N";', '"CLK & D & !D_N" leaves IQ IQN open'),
+    ('when : "CLK & D & !D_N & IQ & !IQN";', 'when : "CLK & D & !D_N & IQ & IQN";', "IQ and IQN are equal"),
+    ("pin (Q_N) {", "pin (QB) {", "pins D D_N CLK Q QB do not fit its decks"),
+    ("related_pin : \"CLK\";\n        rise_power", "related_pin : \"D\";\n        rise_power",
+     "0 internal_power groups"),
+], ids=["edge", "state", "open", "equal", "pins", "power"])
+def test_refused_flip_flop(tmp_path, old, new, words):
+    library = flip_flop_library(tmp_path, old, new)
+    with pytest.raises(CrosscheckError, match=re.escape(words)):
+        crosscheck.flip_flop_figures(library, "sabl_dff_1")
+
+
+def test_another_flip_flop_is_refused_by_name(tmp_path):
+    library = flip_flop_library(tmp_path, "cell (sabl_dff_1)", "cell (sabl_dfr_1)")
+    with pytest.raises(CrosscheckError, match="sabl_dfr_1: a flip-flop for which the second simulation has no decks"):
+        crosscheck.flip_flop_figures(library, "sabl_dfr_1")
+
+
+def pwl_points(text, source):
+    line, = [line for line in text.splitlines() if line.startswith(f"V{source} ")]
+    words = line[line.index("pwl(") + 4:-1].split()
+    return [(float(time[:-1]), float(level)) for time, level in zip(words[::2], words[1::2])]
+
+
+def middles(points, level):
+    """50 % times of the ramps of a pwl that end at the level."""
+    return [(before + after) / 2 for (before, was), (after, now) in zip(points, points[1:])
+            if now == level and was != level]
+
+
+@pytest.mark.parametrize("when, clock, data, data_n", [
+    ("!CLK & D & !D_N & IQ & !IQN", [(0, 1.2), (1.975, 1.2), (2.025, 0)],
+     [(0, 0), (0.975, 0), (1.025, 1.2)], [(0, 0)]),
+    ("CLK & !D & D_N & !IQ & IQN", [(0, 1.2), (1.975, 1.2), (2.025, 0), (4.375, 0), (4.425, 1.2)],
+     [(0, 0)], [(0, 0), (0.975, 0), (1.025, 1.2)]),
+    # D returns to the spacer after the capture: it rises for IQ and falls again once CLK has fallen
+    ("CLK & !D & !D_N & IQ & !IQN", [(0, 1.2), (1.975, 1.2), (2.025, 0), (4.375, 0), (4.425, 1.2)],
+     [(0, 0), (0.975, 0), (1.025, 1.2), (2.525, 1.2), (2.575, 0)], [(0, 0)]),
+])
+def test_held_state_is_set_by_a_capture(monkeypatch, when, clock, data, data_n):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    levels = crosscheck.state_levels(when, ["CLK", "D", "D_N", "IQ", "IQN"], "case")
+    text = crosscheck.held_deck(CORNER, NETLIST, FLIP_FLOP_PORTS, levels, when)
+    assert "Xcell d d_n clk q q_n vdd 0 sabl_dff_1" in text
+    for source, wanted in (("clk", clock), ("d", data), ("d_n", data_n)):
+        assert pwl_points(text, source) == [pytest.approx(point) for point in wanted]
+    # with CLK high the slave holds the output only dynamically, so that state is measured early
+    end = 1000 if levels["CLK"] else 10000
+    assert f".tran 10p {end + 0.003:g}n 0 2n" in text
+    for source in ("vdd", "clk", "d", "d_n"):
+        assert f".meas tran current_{source} avg i(v{source}) from={end - 100}n to={end}n" in text
+
+
+def test_flip_flop_arc_deck_clocks_d_through_the_measured_cycle(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    text = crosscheck.flip_flop_arc_deck(CORNER, NETLIST, FLIP_FLOP_PORTS)
+    clock = pwl_points(text, "clk")
+    assert clock[:5] == [(0, 1.2), pytest.approx((1.958333, 1.2), abs=1e-5), pytest.approx((2.041667, 0), abs=1e-5),
+                         pytest.approx((4.358333, 0), abs=1e-5), pytest.approx((4.441667, 1.2), abs=1e-5)]
+    falls, data = middles(clock, 0.0), pwl_points(text, "d")
+    rises, back = middles(data, 1.2), middles(data, 0.0)
+    assert falls == pytest.approx([2.0, 6.8, 11.6], abs=1e-5)
+    assert len(rises) == len(back) == 3
+    ramp = crosscheck.ramp(crosscheck.ARC_SLEW)
+    for fall, rise, returned in zip(falls, rises, back):
+        assert rise == pytest.approx(fall - crosscheck.DATA_LEAD, abs=5e-5)
+        # D starts back DATA_RETURN after CLK's fall has ended
+        assert returned - ramp / 2 == pytest.approx(fall + ramp / 2 + crosscheck.DATA_RETURN, abs=5e-5)
+    assert "Vd_n d_n 0 0" in text
+    assert ".meas tran charge_rising integ i(vvdd) from=9.15833n to=11.5583n" in text
+    assert ".meas tran charge_falling integ i(vvdd) from=11.5583n to=13.9583n" in text
+    assert "Cload_q q 0 0.02p" in text and "Cload_q_n q_n 0 0.02p" in text
+    assert ".meas tran other_highest max v(q_n) from=9.15833n to=13.9583n" in text
+
+
+RISE_POWER, FALL_POWER = 0.005, 0.0246
+
+
+def flip_flop_arc(rising, falling, **levels):
+    """Pass flags for a rising-edge energy less the load and a falling-edge energy, in pJ."""
+    load = crosscheck.ARC_LOAD * VDD * VDD
+    values = {"charge_rising": -(rising + load) / VDD * 1e-12, "charge_falling": -falling / VDD * 1e-12,
+              "output_before": 0.0, "output_evaluated": VDD, "output_after": 0.0, "other_highest": 0.02}
+    values["charge_cycle"] = values["charge_rising"] + values["charge_falling"]
+    values.update(levels)
+    comparisons = crosscheck.flip_flop_arc_comparisons(CORNER, values, entry(RISE_POWER), entry(FALL_POWER))
+    return dict(zip(("cycle", "rising", "falling"), (comparison.passed for comparison in comparisons)))
+
+
+@pytest.mark.parametrize("scale, passed", [(1.1501, False), (1.1499, True), (0.8499, False), (0.8501, True)])
+def test_flip_flop_cycle_limit(scale, passed):
+    flags = flip_flop_arc(RISE_POWER, FALL_POWER + (RISE_POWER + FALL_POWER) * (scale - 1))
+    assert flags["cycle"] is passed
+
+
+@pytest.mark.parametrize("scale, passed", [(1.2501, False), (1.2499, True), (0.7499, False), (0.7501, True)])
+def test_flip_flop_rising_limit(scale, passed):
+    flags = flip_flop_arc(RISE_POWER * scale, FALL_POWER - RISE_POWER * (scale - 1))
+    assert flags["rising"] is passed and flags["cycle"]
+
+
+@pytest.mark.parametrize("scale, passed", [(1.1501, False), (1.1499, True), (0.8499, False), (0.8501, True)])
+def test_flip_flop_falling_limit(scale, passed):
+    assert flip_flop_arc(RISE_POWER, FALL_POWER * scale)["falling"] is passed
+
+
+def test_flip_flop_swapped_edges_fail_both_halves():
+    assert flip_flop_arc(FALL_POWER, RISE_POWER) == {"cycle": True, "rising": False, "falling": False}
+
+
+@pytest.mark.parametrize("levels, words", [({"output_before": 0.5}, "before CLK rises"),
+                                           ({"output_evaluated": 1.0}, "as CLK falls"),
+                                           ({"output_after": 0.2}, "as CLK rises again"),
+                                           ({"other_highest": 0.61}, "the other output rises")])
+def test_flip_flop_run_that_did_not_capture(levels, words):
+    with pytest.raises(CrosscheckError, match=words):
+        flip_flop_arc(RISE_POWER, FALL_POWER, **levels)
+
+
+@pytest.mark.parametrize("figure, passed", [(110.02, False), (109.98, True), (89.98, False), (90.02, True)])
+def test_held_leakage_limit(figure, passed):
+    levels = {"CLK": 1, "D": 1, "D_N": 0}
+    comparison = crosscheck.held_comparison(CORNER, "CLK & D & !D_N & IQ & !IQN", levels, figure, 100.0)
+    assert comparison.passed is passed
+    assert "mean of 900 to 1000 ns" in comparison.line()
+    low = crosscheck.held_comparison(CORNER, "!CLK & D & !D_N & IQ & !IQN", dict(levels, CLK=0), figure, 100.0)
+    assert "mean of 9900 to 10000 ns" in low.line()
+
+
+def configuration(tmp_path, cells):
+    path = tmp_path / "sabl.toml"
+    path.write_text("[library]\ncells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]\n")
+    return path
+
+
+def test_library_flip_flops_follow_the_function_files(tmp_path):
+    assert crosscheck.library_flip_flops(configuration(tmp_path, ["sabl_xor2n_1", "sabl_dff_1"])) == ["sabl_dff_1"]
+    assert crosscheck.library_flip_flops(configuration(tmp_path, ["sabl_buf_1"])) == []
+    with pytest.raises(CrosscheckError, match="sabl_none_1/function.toml: no such file"):
+        crosscheck.library_flip_flops(configuration(tmp_path, ["sabl_none_1"]))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[library\n")
+    with pytest.raises(CrosscheckError, match="garbled.toml"):
+        crosscheck.library_flip_flops(garbled)
+
+
+def flip_flop_netlist(folder):
+    (folder / "sabl_dff_1.spice").write_text(
+        ".subckt sabl_dff_1 D D_N CLK Q Q_N VDD VSS\n"
+        "X0 Q CLK VSS VSS sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=0.5u l=0.13u\n.ends\n")
+
+
+def test_listed_flip_flop_missing_from_the_liberty_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(crosscheck, "library_flip_flops", lambda: ["sabl_dff_1"])
+    with pytest.raises(CrosscheckError, match="no cell sabl_dff_1 with an ff group, and signoff's library lists it"):
+        crosscheck.flip_flop_runs(crosscheck.read_liberty(LIBERTY), LIBERTY, CORNER, tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("listed", [["sabl_dff_1"], []])
+def test_every_flip_flop_gets_its_runs(monkeypatch, tmp_path, listed):
+    # listed in signoff's library or only found in the Liberty, the flip-flop is compared either way
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    monkeypatch.setattr(crosscheck, "library_flip_flops", lambda: listed)
+    flip_flop_netlist(tmp_path)
+    runs = crosscheck.flip_flop_runs(flip_flop_library(), FLIP_FLOP_LIBERTY, CORNER, tmp_path, tmp_path)
+    assert [when for when, _, _, _, _ in runs["held"]] == [
+        "!CLK & D & !D_N & IQ & !IQN", "CLK & D & !D_N & IQ & !IQN", "CLK & !D & D_N & !IQ & IQN"]
+    assert runs["held"][1][2] == {"CLK": 1, "D": 1, "D_N": 0}
+    (folder, text, entries), = runs["arcs"]
+    assert folder == tmp_path / "sabl_dff_1_arc" and "charge_rising" in text
+    assert entries["rise_power"].value == 0.00497217
+
+
+def test_flip_flop_without_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(crosscheck, "library_flip_flops", lambda: [])
+    with pytest.raises(CrosscheckError, match="sabl_dff_1.spice: no such file"):
+        crosscheck.flip_flop_runs(flip_flop_library(), FLIP_FLOP_LIBERTY, CORNER, tmp_path, tmp_path)

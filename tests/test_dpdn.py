@@ -477,3 +477,50 @@ def test_command_fails_the_and_nand_with_its_device_moved(tmp_path):
     result = run(moved_device(tmp_path / "moved"))
     assert result.returncode == 1, result.stdout
     assert result.stdout == "sabl_and2n_1: FAIL: W floats at A=0 B=0\n"
+
+
+# FLIP-FLOP
+# The flip-flop has two networks, each gated by an inner pair that its function.toml names.
+
+DFF = CELLS / "sabl_dff_1" / "sabl_dff_1.cdl"
+DFF_FUNCTION = CELLS / "sabl_dff_1" / "function.toml"
+
+
+def flip_flop_function(tmp_path, text):
+    path = tmp_path / "function.toml"
+    path.write_text(DFF_FUNCTION.read_text().replace('networks = ["DI", "M"]', text))
+    return path
+
+
+def test_flip_flop_walks_both_stage_networks():
+    assert dpdn.check(DFF, DFF_FUNCTION) == (
+        0, "sabl_dff_1: pass: DPUN on DI: internal nodes none and foot MZ reach MS or MS_N at both inputs; "
+           "DPDN on M: internal nodes none and foot Z reach S or S_N at both inputs")
+
+
+def test_flip_flop_inner_pair_leaves_its_own_stage_out():
+    net = dpdn.network(cdl.read(DFF), ["M"])
+    assert sorted(d.name for d in net.devices) == ["MNM", "MNM_N"]
+    assert (net.kind, net.foot, net.top) == ("nmos", "Z", ["S", "S_N"])
+
+
+def test_flip_flop_with_a_node_hung_on_one_rail_fails(tmp_path):
+    path = variant(DFF, tmp_path, "dff_hung", (
+        "MNM S_N M Z VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1",
+        "MNM S_N M W VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1\n"
+        "MNMW W M Z VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=1"))
+    assert dpdn.check(path, DFF_FUNCTION) == (1, "dff_hung: FAIL: DPDN on M: W floats at M=0")
+
+
+def test_flip_flop_without_its_network_pairs_cannot_run(tmp_path):
+    code, line = dpdn.check(DFF, flip_flop_function(tmp_path, ""))
+    assert code == 2 and "names the pair of each stage's network under networks" in line
+
+
+def test_flip_flop_network_pair_not_in_the_schematic(tmp_path):
+    code, line = dpdn.check(DFF, flip_flop_function(tmp_path, 'networks = ["DI", "X"]'))
+    assert code == 2 and "network pair X is not a pair of nets of the schematic" in line
+
+
+def test_flip_flop_schematic_alone_cannot_run():
+    assert cannot_run(DFF, "data inputs gate both NMOS").startswith("sabl_dff_1: cannot run")

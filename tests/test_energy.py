@@ -1,5 +1,6 @@
 import itertools
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -160,15 +161,25 @@ def test_mismatch_of_a_net_without_capacitance_fails():
 
 # MEASUREMENT ON HAND-MADE WAVEFORMS
 
-def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, wrong="swapped", stop=None, arrive=0.31):
+def captured(sequence, cycle):
+    """The flip-flop's rail that rises in a cycle, from the D of the cycle before."""
+    if cycle == 0:
+        return []
+    return ["Q"] if sequence[cycle - 1]["D"] else ["Q_N"]
+
+
+def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, wrong="swapped", stop=None, arrive=0.31,
+                back=2.31):
     """A wrdata file whose supply current gives each counted window the energy asked for. Input rails
-    that leave their spacer cross 50 % 'arrive' ns after their CLK rise: the rails at 1 rise where the
-    cell takes RZ inputs, the rails at 0 fall where it takes RO. The rail that decides leaves its
-    spacer 0.5 ns after CLK rises, falling from VDD for an n-type cell and rising from 0 for a p-type
-    one; in wrong_cycle the outputs decide as 'wrong' says."""
-    end = energy.clock_rise(energy.WARM_UP + energy.CYCLES) if stop is None else stop
+    that leave their spacer cross 50 % 'arrive' ns after their CLK rise and return 'back' ns after it:
+    the rails at 1 rise where the cell takes RZ inputs, the rails at 0 fall where it takes RO. The rail
+    that decides leaves its spacer 0.5 ns after CLK rises, falling from VDD for an n-type cell and
+    rising from 0 for a p-type cell or a flip-flop, whose rail carries the D of the cycle before; in
+    wrong_cycle the outputs decide as 'wrong' says, and 'held' keeps the deciding rail past the next
+    CLK rise."""
+    end = energy.clock_rise(bench.warm_up + energy.CYCLES) if stop is None else stop
     boundaries = [energy.clock_rise(cycle) for cycle in range(len(sequence))]
-    edges = [t + arrive + d for t in boundaries for d in (-0.01, 0.01)]
+    edges = [t + moment + d for t in boundaries for moment in (arrive, back) for d in (-0.01, 0.01)]
     time = numpy.unique(numpy.concatenate([numpy.arange(0.0, end, 0.02), [end], edges,
                                            [t + d for t in boundaries for d in (-1e-7, 1e-7)]]))
     time = time[time <= end]
@@ -183,16 +194,19 @@ def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, wrong
 
     columns = {f"i(v{energy.SUPPLY})": current}
     spacer = 0.0 if bench.rz_outputs else VDD
+    flip_flop = bench.kind == "flip-flop"
     for output in bench.outputs:
         points = []
         for cycle, levels in enumerate(sequence):
             start = energy.clock_rise(cycle)
-            leaves = output in bench.switched(levels)
-            if cycle == wrong_cycle:
+            leaves = output in (captured(sequence, cycle) if flip_flop else bench.switched(levels))
+            held = cycle == wrong_cycle and wrong == "held" and leaves
+            if cycle == wrong_cycle and wrong != "held":
                 leaves = {"swapped": not leaves, "none": False, "both": True}[wrong]
             if leaves:
-                points += [(start + 0.5, spacer), (start + 0.55, VDD - spacer), (start + 2.2, VDD - spacer),
-                           (start + 2.25, spacer)]
+                returns = start + (4.3 if held else 2.2)
+                points += [(start + 0.5, spacer), (start + 0.55, VDD - spacer), (returns, VDD - spacer),
+                           (returns + 0.05, spacer)]
         columns[f"v({output.lower()})"] = wave(points, spacer)
     spacer = 0.0 if bench.buffered else VDD
     for rail in [name for name in bench.inputs] + [f"{name}_N" for name in bench.inputs]:
@@ -201,7 +215,7 @@ def written_run(tmp_path, bench, sequence, cycle_energy, wrong_cycle=None, wrong
             start = energy.clock_rise(cycle)
             if bool(bench.state(levels)[rail]) == bench.buffered:
                 points += [(start + arrive - 0.01, spacer), (start + arrive + 0.01, VDD - spacer),
-                           (start + 2.3, VDD - spacer), (start + 2.32, spacer)]
+                           (start + back - 0.01, VDD - spacer), (start + back + 0.01, spacer)]
         columns[f"v({rail.lower()})"] = wave(points, spacer)
     path = tmp_path / "data.txt"
     with open(path, "w") as handle:
@@ -302,7 +316,8 @@ def test_empty_or_garbled_simulator_output_fails(tmp_path, text):
 
 PORTS = {"sabl_xor2n_1": "A A_N B B_N CLK Y Y_N VDD VSS", "sabl_buf_1": "A A_N Y Y_N VDD VSS",
          "sg13g2_inv_1": "Y A VDD VSS", "sg13g2_xor2_1": "X A B VDD VSS",
-         "sabl_xor2p_1": "A A_N B B_N CLK_N Y Y_N VDD VSS", "sabl_and2n_1": "A A_N B B_N CLK Y Y_N VDD VSS"}
+         "sabl_xor2p_1": "A A_N B B_N CLK_N Y Y_N VDD VSS", "sabl_and2n_1": "A A_N B B_N CLK Y Y_N VDD VSS",
+         "sabl_dff_1": "D D_N CLK Q Q_N VDD VSS"}
 
 
 def fake_netlist(folder, ports=PORTS):
@@ -446,10 +461,10 @@ EARLY_FIGURES = ("energy_early_fj", "energy_min_early_fj", "energy_max_early_fj"
                  "rail_split_early_pct")
 
 
-def fake_simulate(written, bench=None):
+def fake_simulate(written, bench=None, wrong_cycle=None):
     """Stands in for ngspice: keeps each deck and writes waveforms whose inputs arrive as the run's name says."""
     bench = bench or energy.setup("sabl_xor2n_1")
-    sequence = energy.input_sequence(bench.inputs)
+    sequence = energy.input_sequence(bench.inputs, bench.warm_up)
 
     def simulate(workdir, text):
         workdir.mkdir(parents=True, exist_ok=True)
@@ -457,7 +472,7 @@ def fake_simulate(written, bench=None):
         early = "early inputs" in text.splitlines()[0]
         written.append(workdir.name)
         data, _ = written_run(workdir, bench, sequence, lambda cycle: 30.0 + cycle % 2,
-                              arrive=-0.55 if early else 0.28)
+                              arrive=-0.55 if early else 0.28, wrong_cycle=wrong_cycle)
         return data, 11.5 if early else 12.5
     return simulate
 
@@ -1020,3 +1035,255 @@ def test_each_fault_patch_is_marked_and_applies(tmp_path, fault):
     assert patch.read_text().startswith("Deliberate test bug")
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+# FLIP-FLOP BENCH
+
+DFF_PAIRS = ROOT / "tests" / "cases" / "energy_dff_pairs.spice"
+
+
+def test_the_flip_flop_reads_its_function_file():
+    bench = energy.setup("sabl_dff_1")
+    assert (bench.kind, bench.clock, bench.inputs, bench.outputs) == ("flip-flop", "CLK", ("D",), ("Q", "Q_N"))
+    assert bench.pairs == (("Q", "Q_N"),)
+    assert bench.judged == (("M", "M_N"), ("R", "R_N"), ("DI", "DI_N"))
+    assert bench.mirrored == (("MS", "MS_N"), ("S", "S_N"))
+    assert bench.buffered and bench.rz_outputs and bench.warm_up == energy.WARM_UP + 1
+    assert energy.bench_cells(bench) == ["sabl_dff_1", "sabl_xor2n_1", "sabl_buf_1", "sg13g2_inv_1"]
+
+
+def test_the_flip_flop_sequence_holds_every_six_bit_history_once():
+    bench = energy.setup("sabl_dff_1")
+    sequence = energy.input_sequence(bench.inputs, bench.warm_up)
+    assert len(sequence) == bench.warm_up + energy.CYCLES + 1 and energy.CYCLES == 2 ** 6
+    counted = range(bench.warm_up, bench.warm_up + energy.CYCLES)
+    assert counted[0] >= 5
+    histories = {tuple(levels["D"] for levels in sequence[cycle - 5:cycle + 1]) for cycle in counted}
+    assert histories == set(itertools.product((0, 1), repeat=6))
+
+
+def test_q_carries_the_d_sampled_a_cycle_before():
+    bench = energy.setup("sabl_dff_1")
+    sequence = energy.input_sequence(bench.inputs, bench.warm_up)
+    released = [bench.released(sequence, cycle) for cycle in range(len(sequence))]
+    assert released == [captured(sequence, cycle) for cycle in range(len(sequence))] and released[0] == []
+    counted = released[bench.warm_up:bench.warm_up + energy.CYCLES]
+    assert counted.count(["Q"]) == counted.count(["Q_N"]) == energy.CYCLES // 2
+
+
+def test_the_flip_flop_deck_takes_d_from_a_driver_xor_and_buffer(tmp_path):
+    bench = energy.setup("sabl_dff_1")
+    text, vectors = energy.build_deck(bench, energy.input_sequence(bench.inputs, bench.warm_up), False, VDD,
+                                      tmp_path / "h", fake_netlist(tmp_path))
+    found = instances(text)
+    assert found["Xdut"] == ("sabl_dff_1", {"D": "d", "D_N": "d_n", "CLK": "clk", "Q": "q", "Q_N": "q_n",
+                                            "VDD": energy.SUPPLY, "VSS": "0"})
+    assert sorted(cell for cell, _ in found.values()) == sorted(
+        ["sabl_dff_1", "sabl_xor2n_1", "sabl_buf_1"] + ["sg13g2_inv_1"] * 2 * energy.LOAD_GATES)
+    gate, buffer = found["Xgate_D"][1], found["Xbuffer_D"][1]
+    assert gate["CLK"] == "clk" and gate["B"] == "0" and (buffer["Y"], buffer["Y_N"]) == ("d", "d_n")
+    assert (buffer["A"], buffer["A_N"]) == (gate["Y"], gate["Y_N"])
+    assert "clk_n" not in text and on_the_supply(text) == {f"V{energy.SUPPLY}": [energy.SUPPLY], "Xdut": ["VDD"]}
+    end = energy.clock_rise(bench.warm_up + energy.CYCLES) + 0.003
+    assert f"tran 10p {end:.6g}n 0 10p" in text and vectors[:3] == [f"i(v{energy.SUPPLY})", "v(q)", "v(q_n)"]
+
+
+@pytest.mark.parametrize("dearer", ["Q", "Q_N"])
+def test_flip_flop_cycles_are_grouped_by_the_value_released(tmp_path, dearer):
+    # B(2,6) holds each pair of successive values 16 times, so the D that arrives splits evenly
+    bench = energy.setup("sabl_dff_1")
+    sequence = energy.input_sequence(bench.inputs, bench.warm_up)
+
+    def cycle_energy(cycle):
+        return 31.0 if captured(sequence, cycle) == [dearer] else 30.0
+
+    path, vectors = written_run(tmp_path, bench, sequence, cycle_energy, arrive=0.28, back=2.13)
+    energies, rails, arrivals, returns = energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+    figures = energy.figures_of(bench, energies, rails, arrivals, returns)
+    cheaper = "Q_N" if dearer == "Q" else "Q"
+    assert figures[f"energy_{dearer.lower()}_fj"] == pytest.approx(31.0, rel=1e-4)
+    assert figures[f"energy_{cheaper.lower()}_fj"] == pytest.approx(30.0, rel=1e-4)
+    assert figures["rail_split_pct"] == pytest.approx(100 / 31, rel=1e-3)
+    assert figures["energy_d_fj"] == pytest.approx(30.5, rel=1e-4) and figures["sample_split_pct"] < 1e-3
+    assert figures["arrival_min_ps"] == pytest.approx(280, abs=0.5)
+    assert figures["return_min_ps"] == pytest.approx(130, abs=0.5)
+    assert figures["return_max_ps"] == pytest.approx(130, abs=0.5)
+    assert len(returns) == energy.CYCLES
+
+
+@pytest.mark.parametrize("dearer", ["D", "D_N"])
+def test_flip_flop_cycles_are_grouped_by_the_d_sampled_in_them(tmp_path, dearer):
+    bench = energy.setup("sabl_dff_1")
+    sequence = energy.input_sequence(bench.inputs, bench.warm_up)
+
+    def cycle_energy(cycle):
+        return 31.0 if sequence[cycle]["D"] == (dearer == "D") else 30.0
+
+    path, vectors = written_run(tmp_path, bench, sequence, cycle_energy, arrive=0.28)
+    figures = energy.figures_of(bench, *energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made"))
+    cheaper = "D_N" if dearer == "D" else "D"
+    assert figures[f"energy_{dearer.lower()}_fj"] == pytest.approx(31.0, rel=1e-4)
+    assert figures[f"energy_{cheaper.lower()}_fj"] == pytest.approx(30.0, rel=1e-4)
+    assert figures["sample_split_pct"] == pytest.approx(100 / 31, rel=1e-3)
+    assert figures["energy_q_fj"] == pytest.approx(30.5, rel=1e-4) and figures["rail_split_pct"] < 1e-3
+
+
+@pytest.mark.parametrize("wrong", ["none", "both", "swapped"])
+@pytest.mark.parametrize("cycle", [0, 37, energy.CYCLES - 1])
+def test_a_wrong_or_missing_capture_fails(tmp_path, wrong, cycle):
+    bench = energy.setup("sabl_dff_1")
+    sequence = energy.input_sequence(bench.inputs, bench.warm_up)
+    index = bench.warm_up + cycle
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, wrong_cycle=index, wrong=wrong)
+    expected = captured(sequence, index)[0]
+    other = "Q_N" if expected == "Q" else "Q"
+    said = {"none": "no rail", "both": "Q Q_N", "swapped": other}[wrong]
+    with pytest.raises(EnergyError, match=f"cycle {cycle}: {said} left the spacer, {expected} expected "
+                                          f"\\(D = {sequence[index - 1]['D']} sampled"):
+        energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+
+
+@pytest.mark.parametrize("cycle", [0, energy.CYCLES - 1])
+def test_a_flip_flop_output_held_past_the_next_rise_fails(tmp_path, cycle):
+    bench = energy.setup("sabl_dff_1")
+    sequence = energy.input_sequence(bench.inputs, bench.warm_up)
+    index = bench.warm_up + cycle
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, wrong_cycle=index, wrong="held")
+    with pytest.raises(EnergyError, match=f"cycle {cycle}: {captured(sequence, index)[0]} still high"):
+        energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+
+
+# D's 50 % crossings in ns after the CLK rise: the fall is at 2.0, the next rise at 4.0
+@pytest.mark.parametrize("arrive, back, refused", [
+    (0.28, 2.001, None), (0.28, 1.999, "returns 1.0 ps before CLK falls"), (0.28, 1.5, "before CLK falls"),
+    (0.28, 3.98, None), (0.28, 4.02, "cycle 0: input D(_N)? does not return"),
+    (-0.001, 2.3, "before CLK rises; the late run")])
+def test_d_against_the_clock_edges(tmp_path, arrive, back, refused):
+    bench = energy.setup("sabl_dff_1")
+    sequence = energy.input_sequence(bench.inputs, bench.warm_up)
+    path, vectors = written_run(tmp_path, bench, sequence, lambda cycle: 30.0, arrive=arrive, back=back)
+    if refused:
+        with pytest.raises(EnergyError, match=refused):
+            energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")
+    else:
+        returns = energy.measure_run(bench, sequence, path, vectors, VDD, "hand-made")[3]
+        assert min(returns) == pytest.approx(back - 2.0, abs=1e-6)
+        assert max(returns) == pytest.approx(back - 2.0, abs=1e-6)
+
+
+def dff_netlist(folder, **values):
+    """The case netlist with some nets' capacitors to VSS set in fF."""
+    text = DFF_PAIRS.read_text()
+    for net, value in values.items():
+        text, count = re.subn(rf"^(Cw\d+ {net} VSS) \S+$", rf"\g<1> {value}e-15", text, flags=re.M)
+        assert count == 1, net
+    path = folder / "sabl_dff_1.spice"
+    path.write_text(text)
+    return [path]
+
+
+def test_a_balanced_flip_flop_prints_every_pair(tmp_path):
+    figures = energy.balance(energy.setup("sabl_dff_1"), dff_netlist(tmp_path))
+    assert sorted(figures) == sorted(["mismatch_pct", "mismatch_q_pct", "mismatch_m_pct", "mismatch_r_pct",
+                                      "mismatch_di_pct", "mismatch_ms_pct", "mismatch_s_pct"])
+    assert all(value == pytest.approx(0.0) for value in figures.values())
+
+
+# a judged pair just past the spec row's 2 % and just inside it, each rail the larger in turn
+@pytest.mark.parametrize("fraction, over", [(0.0201, True), (0.0199, False)])
+@pytest.mark.parametrize("net, base", [("m", 0.8), ("m_n", 0.8), ("r", 1.0), ("r_n", 1.0), ("di", 0.6),
+                                       ("di_n", 0.6)])
+def test_a_judged_stage_pair_raises_the_mismatch(tmp_path, fraction, over, net, base):
+    figures = energy.balance(energy.setup("sabl_dff_1"), dff_netlist(tmp_path, **{net: base / (1 - fraction)}))
+    pair = net.removesuffix("_n")
+    assert figures[f"mismatch_{pair}_pct"] == pytest.approx(100 * fraction)
+    assert figures["mismatch_pct"] == figures[f"mismatch_{pair}_pct"]
+    assert (figures["mismatch_pct"] > 2.0) is over
+
+
+@pytest.mark.parametrize("net, base", [("ms", 0.4), ("ms_n", 0.4), ("s", 0.5), ("s_n", 0.5)])
+def test_a_mirrored_pair_is_printed_and_not_judged(tmp_path, net, base):
+    figures = energy.balance(energy.setup("sabl_dff_1"), dff_netlist(tmp_path, **{net: base * 1.25}))
+    assert figures[f"mismatch_{net.removesuffix('_n')}_pct"] == pytest.approx(20.0)
+    assert figures["mismatch_pct"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("values, worst", [({"Q_N": 1.25, "r": 1.02}, "q"), ({"Q_N": 1.212, "r": 1.05}, "r")],
+                         ids=["output-worse", "stage-worse"])
+def test_the_flip_flop_mismatch_is_the_worse_of_output_and_stage_pairs(tmp_path, values, worst):
+    # Q and Q_N each carry the 0.1 fF between them as well
+    figures = energy.balance(energy.setup("sabl_dff_1"), dff_netlist(tmp_path, **values))
+    assert figures["mismatch_q_pct"] == pytest.approx(100 * (1 - 1.3 / (values["Q_N"] + 0.1)))
+    assert figures["mismatch_r_pct"] == pytest.approx(100 * (1 - 1.0 / values["r"]))
+    assert figures["mismatch_pct"] == figures[f"mismatch_{worst}_pct"]
+
+
+@pytest.mark.parametrize("net", ["m_n", "r", "di_n", "Q"])
+def test_a_flip_flop_netlist_missing_a_judged_net_fails(tmp_path, net):
+    path = tmp_path / "sabl_dff_1.spice"
+    path.write_text("".join(line + "\n" for line in DFF_PAIRS.read_text().splitlines()
+                            if not re.match(rf"Cw\d+ {net} ", line)))
+    with pytest.raises(wiring.WiringError, match=f"no capacitance on net {net.lower()}"):
+        energy.balance(energy.setup("sabl_dff_1"), [path])
+
+
+def test_a_garbled_flip_flop_capacitor_fails(tmp_path):
+    path = tmp_path / "sabl_dff_1.spice"
+    path.write_text(DFF_PAIRS.read_text().replace("Cw8 di_n VSS 6e-16", "Cw8 di_n VSS 6e-16x"))
+    with pytest.raises(wiring.WiringError, match="cannot read the value"):
+        energy.balance(energy.setup("sabl_dff_1"), [path])
+
+
+def test_two_pairs_under_one_mismatch_name_fail(tmp_path):
+    bench = energy.setup("sabl_dff_1")
+    bench.mirrored = bench.mirrored + (("m", "m_x"),)
+    with pytest.raises(EnergyError, match="one mismatch name"):
+        energy.balance(bench, dff_netlist(tmp_path))
+
+
+def dff_folder(tmp_path):
+    folder = netlist_folder(tmp_path / "extracted", ["sabl_xor2n_1", "sabl_buf_1", "sg13g2_inv_1"])
+    dff_netlist(folder, r=1.03)
+    return folder
+
+
+def test_the_flip_flop_bench_prints_the_names_the_spec_rows_read(monkeypatch, tmp_path, capsys):
+    bench = energy.setup("sabl_dff_1")
+    written = []
+    arguments = corner_outside_signoff(monkeypatch, tmp_path, written, bench)
+    assert energy.main(["sabl_dff_1", "--netlists", str(dff_folder(tmp_path))] + arguments) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert {"energy_fj", "energy_min_fj", "energy_max_fj", "ned", "nsd", "arrival_min_ps", "arrival_max_ps",
+            "return_min_ps", "return_max_ps", "energy_q_fj", "energy_q_n_fj", "rail_split_pct", "energy_d_fj",
+            "energy_d_n_fj", "sample_split_pct", "mismatch_pct",
+            "mismatch_q_pct", "mismatch_m_pct", "mismatch_r_pct", "mismatch_di_pct", "mismatch_ms_pct",
+            "mismatch_s_pct"} == set(printed)
+    assert float(printed["mismatch_pct"]) == pytest.approx(100 * 0.03 / 1.03, rel=1e-4)
+    assert float(printed["ned"]) == pytest.approx(1 / 31, rel=1e-3)
+    assert "B(2,6) after 5 warm-up cycles" in out
+    assert "280 to 280 ps after CLK rises, returning 310 to 310 ps after CLK falls" in out
+    assert written == ["late"]
+
+
+def test_the_flip_flop_early_run_prints_when_d_returns(monkeypatch, tmp_path, capsys):
+    bench = energy.setup("sabl_dff_1")
+    written = []
+    arguments = corner_outside_signoff(monkeypatch, tmp_path, written, bench)
+    assert energy.main(["sabl_dff_1", "--netlists", str(dff_folder(tmp_path)), "--early"] + arguments) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["return_early_min_ps"]) == pytest.approx(310, abs=0.01)
+    assert "550 to 550 ps before CLK rises, returning 310 to 310 ps after CLK falls (printed only)" in out
+    assert sorted(written) == ["early", "late"]
+
+
+@pytest.mark.parametrize("cycle", [0, energy.CYCLES - 1])
+def test_a_wrong_capture_fails_the_flip_flop_bench(monkeypatch, tmp_path, capsys, cycle):
+    bench = energy.setup("sabl_dff_1")
+    written = []
+    arguments = corner_outside_signoff(monkeypatch, tmp_path, written, bench)
+    monkeypatch.setattr(energy, "simulate", fake_simulate(written, bench, bench.warm_up + cycle))
+    assert energy.main(["sabl_dff_1", "--netlists", str(dff_folder(tmp_path))] + arguments) == 1
+    captured_output = capsys.readouterr()
+    assert f"cycle {cycle}: " in captured_output.err and " = " not in captured_output.out

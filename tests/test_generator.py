@@ -16,10 +16,11 @@ BUFFER = ROOT / "cells" / "sabl_buf_1"
 XOR = ROOT / "cells" / "sabl_xor2n_1"
 AND = ROOT / "cells" / "sabl_and2n_1"
 PXOR = ROOT / "cells" / "sabl_xor2p_1"
-CELLS = [BUFFER, XOR, AND, PXOR]
-CELL_IDS = ["buffer", "xor", "and", "pxor"]
+DFF = ROOT / "cells" / "sabl_dff_1"
+CELLS = [BUFFER, XOR, AND, PXOR, DFF]
+CELL_IDS = ["buffer", "xor", "and", "pxor", "dff"]
 PIN_TRACKS = [0.84, 1.26, 1.68, 2.10, 2.52, 2.94]
-PAIRS = [("A", "A_N"), ("B", "B_N"), ("Y", "Y_N")]
+PAIRS = [("A", "A_N"), ("B", "B_N"), ("Y", "Y_N"), ("D", "D_N"), ("Q", "Q_N")]
 
 
 def buffer_placement():
@@ -54,7 +55,7 @@ def signals(schematic):
 
 # REAL CELLS
 
-@pytest.mark.parametrize("folder, sites", [(BUFFER, 6), (XOR, 22), (AND, 24), (PXOR, 22)], ids=CELL_IDS)
+@pytest.mark.parametrize("folder, sites", [(BUFFER, 6), (XOR, 22), (AND, 24), (PXOR, 22), (DFF, 46)], ids=CELL_IDS)
 def test_cell_builds_with_pins_on_tracks(folder, sites):
     schematic, placement = load(folder)
     cell = build(schematic, placement)
@@ -188,6 +189,81 @@ def test_stage_axis_given_twice():
     placement["axis"] = "c31"
     with pytest.raises(PlacementError, match="both the cell and its stage give a mirror axis"):
         with_stage(placement)
+
+
+# TWO STAGES IN ONE CELL
+
+def dff_stage_entries():
+    return cell_placement(DFF)["stage"]
+
+
+def test_flip_flop_takes_both_stages_under_its_own_names():
+    schematic, placement = load(DFF)
+    stages = {stage["foot"]: stage for stage in placement["stages"]}
+    assert set(stages) == {"MPMF", "MNF"}
+    assert stages["MPMF"]["devices"] == ["MNW0", "MNW1", "MNM0", "MNM1", "MPM0", "MPM1", "MPM2"]
+    assert stages["MNF"]["devices"] == stage_file("n-type")["devices"]
+    assert {stage["clock"] for stage in stages.values()} == {"CLK"}
+    cell = build(schematic, placement)
+    # the stages' outputs stay inside: bars of metal, no pins
+    assert {net for net, _ in cell.pins} == {"D", "D_N", "CLK", "Q", "Q_N"}
+    assert {"M", "M_N", "R", "R_N"} <= {shape.net for shape in cell.shapes if shape.layer == "Metal1"}
+
+
+def test_flip_flop_long_gates_widen_their_columns():
+    schematic, placement = load(DFF)
+    cell = build(schematic, placement)
+    lengths = {}
+    for shape in cell.shapes:
+        if shape.layer == "GatPoly":
+            lengths.setdefault(shape.net, set()).add(round(shape.box[2] - shape.box[0], 3))
+    assert 1.5 in lengths["CLK"] and 1.0 in lengths["D"] and 1.0 in lengths["D_N"]
+
+
+def test_a_stage_output_pin_can_stay_a_pin():
+    placement = cell_placement(DFF)
+    placement["stage"][1]["pins"] = True
+    merged = with_stage(placement)
+    assert {entry["net"] for entry in merged["pin"]} >= {"R", "R_N"}
+
+
+def test_stage_entry_with_an_unknown_key():
+    placement = cell_placement(DFF)
+    placement["stage"][0]["colour"] = "red"
+    with pytest.raises(PlacementError, match="unknown keys: colour"):
+        with_stage(placement)
+
+
+def test_named_stage_without_a_column():
+    placement = cell_placement(DFF)
+    del placement["stage"][1]["at"]
+    with pytest.raises(PlacementError, match="gives no column"):
+        with_stage(placement)
+
+
+def test_two_stages_mirroring_one_net_apart():
+    placement = cell_placement(DFF)
+    placement["stage"][1]["nets"] = {"Y": "M", "Y_N": "R_N"}
+    with pytest.raises(PlacementError, match="the cell mirrors M onto M_N, a stage onto R_N"):
+        with_stage(placement)
+
+
+def test_second_stage_device_missing_from_the_schematic():
+    schematic = cdl.read(DFF / "sabl_dff_1.cdl")
+    schematic.devices = [device for device in schematic.devices if device.name != "MN2"]
+    stage_refused(DFF, "the sense stage needs MN2", schematic=schematic)
+
+
+def test_second_stage_foot_must_be_clocked():
+    schematic = cdl.read(DFF / "sabl_dff_1.cdl")
+    schematic.device("MNF").gate = "VDD"
+    stage_refused(DFF, "foot MNF has VDD on its gate, not CLK", schematic=schematic)
+
+
+def test_renamed_stage_device_placed_by_the_cell():
+    placement = cell_placement(DFF)
+    placement["pmos"]["islands"][0]["devices"] = ["MPI_N", "MPM2"]
+    stage_refused(DFF, "MPM2 belongs to the sense stage", placement=placement)
 
 
 # LONG GATES
@@ -399,7 +475,8 @@ def kit_lef_layers(kinds):
     return {name for name, kind in found if kind in kinds}
 
 
-@pytest.mark.parametrize("folder, internal", [(BUFFER, False), (XOR, True), (AND, True), (PXOR, True)], ids=CELL_IDS)
+@pytest.mark.parametrize("folder, internal", [(BUFFER, False), (XOR, True), (AND, True), (PXOR, True), (DFF, True)],
+                         ids=CELL_IDS)
 def test_lef_obstruction_exactly_for_internal_metal(folder, internal):
     text, cell, schematic = lef_text(folder)
     drawn = any(shape.layer in lef.LAYERS and shape.net not in schematic.ports for shape in cell.shapes)

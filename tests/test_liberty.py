@@ -1,6 +1,9 @@
 import copy
-import re
 import json
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -153,11 +156,11 @@ def test_missing_and_garbled_measurement_files(tmp_path):
 
 
 def test_committed_libraries_hold_every_cell_at_their_corner():
+    from sabl.characterise.__main__ import library_cells
     for corner, vdd in (("typ_1p20V_25C", "1.2"), ("slow_1p08V_125C", "1.08")):
         library = verilog.parse_liberty((ROOT / "lib" / f"sabl_{corner}.lib").read_text())
         assert library.attributes["nom_voltage"] == vdd
-        assert {cell.names[0] for cell in library.find("cell")} == {
-            "sabl_buf_1", "sabl_xor2n_1", "sabl_and2n_1", "sabl_xor2p_1"}
+        assert {cell.names[0] for cell in library.find("cell")} == set(library_cells())
 
 
 @pytest.mark.parametrize("value, fails", [(0.0, True), (1e-9, False)])
@@ -251,3 +254,250 @@ def test_ntype_clock_arc_without_its_rise_fails():
     with pytest.raises(LibertyError, match=re.escape("CLK to Y: the tables are cell_fall, fall_transition; "
                                                      "the cell's function times the output's fall and rise")):
         text_of(damaged(change))
+
+
+# FLIP-FLOP
+
+BENCH = CASES / "dff_bench.json"
+
+
+def bench(path=BENCH):
+    return json.loads(path.read_text())
+
+
+def flip_flop_text(result=None, figures=None):
+    cell_function, measured = measurements("sabl_dff_1")
+    return liberty.library_text("typ_1p20V_25C", [result or measured], [cell_function],
+                                {"sabl_dff_1": bench() if figures is None else figures})
+
+
+def flip_flop_cell(text):
+    cell, = verilog.parse_liberty(text).find("cell", "sabl_dff_1")
+    return cell
+
+
+def timings(pin):
+    return {timing.attributes["timing_type"]: timing for timing in pin.find("timing")}
+
+
+def constraint(timing, edge):
+    group, = timing.find(f"{edge}_constraint")
+    assert group.names == ["scalar"]
+    value, = group.attributes["values"]
+    return float(value)
+
+
+def test_flip_flop_has_its_ff_group_functions_and_clock_edges():
+    text = flip_flop_text()
+    assert "flip-flops: the RZ pair D, D_N is sampled at the falling edge of CLK" in text
+    assert "n-type cells" not in text
+    cell = flip_flop_cell(text)
+    group, = cell.find("ff")
+    assert group.names == ["IQ", "IQN"]
+    assert group.attributes == {"clocked_on": "!CLK", "next_state": "D"}
+    pins = {pin.names[0]: pin for pin in cell.find("pin")}
+    assert [name for name in pins] == ["D", "D_N", "CLK", "Q", "Q_N"]
+    assert pins["Q"].attributes["function"] == "CLK & IQ"
+    assert pins["Q_N"].attributes["function"] == "CLK & IQN"
+    for output in ("Q", "Q_N"):
+        found = timings(pins[output])
+        assert set(found) == {"rising_edge", "falling_edge"}
+        assert [group.kind for group in found["rising_edge"].groups] == ["cell_rise", "rise_transition"]
+        assert [group.kind for group in found["falling_edge"].groups] == ["cell_fall", "fall_transition"]
+        for timing in found.values():
+            assert timing.attributes["related_pin"] == "CLK" and "timing_sense" not in timing.attributes
+        power, = pins[output].find("internal_power")
+        assert power.attributes["related_pin"] == "CLK"
+        assert [group.kind for group in power.groups] == ["rise_power", "fall_power"]
+    clock = pins["CLK"].attributes
+    assert clock["clock"] == "true" and clock["direction"] == "input"
+    assert (float(clock["min_pulse_width_high"]), float(clock["min_pulse_width_low"])) == (0.612, 0.445)
+    assert not pins["CLK"].find("timing")
+    for port in ("D", "D_N"):
+        assert float(pins[port].attributes["capacitance"]) == pytest.approx(0.0021)
+
+
+def test_gate_timing_stays_combinational_beside_a_flip_flop():
+    functions, results = zip(measurements("sabl_xor2n_1"), measurements("sabl_dff_1"))
+    text = liberty.library_text("typ_1p20V_25C", list(results), list(functions), {"sabl_dff_1": bench()})
+    cell, = verilog.parse_liberty(text).find("cell", "sabl_xor2n_1")
+    assert not cell.find("ff")
+    pin, = cell.find("pin", "Y")
+    assert {timing.attributes["timing_type"] for timing in pin.find("timing")} == {"combinational"}
+    assert all("timing_sense" in timing.attributes for timing in pin.find("timing"))
+
+
+def test_setup_and_hold_of_each_rail_come_from_the_bench_rails():
+    # setup: the rail's own rise, and for its fall the partner's rise; hold: the rail's own fall, and
+    # for its rise the partner's fall
+    figures = bench()
+    pins = {pin.names[0]: pin for pin in flip_flop_cell(flip_flop_text()).find("pin")}
+    for port, partner in (("D", "D_N"), ("D_N", "D")):
+        found = timings(pins[port])
+        assert set(found) == {"setup_falling", "hold_falling"}
+        assert all(timing.attributes["related_pin"] == "CLK" for timing in found.values())
+        assert constraint(found["setup_falling"], "rise") == figures["setup"][port]["rise"]
+        assert constraint(found["setup_falling"], "fall") == figures["setup"][partner]["rise"]
+        assert constraint(found["hold_falling"], "fall") == figures["hold"][port]["fall"]
+        assert constraint(found["hold_falling"], "rise") == figures["hold"][partner]["fall"]
+    assert constraint(timings(pins["D"])["setup_falling"], "rise") == -0.0412
+    assert constraint(timings(pins["D"])["hold_falling"], "rise") == 0.0541
+
+
+FIGURES = [("setup", "D", "rise"), ("setup", "D_N", "rise"), ("hold", "D", "fall"), ("hold", "D_N", "fall"),
+           ("min_pulse_width", "high", None), ("min_pulse_width", "low", None)]
+
+
+@pytest.mark.parametrize("kind, key, edge", FIGURES)
+def test_bench_without_a_figure_fails(kind, key, edge):
+    figures = bench()
+    if edge:
+        del figures[kind][key][edge]
+        message = f"no {edge}"
+    else:
+        del figures[kind][key]
+        message = f"no {key}"
+    with pytest.raises(LibertyError, match=message):
+        flip_flop_text(figures=figures)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold", "min_pulse_width"])
+def test_bench_without_a_kind_fails(kind):
+    figures = bench()
+    del figures[kind]
+    with pytest.raises(LibertyError, match=f"flip-flop bench at typ_1p20V_25C: no {kind}"):
+        flip_flop_text(figures=figures)
+
+
+def test_bench_file_without_a_hold_fails():
+    with pytest.raises(LibertyError, match="hold: no D_N"):
+        flip_flop_text(figures=bench(CASES / "dff_bench_no_hold.json"))
+
+
+@pytest.mark.parametrize("kind, key, edge, value", [
+    ("setup", "D", "rise", "0.05x"), ("setup", "D_N", "rise", float("nan")), ("hold", "D", "fall", None),
+    ("hold", "D_N", "fall", True), ("min_pulse_width", "high", None, 0.0), ("min_pulse_width", "low", None, -0.3),
+    ("min_pulse_width", "low", None, "0.4"),
+])
+def test_garbled_bench_figure_fails(kind, key, edge, value):
+    figures = bench()
+    if edge:
+        figures[kind][key][edge] = value
+    else:
+        figures[kind][key] = value
+    with pytest.raises(LibertyError, match="is not a number|not above zero"):
+        flip_flop_text(figures=figures)
+
+
+@pytest.mark.parametrize("value, fails", [(0.0, True), (1e-9, False)])
+def test_pulse_width_just_above_zero_is_the_limit(value, fails):
+    figures = bench()
+    figures["min_pulse_width"]["high"] = value
+    if fails:
+        with pytest.raises(LibertyError, match="min_pulse_width high: 0.0 is not above zero"):
+            flip_flop_text(figures=figures)
+    else:
+        assert "min_pulse_width_high : 1e-09;" in flip_flop_text(figures=figures)
+
+
+def test_negative_setup_and_hold_are_written():
+    figures = bench()
+    figures["hold"]["D"]["fall"] = -0.012
+    pins = {pin.names[0]: pin for pin in flip_flop_cell(flip_flop_text(figures=figures)).find("pin")}
+    assert constraint(timings(pins["D"])["hold_falling"], "fall") == -0.012
+    assert constraint(timings(pins["D"])["setup_falling"], "rise") == -0.0412
+
+
+def test_flip_flop_without_bench_figures_fails():
+    cell_function, result = measurements("sabl_dff_1")
+    with pytest.raises(LibertyError, match="sabl_dff_1: no figures from the flip-flop bench at typ_1p20V_25C"):
+        liberty.library_text("typ_1p20V_25C", [result], [cell_function])
+
+
+def test_missing_and_garbled_bench_files(tmp_path):
+    with pytest.raises(LibertyError, match="typ_1p20V_25C.json: no such file; run the flip-flop bench"):
+        liberty.read_bench(tmp_path, "sabl_dff_1", "typ_1p20V_25C")
+    folder = tmp_path / "sabl_dff_1"
+    folder.mkdir()
+    shutil.copy(CASES / "dff_bench_garbled.json", folder / "typ_1p20V_25C.json")
+    with pytest.raises(LibertyError, match="typ_1p20V_25C.json: "):
+        liberty.read_bench(tmp_path, "sabl_dff_1", "typ_1p20V_25C")
+    (folder / "typ_1p20V_25C.json").write_text("[0.05, 0.04]")
+    with pytest.raises(LibertyError, match="holds no figures"):
+        liberty.read_bench(tmp_path, "sabl_dff_1", "typ_1p20V_25C")
+
+
+def command_folders(tmp_path):
+    """Stand-in measurements and bench figures of the flip-flop at both corners."""
+    from sabl.characterise.__main__ import corners
+    measured, figures = tmp_path / "measured", tmp_path / "bench"
+    for folder in (measured, figures):
+        (folder / "sabl_dff_1").mkdir(parents=True)
+    for name, corner in corners().items():
+        _, result = measurements("sabl_dff_1")
+        result["corner"] = corner
+        (measured / "sabl_dff_1" / f"{name}.json").write_text(json.dumps(result))
+        shutil.copy(BENCH, figures / "sabl_dff_1" / f"{name}.json")
+    return measured, figures
+
+
+def run_command(measured, figures, out):
+    return subprocess.run([sys.executable, "-m", "sabl.liberty", "sabl_dff_1", "--measurements", str(measured),
+                           "--flipflop", str(figures), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_reads_the_bench_folder(tmp_path):
+    measured, figures = command_folders(tmp_path)
+    done = run_command(measured, figures, tmp_path / "lib")
+    assert done.returncode == 0, done.stderr
+    for corner in ("typ_1p20V_25C", "slow_1p08V_125C"):
+        assert "min_pulse_width_low : 0.445;" in (tmp_path / "lib" / f"sabl_{corner}.lib").read_text()
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "slow_1p08V_125C.json: no such file"),
+    (lambda path: path.write_text((CASES / "dff_bench_no_hold.json").read_text()), "hold: no D_N"),
+    (lambda path: shutil.copy(CASES / "dff_bench_garbled.json", path), "slow_1p08V_125C.json: "),
+])
+def test_command_fails_on_a_missing_or_garbled_bench_file(tmp_path, damage, message):
+    measured, figures = command_folders(tmp_path)
+    damage(figures / "sabl_dff_1" / "slow_1p08V_125C.json")
+    done = run_command(measured, figures, tmp_path / "lib")
+    assert done.returncode == 1
+    assert done.stderr.startswith("python -m sabl.liberty: ") and message in done.stderr
+
+
+# READERS
+
+def reader(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH; signoff's liberty check reads the library with it")
+    return path
+
+
+def written_library(tmp_path):
+    functions, results = zip(measurements("sabl_xor2n_1"), measurements("sabl_dff_1"))
+    path = tmp_path / "sabl_typ_1p20V_25C.lib"
+    path.write_text(liberty.library_text("typ_1p20V_25C", list(results), list(functions), {"sabl_dff_1": bench()}))
+    return path
+
+
+def test_opensta_reads_the_flip_flop_without_a_warning(tmp_path):
+    path = written_library(tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\n"
+                      "report_lib_cell sabl_typ_1p20V_25C/sabl_dff_1\nexit\n")
+    done = subprocess.run([reader("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    said = done.stdout + done.stderr
+    assert done.returncode == 0 and "CELLS 2" in said, said
+    assert not re.findall(r"(?im)^\[?(?:warning|error).*", said)
+    # the ff group and the edge arcs as OpenSTA takes them
+    assert "IQ internal" in said and said.count("Reg Clk to Q") == 4 and said.count("setup") == 2
+    assert "width" in said
+
+
+def test_yosys_reads_the_flip_flop(tmp_path):
+    path = written_library(tmp_path)
+    done = subprocess.run([reader("yosys"), "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert done.returncode == 0 and not done.stdout.strip() and not done.stderr.strip(), done.stdout + done.stderr

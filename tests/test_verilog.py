@@ -88,8 +88,8 @@ def test_garbled_liberty_fails(text, message):
 
 
 def test_cell_missing_from_liberty_fails(library):
-    with pytest.raises(VerilogError, match="no cell sabl_dff_1"):
-        verilog.liberty_delays(library, "sabl_dff_1")
+    with pytest.raises(VerilogError, match="no cell sabl_none_1"):
+        verilog.liberty_delays(library, "sabl_none_1")
 
 
 def test_check_command_fails_on_a_mismatched_copy(tmp_path):
@@ -416,3 +416,169 @@ def test_missing_iverilog_fails(tmp_path, monkeypatch, library):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(pytest.fail.Exception, match="iverilog is not on PATH"):
         simulate_cell(tmp_path, cell_function, text, [{"A": "0", "A_N": "1"}])
+
+
+# FLIP-FLOP
+FLIP_FLOP = "sabl_dff_1"
+BENCH = ROOT / "tests" / "cases" / "dff_bench.json"
+
+
+def flip_flop_library():
+    """A typical Liberty holding sabl_dff_1 with stand-in tables in which each entry names its output, edge
+    and table point, and the bench figures of the test case."""
+    import json
+    from sabl import liberty
+    from sabl.characterise import deck
+    cell_function = function.load(ROOT / "cells" / FLIP_FLOP)
+    arcs = []
+    for number, arc in enumerate(cell_function.arcs()):
+        tables = {}
+        for offset, edge in enumerate(arc.edges):
+            base = 0.1 + 0.01 * number + 0.3 * offset
+            tables[f"cell_{edge}"] = [[base + 0.001 * i + 0.0001 * j for j in range(5)] for i in range(5)]
+            tables[f"{edge}_transition"] = [[0.05] * 5 for _ in range(5)]
+            tables[f"{edge}_power"] = [[0.002] * 5 for _ in range(5)]
+        arcs.append({"output": arc.output, "related": arc.related, "sense": arc.sense, "tables": tables})
+    result = {"cell": FLIP_FLOP, "corner": {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25},
+              "slews": list(deck.SLEWS), "loads": list(deck.LOADS), "arcs": arcs,
+              "leakage": [{"when": "!CLK & D & !D_N & IQ & !IQN", "value": 500.0}],
+              "capacitance": {port: {"rise": 0.002, "fall": 0.002} for port in cell_function.inputs}}
+    text = liberty.library_text("typ_1p20V_25C", [result], [cell_function], {FLIP_FLOP: json.loads(BENCH.read_text())})
+    return cell_function, verilog.parse_liberty(text)
+
+
+@pytest.fixture(scope="module")
+def flip_flop():
+    cell_function, library = flip_flop_library()
+    text = verilog.module_text(cell_function, verilog.liberty_delays(library, FLIP_FLOP), "a library",
+                               verilog.liberty_limits(library, FLIP_FLOP))
+    return cell_function, library, text
+
+
+def test_flip_flop_specify_is_its_liberty(flip_flop):
+    _, library, text = flip_flop
+    assert verilog.specify_mismatches(text, library, FLIP_FLOP) == []
+    # Q rises from the rising edge (first arc, 0.1) and falls back from the falling one (0.4), at the
+    # second slew and fourth load
+    assert verilog.specify_delays(text) == {("CLK", "Q"): [pytest.approx(0.1013), pytest.approx(0.4013)],
+                                            ("CLK", "Q_N"): [pytest.approx(0.1113), pytest.approx(0.4113)]}
+    assert verilog.specify_limits(text) == {
+        ("setup", "D", "rise"): -0.0412, ("setup", "D", "fall"): -0.0387,
+        ("hold", "D", "rise"): 0.0541, ("hold", "D", "fall"): 0.0563,
+        ("setup", "D_N", "rise"): -0.0387, ("setup", "D_N", "fall"): -0.0412,
+        ("hold", "D_N", "rise"): 0.0563, ("hold", "D_N", "fall"): 0.0541,
+        ("width", "CLK", "high"): 0.612, ("width", "CLK", "low"): 0.445}
+    assert "    $setuphold(negedge CLK, posedge D, -0.0412, 0.0541);" in text
+    assert "    $width(negedge CLK, 0.4450);" in text
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("$setuphold(negedge CLK, posedge D, -0.0412,", "$setuphold(negedge CLK, posedge D, -0.0413,",
+     "setup of D rise is -0.0413 in specify, -0.0412 in Liberty"),
+    ("negedge D_N, -0.0412, 0.0541)", "negedge D_N, -0.0412, 0.0542)",
+     "hold of D_N fall is 0.0542 in specify, 0.0541 in Liberty"),
+    ("    $width(posedge CLK, 0.6120);\n", "", "width of CLK high is in Liberty but not in specify"),
+    ("    $width(posedge CLK, 0.6120);\n", "    $width(posedge CLK, 0.6120);\n    $width(posedge D, 0.1000);\n",
+     "width of D high is in specify but not in Liberty"),
+])
+def test_flip_flop_timing_check_unlike_liberty_fails(flip_flop, old, new, problem):
+    _, library, text = flip_flop
+    assert old in text
+    assert verilog.specify_mismatches(text.replace(old, new), library, FLIP_FLOP) == [problem]
+
+
+def test_flip_flop_limit_that_is_no_number_fails(flip_flop):
+    _, library, text = flip_flop
+    with pytest.raises(VerilogError, match="is not a number"):
+        verilog.specify_limits(text.replace("0.6120", "0.61.2"))
+
+
+def test_flip_flop_liberty_without_a_limit_fails():
+    cell_function, library = flip_flop_library()
+    clock, = [pin for pin in library.find("cell", FLIP_FLOP)[0].find("pin") if pin.names[0] == "CLK"]
+    del clock.attributes["min_pulse_width_low"]
+    with pytest.raises(VerilogError, match="no min_pulse_width_low on CLK"):
+        verilog.module_text(cell_function, verilog.liberty_delays(library, FLIP_FLOP), "a library",
+                            verilog.liberty_limits(library, FLIP_FLOP))
+
+
+def flip_flop_run(tmp_path, flip_flop, steps):
+    cell_function, _, text = flip_flop
+    return [row["Q"] + row["Q_N"] for row in simulate_cell(tmp_path, cell_function, text, steps)]
+
+
+# Each step sets the inputs it names and the outputs are read 2 ns later, as Q and Q_N.
+FLIP_FLOP_CASES = {
+    "power-up with CLK unknown, then low": (
+        [{"CLK": "x", "D": "0", "D_N": "0"}, {"CLK": "0"}, {"D": "1"}], ["00", "00", "00"]),
+    "the step from x to 0 starts an evaluation, as in the transistors": (
+        [{"CLK": "x", "D": "1", "D_N": "0"}, {"CLK": "0"}, {"CLK": "1"}, {"D": "0"}], ["00", "00", "10", "10"]),
+    "power-up with CLK high": (
+        [{"CLK": "1", "D": "1", "D_N": "0"}, {"D": "0"}], ["00", "00"]),
+    "capture of a 1, release, return": (
+        [{"CLK": "1", "D": "0", "D_N": "0"}, {"D": "1"}, {"CLK": "0"}, {"D": "0"}, {"CLK": "1"}, {"CLK": "0"}],
+        ["00", "00", "00", "00", "10", "00"]),
+    "capture of a 0, held while D moves": (
+        [{"CLK": "1", "D": "0", "D_N": "1"}, {"CLK": "0"}, {"D_N": "0"}, {"CLK": "1"}, {"D": "1"}, {"D": "0"}],
+        ["00", "00", "00", "01", "01", "01"]),
+    "a D that arrives while CLK is low is taken, as in the transistors": (
+        [{"CLK": "1", "D": "0", "D_N": "0"}, {"CLK": "0"}, {"D": "1"}, {"D": "0"}, {"CLK": "1"}],
+        ["00", "00", "00", "00", "10"]),
+    "a D that never arrives leaves both outputs at the spacer": (
+        [{"CLK": "1", "D": "0", "D_N": "0"}, {"CLK": "0"}, {"CLK": "1"}, {"CLK": "0"}], ["00", "00", "00", "00"]),
+    "the first decision holds while D moves in the low phase": (
+        [{"CLK": "1", "D": "0", "D_N": "1"}, {"CLK": "0"}, {"D": "1", "D_N": "0"}, {"CLK": "1"}],
+        ["00", "00", "00", "01"]),
+    "an unknown D gives x": (
+        [{"CLK": "1", "D": "x", "D_N": "0"}, {"CLK": "0"}, {"CLK": "1"}], ["00", "00", "xx"]),
+    "both rails high give x": (
+        [{"CLK": "1", "D": "1", "D_N": "1"}, {"CLK": "0"}, {"D": "0", "D_N": "0"}, {"CLK": "1"}],
+        ["00", "00", "00", "xx"]),
+    "CLK from 1 to x may have sampled": (
+        [{"CLK": "1", "D": "1", "D_N": "0"}, {"CLK": "x"}, {"CLK": "1"}], ["00", "00", "xx"]),
+    "each falling edge samples anew": (
+        [{"CLK": "1", "D": "1", "D_N": "0"}, {"CLK": "0"}, {"CLK": "1", "D": "0", "D_N": "1"}, {"CLK": "0"},
+         {"CLK": "1", "D_N": "0"}, {"CLK": "0"}, {"CLK": "1"}],
+        ["00", "00", "10", "00", "01", "00", "00"]),
+}
+
+
+@pytest.mark.parametrize("case", list(FLIP_FLOP_CASES))
+def test_flip_flop_model_in_icarus(tmp_path, flip_flop, case):
+    steps, expected = FLIP_FLOP_CASES[case]
+    assert flip_flop_run(tmp_path, flip_flop, steps) == expected
+
+
+def test_flip_flop_model_ignores_the_order_of_time_zero_events(tmp_path, flip_flop):
+    # CLK set to 1 at time 0 by a bench that starts before or after the model must still have a falling
+    # edge at its first fall.
+    cell_function, _, text = flip_flop
+    bench = ["`timescale 1ns / 1ps", "module bench;", "  reg D, D_N, CLK;", "  wire Q, Q_N;", "INSTANCE",
+             "  initial begin", "    CLK = 1'b1; D = 1'b1; D_N = 1'b0;", "    #2 CLK = 1'b0;", "    #2 CLK = 1'b1;",
+             '    #1 $display("levels %b %b", Q, Q_N);', "    $finish;", "  end", "endmodule", ""]
+    instance = "  sabl_dff_1 model (.D(D), .D_N(D_N), .CLK(CLK), .Q(Q), .Q_N(Q_N));"
+    for before in (True, False):
+        lines = [line for line in bench if line != "INSTANCE"]
+        lines.insert(4 if before else len(lines) - 2, instance)
+        (tmp_path / "models.v").write_text(text)
+        (tmp_path / "bench.v").write_text("\n".join(lines))
+        for order in ((tmp_path / "models.v", tmp_path / "bench.v"), (tmp_path / "bench.v", tmp_path / "models.v")):
+            compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(tmp_path / "bench.vvp"), *map(str, order)],
+                                      capture_output=True, text=True)
+            assert compiled.returncode == 0 and not compiled.stderr, compiled.stderr
+            run = subprocess.run([tool("vvp"), "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+            assert "levels 1 0" in run.stdout, run.stdout
+
+
+# COMMITTED FLIP-FLOP MODEL
+# It is written by make views from the committed typical Liberty, which the flip-flop joins at make lib.
+
+def test_committed_flip_flop_model_is_what_the_writer_gives(library):
+    cell_function = function.load(ROOT / "cells" / FLIP_FLOP)
+    text = verilog.module_text(cell_function, verilog.liberty_delays(library, FLIP_FLOP), verilog.SOURCE_LIBERTY,
+                               verilog.liberty_limits(library, FLIP_FLOP))
+    assert text == model(FLIP_FLOP)
+
+
+def test_committed_flip_flop_specify_is_its_liberty_entry(library):
+    assert verilog.specify_mismatches(model(FLIP_FLOP), library, FLIP_FLOP) == []

@@ -202,14 +202,24 @@ class CellRuns:
         self.arc_groups = {f"arcs_{index}": [copy for copy in self.copies if copy.slew == slew]
                            for index, slew in enumerate(deck.SLEWS)}
         end = plan.end_time(self.sequence)
+        self.arc_step = deck.FLIP_FLOP_ARC_STEP if self.function.style == function.FLIP_FLOP else deck.MAX_STEP
         self.decks = {name: deck.deck(cell, corner, self.netlist, copies, inputs, outputs, end,
-                                      arc_vectors(copies, outputs), "data.txt")
+                                      arc_vectors(copies, outputs), "data.txt", max_step=self.arc_step)
                       for name, copies in self.arc_groups.items()}
         self.rest_groups = {}
         if self.probes:
             self.decks["first_probes"] = self.first_deck(self.probes)
-        self.decks["states"] = deck.deck(cell, corner, self.netlist, self.states, inputs, outputs,
-                                         deck.STATES_END, state_vectors(self.states, inputs), "data.txt")
+        self.state_groups = {"states": self.states}
+        states_end = deck.STATES_END
+        if self.function.style == function.FLIP_FLOP:
+            states_end = deck.MOVES_END
+            self.state_groups = {"held": [copy for copy in self.states if copy.kind == "leakage"],
+                                 "states": [copy for copy in self.states if copy.kind != "leakage"]}
+            self.decks["held"] = deck.deck(cell, corner, self.netlist, self.state_groups["held"], inputs, outputs,
+                                           deck.HELD_END, state_vectors(self.state_groups["held"], inputs),
+                                           "data.txt", max_step=deck.HELD_STEP)
+        self.decks["states"] = deck.deck(cell, corner, self.netlist, self.state_groups["states"], inputs, outputs,
+                                         states_end, state_vectors(self.state_groups["states"], inputs), "data.txt")
         self.running = None
 
     @property
@@ -266,17 +276,24 @@ class CellRuns:
     def state_figures(self, data):
         vdd = self.corner["vdd"]
         inputs = self.function.inputs
-        time_ns, waves = measure.read_data(data["states"], state_vectors(self.states, inputs))
         leakage, capacitance = [], {}
-        for copy in self.states:
-            where = f"copy {copy.name} ({copy.label})"
-            if copy.kind == "leakage":
-                value = measure.finite({"leakage": measure.leakage_power(copy, time_ns, waves, vdd, inputs)},
-                                       where)["leakage"]
-                leakage.append({"when": function.when_text(dict(copy.side)), "value": value})
-            else:
-                capacitance[copy.related] = measure.finite(measure.pin_capacitance(copy, time_ns, waves, vdd),
-                                                           where)
+        for name, copies in self.state_groups.items():
+            time_ns, waves = measure.read_data(data[name], state_vectors(copies, inputs))
+            for copy in copies:
+                where = f"copy {copy.name} ({copy.label})"
+                if copy.kind == "leakage":
+                    entry = {"when": function.when_text(dict(copy.side))}
+                    if copy.window_end is None:
+                        power = measure.leakage_power(copy, time_ns, waves, vdd, inputs)
+                    else:
+                        power = measure.leakage_power(copy, time_ns, waves, vdd, inputs, copy.window_end,
+                                                      deck.HELD_WINDOW)
+                        entry["window_ns"] = [copy.window_end - deck.HELD_WINDOW, copy.window_end]
+                    entry["value"] = measure.finite({"leakage": power}, where)["leakage"]
+                    leakage.append(entry)
+                else:
+                    capacitance[copy.related] = measure.finite(measure.pin_capacitance(copy, time_ns, waves, vdd),
+                                                               where)
         return leakage, capacitance
 
     def measure(self, data):
@@ -312,6 +329,9 @@ class CellRuns:
             text += (f", first evaluation {len(self.probes)} probe copies {seconds['first_probes']:.1f} s, "
                      f"{len(self.rest)} more for {len(self.full_grid)} of {len(self.probes) // len(plan.PROBES)} "
                      f"cycles {rest:.1f} s")
+        if "held" in seconds:
+            text += f", leakage {seconds['held']:.1f} s, capacitance {seconds['states']:.1f} s"
+            return text
         return text + f", leakage and capacitance {seconds['states']:.1f} s"
 
 

@@ -22,6 +22,25 @@ CLOCK_EDGE = 1.0
 PIN_MOVE, PIN_BACK = 2.0, 4.0
 STATES_END = 60.0
 LEAKAGE_WINDOW = 5.0
+# A flip-flop has no state in which every node is driven: the slave's sense nodes float while CLK is
+# low and the master's while it is high, and they creep as C nVT / t. Its states run for 10 us in a
+# run of their own, at a 2 ns maximum step, and each is measured over the last 100 ns before it ends:
+# one with CLK low at 10 us, where on the extracted cell it lies within 1.1 % of its level at 20 us
+# (at 1 us it was still 26 % above it at the typical corner), and one with an output high at 1 us,
+# since the slave holds that output only dynamically: at the slow corner R_N rose to 0.2 V by 5 us
+# and the cell drew 165 times its leakage by 10 us. Maximum steps of 2 and 10 ns gave the same
+# figures within 0.3 %.
+HELD_END = 10000.0
+HELD_HIGH_END = 1000.0
+HELD_WINDOW = 100.0
+HELD_STEP = "2n"
+# A flip-flop's outputs return to the spacer in about 33 ps at the smallest loads, and a 10 ps step
+# draws that edge too slowly: CLK to Q_N falling at typ, slew 0.25 ns and 2.5 fF gave 34.25 ps of fall
+# transition at 10 ps, 33.04 at 5 ps, 32.74 at 3 ps and 32.56 at 1 ps. Its arc runs take 5 ps; its
+# first-evaluation runs keep 10 ps, since they keep only the rising edges of 50 ps and more.
+FLIP_FLOP_ARC_STEP = "5p"
+# Without the leakage states, a flip-flop's pin capacitance run ends with the second move's window.
+MOVES_END = PIN_BACK + (PIN_BACK - PIN_MOVE)
 
 
 def ramp(slew):
@@ -41,6 +60,7 @@ class Copy:
     start: dict = field(default_factory=dict)    # input levels at time 0
     edges: dict = field(default_factory=dict)    # port: list of (50 % time ns, new level, slew ns)
     label: str = ""
+    window_end: float = None                     # end (ns) of a held state's leakage window
 
     def node(self, port):
         return f"{port.lower()}_{self.name}"
@@ -104,7 +124,7 @@ def copy_lines(cell, ports, outputs, copy, vdd):
     return lines
 
 
-def deck(cell, corner, netlist, copies, inputs, outputs, end, saves, data_file):
+def deck(cell, corner, netlist, copies, inputs, outputs, end, saves, data_file, max_step=MAX_STEP):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("PDK_ROOT is not set")
@@ -125,7 +145,7 @@ def deck(cell, corner, netlist, copies, inputs, outputs, end, saves, data_file):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {vectors}",
-        f"tran {MAX_STEP} {end + STOP_MARGIN:.6g}n 0 {MAX_STEP}",
+        f"tran {MAX_STEP} {end + STOP_MARGIN:.6g}n 0 {max_step}",
         f"wrdata {data_file} {vectors}",
         "quit",
         ".endc",

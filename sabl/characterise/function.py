@@ -6,8 +6,10 @@ from pathlib import Path
 
 from sabl import cdl
 
-STYLES = ("n-type", "p-type", "static")
+STYLES = ("n-type", "p-type", "static", "flip-flop")
 CLOCKED = ("n-type", "p-type")
+FLIP_FLOP = "flip-flop"
+STATE = ("IQ", "IQN")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([&|!^()]))")
 
 
@@ -76,6 +78,9 @@ class CellFunction:
         self.inputs = [port for port, direction in ports.items() if direction == "I"]
         self.outputs = [port for port, direction in ports.items() if direction == "O"]
         self.clock = description.get("clock")
+        if self.style == FLIP_FLOP:
+            self.read_flip_flop(description)
+            return
         if self.style in CLOCKED:
             if self.clock not in self.inputs:
                 article = "an" if self.style == "n-type" else "a"
@@ -98,15 +103,83 @@ class CellFunction:
         self.legal = Expression(self.legal_text, self.data)
         if self.style in CLOCKED:
             self.check_branches()
-        self.mirrored = [tuple(pair) for pair in description.get("mirrored", [])]
-        for pair in self.mirrored:
-            if len(pair) != 2:
-                raise FunctionError(f"{cell}: a mirrored entry is two nets, got {list(pair)}")
+        self.read_pairs(description)
+
+    def read_pairs(self, description):
+        for key in ("mirrored", "judged"):
+            pairs = [tuple(pair) for pair in description.get(key, [])]
+            for pair in pairs:
+                if len(pair) != 2:
+                    raise FunctionError(f"{self.cell}: a {key} entry is two nets, got {list(pair)}")
+            setattr(self, key, pairs)
+
+    # FLIP-FLOP
+    # The ff group's state IQ and IQN takes next_state at the clocked_on edge; each output is written
+    # on the clock and that state.
+    def read_flip_flop(self, description):
+        if self.clock not in self.inputs:
+            raise FunctionError(f"{self.cell}: a flip-flop needs its clock input named, "
+                                f"one of {', '.join(self.inputs)}")
+        self.data = [port for port in self.inputs if port != self.clock]
+        table = description.get("functions", {})
+        if set(table) != set(self.outputs):
+            raise FunctionError(f"{self.cell}: logic is given for {', '.join(sorted(table)) or 'no output'}, "
+                                f"the schematic's outputs are {', '.join(self.outputs)}")
+        self.texts = dict(table)
+        self.logic = {output: Expression(text, self.inputs + list(STATE)) for output, text in table.items()}
+        for key in ("clocked_on", "next_state", "legal"):
+            if key not in description:
+                raise FunctionError(f"{self.cell}: no {key} expression")
+        self.clocked_on = Expression(description["clocked_on"], [self.clock])
+        self.next_state = Expression(description["next_state"], self.data)
+        self.legal_text = description["legal"]
+        self.legal = Expression(self.legal_text, self.data)
+        self.read_pairs(description)
+        self.check_flip_flop()
+
+    def check_flip_flop(self):
+        """The characteriser's schedule samples on the falling clock edge and times RZ outputs that rise
+        after the rising edge, so a flip-flop is refused in any other form."""
+        if self.sampling_edge != "fall":
+            raise FunctionError(f"{self.cell}: clocked_on '{self.clocked_on.text}' samples at the rising edge of "
+                                f"{self.clock}; the flip-flop's schedule samples at the falling edge")
+        for output in self.outputs:
+            for state in self.legal_states():
+                for value in (0, 1):
+                    held = dict(state, IQ=value, IQN=1 - value, **{self.clock: 0})
+                    if self.level(output, held):
+                        raise FunctionError(f"{self.cell}: {output} = '{self.texts[output]}' is high while "
+                                            f"{self.clock} is low; a flip-flop's outputs return to the spacer")
+            if not any(self.level(output, self.clocked(state, 1)) for state in self.legal_states()):
+                raise FunctionError(f"{self.cell}: {output} = '{self.texts[output]}' never rises for a legal D")
+
+    @property
+    def sampling_edge(self):
+        """Clock edge at which a flip-flop takes next_state: the one that makes clocked_on true."""
+        return "fall" if self.clocked_on({self.clock: 0}) else "rise"
+
+    def captured(self, state):
+        """The ff group's IQ and IQN once the clock has sampled the data state."""
+        value = int(self.next_state(state))
+        return {"IQ": value, "IQN": 1 - value}
+
+    def clocked(self, state, clock):
+        """Data state with the state it leaves in the ff group and the clock at the given level."""
+        return dict(state, **self.captured(state), **{self.clock: clock})
+
+    def partner(self, port):
+        """The other rail of a data pair."""
+        other = port[:-2] if port.endswith("_N") else f"{port}_N"
+        if other not in self.data:
+            raise FunctionError(f"{self.cell}: {port} has no partner rail among {', '.join(self.data)}")
+        return other
 
     # LEVELS OF EACH STYLE
     # An n-type cell evaluates while its clock is high, and its RZ inputs and RO outputs leave the
     # spacer by rising and falling. A p-type cell is the dual: it evaluates while its clock is low, its
     # RO inputs fall and its RZ outputs rise. A static cell takes RO inputs.
+    # A flip-flop takes an RZ D pair like an n-type cell and gives RZ outputs like a p-type one: they
+    # rise after CLK rises and return as it falls.
     @property
     def active(self):
         """Level of an evaluating clock and of an input rail that has left the spacer."""
@@ -115,12 +188,12 @@ class CellFunction:
     @property
     def spacer(self):
         """Level of both input rails of a pair at the spacer."""
-        return 0 if self.style == "n-type" else 1
+        return 0 if self.style in ("n-type", FLIP_FLOP) else 1
 
     @property
     def evaluation_edge(self):
         """Edge of an output rail that leaves its spacer; a static cell has none."""
-        return {"n-type": "fall", "p-type": "rise"}.get(self.style)
+        return {"n-type": "fall", "p-type": "rise", FLIP_FLOP: "rise"}.get(self.style)
 
     @property
     def precharge(self):
@@ -183,6 +256,8 @@ class CellFunction:
     # A clock arc times the output leaving its spacer as the clock starts evaluation, then its return;
     # a data arc times only the output leaving the spacer as the input rail leaves its own.
     def arcs(self):
+        if self.style == FLIP_FLOP:
+            return self.flip_flop_arcs()
         found = []
         evaluation = self.evaluation_edge
         for output in self.outputs:
@@ -197,6 +272,24 @@ class CellFunction:
                     edges = (evaluation,) if self.style in CLOCKED else ("fall", "rise")
                     found.append(Arc(output, port, self.sense(output, port, sides), edges, sides))
         return found
+
+    def flip_flop_arcs(self):
+        """One arc from the clock for each output, timed at both of its edges; its side states are the
+        complete data states whose sample makes the output rise."""
+        found = []
+        for output in self.outputs:
+            sides = [state for state in self.legal_states()
+                     if self.complete(state) and self.level(output, self.clocked(state, 1))]
+            found.append(Arc(output, self.clock, "positive_unate", ("rise", "fall"),
+                             tuple(tuple(sorted(state.items())) for state in sides)))
+        return found
+
+    def timing_groups(self, arc):
+        """(timing_type, output edges) of the Liberty timing groups of an arc. A flip-flop's output rises
+        from the rising clock edge and returns from the falling one."""
+        if self.style == FLIP_FLOP and arc.related == self.clock:
+            return [("rising_edge", ("rise",)), ("falling_edge", ("fall",))]
+        return [("combinational", arc.edges)]
 
     def switching_sides(self, output, port):
         """Side states in which the port moving to the active level moves the output, with the port at
@@ -231,6 +324,11 @@ class CellFunction:
         cell's predischarge), then each rail evaluated."""
         if self.style == "static":
             return [(None, state) for state in self.legal_states()]
+        if self.style == FLIP_FLOP:
+            # D stays valid after it is sampled, and the ff group's state is named with it
+            arcs = self.flip_flop_arcs()
+            states = [(f"{self.clock} low", self.clocked(dict(arcs[0].side_states[0]), 0))]
+            return states + [(f"{arc.output} high", self.clocked(dict(arc.side_states[0]), 1)) for arc in arcs]
         spacer = {port: self.spacer for port in self.data}
         first = "precharge" if self.style == "n-type" else "predischarge"
         states = [(first, dict(spacer, **{self.clock: 1 - self.active}))]
@@ -242,7 +340,7 @@ class CellFunction:
     def capacitance_side(self, port):
         """Other inputs while a port's capacitance is measured: the spacer, or for a static cell the
         first legal state in which the port may move."""
-        if self.style in CLOCKED:
+        if self.style in CLOCKED or self.style == FLIP_FLOP:
             return {other: self.spacer for other in self.data if other != port}
         for state in self.legal_states():
             if state[port] and self.legal(dict(state, **{port: 0})):

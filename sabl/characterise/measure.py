@@ -130,9 +130,11 @@ def cycle_figures(cycle, copy, time, waves, vdd, outputs, following):
     return figures
 
 
-def leakage_power(copy, time, waves, vdd, inputs):
-    """Mean power in pW of every source of the copy over the last LEAKAGE_WINDOW ns."""
-    begin, end = deck.STATES_END - deck.LEAKAGE_WINDOW, deck.STATES_END
+def leakage_power(copy, time, waves, vdd, inputs, end=deck.STATES_END, window=deck.LEAKAGE_WINDOW):
+    """Mean power in pW of every source of the copy over the last window ns before end."""
+    begin = end - window
+    if time[-1] < end:
+        raise MeasureError(f"copy {copy.name} ({copy.label}): the run ends at {time[-1]:.3f} ns, before {end:g} ns")
     power = -vdd * integral(time, waves[f"i(v{copy.node('vdd')})"], begin, end)
     for port in inputs:
         level = copy.start[port]

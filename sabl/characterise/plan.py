@@ -2,7 +2,7 @@ from dataclasses import dataclass, replace
 
 from sabl.characterise import deck
 from sabl.characterise.deck import Copy
-from sabl.characterise.function import state_text
+from sabl.characterise.function import FLIP_FLOP, state_text
 
 # SCHEDULE (ns)
 # Every grid point is one copy that runs the whole sequence of cycles, one arc and side state a
@@ -57,6 +57,8 @@ class Cycle:
 
 
 def cycles(function):
+    if function.style == FLIP_FLOP:
+        return flip_flop_cycles(function)
     found = []
     evaluation = function.evaluation_edge
     for arc in function.arcs():
@@ -69,6 +71,52 @@ def cycles(function):
             found.append(Cycle(len(found), kind, arc.output, arc.related, side, round(found[-1].end, 6),
                                evaluation=evaluation))
     return found
+
+
+# FLIP-FLOP SCHEDULE
+# A flip-flop's cycle runs from the rising edge of CLK at which Q or Q_N rises, through the falling
+# edge at which it returns to the spacer and the next D is sampled, to the next rising edge. Its D
+# rail rises EARLY before the falling edge that samples it and returns RETURN after that edge's ramp
+# has ended, as an RZ driver clocked on the same CLK returns. CLK starts high, so that the first
+# falling edge samples the history cycle's D. Each output follows the other and itself once, since
+# the charge the master leaves behind may differ. A last cycle, not measured, gives the one before it
+# a D to sample, so that every measured falling edge costs what it costs in a running clock.
+def flip_flop_cycles(function):
+    arcs = {arc.output: arc for arc in function.arcs()}
+    outputs = function.outputs
+    order = [outputs[-1]] + [output for output in outputs for _ in range(2)] + [outputs[0]]
+    found = []
+    edge = FIRST_EDGE + LOW
+    for index, output in enumerate(order):
+        found.append(Cycle(index, "clock", output, function.clock, arcs[output].side_states[0], round(edge, 6),
+                           measured=0 < index < len(order) - 1, evaluation=function.evaluation_edge))
+        edge = found[-1].end
+    return found
+
+
+def sampled_edges(function, sequence, slew):
+    """Edges of a flip-flop: CLK falls LOW before each cycle's rising edge and the valid D rail comes and
+    goes around that fall. A first evaluation starts with CLK low, so its D arrives while CLK is low."""
+    clock = function.clock
+    edges = {port: [] for port in function.inputs}
+    for cycle in sequence:
+        sample = cycle.edge - LOW
+        edges[clock] += [(sample, 0, slew), (cycle.edge, 1, slew)]
+        for port, level in cycle.side:
+            if level:
+                edges[port] += [(sample - EARLY, 1, slew), (sample + deck.ramp(slew) + RETURN, 0, slew)]
+    edges[clock].append((sequence[-1].second_edge, 0, slew))
+    start = {port: 0 for port in function.inputs}
+    start[clock] = 0 if sequence[0].alone else 1
+    return edges, start
+
+
+def input_edges(function, sequence, slew):
+    if function.style == "static":
+        return static_edges(function, sequence, slew)
+    if function.style == FLIP_FLOP:
+        return sampled_edges(function, sequence, slew)
+    return clocked_edges(function, sequence, slew)
 
 
 def end_time(sequence):
@@ -114,11 +162,10 @@ def static_edges(function, sequence, slew):
 
 def arc_copies(function):
     sequence = cycles(function)
-    make = static_edges if function.style == "static" else clocked_edges
     copies = []
     for slew in deck.SLEWS:
         for load in deck.LOADS:
-            edges, start = make(function, sequence, slew)
+            edges, start = input_edges(function, sequence, slew)
             copies.append(Copy(f"k{len(copies)}", "arcs", slew=slew, load=load, start=start, edges=edges,
                                label=f"slew {slew} ns, load {load} pF"))
     return sequence, copies
@@ -138,8 +185,11 @@ PROBES = ((deck.SLEWS[0], deck.LOADS[0]), (deck.SLEWS[0], deck.LOADS[-1]),
 FIRST_LEAD = 0.5
 
 
-def alone_cycle(cycle):
+def alone_cycle(cycle, style=None):
     lead = FIRST_LEAD + (EARLY if cycle.kind == "clock" else 0.0)
+    if style == FLIP_FLOP:
+        # D arrives FIRST_LEAD after the DC state, as long before CLK rises as in a running clock
+        lead += LOW
     return replace(cycle, index=0, edge=lead, alone=True)
 
 
@@ -149,14 +199,18 @@ def first_copies(function, points=PROBES, cycles_wanted=None):
     if function.style == "static":
         return []
     pairs = []
+    seen = set()
     for cycle in cycles(function):
-        if not cycle.measured:
+        key = (cycle.output, cycle.related, cycle.side)
+        # a flip-flop measures each output in two cycles, which are the same cycle alone
+        if not cycle.measured or key in seen:
             continue
-        if cycles_wanted is not None and (cycle.output, cycle.related, cycle.side) not in cycles_wanted:
+        seen.add(key)
+        if cycles_wanted is not None and key not in cycles_wanted:
             continue
-        single = alone_cycle(cycle)
+        single = alone_cycle(cycle, function.style)
         for slew, load in points:
-            edges, start = clocked_edges(function, [single], slew)
+            edges, start = input_edges(function, [single], slew)
             copy = Copy(f"k{len(pairs)}", "first", output=cycle.output, related=cycle.related,
                         side=cycle.side, slew=slew, load=load, start=start, edges=edges,
                         label=f"first evaluation, {single.label}, slew {slew} ns, load {load} pF")
@@ -170,6 +224,32 @@ def other_points(points=PROBES):
 
 # LEAKAGE AND PIN CAPACITANCE COPIES
 def state_copies(function):
+    copies = flip_flop_states(function) if function.style == FLIP_FLOP else clocked_states(function)
+    return copies + capacitance_copies(function, len(copies))
+
+
+def flip_flop_states(function):
+    """Each state held after a transient: D's valid rail rises at CLOCK_EDGE and stays, CLK falls EARLY
+    later to sample it and, for an output held high, rises again LOW after that. An output held high is
+    measured earlier than the state with CLK low, since the slave holds it only dynamically."""
+    copies = []
+    clock = function.clock
+    for label, state in function.leakage_states():
+        start = dict({port: 0 for port in function.inputs}, **{clock: 1})
+        sample = deck.CLOCK_EDGE + EARLY
+        edges = {clock: [(sample, 0, deck.QUIET_SLEW)]}
+        if state[clock]:
+            edges[clock].append((sample + LOW, 1, deck.QUIET_SLEW))
+        for port in function.data:
+            if state[port]:
+                edges[port] = [(deck.CLOCK_EDGE, 1, deck.QUIET_SLEW)]
+        copies.append(Copy(f"k{len(copies)}", "leakage", side=tuple(sorted(state.items())), start=start, edges=edges,
+                           label=f"leakage, {label}",
+                           window_end=deck.HELD_HIGH_END if state[clock] else deck.HELD_END))
+    return copies
+
+
+def clocked_states(function):
     copies = []
     active = function.active
     for label, state in function.leakage_states():
@@ -181,6 +261,12 @@ def state_copies(function):
         copies.append(Copy(f"k{len(copies)}", "leakage", side=tuple(sorted(state.items())),
                            start=start, edges=edges,
                            label=f"leakage, {label or state_text(sorted(state.items()))}"))
+    return copies
+
+
+def capacitance_copies(function, first):
+    copies = []
+    active = function.active
     for port in function.inputs:
         # to the active level and back
         move = [(deck.PIN_MOVE, active, deck.QUIET_SLEW), (deck.PIN_BACK, 1 - active, deck.QUIET_SLEW)]
@@ -195,6 +281,6 @@ def state_copies(function):
         else:
             start = dict(function.capacitance_side(port), **{port: 1})
             edges = {port: [(time, 1 - level, slew) for time, level, slew in move]}
-        copies.append(Copy(f"k{len(copies)}", "capacitance", related=port, start=start, edges=edges,
+        copies.append(Copy(f"k{first + len(copies)}", "capacitance", related=port, start=start, edges=edges,
                            label=f"capacitance of {port}"))
     return copies

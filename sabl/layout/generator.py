@@ -109,18 +109,19 @@ def with_stage(placement, stage=None):
     """The cell's own description with the shared sense stage merged in at the cell's column.
 
     The stage's islands keep their own row heights and contact windows, so a cell's rows may differ
-    from the stage's."""
+    from the stage's. A cell with two stages lists them as [[stage]] entries with their own names
+    (with_named_stages)."""
     joins = placement.get("stage")
     if joins is None:
         return placement
+    if isinstance(joins, list):
+        return with_named_stages(placement, joins)
     if "at" not in joins:
         raise PlacementError("the stage entry gives no column (at)")
     stage = stage if stage is not None else read_stage(joins.get("kind"))
     offset = int(joins["at"])
     merged = dict(placement)
-    merged["stage_devices"] = list(stage["devices"])
-    merged["stage_foot"] = stage["foot"]
-    merged["stage_clock"] = stage["clock"]
+    merged["stages"] = [{"devices": list(stage["devices"]), "foot": stage["foot"], "clock": stage["clock"]}]
     tracks = dict(placement.get("tracks", {}))
     for name, value in stage.get("tracks", {}).items():
         if name in tracks and abs(float(tracks[name]) - float(value)) > 1e-9:
@@ -147,6 +148,98 @@ def with_stage(placement, stage=None):
     for kind in ENTRY_KINDS:
         entries = [shifted_entry(entry, offset) for entry in stage.get(kind, [])]
         merged[kind] = list(placement.get(kind, [])) + entries
+    return merged
+
+
+# STAGES UNDER NAMES OF THEIR OWN
+# A stage entry of a cell with two stages renames the stage's nets and devices, so that both can sit
+# in one cell, and resolves the stage's tracks to heights, so that the two stages' tracks may differ.
+# Its output pins become plain bars unless the entry keeps them.
+STAGE_KEYS = {"kind", "at", "nets", "devices", "pins"}
+DEVICE_TEXT = re.compile(r"(\w+)(.*)")
+Y_ANCHOR = re.compile(r"(\w+)([+-]\d*\.?\d+)?")
+
+
+def renamed_device(text, devices):
+    name, rest = DEVICE_TEXT.fullmatch(text).groups()
+    return devices.get(name, name) + rest
+
+
+def stage_height(value, tracks):
+    if isinstance(value, str):
+        match = Y_ANCHOR.fullmatch(value)
+        if match and match.group(1) in tracks:
+            return round(float(tracks[match.group(1)]) + float(match.group(2) or 0), 4)
+    return value
+
+
+def renamed_entry(entry, offset, nets, devices, tracks, axis):
+    moved = shifted_entry(entry, offset)
+    moved["net"] = nets.get(moved["net"], moved["net"])
+
+    def x_anchor(value):
+        if isinstance(value, str) and value.startswith("g:"):
+            return "g:" + devices.get(value[2:], value[2:])
+        return value
+
+    if "path" in moved:
+        moved["path"] = [[x_anchor(x), stage_height(y, tracks)] for x, y in moved["path"]]
+    if "at" in moved:
+        moved["at"] = [x_anchor(moved["at"][0]), stage_height(moved["at"][1], tracks)]
+    if "x" in moved:
+        moved["x"] = [x_anchor(x) for x in moved["x"]]
+    if "track" in moved:
+        moved["track"] = stage_height(moved["track"], tracks)
+    if moved.get("mirror"):
+        moved["axis"] = axis
+    return moved
+
+
+def bar(pin):
+    """A stage's output pin drawn as a Metal1 wire of the pin's size, for an output that stays inside."""
+    half = RULES["M1.a"] / 2
+    return {"net": pin["net"], "path": [[f"{pin['x'][0]}+{half}", pin["track"]], [f"{pin['x'][1]}-{half}", pin["track"]]],
+            **({"mirror": True, "axis": pin["axis"]} if pin.get("mirror") else {})}
+
+
+def with_named_stages(placement, entries):
+    merged = dict(placement)
+    merged["stages"] = []
+    mirror = dict(placement.get("mirror", {}))
+    for entry in entries:
+        unknown = set(entry) - STAGE_KEYS
+        if unknown:
+            raise PlacementError(f"a stage entry has unknown keys: {', '.join(sorted(unknown))}")
+        if "at" not in entry:
+            raise PlacementError("the stage entry gives no column (at)")
+        stage = read_stage(entry.get("kind"))
+        offset = int(entry["at"])
+        nets, devices = entry.get("nets", {}), entry.get("devices", {})
+        tracks = stage.get("tracks", {})
+        axis = shifted(stage["axis"], offset)
+        merged["stages"].append({"devices": [devices.get(name, name) for name in stage["devices"]],
+                                 "foot": devices.get(stage["foot"], stage["foot"]),
+                                 "clock": nets.get(stage["clock"], stage["clock"])})
+        for net, partner in stage.get("mirror", {}).items():
+            net, partner = nets.get(net, net), nets.get(partner, partner)
+            if mirror.get(net, partner) != partner:
+                raise PlacementError(f"the cell mirrors {net} onto {mirror[net]}, a stage onto {partner}")
+            mirror[net] = partner
+        for kind in ("nmos", "pmos"):
+            islands = [dict(island, at=int(island["at"]) + offset, stage=True,
+                            devices=[renamed_device(text, devices) for text in island["devices"]])
+                       for island in stage.get(kind, [])]
+            if islands:
+                row = dict(merged.get(kind, {}))
+                row["islands"] = list(row.get("islands", [])) + islands
+                merged[kind] = row
+        for kind in ENTRY_KINDS:
+            moved = [renamed_entry(item, offset, nets, devices, tracks, axis) for item in stage.get(kind, [])]
+            if kind == "pin" and not entry.get("pins", False):
+                merged["route"] = list(merged.get("route", [])) + [bar(pin) for pin in moved]
+                continue
+            merged[kind] = list(merged.get(kind, [])) + moved
+    merged["mirror"] = mirror
     return merged
 
 
@@ -194,28 +287,28 @@ class Builder:
                         self.widened[gate] = max(self.widened.get(gate, 0.0), extra)
 
     def check_stage(self):
-        devices = self.placement.get("stage_devices")
-        if devices is None:
-            return
+        stages = self.placement.get("stages", [])
         names = {device.name for device in self.schematic.devices}
-        for name in devices + [self.placement["stage_foot"]]:
-            if name not in names:
-                raise PlacementError(f"the sense stage needs {name}, which is not in the schematic")
-        clock = self.placement["stage_clock"]
-        if clock not in self.schematic.ports:
-            raise PlacementError(f"the sense stage is clocked by {clock}, which is not a port of the cell")
-        foot = self.schematic.device(self.placement["stage_foot"])
-        if foot.gate != clock:
-            raise PlacementError(f"the stage's foot {foot.name} has {foot.gate} on its gate, not {clock}")
         placed = [device_entry(text, self.schematic)[0].name
                   for kind in ("nmos", "pmos")
                   for island in self.placement.get(kind, {}).get("islands", []) if not island.get("stage")
-                  for text in island["devices"]]
-        for name in placed:
-            if name in devices:
-                raise PlacementError(f"{name} belongs to the sense stage; the cell places only its network and foot")
-        if foot.name not in placed:
-            raise PlacementError(f"the cell does not place the stage's foot {foot.name} in its network")
+                  for text in island["devices"]] if stages else []
+        for stage in stages:
+            devices = stage["devices"]
+            for name in devices + [stage["foot"]]:
+                if name not in names:
+                    raise PlacementError(f"the sense stage needs {name}, which is not in the schematic")
+            clock = stage["clock"]
+            if clock not in self.schematic.ports:
+                raise PlacementError(f"the sense stage is clocked by {clock}, which is not a port of the cell")
+            foot = self.schematic.device(stage["foot"])
+            if foot.gate != clock:
+                raise PlacementError(f"the stage's foot {foot.name} has {foot.gate} on its gate, not {clock}")
+            for name in placed:
+                if name in devices:
+                    raise PlacementError(f"{name} belongs to the sense stage; the cell places only its network and foot")
+            if foot.name not in placed:
+                raise PlacementError(f"the cell does not place the stage's foot {foot.name} in its network")
 
     def build_rows(self):
         for kind in ("nmos", "pmos"):
@@ -333,11 +426,12 @@ class Builder:
             copies.append((entry, True))
         return copies
 
-    def place_x(self, value, flipped):
+    def place_x(self, value, flipped, axis=None):
         x = self.point_x(value)
         if not flipped:
             return x
-        axis = self.point_x(self.axis) if self.axis is not None else self.cell.width / 2
+        axis = axis if axis is not None else self.axis
+        axis = self.point_x(axis) if axis is not None else self.cell.width / 2
         return round(2 * axis - x, 4)
 
     # WIRES
@@ -348,7 +442,7 @@ class Builder:
                 layer = source.get("layer", "Metal1")
                 width = float(source.get("width", RULES["M1.a"] if layer == "Metal1" else
                                          RULES["Gat.a"] if layer == "GatPoly" else RULES["M2.a"]))
-                points = [(self.place_x(x, flipped), self.point_y(y)) for x, y in source["path"]]
+                points = [(self.place_x(x, flipped, source.get("axis")), self.point_y(y)) for x, y in source["path"]]
                 for (x1, y1), (x2, y2) in zip(points, points[1:]):
                     if x1 != x2 and y1 != y2:
                         raise PlacementError(f"{net}: segment {x1},{y1} to {x2},{y2} is not straight")
@@ -358,13 +452,13 @@ class Builder:
         for entry in self.placement.get("pad", []):
             for source, flipped in self.mirrored(entry):
                 net = self.flip_net(source["net"]) if flipped else source["net"]
-                x = self.place_x(source["at"][0], flipped)
+                x = self.place_x(source["at"][0], flipped, source.get("axis"))
                 y = self.point_y(source["at"][1])
                 self.poly_pad(net, x, y, source.get("metal", [PAD, PAD]))
         for entry in self.placement.get("via", []):
             for source, flipped in self.mirrored(entry):
                 net = self.flip_net(source["net"]) if flipped else source["net"]
-                x = self.place_x(source["at"][0], flipped)
+                x = self.place_x(source["at"][0], flipped, source.get("axis"))
                 y = self.point_y(source["at"][1])
                 self.via(net, x, y, source.get("metal"))
 
@@ -391,7 +485,7 @@ class Builder:
         for entry in self.placement.get("pin", []):
             for source, flipped in self.mirrored(entry):
                 net = self.flip_net(source["net"]) if flipped else source["net"]
-                xs = sorted(self.place_x(value, flipped) for value in source["x"])
+                xs = sorted(self.place_x(value, flipped, source.get("axis")) for value in source["x"])
                 y = round(self.point_y(source["track"]), 3)
                 if y not in template.PIN_TRACKS:
                     raise PlacementError(f"pin {net} is off the pin tracks at y = {y}")

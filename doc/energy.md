@@ -4,7 +4,7 @@
 
 ## The bench
 
-Each run clocks the cell for 68 cycles of a de Bruijn sequence over its input alphabet: four warm-up cycles (the sequence's last symbols) and the 64 counted cycles. The sequence's first symbol follows them, so that in the early run the last window also sees the next value arrive. Two inputs give B(4,3), one input B(2,6), three B(8,2). Every window of three (two inputs) occurs once among the counted cycles.
+Each run clocks the cell for 68 cycles of a de Bruijn sequence over its input alphabet: four warm-up cycles (the sequence's last symbols) and the 64 counted cycles. The sequence's first symbol follows them, so that in the early run the last window also sees the next value arrive. Two inputs give B(4,3), one input B(2,6), three B(8,2). Every window of three (two inputs) occurs once among the counted cycles. The flip-flop takes a fifth warm-up cycle (see "The flip-flop").
 
 | item | value |
 |---|---|
@@ -78,6 +78,43 @@ Printed beside the output pair, not judged: sabl_xor2n_1 S/S_N 2.64 %, DA/DA_N 4
 - The buffer's early run is no block condition for it: an RO input that falls before CLK puts the next value's output edge into the window of the cycle before, so each window holds the return of one value and the arrival of the next. Its spread there follows whether the two use the same rail.
 - Only the cell's own VDD is counted, as the plan and the paper count it. Charge that the cell draws through CLK and its input pins comes from the ideal clock source and the drivers' supply, and the bench does not measure whether that part follows the data; in a block all of it reaches the same supply.
 - The kit cell gives negative cycles with early inputs (charge pushed back into VDD), as the trial runs behind the plan found; NED above 1 follows.
+
+## The flip-flop
+
+sabl_dff_1 runs under the same bench with style "flip-flop" in its function.toml. D comes as the n-type gates' inputs do: an RZ pair from a driver sabl_xor2n_1 (B held at 0) through sabl_buf_1, clocked by the same CLK, so D rises after CLK rises and returns after CLK falls, and the cell samples it at that falling edge. Q and Q_N each carry four sg13g2_inv_1 inputs.
+
+- Lag: each cycle's Q or Q_N carries the D sampled at the falling edge before it, taken from `next_state` and the output functions of function.toml. The first cycle of a run releases nothing, so the flip-flop gets five warm-up cycles instead of four; every counted cycle then has the five symbols before it in the run, and every 6-bit history of D occurs once.
+- Capture: in every counted cycle, just before CLK falls, the rail that rose must be the one the sampled D names, and both rails must be low again 0.1 ns before the next CLK rise. D's rail must return after CLK falls and before CLK rises again. Any miss fails the run with the cycle named, and no figure is printed.
+- Extra figures: `return_min_ps` and `return_max_ps`, D's return after the CLK fall; `energy_d_fj`, `energy_d_n_fj` and `sample_split_pct`, the cycles grouped by the D that arrives in them, which the master samples at the window's falling edge (printed only). `rail_split_pct` groups the cycles by the value released, Q against Q_N.
+- Balance: `mismatch_pct` is the worst of Q/Q_N and the pairs under `judged` (M/M_N, R/R_N, DI/DI_N). Exactly one rail of each of those moves in a cycle, so their imbalance follows the data. The sense nodes MS/MS_N and S/S_N are under `mirrored` and printed only, as for the gates.
+- The [[bench]] entry is named `dff`, because the spec rows ned_dff, mismatch_dff and nsd_dff read dff.ned, dff.mismatch_pct and dff.nsd, and lists sabl_dff_1, sabl_xor2n_1, sabl_buf_1 and sg13g2_inv_1.
+
+Late inputs, 4.0 ns period, 0.05 ns clock edges, four sg13g2_inv_1 inputs on Q and on Q_N. Energies in fJ.
+
+| netlist | corner | D after CLK rise | D after CLK fall | mean | min | max | NED | NSD | rail split | sample split |
+|---|---|---|---|---|---|---|---|---|---|---|
+| balanced layout (signoff) | typ | 288 to 293 ps | 134 to 135 ps | 53.09 | 52.88 | 53.22 | 0.0064 | 0.0026 | 0.46 % (Q 52.97, Q_N 53.21) | 0.16 % (D 53.13, D_N 53.05) |
+| balanced layout (signoff) | slow | 398 to 410 ps | 198 to 200 ps | 42.82 | 42.58 | 43.00 | 0.0098 | 0.0035 | 0.49 % (Q 42.72, Q_N 42.93) | 0.15 % (D 42.85, D_N 42.79) |
+| first extracted layout | typ | 289 to 293 ps | 135 ps | 51.93 | 51.34 | 52.47 | 0.0214 | 0.0082 | 0.60 % (Q 51.77, Q_N 52.09) | 1.51 % (D 52.32, D_N 51.54) |
+| first extracted layout | slow | 399 to 410 ps | 198 to 200 ps | 41.92 | 41.44 | 42.28 | 0.0198 | 0.0079 | 0.52 % (Q 41.81, Q_N 42.03) | 1.45 % (D 42.23, D_N 41.61) |
+| schematic, devices only | typ | 282 to 288 ps | 131 to 132 ps | 47.30 | 47.28 | 47.33 | 0.0012 | 0.0004 | 0.004 % | 0.03 % |
+| schematic, devices only | slow | 388 to 400 ps | 192 to 194 ps | 38.14 | 38.11 | 38.18 | 0.0020 | 0.0009 | 0.001 % | 0.001 % |
+
+| pair | balanced layout (fF) | mismatch | first extracted layout (fF) | mismatch | judged |
+|---|---|---|---|---|---|
+| Q/Q_N | 0.834 / 0.836 | 0.17 % | 0.813 / 0.792 | 2.65 % | yes |
+| M/M_N | 2.261 / 2.285 | 1.06 % | 1.831 / 1.916 | 4.45 % | yes |
+| R/R_N | 2.397 / 2.379 | 0.78 % | 2.376 / 2.212 | 6.89 % | yes |
+| DI/DI_N | 0.716 / 0.715 | 0.19 % | 0.655 / 1.175 | 44.3 % | yes |
+| MS/MS_N | 2.086 / 1.771 | 15.1 % | 1.291 / 1.803 | 28.4 % | no |
+| S/S_N | 1.065 / 1.432 | 25.6 % | 1.042 / 1.453 | 28.3 % | no |
+
+The balanced rows are signoff's spec runs of this issue's layout (`make check`, benches `dff` at both corners). The first-layout rows were `python -m sabl.energy sabl_dff_1 --corner CORNER --netlists FOLDER` on a copy of the netlists of `make extract` taken while the layout was still being drawn; the schematic rows used a netlist made from the CDL as the sizing bench makes it (devices only, no wiring or junction areas) with `--no-balance`. Every counted cycle captured correctly in every run.
+
+- On the first layout ned_dff failed at typical (0.0214 against 0.02), nsd_dff was over its stretch limit at both corners and mismatch_dff failed (44.3 %). The spread followed the D being sampled, not the value released: cycles in which D rises cost 0.79 fJ more at typical (0.61 fJ slow), and DI_N, which falls and is recharged in those cycles, carried 0.521 fF more wiring than DI; 0.521 fF times VDD squared is 0.75 fJ (typical) and 0.61 fJ (slow).
+- The layout was then balanced (cells/sabl_dff_1/layout.md, "Balance"): the master's DPUN in two halves mirrored about the input inverters, both stages' outputs on Metal2 over equal lengths, and a longer VDD bar over Q. The sample split fell from 1.51 to 0.16 %, NED from 0.0214 to 0.0064 (typical) and from 0.0198 to 0.0098 (slow), and every judged pair is within 1.06 %. ned_dff and mismatch_dff are met at both corners, and nsd_dff at 0.0026 and 0.0035 is under its stretch limit.
+- The rail split, 0.46 and 0.49 %, is under the plan's 0.5 % with little margin: the cycles in which Q_N rises cost more. In wiring, Q couples more to VDD and VSS (519 against 335 aF) and Q_N more to R and R_N (255 against 69 aF), with the totals equal.
+- One late run took 57 CPU-s at typical and 54 to 59 CPU-s at slow in two runs of each on the first layout (ngspice one thread, the whole command), about twice a buffer run on the same machine (28 to 30 CPU-s at typical): the cell has 30 devices and D passes through a driver XOR and a buffer. signoff's two corners add about 115 CPU-s to its spec check.
 
 ## Balancing the XOR by energy
 
