@@ -127,7 +127,8 @@ energy-early: $(EXTRACTED) $(KIT_EXTRACTED) | $(VENV)/.done
 		|| exit 1; echo "wrote build/energy-early/$$cell.$$corner.txt"; done; done)
 
 # CHECKS
-test: $(VENV)/.done
+# The flip-flop bench's test simulates with the driver cells and the load of make extract.
+test: $(EXTRACTED) $(KIT_EXTRACTED) | $(VENV)/.done
 	$(call timed,tests,$(PYTHON) -m pytest -q tests)
 
 signoff: $(GDS) $(BUILT_LEF) $(BUILT_LIB) $(BUILT_VERILOG) | $(VENV)/.done

@@ -132,6 +132,8 @@ def test_make_extract_writes_every_cell_the_benches_use():
      {"build/extracted/sabl_dff_1.spice", "build/extracted/sabl_buf_1.spice", "cells/sabl_dff_1/function.toml",
       "sabl/flipflop.py"}),
     ("build/lib/sabl_slow_1p08V_125C.lib", {"build/flipflop/sabl_dff_1/slow_1p08V_125C.json"}),
+    ("test", {"build/extracted/sabl_xor2n_1.spice", "build/extracted/sabl_buf_1.spice",
+              "build/extracted/sg13g2_inv_1.spice"}),
     ("build/verilog/sabl_xor2n_1.v", {"lib/sabl_typ_1p20V_25C.lib", "sabl/verilog.py"}),
     ("signoff", {"build/gds/sabl_buf_1.gds", "build/lef/sabl_xor2n_1.lef", "build/lib/sabl_slow_1p08V_125C.lib",
                  "build/verilog/sabl_buf_1.v"}),

@@ -21,6 +21,8 @@ We ran LibreCell's lclayout 0.0.18 on sabl_buf_1 and sabl_xor2n_1 with the `# LC
 
 The hash seed is 1 and the router may take up to 1000 iterations in every row. Seconds are wall time on a shared 8-core machine.
 
+The flip-flop (issue 11) was tried the same way, `$(LCVENV)/bin/python sabl/layout/lclayout_run.py sabl_dff_1`, at the 0.48 um pitch: lclayout's hierarchical placer was still looking for a transistor placement of its 30 devices after 10 minutes, and we stopped it, with no placement.json or outcome.json written. Its one gate pitch could not hold the cell's long gates in any case (MPI and MPI_N at L 1.00 um, MNW0 and MNW1 at L 1.50 um, against 0.48 um a column), so the klayout.db generator draws the flip-flop too.
+
 DRC of the raw buffer: `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/lclayout/sabl_buf_1/sabl_buf_1.gds --topcell=sabl_buf_1 --no_density --run_dir=DIR` reported 8 violations:
 
 | rule | count |
