@@ -99,8 +99,9 @@ Cases
        .ci/run on a fresh clone held to two cores with taskset spent 706 s in make check
        (characterise 215 s, signoff 336 s, energy crosscheck 107 s), against 1084 s for
        the commit before issue 16 on the same machine; with four cells (issue 10) two such
-       runs spent 1247 and 1533 s (characterise 578 and 751 s, signoff 483 and 568 s)
-       (doc/characterisation.md, "CI time")
+       runs spent 1247 and 1533 s (characterise 578 and 751 s, signoff 483 and 568 s); with
+       five cells (issue 11) one run spent 1963 s (characterise 970 s, the flip-flop bench
+       95 s, signoff 644 s) (doc/characterisation.md, "CI time")
      - timings and budget built; the projection stays over the plan's allowances, on
        signoff/pending (plan:budget:characterisation, plan:budget:total)
    * - 7
@@ -306,10 +307,10 @@ Cases
        early-input runs.
        Two-core make check 1084 s before, 706 s after; projected 5919 s before, 3566 s
        after, against 3300 s planned; with four cells 1247 and 1533 s, projected 3452 and
-       4056 s, the AND-NAND and the p-type XOR sending all 12 cycles to the follow-ups
-       (doc/characterisation.md, "CI time")
-     - built; characterisation stays over its allowance and the whole over the plan's 55
-       minutes, the slower run's projection over 60, on signoff/pending
+       4056 s, the AND-NAND and the p-type XOR sending all 12 cycles to the follow-ups; with
+       five cells 1963 s, projected 3971 s (doc/characterisation.md, "CI time")
+     - built; characterisation stays over its allowance and the projection over the plan's
+       55 minutes and the 60-minute limit, on signoff/pending
        (plan:budget:characterisation, plan:budget:total)
    * - 24
      - Splitting a fat wire at a via stack or a pin landing puts two stacks side by side one

@@ -252,3 +252,22 @@ Seconds of one ngspice thread per gate over both corners (arcs, first-evaluation
 - The second run was slower in every step, the unchanged XOR's arcs runs too (115.8 against 65.5 s at typical, the same decks), so most of the difference is the machine and not the dummies; the spread between two runs of one code reached 1.7 times before (issue 16). We count the slower run.
 - A gate costs 163 to 279 s on two cores against the 100 s the plan allows, and the nine-cell projection of characterisation is two to two and a half times its allowance (signoff/pending, plan:budget:characterisation). The AND-NAND and the p-type XOR send all 12 cycles to the whole-grid follow-ups.
 - The drawn checks project to 591 and 713 s against 600 s, and the whole to 3452 and 4056 s: over the plan's 55 minutes in both runs and over the 60-minute limit in the slower one (signoff/pending, plan:budget:total). The CI run itself, four cells and no block, took 21 and 26 minutes.
+
+### Five cells (issue 11)
+
+One fresh-clone .ci/run at dc99ca9, held to two cores with taskset and with nothing else of ours running: exit 0 in 32 min 42 s, make check 1963 s, 1309 tests passed.
+
+| step | four cells (3bb94fa) | five cells (dc99ca9) | allowance | nine cells, projected |
+|---|---|---|---|---|
+| install, tests, layouts, extraction, cross-checks | 214 s | 254 s | 240 s | 261 s |
+| characterisation, two corners (with the flip-flop bench) | 751 s | 1065 s (970 + 95) | 900 s | 2175 s |
+| block | not built | not built | 480 s | - |
+| signoff: drawn checks, logic, arcs, routed | 317 s | 376 s | 600 s | 677 s |
+| signoff: spec benches | 170 s | 193 s | 720 s | 322 s |
+| signoff: faults | 81 s | 75 s | 360 s | 56 s |
+| make check | 1533 s | 1963 s | 3300 s | 3971 s |
+
+Seconds of one ngspice thread over both corners, this run: sabl_xor2n_1 434, sabl_and2n_1 517, sabl_xor2p_1 459 and sabl_dff_1 498, of which the flip-flop's arc runs at their 5 ps step take 352; the flip-flop bench adds 95 s on two cores.
+
+- The flip-flop costs as much as a gate in characterisation and half as much again with its bench. Its arc runs would take about half their time at the gates' 10 ps step, which failed signoff's arcs check on the return of Q_N (above).
+- The projection, 3971 s, passes the 60-minute limit as well as the plan's 55 minutes, and three step rows are over their allowances: characterisation by 2.4 times, the drawn checks and the first row slightly (signoff/pending, plan:budget:characterisation and plan:budget:total). The run itself, five cells and no block, took 33 minutes.
