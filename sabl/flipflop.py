@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from sabl import energy
+from sabl import energy, verilog
 from sabl.characterise import deck, measure
 from sabl.characterise.__main__ import CharacteriseError, corners, simulate
 
@@ -641,7 +641,6 @@ def bench_corner(runner):
 
 
 # LIBERTY
-LIBERTY_TOKEN = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([{}();:,])|([^\s{}();:,"]+))')
 NUMBER = re.compile(r"^[-+]?(\d*)(?:\.(\d*))?(?:[eE]([-+]?\d+))?$")
 TIME_UNITS = {"1ns": 1.0, "100ps": 0.1, "10ps": 0.01, "1ps": 0.001}
 CAPACITANCE_UNITS = {"pf": 1.0, "ff": 0.001}
@@ -665,96 +664,25 @@ class LibertyReadError(BenchError):
     pass
 
 
-@dataclass
-class Group:
-    kind: str
-    arguments: list
-    attributes: list = field(default_factory=list)   # (name, value text or list of arguments)
-    groups: list = field(default_factory=list)
-
-    def named(self, kind, argument=None):
-        return [group for group in self.groups
-                if group.kind == kind and (argument is None or group.arguments[:1] == [argument])]
-
-    def attribute(self, name):
-        found = [value for key, value in self.attributes if key == name]
-        if len(found) > 1:
-            raise LibertyReadError(f"{self.kind} ({', '.join(self.arguments)}): {name} given {len(found)} times")
-        return found[0] if found else None
-
-
-def liberty_tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"\\\r?\n", " ", text)
-    tokens, position = [], 0
-    while position < len(text):
-        match = LIBERTY_TOKEN.match(text, position)
-        if not match or match.end() == position:
-            if text[position:].strip():
-                raise LibertyReadError(f"cannot read '{text[position:position + 30].strip()}'")
-            break
-        quoted, symbol, word = match.groups()
-        tokens.append(("string", quoted[1:-1]) if quoted else ("symbol", symbol) if symbol else ("word", word))
-        position = match.end()
-    return tokens
-
-
+# The Liberty is read with the Verilog writer's reader; its errors become the bench's.
 def read_liberty(text):
     """The library group of a Liberty text."""
-    tokens = liberty_tokens(text)
-    position = 0
+    try:
+        return verilog.parse_liberty(text)
+    except verilog.VerilogError as error:
+        raise LibertyReadError(str(error)) from None
 
-    def take(expected=None):
-        nonlocal position
-        if position >= len(tokens):
-            raise LibertyReadError("the text ends inside a group")
-        token = tokens[position]
-        if expected is not None and token != ("symbol", expected):
-            raise LibertyReadError(f"'{expected}' expected, found '{token[1]}'")
-        position += 1
-        return token
 
-    def body(group):
-        while True:
-            token = take()
-            if token == ("symbol", "}"):
-                return group
-            if token[0] != "word":
-                raise LibertyReadError(f"a name expected in {group.kind}, found '{token[1]}'")
-            name = token[1]
-            mark = take()
-            if mark == ("symbol", ":"):
-                value = []
-                while (token := take()) != ("symbol", ";"):
-                    value.append(token[1])
-                group.attributes.append((name, " ".join(value)))
-            elif mark == ("symbol", "("):
-                arguments = []
-                while (token := take()) != ("symbol", ")"):
-                    if token != ("symbol", ","):
-                        arguments.append(token[1])
-                if position < len(tokens) and tokens[position] == ("symbol", "{"):
-                    take("{")
-                    group.groups.append(body(Group(name, arguments)))
-                else:
-                    if position < len(tokens) and tokens[position] == ("symbol", ";"):
-                        take(";")
-                    group.attributes.append((name, arguments))
-            else:
-                raise LibertyReadError(f"':' or '(' expected after {name}, found '{mark[1]}'")
+def attribute(group, name):
+    try:
+        return group.value(name)
+    except verilog.VerilogError as error:
+        raise LibertyReadError(str(error)) from None
 
-    first = take()
-    if first != ("word", "library"):
-        raise LibertyReadError("the text does not begin with a library group")
-    take("(")
-    arguments = []
-    while (token := take()) != ("symbol", ")"):
-        arguments.append(token[1])
-    take("{")
-    library = body(Group("library", arguments))
-    if position != len(tokens):
-        raise LibertyReadError("text after the library group")
-    return library
+
+def named(group, kind, argument=None):
+    return [child for child in group.groups
+            if child.kind == kind and (argument is None or child.names[:1] == [argument])]
 
 
 def printed_number(text, where):
@@ -771,38 +699,38 @@ def printed_number(text, where):
 
 
 def table_numbers(group, where):
-    values = group.attribute("values")
+    values = attribute(group, "values")
     if not isinstance(values, list) or not values:
         raise LibertyReadError(f"{where}: no values")
     return [printed_number(item, where) for row in values for item in row.split(",")]
 
 
 def unit_scale(library):
-    unit = library.attribute("time_unit")
+    unit = attribute(library, "time_unit")
     if not isinstance(unit, str) or unit.strip().lower() not in TIME_UNITS:
         raise LibertyReadError(f"time_unit '{unit}' is not one of {', '.join(TIME_UNITS)}")
     return TIME_UNITS[unit.strip().lower()]
 
 
 def cell_group(library, cell=CELL):
-    found = library.named("cell", cell)
+    found = named(library, "cell", cell)
     if len(found) != 1:
         raise LibertyReadError(f"{len(found)} cell groups named {cell}")
     return found[0]
 
 
 def pin_group(cell, pin):
-    found = cell.named("pin", pin)
+    found = named(cell, "pin", pin)
     if len(found) != 1:
-        raise LibertyReadError(f"{cell.arguments[0]}: {len(found)} pin groups named {pin}")
+        raise LibertyReadError(f"{cell.names[0]}: {len(found)} pin groups named {pin}")
     return found[0]
 
 
 def constraint_tables(pin, timing_type, table, related="CLK"):
     found = []
-    for timing in pin.named("timing"):
-        if timing.attribute("timing_type") == timing_type and timing.attribute("related_pin") == related:
-            found += timing.named(table)
+    for timing in named(pin, "timing"):
+        if attribute(timing, "timing_type") == timing_type and attribute(timing, "related_pin") == related:
+            found += named(timing, table)
     return found
 
 
@@ -846,10 +774,10 @@ def liberty_disagreements(library, result):
                     break
         except BenchError as error:
             lines.append(f"{where}: {error}" if not str(error).startswith(where) else str(error))
-    for attribute, key in PULSE_WIDTHS:
-        where = f"{CELL} pin CLK {attribute}"
+    for width, key in PULSE_WIDTHS:
+        where = f"{CELL} pin CLK {width}"
         try:
-            text = pin_group(cell, "CLK").attribute(attribute)
+            text = attribute(pin_group(cell, "CLK"), width)
             if not isinstance(text, str):
                 raise LibertyReadError("missing")
             value, half = printed_number(text, where)
@@ -879,20 +807,20 @@ def interpolate(index, value):
 
 def table_value(library, table, slew, load, where):
     """A delay table at one input slew and load, as timing analysis reads it."""
-    rows = table.attribute("values")
+    rows = attribute(table, "values")
     if not isinstance(rows, list) or not rows:
         raise LibertyReadError(f"{where}: no values")
     matrix = [[printed_number(item, where)[0] for item in row.split(",")] for row in rows]
-    if table.arguments in ([], ["scalar"]):
+    if table.names in ([], ["scalar"]):
         if len(matrix) != 1 or len(matrix[0]) != 1:
             raise LibertyReadError(f"{where}: a scalar table with more than one value")
         return matrix[0][0]
-    templates = library.named("lu_table_template", table.arguments[0])
+    templates = named(library, "lu_table_template", table.names[0])
     if len(templates) != 1:
-        raise LibertyReadError(f"{where}: {len(templates)} templates named {table.arguments[0]}")
+        raise LibertyReadError(f"{where}: {len(templates)} templates named {table.names[0]}")
     template = templates[0]
-    variables = [template.attribute(f"variable_{axis}") for axis in (1, 2)]
-    indices = [number_list(table.attribute(f"index_{axis}") or template.attribute(f"index_{axis}"), where)
+    variables = [attribute(template, f"variable_{axis}") for axis in (1, 2)]
+    indices = [number_list(attribute(table, f"index_{axis}") or attribute(template, f"index_{axis}"), where)
                for axis in (1, 2)]
     wanted = {"input_net_transition": slew, "total_output_net_capacitance": load}
     if sorted(variables) != sorted(wanted):
@@ -913,7 +841,7 @@ def table_value(library, table, slew, load, where):
 
 
 def capacitance_scale(library):
-    unit = library.attribute("capacitive_load_unit")
+    unit = attribute(library, "capacitive_load_unit")
     if not isinstance(unit, list) or len(unit) != 2 or unit[1].strip().lower() not in CAPACITANCE_UNITS:
         raise LibertyReadError(f"capacitive_load_unit {unit} is not in pF or fF")
     return printed_number(unit[0], "capacitive_load_unit")[0] * CAPACITANCE_UNITS[unit[1].strip().lower()]
@@ -922,9 +850,9 @@ def capacitance_scale(library):
 def returning_delay(library, cell, output, load, where):
     """The earliest CLK-falling return of an output to the spacer: the least cell_fall over its CLK arcs."""
     found = []
-    for timing in pin_group(cell, output).named("timing"):
-        if timing.attribute("related_pin") == "CLK":
-            found += [table_value(library, table, CLOCK_SLEW, load, where) for table in timing.named("cell_fall")]
+    for timing in named(pin_group(cell, output), "timing"):
+        if attribute(timing, "related_pin") == "CLK":
+            found += [table_value(library, table, CLOCK_SLEW, load, where) for table in named(timing, "cell_fall")]
     if not found:
         raise LibertyReadError(f"{where}: no cell_fall from CLK")
     return min(found)
@@ -952,7 +880,7 @@ def chain_slack(library, holds, captured):
     for rail, output in (("D", "Q"), ("D_N", "Q_N")):
         where = f"{CELL} pin {output} from CLK"
         pin = pin_group(cell, rail)
-        text = pin.attribute("fall_capacitance") or pin.attribute("capacitance")
+        text = attribute(pin, "fall_capacitance") or attribute(pin, "capacitance")
         if not isinstance(text, str):
             raise LibertyReadError(f"{CELL} pin {rail}: no capacitance")
         load = printed_number(text, f"{CELL} pin {rail} capacitance")[0] * loads
@@ -1193,7 +1121,7 @@ def check_liberty(path, corner_names, out):
         library = read_liberty(Path(path).read_text())
     except (OSError, LibertyReadError) as error:
         return [f"{path}: {error}"]
-    name = library.arguments[0] if library.arguments else ""
+    name = library.names[0] if library.names else ""
     named = name[len("sabl_"):] if name.startswith("sabl_") else None
     if not corner_names:
         if named is None:

@@ -38,10 +38,17 @@ class Group:
         self.kind = kind
         self.names = names
         self.attributes = {}
+        self.repeated = set()
         self.groups = []
 
     def find(self, kind, name=None):
         return [group for group in self.groups if group.kind == kind and (name is None or name in group.names)]
+
+    def value(self, name):
+        """An attribute given at most once in this group, or None."""
+        if name in self.repeated:
+            raise VerilogError(f"{self.kind} ({', '.join(self.names)}): {name} given more than once")
+        return self.attributes.get(name)
 
 
 def parse_liberty(text):
@@ -69,6 +76,8 @@ def parse_liberty(text):
         if token == ":":
             value = take()
             take(";")
+            if word in parent.attributes:
+                parent.repeated.add(word)
             parent.attributes[word] = value
             return
         if token != "(":
@@ -89,6 +98,8 @@ def parse_liberty(text):
         else:
             if position < len(stream) and stream[position] == ";":
                 take(";")
+            if word in parent.attributes:
+                parent.repeated.add(word)
             parent.attributes[word] = names
 
     root = Group("root", [])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from sabl import flipflop, sizing
+from sabl import flipflop, sizing, verilog
 from sabl.characterise.__main__ import CharacteriseError, corners
 from sabl.flipflop import BenchError, Copy, LibertyReadError, Outcome
 
@@ -418,24 +418,32 @@ def test_a_liberty_without_the_flip_flop_fails():
 
 
 # CHAIN
+def group(kind, names, attributes=(), groups=()):
+    made = verilog.Group(kind, list(names))
+    made.attributes = dict(attributes)
+    made.groups = list(groups)
+    return made
+
+
 def test_delay_tables_interpolate_as_timing_analysis_does():
     found = library()
-    table = flipflop.pin_group(flipflop.cell_group(found), "Q").named("timing")[1].named("cell_fall")[0]
+    timing = flipflop.named(flipflop.pin_group(flipflop.cell_group(found), "Q"), "timing")[1]
+    table = flipflop.named(timing, "cell_fall")[0]
     assert flipflop.table_value(found, table, 0.05, 0.002, "Q") == pytest.approx(0.094 + 0.005 * 2 / 3)
     # past the last slew, along the last segment
     assert flipflop.table_value(found, table, 0.20, 0.001, "Q") == pytest.approx(0.100 + 0.006 * 0.08 / 0.07)
 
 
 def test_a_template_may_name_the_load_first():
-    template = flipflop.Group("lu_table_template", ["loads_first"], attributes=[
+    template = group("lu_table_template", ["loads_first"], [
         ("variable_1", "total_output_net_capacitance"), ("variable_2", "input_net_transition"),
         ("index_1", ["0.001, 0.0025"]), ("index_2", ["0.02, 0.05"])])
-    table = flipflop.Group("cell_fall", ["loads_first"], attributes=[("values", ["0.1, 0.2", "0.3, 0.4"])])
-    found = flipflop.Group("library", ["test"], groups=[template])
+    table = group("cell_fall", ["loads_first"], [("values", ["0.1, 0.2", "0.3, 0.4"])])
+    found = group("library", ["test"], groups=[template])
     assert flipflop.table_value(found, table, 0.02, 0.0025, "test") == pytest.approx(0.3)
     assert flipflop.table_value(found, table, 0.05, 0.001, "test") == pytest.approx(0.2)
     assert flipflop.table_value(found, table, 0.035, 0.00175, "test") == pytest.approx(0.25)
-    table.attributes = [("values", ["0.1, 0.2", "0.3"])]
+    table.attributes = {"values": ["0.1, 0.2", "0.3"]}
     with pytest.raises(LibertyReadError, match="not 2 by 2"):
         flipflop.table_value(found, table, 0.02, 0.0025, "test")
 
@@ -453,13 +461,12 @@ def test_the_earliest_clk_arc_and_the_largest_hold_entry_count(order):
     found = library()
     cell = flipflop.cell_group(found)
     pin = flipflop.pin_group(cell, "Q")
-    early = flipflop.Group("timing", [], attributes=[("related_pin", "CLK")], groups=[
-        flipflop.Group("cell_fall", ["scalar"], attributes=[("values", ["0.05"])])])
+    early = group("timing", [], [("related_pin", "CLK")], [group("cell_fall", ["scalar"], [("values", ["0.05"])])])
     pin.groups = [pin.groups[0], early, pin.groups[1]][::order]
     assert flipflop.returning_delay(found, cell, "Q", 0.002, "Q") == pytest.approx(0.05)
     hold = flipflop.constraint_tables(flipflop.pin_group(cell, "D"), "hold_falling", "fall_constraint")[0]
     entries = "0.0263, 0.031" if order == 1 else "0.031, 0.0263"
-    hold.arguments, hold.attributes = ["table"], [("values", [entries])]
+    hold.names, hold.attributes = ["table"], {"values": [entries]}
     assert flipflop.liberty_holds(found)["D"] == pytest.approx(0.031)
 
 
@@ -581,6 +588,14 @@ def test_the_liberty_check_gives_the_chain_slack_of_each_rail(tmp_path, capsys):
 
 
 # COMMAND
+def test_a_constraint_given_twice_is_refused():
+    text = LIBERTY.read_text()
+    doubled = text.replace("min_pulse_width_high :", "min_pulse_width_high : 0.9;\n      min_pulse_width_high :", 1)
+    assert doubled != text
+    lines = flipflop.liberty_disagreements(flipflop.read_liberty(doubled), json.loads(BENCH.read_text()))
+    assert lines == ["sabl_dff_1 pin CLK min_pulse_width_high: pin (CLK): min_pulse_width_high given more than once"]
+
+
 def test_check_liberty_exits_on_a_disagreement(tmp_path, capsys):
     (tmp_path / "sabl_dff_1").mkdir()
     shutil.copy(BENCH, tmp_path / "sabl_dff_1" / "typ_1p20V_25C.json")
