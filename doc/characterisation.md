@@ -255,19 +255,19 @@ Seconds of one ngspice thread per gate over both corners (arcs, first-evaluation
 
 ### Five cells (issue 11)
 
-One fresh-clone .ci/run at dc99ca9, held to two cores with taskset and with nothing else of ours running: exit 0 in 32 min 42 s, make check 1963 s, 1309 tests passed.
+Two fresh-clone .ci/run runs, each held to two cores with taskset and with nothing else of ours running: at dc99ca9 exit 0 in 32 min 42 s (make check 1963 s, 1309 tests passed), and at 2773ea6, which changes only how the flip-flop bench reads Liberty, exit 0 in 34 min 20 s (make check 2058 s, 1310 tests passed).
 
-| step | four cells (3bb94fa) | five cells (dc99ca9) | allowance | nine cells, projected |
-|---|---|---|---|---|
-| install, tests, layouts, extraction, cross-checks | 214 s | 254 s | 240 s | 261 s |
-| characterisation, two corners (with the flip-flop bench) | 751 s | 1065 s (970 + 95) | 900 s | 2175 s |
-| block | not built | not built | 480 s | - |
-| signoff: drawn checks, logic, arcs, routed | 317 s | 376 s | 600 s | 677 s |
-| signoff: spec benches | 170 s | 193 s | 720 s | 322 s |
-| signoff: faults | 81 s | 75 s | 360 s | 56 s |
-| make check | 1533 s | 1963 s | 3300 s | 3971 s |
+| step | four cells (3bb94fa) | five cells (dc99ca9) | five cells (2773ea6) | allowance | nine cells, projected (dc99ca9 / 2773ea6) |
+|---|---|---|---|---|---|
+| install, tests, layouts, extraction, cross-checks | 214 s | 254 s | 250 s | 240 s | 261 / 257 s |
+| characterisation, two corners (with the flip-flop bench) | 751 s | 1065 s (970 + 95) | 1118 s (1019 + 99) | 900 s | 2175 / 2318 s |
+| block | not built | not built | not built | 480 s | - |
+| signoff: drawn checks, logic, arcs, routed | 317 s | 376 s | 423 s | 600 s | 677 / 761 s |
+| signoff: spec benches | 170 s | 193 s | 185 s | 720 s | 322 / 308 s |
+| signoff: faults | 81 s | 75 s | 82 s | 360 s | 56 / 62 s |
+| make check | 1533 s | 1963 s | 2058 s | 3300 s | 3971 / 4186 s |
 
-Seconds of one ngspice thread over both corners, this run: sabl_xor2n_1 434, sabl_and2n_1 517, sabl_xor2p_1 459 and sabl_dff_1 498, of which the flip-flop's arc runs at their 5 ps step take 352; the flip-flop bench adds 95 s on two cores.
+Seconds of one ngspice thread over both corners, the run at dc99ca9: sabl_xor2n_1 434, sabl_and2n_1 517, sabl_xor2p_1 459 and sabl_dff_1 498, of which the flip-flop's arc runs at their 5 ps step take 352; the flip-flop bench adds 95 s on two cores.
 
 - The flip-flop costs as much as a gate in characterisation and half as much again with its bench. Its arc runs would take about half their time at the gates' 10 ps step, which failed signoff's arcs check on the return of Q_N (above).
-- The projection, 3971 s, passes the 60-minute limit as well as the plan's 55 minutes, and three step rows are over their allowances: characterisation by 2.4 times, the drawn checks and the first row slightly (signoff/pending, plan:budget:characterisation and plan:budget:total). The run itself, five cells and no block, took 33 minutes.
+- The projection, 3971 and 4186 s, passes the 60-minute limit as well as the plan's 55 minutes, and three step rows are over their allowances: characterisation by 2.4 and 2.6 times, the drawn checks and the first row by less (signoff/pending, plan:budget:characterisation and plan:budget:total). The runs themselves, five cells and no block, took 33 and 34 minutes.
