@@ -337,12 +337,16 @@ def module_text(cell_function, delays, liberty_name, limits=None):
 SPECIFY = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*(\([^)]*\)|[^;]+);")
 
 
-def specify_delays(verilog_text):
+def specify_body(verilog_text):
     body = re.search(r"\bspecify\b(.*?)\bendspecify\b", verilog_text, re.S)
     if not body:
         raise VerilogError("no specify block")
+    return body.group(1)
+
+
+def specify_delays(verilog_text):
     delays = {}
-    for related, output, value in SPECIFY.findall(body.group(1)):
+    for related, output, value in SPECIFY.findall(specify_body(verilog_text)):
         numbers = [float(item) for item in value.strip("() ").split(",")]
         delays[(related, output)] = numbers
     return delays
@@ -355,15 +359,13 @@ WIDTH = re.compile(r"\$width\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*([^,;)]+)\)\
 
 def specify_limits(verilog_text):
     """(kind, pin, edge) -> ns of the $setuphold and $width checks, keyed as liberty_limits keys them."""
-    body = re.search(r"\bspecify\b(.*?)\bendspecify\b", verilog_text, re.S)
-    if not body:
-        raise VerilogError("no specify block")
+    body = specify_body(verilog_text)
     limits = {}
     try:
-        for _, event, pin, setup, hold in SETUPHOLD.findall(body.group(1)):
+        for _, event, pin, setup, hold in SETUPHOLD.findall(body):
             edge = "rise" if event == "posedge" else "fall"
             limits[("setup", pin, edge)], limits[("hold", pin, edge)] = float(setup), float(hold)
-        for event, pin, width in WIDTH.findall(body.group(1)):
+        for event, pin, width in WIDTH.findall(body):
             limits[("width", pin, "high" if event == "posedge" else "low")] = float(width)
     except ValueError as error:
         raise VerilogError(f"a timing check's limit is not a number: {error}") from None

@@ -329,12 +329,8 @@ def test_decision_holds_until_precharge(tmp_path, models, cell, state):
     assert results[-1] == {output: spacer_rail(cell_function) for output in cell_function.outputs}
 
 
-def ptype_library():
-    """A typical Liberty holding sabl_xor2p_1 with stand-in tables: each entry names its arc, edge and
-    table point, so that a delay read from the wrong place cannot match."""
-    from sabl import liberty
-    from sabl.characterise import deck
-    cell_function = function.load(ROOT / "cells" / "sabl_xor2p_1")
+def stand_in_arcs(cell_function):
+    """Tables in which each entry names its arc, edge and table point."""
     arcs = []
     for number, arc in enumerate(cell_function.arcs()):
         tables = {}
@@ -344,6 +340,16 @@ def ptype_library():
             tables[f"{edge}_transition"] = [[0.05] * 5 for _ in range(5)]
             tables[f"{edge}_power"] = [[0.002] * 5 for _ in range(5)]
         arcs.append({"output": arc.output, "related": arc.related, "sense": arc.sense, "tables": tables})
+    return arcs
+
+
+def ptype_library():
+    """A typical Liberty holding sabl_xor2p_1 with stand-in tables: each entry names its arc, edge and
+    table point, so that a delay read from the wrong place cannot match."""
+    from sabl import liberty
+    from sabl.characterise import deck
+    cell_function = function.load(ROOT / "cells" / "sabl_xor2p_1")
+    arcs = stand_in_arcs(cell_function)
     result = {"cell": "sabl_xor2p_1", "corner": {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25},
               "slews": list(deck.SLEWS), "loads": list(deck.LOADS), "arcs": arcs,
               "leakage": [{"when": "CLK_N", "value": 20.0}],
@@ -430,15 +436,7 @@ def flip_flop_library():
     from sabl import liberty
     from sabl.characterise import deck
     cell_function = function.load(ROOT / "cells" / FLIP_FLOP)
-    arcs = []
-    for number, arc in enumerate(cell_function.arcs()):
-        tables = {}
-        for offset, edge in enumerate(arc.edges):
-            base = 0.1 + 0.01 * number + 0.3 * offset
-            tables[f"cell_{edge}"] = [[base + 0.001 * i + 0.0001 * j for j in range(5)] for i in range(5)]
-            tables[f"{edge}_transition"] = [[0.05] * 5 for _ in range(5)]
-            tables[f"{edge}_power"] = [[0.002] * 5 for _ in range(5)]
-        arcs.append({"output": arc.output, "related": arc.related, "sense": arc.sense, "tables": tables})
+    arcs = stand_in_arcs(cell_function)
     result = {"cell": FLIP_FLOP, "corner": {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25},
               "slews": list(deck.SLEWS), "loads": list(deck.LOADS), "arcs": arcs,
               "leakage": [{"when": "!CLK & D & !D_N & IQ & !IQN", "value": 500.0}],
