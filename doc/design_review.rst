@@ -49,7 +49,7 @@ Cases
        at 150, 100 and 50 ps after CLK falls at ss for L 0.13, 0.50 and 1.00
        (cells/sabl_dff_1/sizing.md). ``python -m sabl.flipflop`` drives D from the most
        lightly loaded RZ driver (sabl_xor2n_1 through sabl_buf_1, no other load) and gives
-       hold 37.7 / 38.7 ps (D / D_N, typ) and 60.9 / 112.4 ps (slow), against D returning
+       hold 37.6 / 38.6 ps (D / D_N, typ) and 61.2 / 63.0 ps (slow), against D returning
        134 ps (typ) and 198 ps (slow) after CLK falls in the energy bench's block timing;
        the figures are in the Liberty and ``--check-liberty`` fails a Liberty that differs
      - fixed
@@ -339,7 +339,7 @@ Cases
        hold bench's chain of two flip-flops, the second clocked 200 ps late, does not capture
        at either corner: the first one's Q returns 108 ps (typ) and 165 ps (slow) after CLK
        falls. ``python -m sabl.flipflop --check-liberty`` computes the hold slack from the
-       Liberty, -123 ps (typ) and -87 to -138 ps (slow), and fails when its sign disagrees
+       Liberty, -123 ps (typ) and -87 to -88 ps (slow), and fails when its sign disagrees
        with the simulation. The block's hold check: not built yet
      - cell part fixed; the block part open, on signoff/pending (plan:review:S1)
    * - S2
@@ -347,14 +347,17 @@ Cases
        a short high phase at the slow corner leaves residual charge that biases the next
        capture and makes the energy data-dependent.
      - wrong result
-     - Measure the least CLK high and low times with alternating data and residual charge
-       at each corner; write min_pulse_width.
-     - ``python -m sabl.flipflop`` sweeps CLK high and low with alternating data and requires
-       M and M_N under 10 % of VDD when the high phase ends: least high 391 ps (typ) and
-       659 ps (slow), least low 246 and 348 ps, written as min_pulse_width_high and _low.
-       Shorter high phases captured the wrong value, not the spacer, in the failing copies
-       (the nearest 22 ps short at slow). signoff's arcs check notes min_pulse_width as not
-       simulated
+     - Measure the least CLK high and low times and the least period at each corner, with
+       the driver on CLK and data that repeats and alternates; bound how far apart M and M_N
+       end the high phase; write min_pulse_width and min_period.
+     - ``python -m sabl.flipflop`` sweeps CLK high over 0, 1, 1, 0, 0, 1 with the driver on
+       CLK, once with a long low phase and once with the least low time, and requires M and
+       M_N under 10 % of VDD at CLK's 50 % fall and less than 10 % of VDD apart as it starts
+       to fall; both least times then run together. Least high 642 ps (typ) and 1091 ps
+       (slow), least low 246 and 349 ps, least period 888 and 1441 ps, written as
+       min_pulse_width_high, min_pulse_width_low and min_period, and as $width and $period
+       in the Verilog. Shorter high phases at slow captured wrong values. signoff's arcs
+       check notes min_pulse_width as not simulated and names no min_period
      - fixed
    * - S3
      - With A_N high and B at the spacer no path of the enhanced AND-NAND's false branch

@@ -27,7 +27,6 @@ BENCH_CELLS = (CELL, DRIVER_GATE, DRIVER_BUFFER, LOAD_CELL)
 CLOCK_SLEW = 0.05
 SOURCE_SLEW = 0.05
 SOURCE_DELAY = 0.1
-LONG = 0.8
 START = 0.2
 TAIL = 0.1
 DRIVER_PHASE = 0.15
@@ -35,11 +34,19 @@ CHAIN_SKEW = 0.2
 
 # D TIMING AWAY FROM ANY LIMIT
 # The driver clock rises GENEROUS_LEAD before CLK falls and stays high GENEROUS_HIGH, so D arrives
-# 0.2 to 0.3 ns before the falling edge and returns 0.3 to 0.4 ns after it at both corners.
+# 0.2 to 0.3 ns before the falling edge and returns 0.3 to 0.4 ns after it at both corners. CLK's
+# high phase in the reference, late-D, chain and hold copies is LONG_HIGH, well over the least
+# high time at both corners, so that no residual charge in the master moves their figures.
 GENEROUS_LEAD = 0.6
 GENEROUS_HIGH = 0.8
+LONG_HIGH = 1.6
+LONG_LOW = 0.8
 
 # CRITERION
+# Pulse-width, period and setup copies also judge the master: the higher of M and M_N at CLK's 50 % fall,
+# and their difference at the start of CLK's falling ramp. The falling clock couples both nodes
+# down by about 0.3 V through the long predischarge gates, so the level alone passes a master
+# that still favours the last value.
 HIGH_LEVEL, LOW_LEVEL, MIDDLE = 0.9, 0.1, 0.5
 DELAY_MARGIN = 0.10
 
@@ -47,21 +54,35 @@ DELAY_MARGIN = 0.10
 # Coarse grids in multiples of the reference CLK-to-output delay, so that one grid brackets the
 # boundary at every corner; the refinement puts REFINE copies between the last pass and the first
 # fail. Setup copies are placed by the driver clock's rise before CLK rises, because a D that
-# arrives after CLK falls is still captured until then. Pulse-width copies keep the period at
-# PULSE_PERIOD, so that every copy of a run falls at the same times; batched copies whose edges
-# all differ cost twice the CPU time of the same copies run one a deck.
+# arrives after CLK falls is still captured until then. Low-time copies and half of the high-time
+# copies keep the period at PULSE_PERIOD, so that every copy of a run falls at the same times;
+# batched copies whose edges all differ cost twice the CPU time of the same copies run one a deck.
 #
 # The least low time is set by Q returning to the spacer before CLK rises. Low-time copies are the
 # setup sweep's safest copy at each low time, so that the setup sweep at the least low time starts
 # from a copy that passed: with D centred on the edge in the low-time copies, the safest setup copy
 # at the least low time failed in a trial, its Q back at the spacer 8 ps later.
-HIGH_TIMES = (1.3, 1.7, 2.1, 2.5)
+#
+# The least high time is set by the weak predischarge clearing the master, and is swept once the
+# least low time is known. Each high time has two copies, one with the rest of PULSE_PERIOD low and
+# one with CLK low for the least low time, since a short low phase leaves M and M_N a few mV further
+# apart. Both take D from a driver on the flip-flop's own CLK, which puts D on the master's gates
+# before CLK falls, over HISTORY, which holds each value after itself and after the other.
+#
+# Both least times then run together, with the driver on CLK and with D centred on the falling
+# edge, over HISTORY. Where a copy fails, the least period is swept with one phase at its least and
+# the other taking the rest, each way round, from the failing sum up to PERIOD_STEPS times it. The
+# run fails where the other phase of a high-time, low-time or setup copy is under its least time.
+HIGH_TIMES = (2.5, 3.25, 4.0, 4.75)
 LOW_TIMES = (1.0, 1.35, 1.7, 2.05)
+PERIOD_STEPS = (1.1, 1.2, 1.35, 1.5)
 HOLD_LAGS = (-1.1, -0.8, -0.5, -0.2)
 SETUP_AHEAD = (1.9, 2.35, 2.8, 3.25, 3.7)
 REFINE = 4
 SWEEP_VALUES = (0, 1, 0)
-PULSE_PERIOD = 1.4
+HISTORY = (0, 1, 1, 0, 0, 1)
+PULSE_PERIOD = 2.0
+CENTRED_LEAD = 0.2
 HOLD_LOW = 0.6
 WARM_LEAD, WARM_HIGH = 0.45, 0.4
 
@@ -85,7 +106,8 @@ class BenchError(Exception):
 class Copy:
     """One flip-flop with its own supply, clock, driver and loads. Cycle k samples values[k] at the
     k-th falling edge of CLK and shows it in the high phase that follows. The driver clock rises
-    lead ns before each falling edge and stays high driver_high ns; each is one value or one a cycle."""
+    lead ns before each falling edge and stays high driver_high ns; each is one value or one a cycle.
+    own_clock marks a driver clocked on CLK itself."""
     name: str
     label: str
     high: float
@@ -96,6 +118,7 @@ class Copy:
     parameter: float = 0.0
     master: bool = False
     chain: bool = False
+    own_clock: bool = False
 
     @property
     def period(self):
@@ -176,25 +199,46 @@ def setup_copy(name, ahead, low_time, parameter):
                       "before CLK rises", high, low_time, SWEEP_VALUES, ahead - low_time, high, parameter, master=True)
 
 
-def sweep_copies(kind, parameters, unit, low_time=None):
-    """Copies of one sweep; unit is the reference delay that scales the setup grid. A low-time copy
-    is the setup sweep's safest copy at its low time, so that the setup sweep at the least low time
-    starts from a copy that passed."""
+def own_clock_copy(name, high, low, parameter):
+    """The driver XOR clocked on CLK itself, as a block's registers take their D, over HISTORY."""
+    return Copy(name, f"CLK high {high:.4g} ns, low {low:.4g} ns; driver on CLK", high, low, HISTORY, high, high,
+                parameter, master=True, own_clock=True)
+
+
+def centred_copy(name, high, low, parameter):
+    """D about the falling edge from a driver clock of its own, high for half the period from
+    CENTRED_LEAD past a quarter period before CLK falls, over HISTORY."""
+    period = high + low
+    return Copy(name, f"CLK high {high:.4g} ns, low {low:.4g} ns; D centred on the falling edge", high, low, HISTORY,
+                period / 4 + CENTRED_LEAD, period / 2, parameter, master=True)
+
+
+def sweep_copies(kind, parameters, unit, low_time=None, least=None):
+    """Copies of one sweep; unit is the reference delay that scales the setup grid, low_time the least
+    low time of the setup and high-time sweeps, and least the least high and low times that a period
+    sweep holds. Copies of one parameter pass together."""
     copies = []
     safest = SETUP_AHEAD[-1] * unit
     for index, parameter in enumerate(parameters):
         name = f"{kind}{index}"
         if kind == "high":
-            copies.append(Copy(name, f"CLK high {parameter:.4g} ns, low {PULSE_PERIOD - parameter:.4g} ns; D "
-                                     "centred on the falling edge", parameter, PULSE_PERIOD - parameter, SWEEP_VALUES,
-                               PULSE_PERIOD / 4 + 0.2, PULSE_PERIOD / 2, parameter, master=True))
+            if low_time is None:
+                raise BenchError("a high-time sweep needs the least low time")
+            copies.append(own_clock_copy(name, parameter, PULSE_PERIOD - parameter, parameter))
+            copies.append(own_clock_copy(f"{name}least", parameter, low_time, parameter))
         elif kind == "low":
             copies.append(setup_copy(name, safest, parameter, parameter))
+        elif kind == "period":
+            if least is None:
+                raise BenchError("a period sweep needs the least high and low times")
+            high, low = least
+            copies.append(own_clock_copy(f"{name}high", high, parameter - high, parameter))
+            copies.append(own_clock_copy(f"{name}low", parameter - low, low, parameter))
         elif kind == "hold":
             # the driver clock is CLK shifted so that it falls 'parameter' after CLK falls
-            copies.append(Copy(name, f"CLK high {LONG:g} ns, low {HOLD_LOW:g} ns; driver clock falls "
-                                     f"{1e3 * parameter:.0f} ps after CLK falls", LONG, HOLD_LOW, SWEEP_VALUES,
-                               *warmed(LONG - parameter, LONG), parameter))
+            copies.append(Copy(name, f"CLK high {LONG_HIGH:g} ns, low {HOLD_LOW:g} ns; driver clock falls "
+                                     f"{1e3 * parameter:.0f} ps after CLK falls", LONG_HIGH, HOLD_LOW, SWEEP_VALUES,
+                               *warmed(LONG_HIGH - parameter, LONG_HIGH), parameter))
         elif kind == "setup":
             copies.append(setup_copy(name, parameter, low_time, parameter))
         else:
@@ -202,18 +246,23 @@ def sweep_copies(kind, parameters, unit, low_time=None):
     return copies
 
 
+def together_copies(high, low):
+    """Both least times in one clock, with the driver on CLK and with D centred on the falling edge."""
+    return [own_clock_copy("together", high, low, high + low), centred_copy("togethercentred", high, low, high + low)]
+
+
 def late_copy():
     values = (0, 1, 0, None, 1) + tuple(index % 2 for index in range(len(LATE_AHEAD)))
     normal = len(values) - len(LATE_AHEAD)
-    leads = (GENEROUS_LEAD,) * normal + tuple(ahead - LONG for ahead in LATE_AHEAD)
+    leads = (GENEROUS_LEAD,) * normal + tuple(ahead - LONG_LOW for ahead in LATE_AHEAD)
     highs = (GENEROUS_HIGH,) * normal + (LATE_HIGH,) * len(LATE_AHEAD)
     return Copy("late", f"reference in cycles 1 and 2, D absent in cycle {ABSENT_CYCLE}, later D from cycle "
-                        f"{normal}", LONG, LONG, values, leads, highs)
+                        f"{normal}", LONG_HIGH, LONG_LOW, values, leads, highs)
 
 
 def chain_copy():
-    return Copy("chain", f"second flip-flop clocked {1e3 * CHAIN_SKEW:.0f} ps late", LONG, LONG, CHAIN_VALUES,
-                GENEROUS_LEAD, GENEROUS_HIGH, chain=True)
+    return Copy("chain", f"second flip-flop clocked {1e3 * CHAIN_SKEW:.0f} ps late", LONG_HIGH, LONG_LOW,
+                CHAIN_VALUES, GENEROUS_LEAD, GENEROUS_HIGH, chain=True)
 
 
 # DECK
@@ -352,6 +401,7 @@ class Outcome:
     ahead: float = None        # CLK rise (50 %) less the valid D rail's 50 % rise
     returned: float = None     # CLK fall (50 %) to the first output's 50 % fall, for the chain
     master_left: float = None  # the higher of M and M_N when CLK falls after the high phase (V)
+    master_split: float = None  # |M - M_N| as CLK starts to fall after the high phase (V)
     peak: float = None         # highest level of either output rail in the high phase (V)
     other_peak: float = None   # highest level of the rail that must stay at the spacer (V)
     passed: bool = False
@@ -422,6 +472,9 @@ def judge(time, waves, copy, stage, cycle, vdd, reference):
             outcome.returned = None if fallen is None else fallen - end
     if copy.master:
         outcome.master_left = max(measure.value_at(time, waves[f"v({probe})"], end) for probe in stage.probes)
+        before = end - deck.ramp(CLOCK_SLEW) / 2
+        first, second = (measure.value_at(time, waves[f"v({probe})"], before) for probe in stage.probes)
+        outcome.master_split = abs(first - second)
     reasons = []
     if result != "right":
         reasons.append(result if value is not None else f"{result} with D at the spacer")
@@ -430,6 +483,8 @@ def judge(time, waves, copy, stage, cycle, vdd, reference):
                        f"{1e3 * reference[outcome.output]:.1f} ps")
     if outcome.master_left is not None and outcome.master_left >= LOW_LEVEL * vdd:
         reasons.append(f"master at {outcome.master_left:.3f} V when CLK falls")
+    if outcome.master_split is not None and outcome.master_split >= LOW_LEVEL * vdd:
+        reasons.append(f"M and M_N {outcome.master_split:.3f} V apart as CLK starts to fall")
     outcome.passed = not reasons
     outcome.reason = "; ".join(reasons)
     return outcome
@@ -538,23 +593,27 @@ def rail_points(copies, outcomes, rail, figure):
     return points
 
 
+def clock_points(copies, outcomes):
+    """One point per clock time: it passes only if every copy at that time passes."""
+    verdicts = {}
+    for copy in copies:
+        verdicts.setdefault(copy.parameter, []).append(all(outcome.passed for outcome in outcomes[copy.name]))
+    return [(parameter, all(found), parameter) for parameter, found in verdicts.items()]
+
+
 def search(kind, copies, outcomes, rails=("D", "D_N")):
     """Per rail for setup and hold (offsets measured on D), or one search on the nominal clock time."""
     figure = {"setup": "setup", "hold": "hold"}.get(kind)
     found = {}
     for rail in (rails if figure else (None,)):
-        if figure:
-            points = rail_points(copies, outcomes, rail, figure)
-        else:
-            points = [(copy.parameter, all(outcome.passed for outcome in outcomes[copy.name]), copy.parameter)
-                      for copy in copies]
+        points = rail_points(copies, outcomes, rail, figure) if figure else clock_points(copies, outcomes)
         what = f"{kind} {rail}" if rail else kind
         result = boundary([(offset, passed) for offset, passed, _ in points], what)
         parameters = {offset: parameter for offset, _, parameter in points}
-        failed = next(copy for copy in copies if copy.parameter == parameters[result.failed])
-        if any(outcome.reason.startswith(NO_DATA) for outcome in outcomes[failed.name]):
-            raise BenchError(f"{what}: the driver, not the flip-flop, fails at copy {failed.name} ({failed.label}), "
-                             "next to the boundary")
+        for failed in (copy for copy in copies if copy.parameter == parameters[result.failed]):
+            if any(outcome.reason.startswith(NO_DATA) for outcome in outcomes[failed.name]):
+                raise BenchError(f"{what}: the driver, not the flip-flop, fails at copy {failed.name} "
+                                 f"({failed.label}), next to the boundary")
         found[rail] = (result, parameters[result.figure], parameters[result.failed], points)
     return found
 
@@ -581,18 +640,18 @@ def scaled(factors, reference):
     return tuple(round(factor * unit, 4) for factor in factors)
 
 
-def run_sweep(runner, kind, grid, reference, low_time=None, known=None):
-    """Coarse run, then one refining run around each rail's boundary. known holds a copy already
-    simulated, with its outcomes, that joins the coarse points."""
+def run_sweep(runner, kind, grid, reference, low_time=None, known=None, least=None):
+    """Coarse run, then one refining run around each rail's boundary. known holds copies already
+    simulated, with their outcomes, that join the coarse points."""
     vdd, unit = runner.corner["vdd"], max(reference.values())
     sweep = Sweep(kind)
     if known:
         sweep.add(*known)
-    coarse = sweep_copies(kind, grid, unit, low_time)
+    coarse = sweep_copies(kind, grid, unit, low_time, least)
     sweep.add(coarse, judged(runner.submit(f"{kind}_coarse", coarse).result(), coarse, vdd, reference))
     parameters = refine_parameters([copy.parameter for copy in sweep.copies],
                                    search(kind, sweep.copies, sweep.outcomes))
-    finer = sweep_copies(kind, parameters, unit, low_time)
+    finer = sweep_copies(kind, parameters, unit, low_time, least)
     for copy in finer:
         copy.name = copy.name.replace(kind, f"{kind}_fine", 1)
     if finer:
@@ -617,10 +676,34 @@ def reference_delays(outcomes):
                   f"cycles {' and '.join(map(str, REFERENCE_CYCLES))}")
 
 
+def check_phases(high, low):
+    """The other phase of every high-time, low-time and setup copy must be at least its least time, which
+    holds when PULSE_PERIOD is at least both least times together."""
+    if PULSE_PERIOD < high + low:
+        raise BenchError(f"the least high and low times together, {high + low:.4g} ns, are over the "
+                         f"{PULSE_PERIOD:g} ns period of the pulse-width and setup copies, so some of them ran "
+                         "with their other phase under its least time")
+
+
+def least_period(runner, high, low, reference):
+    """The least period and the copies of both least times together; the period sweep, or None
+    where every one of those copies passes and the least period is the sum of the least times."""
+    vdd = runner.corner["vdd"]
+    copies = together_copies(high, low)
+    together = Sweep("together")
+    together.add(copies, judged(runner.submit("together", copies).result(), copies, vdd, reference))
+    if all(outcome.passed for found in together.outcomes.values() for outcome in found):
+        return round(high + low, 6), together, None
+    grid = tuple(round(step * (high + low), 4) for step in PERIOD_STEPS)
+    period = run_sweep(runner, "period", grid, reference, known=(together.copies, together.outcomes),
+                       least=(high, low))
+    return period.found[None][0].figure, together, period
+
+
 def bench_corner(runner):
     """Every figure of one corner. The late-D copy, which holds the reference cycles, and the chain
-    run first; then the coarse high, low and hold sweeps; the setup sweep waits for the least low
-    time."""
+    run first; then the low and hold sweeps; the setup and high sweeps wait for the least low time,
+    and both least times run together once the high sweep is done."""
     vdd = runner.corner["vdd"]
     late, chain = late_copy(), chain_copy()
     late_future, chain_future = runner.submit("late", [late]), runner.submit("chain", [chain])
@@ -628,16 +711,22 @@ def bench_corner(runner):
     reference = reference_delays(judged(late_run, [late], vdd, None)[late.name])
     late_outcomes = judged(late_run, [late], vdd, reference)[late.name]
     unit = max(reference.values())
-    with ThreadPoolExecutor(max_workers=3) as steps:
-        sweeps = {kind: steps.submit(run_sweep, runner, kind, scaled(grid, reference), reference)
-                  for kind, grid in (("low", LOW_TIMES), ("high", HIGH_TIMES), ("hold", HOLD_LAGS))}
-        low_time, known = least_low_copy(sweeps["low"].result(), unit)
-        results = {"setup": run_sweep(runner, "setup", scaled(SETUP_AHEAD[:-1], reference), reference, low_time,
-                                      known)}
-        results.update({kind: future.result() for kind, future in sweeps.items()})
+    with ThreadPoolExecutor(max_workers=2) as steps:
+        hold = steps.submit(run_sweep, runner, "hold", scaled(HOLD_LAGS, reference), reference)
+        low = run_sweep(runner, "low", scaled(LOW_TIMES, reference), reference)
+        low_time, known = least_low_copy(low, unit)
+        setup = steps.submit(run_sweep, runner, "setup", scaled(SETUP_AHEAD[:-1], reference), reference, low_time,
+                             known)
+        high = run_sweep(runner, "high", scaled(HIGH_TIMES, reference), reference, low_time)
+        high_time = high.found[None][0].figure
+        check_phases(high_time, low_time)
+        period, together, swept = least_period(runner, high_time, low_time, reference)
+        results = {"setup": setup.result(), "hold": hold.result(), "low": low, "high": high}
+    if swept:
+        results["period"] = swept
     chain_outcomes = judged(chain_future.result(), [chain], vdd, reference)[chain.name]
-    return {"reference": reference, "sweeps": results, "low_time": low_time, "late": late_outcomes,
-            "chain": chain_outcomes}
+    return {"reference": reference, "sweeps": results, "low_time": low_time, "high_time": high_time,
+            "min_period": period, "together": together, "late": late_outcomes, "chain": chain_outcomes}
 
 
 # LIBERTY
@@ -656,7 +745,9 @@ CONSTRAINTS = (
     ("D_N", "hold_falling", "fall_constraint", ("hold", "D_N", "fall")),
     ("D_N", "hold_falling", "rise_constraint", ("hold", "D", "fall")),
 )
-PULSE_WIDTHS = (("min_pulse_width_high", "high"), ("min_pulse_width_low", "low"))
+CLOCK_LIMITS = (("min_pulse_width_high", ("min_pulse_width", "high")),
+                ("min_pulse_width_low", ("min_pulse_width", "low")),
+                ("min_period", ("min_period",)))
 LIBERTY_SLACK = 0.001
 
 
@@ -774,14 +865,14 @@ def liberty_disagreements(library, result):
                     break
         except BenchError as error:
             lines.append(f"{where}: {error}" if not str(error).startswith(where) else str(error))
-    for width, key in PULSE_WIDTHS:
-        where = f"{CELL} pin CLK {width}"
+    for name, path in CLOCK_LIMITS:
+        where = f"{CELL} pin CLK {name}"
         try:
-            text = attribute(pin_group(cell, "CLK"), width)
+            text = attribute(pin_group(cell, "CLK"), name)
             if not isinstance(text, str):
                 raise LibertyReadError("missing")
             value, half = printed_number(text, where)
-            line = compare(where, (value * scale, half * scale), figure_of(result, ("min_pulse_width", key)))
+            line = compare(where, (value * scale, half * scale), figure_of(result, path))
             if line:
                 lines.append(line)
         except BenchError as error:
@@ -960,7 +1051,8 @@ def copy_records(sweep):
     return [{"copy": copy.name, "label": copy.label, "parameter": copy.parameter,
              "cycles": [{"cycle": outcome.cycle, "rail": outcome.rail, "result": outcome.result,
                          "passed": outcome.passed, "reason": outcome.reason, "setup": outcome.setup,
-                         "hold": outcome.hold, "delay": outcome.delay} for outcome in sweep.outcomes[copy.name]]}
+                         "hold": outcome.hold, "delay": outcome.delay, "master_split": outcome.master_split}
+                        for outcome in sweep.outcomes[copy.name]]}
             for copy in sweep.copies]
 
 
@@ -971,9 +1063,11 @@ def conditions(corner, found, netlists):
         "criterion": "a cycle passes when the rail of the captured value rises through 90 % of VDD in the "
                      "following CLK-high phase (from the start of CLK's rising ramp to CLK's next 50 % fall), "
                      "the other rail stays below 10 % of VDD there, and CLK-to-output (CLK 50 % rise to output "
-                     f"50 % rise) is at most {100 * DELAY_MARGIN:g} % over the reference delay; pulse-width "
-                     "copies also need M and M_N below 10 % of VDD at CLK's 50 % fall after the high phase",
-        "reference": f"cycles 1 and 2 of the late-D copy: CLK high and low {LONG:g} ns, D arriving "
+                     f"50 % rise) is at most {100 * DELAY_MARGIN:g} % over the reference delay; pulse-width, "
+                     "period and setup copies also need M and M_N below 10 % of VDD at CLK's 50 % fall after the "
+                     "high phase, and less than 10 % of VDD apart at the start of CLK's falling ramp",
+        "reference": f"cycles 1 and 2 of the late-D copy: CLK high {LONG_HIGH:g} ns and low {LONG_LOW:g} ns, D "
+                     "arriving "
                      f"{1e3 * min(outcome.setup for outcome in arrivals):.0f} ps before CLK falls and returning "
                      f"{1e3 * min(outcome.hold for outcome in arrivals):.0f} ps after; Q "
                      f"{1e3 * reference['Q']:.1f} ps, Q_N {1e3 * reference['Q_N']:.1f} ps",
@@ -983,16 +1077,26 @@ def conditions(corner, found, netlists):
         "load": f"{LOAD_GATES} {LOAD_CELL} inputs on Q and on Q_N; in the chain the first flip-flop drives the "
                 "second one's D pair alone",
         "clock": f"CLK and driver clock slews {1e3 * CLOCK_SLEW:g} ps (20 to 80 %); times between 50 % points; "
-                 f"every copy has its own VDD at {corner['vdd']:g} V; data 0, 1, 0 with the first cycle a warm-up",
+                 f"every copy has its own VDD at {corner['vdd']:g} V; data {', '.join(map(str, SWEEP_VALUES))} in "
+                 f"the setup, hold and low-time copies and {', '.join(map(str, HISTORY))} where the driver "
+                 "is on CLK or D is centred on the falling edge, the first cycle a warm-up",
         "setup": f"CLK low for the least low time, {found['low_time']:.4g} ns, high "
                  f"{PULSE_PERIOD - found['low_time']:.4g} ns; the driver clock is CLK shifted, so D returns "
                  "late; a D that arrives after CLK falls is still captured while CLK is low, so the figure "
                  "holds for every low time at or above the least one",
-        "hold": f"CLK high {LONG:g} ns, low {HOLD_LOW:g} ns; the driver clock is CLK shifted, so D arrives early",
-        "min_pulse_width_high": f"period {PULSE_PERIOD:g} ns, CLK low the rest; D centred on the falling edge",
+        "hold": f"CLK high {LONG_HIGH:g} ns, low {HOLD_LOW:g} ns; the driver clock is CLK shifted, so D arrives "
+                "early",
+        "min_pulse_width_high": f"driver on CLK; CLK low for the rest of a {PULSE_PERIOD:g} ns period, and "
+                                "for the least low time",
         "min_pulse_width_low": f"period {PULSE_PERIOD:g} ns, CLK high the rest; D from the setup sweep's safest "
                                "copy, so the least low time is the setup sweep's starting point",
-        "late_d": f"CLK high and low {LONG:g} ns; cycle {ABSENT_CYCLE} has no D, later cycles' driver clock rises "
+        "min_period": f"CLK high {found['high_time']:.4g} ns and low {found['low_time']:.4g} ns together, driver on "
+                      "CLK and D centred on the falling edge; "
+                      + ("every copy passed, so the least period is their sum" if "period" not in found["sweeps"]
+                         else "a copy failed, so the period was swept with one phase at its least and the other "
+                              "taking the rest, each way round, driver on CLK"),
+        "late_d": f"CLK high {LONG_HIGH:g} ns and low {LONG_LOW:g} ns; cycle {ABSENT_CYCLE} has no D, later cycles' "
+                  "driver clock rises "
                   f"{', '.join(f'{1e3 * ahead:.0f}' for ahead in LATE_AHEAD)} ps before CLK rises",
         "chain": f"second flip-flop's CLK {1e3 * CHAIN_SKEW:.0f} ps after the first one's, data 0, 1, 0, 1",
         "netlists": {cell: str(path) for cell, path in netlists.items()},
@@ -1010,20 +1114,25 @@ def corner_result(corner, found, netlists):
         "setup": {rail: {"rise": sweeps["setup"].found[rail][0].figure} for rail in ("D", "D_N")},
         "hold": {rail: {"fall": sweeps["hold"].found[rail][0].figure} for rail in ("D", "D_N")},
         "min_pulse_width": {"high": sweeps["high"].found[None][0].figure, "low": sweeps["low"].found[None][0].figure},
+        "min_period": found["min_period"],
         "reference_delay": found["reference"],
         "searches": {"setup": {rail: search_record(sweeps["setup"], rail) for rail in ("D", "D_N")},
                      "hold": {rail: search_record(sweeps["hold"], rail) for rail in ("D", "D_N")},
                      "min_pulse_width_high": search_record(sweeps["high"], None),
                      "min_pulse_width_low": search_record(sweeps["low"], None)},
+        "together": {"passed": "period" not in sweeps,
+                     "copies": copy_records(found["together"])},
         "copies": {kind: copy_records(sweep) for kind, sweep in sweeps.items()},
         "late_d": late_verdict(found["late"], corner["vdd"]),
         "chain": chain_verdict(found["chain"], chain_copy().name),
         "conditions": conditions(corner, found, netlists),
     }
+    if "period" in sweeps:
+        result["searches"]["min_period"] = search_record(sweeps["period"], None)
     wrong = {kind: [record["label"] for record in records
                     if any(cycle["result"] == "wrong" and not cycle["reason"].startswith(NO_DATA)
                            for cycle in record["cycles"])]
-             for kind, records in result["copies"].items()}
+             for kind, records in dict(result["copies"], together=result["together"]["copies"]).items()}
     result["wrong_values"] = {kind: labels for kind, labels in wrong.items() if labels}
     problems = [f"late D: {line}" for line in result["late_d"]["problems"]]
     problems += [f"chain: {line}" for line in result["chain"]["problems"]]
@@ -1067,6 +1176,9 @@ def report(result, problems, seconds):
         record = searches[name]
         lines.append(f"  least CLK {key} time {ps(record['figure'])} (first fail {ps(record['first_fail'])}; "
                      f"{given[name]})")
+    swept = searches.get("min_period")
+    lines.append(f"  least CLK period {ps(result['min_period'])}"
+                 + (f" (first fail {ps(swept['first_fail'])})" if swept else "") + f" ({given['min_period']})")
     lines += [f"  non-monotone: {line}" for line in result.get("non_monotone", [])]
     lines += [f"  wrong value in a failing {kind} copy: {label}" for kind, labels in result["wrong_values"].items()
               for label in labels]
@@ -1175,7 +1287,8 @@ def main(argv=None):
         for line in lines:
             print(line)
         if not lines:
-            print(f"{args.check_liberty}: {CELL} setup, hold, min_pulse_width and chain slack agree with the bench")
+            print(f"{args.check_liberty}: {CELL} setup, hold, min_pulse_width, min_period and chain slack agree "
+                  "with the bench")
         return 1 if lines else 0
     names = args.corner or list(all_corners)
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool, \

@@ -43,8 +43,8 @@ def field(record, key, where):
 
 # FLIP-FLOP BENCH FIGURES
 def bench_figures(figures, cell_function, where):
-    """The bench's setup and hold per D rail and its least CLK pulse widths, checked; setup and hold may be
-    negative, pulse widths may not."""
+    """The bench's setup and hold per D rail, its least CLK pulse widths and its least period, checked;
+    setup and hold may be negative, pulse widths may not, and the period may not be under their sum."""
     checked = {}
     for kind, edge in BENCH_FIGURES:
         rails = field(figures, kind, where)
@@ -56,6 +56,12 @@ def bench_figures(figures, cell_function, where):
     checked["min_pulse_width"] = {level: number(field(widths, level, f"{where} min_pulse_width"),
                                                 f"{where} min_pulse_width {level}")
                                   for level in ("high", "low")}
+    period = number(field(figures, "min_period", where), f"{where} min_period")
+    widths = sum(checked["min_pulse_width"].values())
+    if period < widths - 1e-9:
+        raise LibertyError(f"{where} min_period: {period:g} ns is under the least high and low times together, "
+                           f"{widths:g} ns")
+    checked["min_period"] = period
     return checked
 
 
@@ -109,9 +115,10 @@ STYLE_NOTES = {
     "flip-flop": ["/* flip-flops: the RZ pair D, D_N is sampled at the falling edge of CLK; Q and Q_N are RZ, one",
                   "   of them rising after CLK rises and both low again after CLK falls. Their delays and rise",
                   "   transitions are the larger of a running clock and the first rise after a long CLK low.",
-                  "   Setup, hold and the least CLK pulse widths come from the flip-flop bench. The cell holds",
-                  "   no node statically: leakage is measured 10 us after the state was set with CLK low, and",
-                  "   1 us after it with an output high, which the slave holds only that long. */"],
+                  "   Setup, hold, the least CLK pulse widths and the least period come from the flip-flop",
+                  "   bench. The cell holds no node statically: leakage is measured 10 us after the state was",
+                  "   set with CLK low, and 1 us after it with an output high, which the slave holds only that",
+                  "   long. */"],
 }
 
 
@@ -235,6 +242,7 @@ def cell_lines(result, cell_function, area, slews, loads, bench=None):
         if flip_flop and port == cell_function.clock:
             lines += [f"      min_pulse_width_{level} : {value:.6g};"
                       for level, value in bench["min_pulse_width"].items()]
+            lines.append(f"      min_period : {bench['min_period']:.6g};")
         elif flip_flop:
             lines += constraint_lines(cell_function, port, bench)
         lines.append("    }")

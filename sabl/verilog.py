@@ -155,19 +155,20 @@ def scalar_value(group, where):
 
 
 def liberty_limits(library, cell):
-    """Setup and hold of each data pin against its clock edge, and the least clock pulse widths:
-    (kind, pin, edge) -> ns, with kind setup, hold or width, and a width's edge high or low."""
+    """Setup and hold of each data pin against its clock edge, the least clock pulse widths and the least
+    period: (kind, pin, edge) -> ns, with kind setup, hold, width or period, a width's edge high or low and
+    a period's cycle."""
     limits = {}
     for pin in liberty_cell(library, cell).find("pin"):
         name = pin.names[0]
-        for level in ("high", "low"):
-            value = pin.attributes.get(f"min_pulse_width_{level}")
+        for attribute, key in [(f"min_pulse_width_{level}", ("width", name, level)) for level in ("high", "low")] + \
+                [("min_period", ("period", name, "cycle"))]:
+            value = pin.attributes.get(attribute)
             if value is not None:
                 try:
-                    limits[("width", name, level)] = float(value)
+                    limits[key] = float(value)
                 except ValueError:
-                    raise VerilogError(f"{cell} pin {name}: min_pulse_width_{level} '{value}' "
-                                       "is not a number") from None
+                    raise VerilogError(f"{cell} pin {name}: {attribute} '{value}' is not a number") from None
         for timing in pin.find("timing"):
             kind = timing.attributes.get("timing_type", "")
             match = re.fullmatch(r"(setup|hold)_(rising|falling)", kind)
@@ -284,7 +285,8 @@ def flip_flop_model(cell_function):
 
 
 def limit_lines(cell_function, limits):
-    """$setuphold of each data rail's two edges against the sampling edge, and $width of both clock phases."""
+    """$setuphold of each data rail's two edges against the sampling edge, $width of both clock phases and
+    $period between sampling edges."""
     clock = cell_function.clock
     sampling = "negedge" if cell_function.sampling_edge == "fall" else "posedge"
     lines = []
@@ -299,6 +301,10 @@ def limit_lines(cell_function, limits):
         if width is None:
             raise VerilogError(f"{cell_function.cell}: the Liberty has no min_pulse_width_{level} on {clock}")
         lines.append(f"    $width({event} {clock}, {width:.4f});")
+    period = limits.get(("period", clock, "cycle"))
+    if period is None:
+        raise VerilogError(f"{cell_function.cell}: the Liberty has no min_period on {clock}")
+    lines.append(f"    $period({sampling} {clock}, {period:.4f});")
     return lines
 
 
@@ -355,10 +361,12 @@ def specify_delays(verilog_text):
 SETUPHOLD = re.compile(r"\$setuphold\s*\(\s*(?:posedge|negedge)\s+(\w+)\s*,\s*(posedge|negedge)\s+(\w+)\s*,"
                        r"\s*([^,;]+),\s*([^,;)]+)\)\s*;")
 WIDTH = re.compile(r"\$width\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*([^,;)]+)\)\s*;")
+PERIOD = re.compile(r"\$period\s*\(\s*(?:posedge|negedge)\s+(\w+)\s*,\s*([^,;)]+)\)\s*;")
 
 
 def specify_limits(verilog_text):
-    """(kind, pin, edge) -> ns of the $setuphold and $width checks, keyed as liberty_limits keys them."""
+    """(kind, pin, edge) -> ns of the $setuphold, $width and $period checks, keyed as liberty_limits keys
+    them."""
     body = specify_body(verilog_text)
     limits = {}
     try:
@@ -367,6 +375,8 @@ def specify_limits(verilog_text):
             limits[("setup", pin, edge)], limits[("hold", pin, edge)] = float(setup), float(hold)
         for event, pin, width in WIDTH.findall(body):
             limits[("width", pin, "high" if event == "posedge" else "low")] = float(width)
+        for pin, period in PERIOD.findall(body):
+            limits[("period", pin, "cycle")] = float(period)
     except ValueError as error:
         raise VerilogError(f"a timing check's limit is not a number: {error}") from None
     return limits

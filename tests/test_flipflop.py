@@ -112,6 +112,21 @@ def test_master_just_past_ten_percent_when_clk_falls(left, passed):
     assert outcome.passed is passed
 
 
+@pytest.mark.parametrize("split, passed", [(0.099 * VDD, True), (0.101 * VDD, False)])
+@pytest.mark.parametrize("higher", ["v(xc.m)", "v(xc.m_n)"])
+def test_master_rails_just_past_ten_percent_apart_before_clk_falls(split, passed, higher):
+    # both rails sit under 10 % of VDD when CLK is half way down, as the falling clock leaves them
+    copy = small_copy(master=True)
+    time, waves = copy_waves(copy)
+    before = copy.fall(2) - flipflop.deck.ramp(flipflop.CLOCK_SLEW) / 2
+    waves[higher] = wave(time, [(before + 0.001, copy.fall(2), 0.0)], start=split)
+    outcome = flipflop.judge(time, waves, copy, flipflop.stages(copy)[0], 1, VDD, None)
+    assert outcome.master_left < 0.1 * VDD
+    assert outcome.master_split == pytest.approx(split)
+    assert outcome.passed is passed
+    assert ("apart as CLK starts to fall" in outcome.reason) is not passed
+
+
 def test_setup_and_hold_are_taken_from_clk_falling():
     outcome = judge_cycle(small_copy(), setup=0.123, hold=0.045)
     assert outcome.rail == "D" and outcome.output == "Q"
@@ -219,6 +234,105 @@ def test_the_reference_is_the_slower_cycle_of_each_output(order):
         flipflop.delays(found, "reference")
     with pytest.raises(BenchError, match="no delay of Q_N"):
         flipflop.delays([entry for entry in found if entry.value == 1 and entry.passed], "reference")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_clock_time_passes_only_when_each_of_its_copies_passes(order):
+    copies = flipflop.sweep_copies("period", [1.3, 1.4], 0.15, least=(0.9, 0.3))
+    assert [copy.name for copy in copies] == ["period0high", "period0low", "period1high", "period1low"]
+    passing = {"period0high": True, "period0low": False, "period1high": True, "period1low": True}
+    outcomes = {name: [outcome(name, 1, None, passed)] for name, passed in passing.items()}
+    found = flipflop.search("period", copies[::order], outcomes)[None]
+    assert (found[0].figure, found[0].failed) == (1.4, 1.3)
+
+
+@pytest.mark.parametrize("high, low", [(1.2011, 0.8), (0.8, 1.2011)])
+def test_a_period_under_both_least_times_together_fails(high, low):
+    # PULSE_PERIOD is 2 ns
+    with pytest.raises(BenchError, match="the least high and low times together, 2.001 ns, are over the 2 ns"):
+        flipflop.check_phases(high, low)
+    flipflop.check_phases(high - 0.0011, low)
+
+
+def test_a_high_time_runs_with_a_long_and_with_the_least_low_phase():
+    long_low, least = flipflop.sweep_copies("high", [0.9], 0.15, low_time=0.3)
+    assert (long_low.high, long_low.low, least.high, least.low) == (0.9, pytest.approx(1.1), 0.9, 0.3)
+    assert all(copy.own_clock and copy.values == flipflop.HISTORY and copy.parameter == 0.9
+               for copy in (long_low, least))
+    with pytest.raises(BenchError, match="needs the least low time"):
+        flipflop.sweep_copies("high", [0.9], 0.15)
+
+
+def test_a_period_copy_holds_one_phase_at_its_least():
+    high, low = flipflop.sweep_copies("period", [1.5], 0.15, least=(0.9, 0.3))
+    assert (high.high, high.low, low.high, low.low) == (0.9, pytest.approx(0.6), pytest.approx(1.2), 0.3)
+    assert high.own_clock and low.own_clock and high.master and high.values == flipflop.HISTORY
+    with pytest.raises(BenchError, match="needs the least high and low times"):
+        flipflop.sweep_copies("period", [1.5], 0.15)
+
+
+def test_driver_on_clk_rises_and_falls_with_clk():
+    copy = flipflop.own_clock_copy("c", 0.9, 0.4, 0.9)
+    assert copy.driver_rise(2) == pytest.approx(copy.rise(1))
+    assert copy.driver_rise(2) + copy.driver_high_of(2) == pytest.approx(copy.fall(2))
+    flipflop.check_timing(copy)
+
+
+class DoneRunner:
+    """Stands in for the runner: every deck comes back at once, its copies judged by passing()."""
+    corner = {"vdd": VDD}
+
+    def __init__(self):
+        self.decks = []
+
+    def submit(self, name, copies):
+        from concurrent.futures import Future
+        self.decks.append((name, [copy.name for copy in copies]))
+        done = Future()
+        done.set_result(copies)
+        return done
+
+
+def stand_in_judged(passing):
+    def judged(copies, given, vdd, reference):
+        found = {}
+        for copy in given:
+            entry = Outcome(copy.name, 1, 1, "right")
+            entry.passed = passing(copy)
+            found[copy.name] = [entry]
+        return found
+    return judged
+
+
+def test_both_least_times_passing_together_give_the_least_period(monkeypatch):
+    monkeypatch.setattr(flipflop, "judged", stand_in_judged(lambda copy: True))
+    runner = DoneRunner()
+    period, together, swept = flipflop.least_period(runner, 0.9, 0.3, {"Q": 0.2, "Q_N": 0.2})
+    assert (period, swept) == (1.2, None)
+    assert runner.decks == [("together", ["together", "togethercentred"])]
+    assert [(copy.high, copy.low) for copy in together.copies] == [(0.9, 0.3), (0.9, 0.3)]
+    # the centred driver rises 0.5 ns before CLK falls and falls 0.1 ns after it
+    centred = together.copies[1]
+    assert centred.driver_rise(2) == pytest.approx(centred.fall(2) - 0.5)
+    assert centred.driver_rise(2) + centred.driver_high_of(2) == pytest.approx(centred.fall(2) + 0.1)
+
+
+@pytest.mark.parametrize("failing", ["together", "togethercentred"])
+def test_a_failing_copy_at_both_least_times_sweeps_the_period(monkeypatch, failing):
+    # a clock passes from 1.4 ns on; either copy at both least times fails alone
+    monkeypatch.setattr(flipflop, "judged", stand_in_judged(
+        lambda copy: copy.name != failing and copy.high + copy.low >= 1.4 - 1e-9))
+    runner = DoneRunner()
+    period, together, swept = flipflop.least_period(runner, 0.9, 0.3, {"Q": 0.2, "Q_N": 0.2})
+    assert [name for name, _ in runner.decks] == ["together", "period_coarse", "period_fine"]
+    # coarse 1.32, 1.44, 1.62 and 1.8 ns; the refinement puts four copies from 1.32 to 1.44
+    assert period == pytest.approx(1.416) and swept.found[None][0].failed == pytest.approx(1.392)
+
+
+def test_a_period_that_never_passes_fails(monkeypatch):
+    monkeypatch.setattr(flipflop, "judged", stand_in_judged(lambda copy: copy.high + copy.low >= 2.0))
+    with pytest.raises(BenchError, match="period: no offset from 1.2000 to 1.8000 ns passes"):
+        flipflop.least_period(DoneRunner(), 0.9, 0.3, {"Q": 0.2, "Q_N": 0.2})
 
 
 def test_a_rail_without_an_offset_fails():
@@ -377,6 +491,8 @@ def test_a_missing_hold_fails():
     ('values ("0.0263");\n        }\n      }\n    }\n    pin (D_N)', 'values ("0.02x3");\n        }\n      }\n    }\n    pin (D_N)'),
     ("min_pulse_width_low : 0.2404;", "min_pulse_width_low : low;"),
     ("min_pulse_width_low : 0.2404;", ""),
+    ("min_period : 0.5812;", ""),
+    ("min_period : 0.5812;", "min_period : 0.5802;"),
     ('values ("-0.064");\n        }\n      }\n      timing () {\n        related_pin : "CLK";\n        '
      'timing_type : hold_falling;\n        rise_constraint (scalar) {\n          values ("0.0274");',
      'values ("-0.064, ");\n        }\n      }\n      timing () {\n        related_pin : "CLK";\n        '
@@ -396,7 +512,7 @@ def test_a_bench_result_without_a_figure_fails():
 
 def test_time_units_scale_the_constraints():
     text = LIBERTY.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"')
-    for figure in ("-0.0617", "-0.064", "0.0274", "0.0263", "0.2743", "0.2404"):
+    for figure in ("-0.0617", "-0.064", "0.0274", "0.0263", "0.2743", "0.2404", "0.5812"):
         text = text.replace(f'"{figure}"', f'"{float(figure) * 1e3:g}"').replace(f": {figure};",
                                                                                    f": {float(figure) * 1e3:g};")
     assert flipflop.liberty_disagreements(library(text), bench()) == []
@@ -547,7 +663,11 @@ def found_figures(second_captures=False):
     chain += [Outcome("chainb", cycle, (cycle - 1) % 2, "right" if second_captures else "spacer") for cycle in (2, 3)]
     for entry in chain:
         entry.passed = entry.result == "right"
-    return {"reference": {"Q": 0.154, "Q_N": 0.154}, "low_time": 0.24, "late": late_outcomes({}), "chain": chain,
+    together = flipflop.Sweep("together")
+    both = flipflop.together_copies(0.2743, 0.2404)
+    together.add(both, {copy.name: [Outcome(copy.name, 1, 1, "right")] for copy in both})
+    return {"reference": {"Q": 0.154, "Q_N": 0.154}, "low_time": 0.24, "high_time": 0.2743, "min_period": 0.5147,
+            "together": together, "late": late_outcomes({}), "chain": chain,
             "sweeps": {"setup": sweep("setup", ("D", "D_N"), -0.0617, -0.0757),
                        "hold": sweep("hold", ("D", "D_N"), 0.0263, 0.017),
                        "high": sweep("high", (None,), 0.2743, 0.262), "low": sweep("low", (None,), 0.2404, 0.2297)}}
@@ -562,6 +682,7 @@ def test_the_corner_result_carries_every_figure_and_leaves_the_slack_to_the_libe
     assert result["corner"] == {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
     assert result["setup"] == {"D": {"rise": -0.0617}, "D_N": {"rise": -0.0617}}
     assert result["hold"]["D"] == {"fall": 0.0263} and result["min_pulse_width"] == {"high": 0.2743, "low": 0.2404}
+    assert result["min_period"] == 0.5147 and result["together"]["passed"] and "min_period" not in result["searches"]
     assert "slack" not in result["chain"] and result["chain"]["captured"] == {"D": False, "D_N": False}
     assert len(result["non_monotone"]) == 6 and result["late_d"]["passed"]
     assert {"criterion", "setup", "hold", "chain", "netlists"} <= set(result["conditions"])
@@ -571,6 +692,7 @@ def test_the_corner_result_carries_every_figure_and_leaves_the_slack_to_the_libe
     assert "D rise: setup -61.7 ps, the rail may leave the spacer until 61.7 ps after CLK falls" in text
     assert "wrong value in a failing low copy: low copy 1" in text
     assert "DISAGREES" not in text
+    assert "least CLK period 514.7 ps (CLK high 0.2743 ns and low 0.24 ns together" in text
 
 
 def test_the_liberty_check_gives_the_chain_slack_of_each_rail(tmp_path, capsys):
@@ -585,6 +707,25 @@ def test_the_liberty_check_gives_the_chain_slack_of_each_rail(tmp_path, capsys):
     (tmp_path / "sabl_dff_1" / "typ_1p20V_25C.json").write_text(json.dumps(captured))
     lines = flipflop.check_liberty(LIBERTY, None, tmp_path)
     assert [line.split(": ")[1].split(" captured")[0] for line in lines] == ["chain rail D", "chain rail D_N"]
+
+
+def test_a_swept_period_is_reported_with_its_first_fail():
+    corner = corners()["slow_1p08V_125C"]
+    found = found_figures()
+    period = flipflop.Sweep("period")
+    copies = flipflop.sweep_copies("period", [0.5147, 0.6], 0.154, least=(0.2743, 0.2404))
+    period.add(copies, {copy.name: [Outcome(copy.name, 1, 1, "right" if copy.parameter > 0.55 else "wrong")]
+                        for copy in copies})
+    points = [(0.6, True, 0.6), (0.5147, False, 0.5147)]
+    period.found = {None: (flipflop.Boundary(0.6, 0.5147, []), 0.6, 0.5147, points)}
+    found["sweeps"]["period"], found["min_period"] = period, 0.6
+    result, problems = flipflop.corner_result(corner, found, {"sabl_dff_1": STUBS})
+    assert problems == [] and result["min_period"] == 0.6 and not result["together"]["passed"]
+    assert result["searches"]["min_period"]["first_fail"] == 0.5147
+    assert result["wrong_values"]["period"] == ["CLK high 0.2743 ns, low 0.2404 ns; driver on CLK",
+                                                 "CLK high 0.2743 ns, low 0.2404 ns; driver on CLK"]
+    text = flipflop.report(result, problems, {"late": 1.0})
+    assert "least CLK period 600.0 ps (first fail 514.7 ps) (CLK high" in text and "a copy failed" in text
 
 
 # COMMAND

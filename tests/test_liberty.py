@@ -312,6 +312,7 @@ def test_flip_flop_has_its_ff_group_functions_and_clock_edges():
     clock = pins["CLK"].attributes
     assert clock["clock"] == "true" and clock["direction"] == "input"
     assert (float(clock["min_pulse_width_high"]), float(clock["min_pulse_width_low"])) == (0.612, 0.445)
+    assert float(clock["min_period"]) == 1.1
     assert not pins["CLK"].find("timing")
     for port in ("D", "D_N"):
         assert float(pins[port].attributes["capacitance"]) == pytest.approx(0.0021)
@@ -361,7 +362,7 @@ def test_bench_without_a_figure_fails(kind, key, edge):
         flip_flop_text(figures=figures)
 
 
-@pytest.mark.parametrize("kind", ["setup", "hold", "min_pulse_width"])
+@pytest.mark.parametrize("kind", ["setup", "hold", "min_pulse_width", "min_period"])
 def test_bench_without_a_kind_fails(kind):
     figures = bench()
     del figures[kind]
@@ -377,14 +378,16 @@ def test_bench_file_without_a_hold_fails():
 @pytest.mark.parametrize("kind, key, edge, value", [
     ("setup", "D", "rise", "0.05x"), ("setup", "D_N", "rise", float("nan")), ("hold", "D", "fall", None),
     ("hold", "D_N", "fall", True), ("min_pulse_width", "high", None, 0.0), ("min_pulse_width", "low", None, -0.3),
-    ("min_pulse_width", "low", None, "0.4"),
+    ("min_pulse_width", "low", None, "0.4"), ("min_period", None, None, "1.1"), ("min_period", None, None, None),
 ])
 def test_garbled_bench_figure_fails(kind, key, edge, value):
     figures = bench()
     if edge:
         figures[kind][key][edge] = value
-    else:
+    elif key:
         figures[kind][key] = value
+    else:
+        figures[kind] = value
     with pytest.raises(LibertyError, match="is not a number|not above zero"):
         flip_flop_text(figures=figures)
 
@@ -398,6 +401,18 @@ def test_pulse_width_just_above_zero_is_the_limit(value, fails):
             flip_flop_text(figures=figures)
     else:
         assert "min_pulse_width_high : 1e-09;" in flip_flop_text(figures=figures)
+
+
+@pytest.mark.parametrize("period, fails", [(1.0569, True), (1.057, False)])
+def test_a_period_just_under_both_least_times_together_fails(period, fails):
+    # least high 0.612 ns and low 0.445 ns
+    figures = bench()
+    figures["min_period"] = period
+    if fails:
+        with pytest.raises(LibertyError, match="min_period: 1.0569 ns is under the least high and low times"):
+            flip_flop_text(figures=figures)
+    else:
+        assert "min_period : 1.057;" in flip_flop_text(figures=figures)
 
 
 def test_negative_setup_and_hold_are_written():

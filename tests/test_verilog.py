@@ -465,9 +465,10 @@ def test_flip_flop_specify_is_its_liberty(flip_flop):
         ("hold", "D", "rise"): 0.0541, ("hold", "D", "fall"): 0.0563,
         ("setup", "D_N", "rise"): -0.0387, ("setup", "D_N", "fall"): -0.0412,
         ("hold", "D_N", "rise"): 0.0563, ("hold", "D_N", "fall"): 0.0541,
-        ("width", "CLK", "high"): 0.612, ("width", "CLK", "low"): 0.445}
+        ("width", "CLK", "high"): 0.612, ("width", "CLK", "low"): 0.445, ("period", "CLK", "cycle"): 1.1}
     assert "    $setuphold(negedge CLK, posedge D, -0.0412, 0.0541);" in text
     assert "    $width(negedge CLK, 0.4450);" in text
+    assert "    $period(negedge CLK, 1.1000);" in text
 
 
 @pytest.mark.parametrize("old, new, problem", [
@@ -478,6 +479,9 @@ def test_flip_flop_specify_is_its_liberty(flip_flop):
     ("    $width(posedge CLK, 0.6120);\n", "", "width of CLK high is in Liberty but not in specify"),
     ("    $width(posedge CLK, 0.6120);\n", "    $width(posedge CLK, 0.6120);\n    $width(posedge D, 0.1000);\n",
      "width of D high is in specify but not in Liberty"),
+    ("    $period(negedge CLK, 1.1000);\n", "", "period of CLK cycle is in Liberty but not in specify"),
+    ("$period(negedge CLK, 1.1000)", "$period(negedge CLK, 1.0999)",
+     "period of CLK cycle is 1.0999 in specify, 1.1 in Liberty"),
 ])
 def test_flip_flop_timing_check_unlike_liberty_fails(flip_flop, old, new, problem):
     _, library, text = flip_flop
@@ -489,13 +493,16 @@ def test_flip_flop_limit_that_is_no_number_fails(flip_flop):
     _, library, text = flip_flop
     with pytest.raises(VerilogError, match="is not a number"):
         verilog.specify_limits(text.replace("0.6120", "0.61.2"))
+    with pytest.raises(VerilogError, match="is not a number"):
+        verilog.specify_limits(text.replace("1.1000", "1.1.0"))
 
 
-def test_flip_flop_liberty_without_a_limit_fails():
+@pytest.mark.parametrize("limit", ["min_pulse_width_low", "min_period"])
+def test_flip_flop_liberty_without_a_limit_fails(limit):
     cell_function, library = flip_flop_library()
     clock, = [pin for pin in library.find("cell", FLIP_FLOP)[0].find("pin") if pin.names[0] == "CLK"]
-    del clock.attributes["min_pulse_width_low"]
-    with pytest.raises(VerilogError, match="no min_pulse_width_low on CLK"):
+    del clock.attributes[limit]
+    with pytest.raises(VerilogError, match=f"no {limit} on CLK"):
         verilog.module_text(cell_function, verilog.liberty_delays(library, FLIP_FLOP), "a library",
                             verilog.liberty_limits(library, FLIP_FLOP))
 

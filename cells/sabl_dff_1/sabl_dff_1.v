@@ -58,11 +58,12 @@ module sabl_dff_1 (D, D_N, CLK, Q, Q_N);
   specify
     (CLK => Q) = (0.1881, 0.1381);
     (CLK => Q_N) = (0.1890, 0.1385);
-    $setuphold(negedge CLK, posedge D, -0.0174, 0.0387);
-    $setuphold(negedge CLK, negedge D, -0.0046, 0.0377);
-    $setuphold(negedge CLK, posedge D_N, -0.0046, 0.0377);
-    $setuphold(negedge CLK, negedge D_N, -0.0174, 0.0387);
-    $width(posedge CLK, 0.3913);
-    $width(negedge CLK, 0.2459);
+    $setuphold(negedge CLK, posedge D, -0.0169, 0.0386);
+    $setuphold(negedge CLK, negedge D, -0.0041, 0.0376);
+    $setuphold(negedge CLK, posedge D_N, -0.0041, 0.0376);
+    $setuphold(negedge CLK, negedge D_N, -0.0169, 0.0386);
+    $width(posedge CLK, 0.6416);
+    $width(negedge CLK, 0.2462);
+    $period(negedge CLK, 0.8878);
   endspecify
 endmodule

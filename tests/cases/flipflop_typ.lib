@@ -74,6 +74,7 @@ library (sabl_typ_1p20V_25C) {
       capacitance : 0.003;
       min_pulse_width_high : 0.2743;
       min_pulse_width_low : 0.2404;
+      min_period : 0.5812;
     }
     pin (Q) {
       direction : output;

@@ -10,7 +10,7 @@ Sense Amplifier Based Logic (SABL) cells for IHP SG13G2. Every cell is a dynamic
 | sabl_xor2n_1 | Y = A ^ B, n-type, CLK high evaluates, RO outputs | 22 | klayout.db generator, shared n-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0130, mismatch 0.27 %) |
 | sabl_and2n_1 | Y = A & B, n-type with the enhanced DPDN (pass gate on the S side, load dummies on S_N), RO outputs | 24 | klayout.db generator, shared n-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0058, mismatch 0.27 %) |
 | sabl_xor2p_1 | Y = A ^ B, p-type, CLK_N low evaluates, RO inputs, RZ outputs | 22 | klayout.db generator, shared p-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0124, mismatch 0.13 %) |
-| sabl_dff_1 | Q = D sampled at the falling edge of CLK, released at the next rising edge; RZ pairs in and out | 46 | klayout.db generator, both shared stages under the cell's own names | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0098, mismatch 1.06 %); setup, hold and least pulse widths from our own bench |
+| sabl_dff_1 | Q = D sampled at the falling edge of CLK, released at the next rising edge; RZ pairs in and out | 46 | klayout.db generator, both shared stages under the cell's own names | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0098, mismatch 1.06 %); setup, hold, least pulse widths and least period from our own bench |
 
 The kit's sg13g2_xor2_1 is 8 sites (16 with sg13g2_xnor2_1 for both polarities, 9 for sg13g2_and2_1 with sg13g2_nand2_1), and under the same energy bench its NED is 1.00. The kit's sg13g2_dfrbpq_1 is 27 sites; our flip-flop releases Q 7 % sooner at typical and 2 % at slow (doc/characterisation.md, "The flip-flop"). NED and mismatch are the worse corner of the signoff run in doc/energy.md. Everything else the plan asks for stands on signoff/pending.
 
@@ -57,7 +57,7 @@ make check    # unit tests, the second simulation of the Liberty, the energy ben
 
 - `cells/NAME/function.toml` gives each cell's logic: an n-type cell's DPDN branch per rail (its Liberty function is `!(CLK & branch)`), a p-type cell's DPUN branch per rail written on the falling input rails (`!CLK_N & branch`), a static cell's function per output, the flip-flop's ff group (`clocked_on`, `next_state`) with Q = `CLK & IQ` and Q_N = `CLK & IQN`, and the legal input expression, which equals the `legal` key of signoff/sabl.toml.
 - `python -m sabl.characterise` runs ngspice on the netlists of `signoff extract` (build/extracted/) at each corner of the limits file: five runs a cell and corner, one a slew, hold the 25 grid points (5 slews by 5 loads) as copies that go through every arc and side state in turn; n-type cells add each arc and side state alone from a long precharge, at the grid's four corners and, for the cycles whose corners come within 0.5 % of the running-clock table, at the other 21 points in one more run a cycle, and the evaluation tables keep the larger figure; one more run holds the leakage states and pin capacitances. Runs go in parallel up to `--jobs`, and each run prints a line as it starts and ends.
-- `python -m sabl.flipflop` is the flip-flop's own bench, since signoff does not simulate its setup and hold: from build/extracted it sweeps the data offset (a driver XOR and buffer on a shifted clock) as copies in one ngspice run, refined once, and writes setup and hold per D rail and edge, the least CLK high and low times, the late-D case and a two-flip-flop chain with the second clock 200 ps late into build/flipflop/sabl_dff_1/CORNER.json. `--check-liberty LIB` fails a Liberty whose constraints differ from those figures or whose hold slack for the chain disagrees with the simulation; `make` runs it on each Liberty it writes.
+- `python -m sabl.flipflop` is the flip-flop's own bench, since signoff does not simulate its setup and hold: from build/extracted it sweeps the data offset (a driver XOR and buffer on a shifted clock, or on CLK itself for the least high time and period) as copies in one ngspice run, refined once, and writes setup and hold per D rail and edge, the least CLK high and low times and the least period, the late-D case and a two-flip-flop chain with the second clock 200 ps late into build/flipflop/sabl_dff_1/CORNER.json. `--check-liberty LIB` fails a Liberty whose constraints differ from those figures or whose hold slack for the chain disagrees with the simulation; `make` runs it on each Liberty it writes.
 - `python -m sabl.liberty` writes lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib and refuses a missing, garbled or non-positive figure; the flip-flop's constraints come from build/flipflop. `python -m sabl.verilog` writes the models; `python -m sabl.verilog --check` compares every specify delay with its Liberty entry.
 - `python -m sabl.crosscheck [--corner NAME]` repeats every leakage state and the energy of one arc (sabl_xor2n_1, CLK to Y; sabl_dff_1, CLK to Q at both edges) in single-cell decks and compares them with the committed Liberty; `make check` runs it at both corners.
 - doc/characterisation.md gives the conditions, the figures, the kit comparison, the second simulation, the run times and what signoff's arcs check found.

@@ -95,15 +95,15 @@ sabl_dff_1 is the paper's master-slave flip-flop (section III.B): a static inver
 | step | 5 ps in the arc runs: at 10 ps the 33 ps return of Q_N came out 34.25 against 32.56 ps at 1 ps (typ, slew 0.25 ns, 2.5 fF), and signoff's arcs check failed it by 0.03 ps over its 2 ps; at 5 ps it is 33.04 ps |
 | first evaluation | the release after a long CLK low, probed at the grid's corners, came within 0.5 % of the running clock for both cycles at both corners, so both run the whole grid and the tables keep the larger figure |
 | leakage | the cell holds no node statically; each state is set by a capture and held 10 us in a run of its own (2 ns step): CLK low measured over 9.9 to 10 us, an output high over 0.9 to 1 us, before the slave's dynamic hold decays |
-| setup, hold, pulse widths | from `python -m sabl.flipflop` (below), written by `python -m sabl.liberty` as scalar setup_falling and hold_falling groups on D and D_N and as min_pulse_width_high and _low on CLK |
+| setup, hold, pulse widths, period | from `python -m sabl.flipflop` (below), written by `python -m sabl.liberty` as scalar setup_falling and hold_falling groups on D and D_N and as min_pulse_width_high, min_pulse_width_low and min_period on CLK |
 
-The Liberty has `ff (IQ, IQN) { clocked_on : "!CLK"; next_state : "D"; }`, Q = `CLK & IQ` and Q_N = `CLK & IQN`. On pin D, setup_falling's rise_constraint is D's own setup and its fall_constraint D_N's (a falling D, read as one rail, is a 0 arriving on D_N); hold_falling's fall_constraint is D's hold and its rise_constraint D_N's; the mirror on D_N. The Verilog model runs both stages: while CLK is low the master decides once, as soon as D has exactly one valid rail, and at the rising edge the slave takes that decision and the master returns to its spacer. It therefore starts at the spacer and never at x, takes a D that arrives late in the low phase as the transistors do when it comes early enough, and gives x for both rails high or an unknown rail. Its specify block holds the arcs at 0.05 ns and 11.5 fF, $setuphold of each rail's edges and $width of both CLK phases, each equal to its typical Liberty entry (tests/test_verilog.py).
+The Liberty has `ff (IQ, IQN) { clocked_on : "!CLK"; next_state : "D"; }`, Q = `CLK & IQ` and Q_N = `CLK & IQN`. On pin D, setup_falling's rise_constraint is D's own setup and its fall_constraint D_N's (a falling D, read as one rail, is a 0 arriving on D_N); hold_falling's fall_constraint is D's hold and its rise_constraint D_N's; the mirror on D_N. The Verilog model runs both stages: while CLK is low the master decides once, as soon as D has exactly one valid rail, and at the rising edge the slave takes that decision and the master returns to its spacer. It therefore starts at the spacer and never at x, takes a D that arrives late in the low phase as the transistors do when it comes early enough, and gives x for both rails high or an unknown rail. Its specify block holds the arcs at 0.05 ns and 11.5 fF, $setuphold of each rail's edges, $width of both CLK phases and $period between falling edges, each equal to its typical Liberty entry (tests/test_verilog.py).
 
 signoff's logic check starts from a DC operating point, which with CLK low puts the master on its metastable point (M 0.56 and M_N 0.55 V at slow), where no transient leaves it; the [[cell]] entry therefore starts M and M_N at 0 V (`start`), as a predischarged master, and logic then passes at both corners. While CLK stays high the slave holds its decision only dynamically: on the cell's first extraction, with CLK held high at slow, R_N rose to 0.2 V by 5 us and Q fell to 0.6 V by 20 us, so CLK must not stop high for microseconds; no view states that limit.
 
 ### Figures
 
-From lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib as this issue wrote them (`make` on build/characterise and build/flipflop of the same run), CLK slew 0.05 ns and 11.5 fF on each output.
+From lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib, CLK slew 0.05 ns and 11.5 fF on each output: the arcs, leakage and pin capacitances as issue 11 wrote them, and setup, hold, the least pulse widths and the least period as issue 25's flip-flop bench gave them.
 
 | figure | typical | slow |
 |---|---|---|
@@ -111,23 +111,36 @@ From lib/sabl_typ_1p20V_25C.lib and lib/sabl_slow_1p08V_125C.lib as this issue w
 | CLK fall to Q / Q_N fall (return to the spacer) | 138.1 / 138.5 ps | 213.6 / 214.4 ps |
 | leakage: CLK low / Q high / Q_N high | 402.5 / 1078.6 / 1077.0 pW | 2269.7 / 2187.0 / 2177.2 pW |
 | pin capacitance D, D_N, CLK | 4.31, 4.28, 16.76 fF | 4.06, 4.03, 15.80 fF |
-| setup, D / D_N rising | -17.4 / -4.6 ps | 17.0 / 86.6 ps |
-| hold, D / D_N returning | 37.7 / 38.7 ps | 60.9 / 112.4 ps |
-| least CLK high / low | 391.3 / 245.9 ps | 658.8 / 348.4 ps |
+| setup, D / D_N rising | -16.9 / -4.1 ps | 18.0 / 38.4 ps |
+| hold, D / D_N returning | 37.6 / 38.6 ps | 61.2 / 63.0 ps |
+| least CLK high / low | 641.6 / 246.2 ps | 1091.3 / 349.2 ps |
+| least CLK period | 887.8 ps | 1440.5 ps |
 
 Against sg13g2_dfrbpq_1, read from the kit's Liberty at the same slew and load: CLK to Q 202.1 ps rise and 195.1 ps fall (typical), 307.3 and 300.7 ps (slow). Our release is 7 % faster at typical and 2 % at slow, on 46 sites against the kit cell's 27, and gives both rails of Q. The kit cell holds its state statically and has a reset; ours returns to the spacer every cycle.
 
 ### The setup, hold and pulse-width bench
 
-signoff does not simulate the flip-flop's setup and hold (arcs notes them as not simulated, since Q is low at the sampling edge) nor min_pulse_width, so `python -m sabl.flipflop` measures them, in `make` before the Liberty (step `flipflop`, 54 s of a make run on this machine with all cores; 99 and 87 CPU-s of ngspice at typ and slow).
+signoff does not simulate the flip-flop's setup and hold (arcs notes them as not simulated, since Q is low at the sampling edge) nor min_pulse_width (noted as not simulated), and its report names no min_period, so `python -m sabl.flipflop` measures them, in `make` before the Liberty (step `flipflop`; 123 and 125 CPU-s of ngspice at typ and slow in this issue's `make lib`, 98 s of wall time with four runs at once).
 
-- Drive: D from the most lightly loaded RZ driver we have, an extracted sabl_xor2n_1 (B held at 0) through an extracted sabl_buf_1 whose outputs carry only the flip-flop's D pins. The data offset is set by the driver's own clock, a copy of CLK shifted in time, so D arrives and returns as a block delivers it. Q and Q_N carry four sg13g2_inv_1 inputs each.
-- A cycle passes when the captured value's rail rises through 90 % of VDD in the next high phase, the other stays under 10 %, and CLK to output is at most 10 % over the delay at a generous offset (173.1 ps typ, 272.2 ps slow, CLK 0.8 ns high and low). Pulse-width copies also need M and M_N under 10 % of VDD when the high phase ends.
-- Each sweep runs as copies in one ngspice run and is refined once in a second run of four copies. Setup is taken with CLK low for the least low time (0.246 ns typ, 0.348 ns slow), since a D that arrives after CLK falls is still taken while CLK is low: the figure then holds for any low time the Liberty allows. The figures and the first failing offset beside them: setup D -17.4 (-32.4) and D_N -4.6 (-19.6) ps at typ, 17.0 (-7.8) and 86.6 (37.3) ps at slow; hold 37.7 (27.3) and 38.7 (28.2) ps at typ, 60.9 (45.2) and 112.4 (79.4) ps at slow; least high 391.3 (377.5) and 658.8 (637.0) ps, least low 245.9 (233.8) and 348.4 (329.4) ps. The refinement is shared by both rails, so D_N's brackets at slow are the widest (49 and 33 ps), and its figures there err to the safe side by up to that much.
-- CLK high times under the least one captured the wrong value in the failing copies at both corners, the nearest 22 ps short of it at slow: the master's residual charge decides the next capture (review case S2). The Liberty's min_pulse_width_high is what keeps a block out of that range.
+- Drive: D from the most lightly loaded RZ driver we have, an extracted sabl_xor2n_1 (B held at 0) through an extracted sabl_buf_1 whose outputs carry only the flip-flop's D pins. The data offset is set by the driver's own clock, a copy of CLK shifted in time, so D arrives and returns as a block delivers it; in the high-time and period copies that clock is CLK itself, as a block's registers take their D, which puts D on the master's gates well before CLK falls. Q and Q_N carry four sg13g2_inv_1 inputs each.
+- A cycle passes when the captured value's rail rises through 90 % of VDD in the next high phase, the other stays under 10 %, and CLK to output is at most 10 % over the delay at a generous offset (173.4 ps typ, 272.8 ps slow, CLK 1.6 ns high and 0.8 ns low). Pulse-width, period and setup copies also need M and M_N under 10 % of VDD at CLK's 50 % fall and less than 10 % of VDD apart as CLK starts to fall. The second bound is the one that holds: the falling clock pulls both nodes down by about 0.3 V through the long predischarge gates, so a master still 0.3 V in favour of the last value passes the first.
+- Each sweep runs as copies in one ngspice run and is refined once in a second run of four parameters. The least low time comes first, from the setup sweep's safest copy at each low time in a 2 ns period. Setup is then taken with CLK low for that time, since a D that arrives after CLK falls is still taken while CLK is low: the figure then holds for any low time the Liberty allows. Each high time runs over the data 0, 1, 1, 0, 0, 1, in which each value follows itself and the other, once with CLK low for the rest of a 2 ns period and once with CLK low for the least low time, which leaves M and M_N a few mV further apart.
+- Both least times then run together over the same data, with the driver on CLK and with D about the falling edge. Every cycle of both passed at both corners, so min_period is the sum of the least times. Where one fails, the bench sweeps the period with one phase at its least and the other taking the rest, each way round.
+- The figures and the first failing parameter beside them:
+
+| figure | typical | slow |
+|---|---|---|
+| setup, D / D_N | -16.9 (-31.9) / -4.1 (-19.1) ps | 18.0 (-6.9) / 38.4 (12.4) ps |
+| hold, D / D_N | 37.6 (27.2) / 38.6 (28.1) ps | 61.2 (45.5) / 63.0 (47.3) ps |
+| least CLK high | 641.6 (615.6) ps | 1091.3 (1050.4) ps |
+| least CLK low | 246.2 (234.1) ps | 349.2 (330.1) ps |
+| least CLK period | 887.8 ps | 1440.5 ps |
+| M and M_N apart at the least high time, worst cycle | 0.106 V | 0.105 V |
+
+- Under the least high time M and M_N ended the high phase up to 0.34 V (typ) and 0.38 V (slow) apart, the rail of the value just taken the higher. At slow, with CLK high 682 ps, the next captures came out wrong, partial, empty or over 10 % late; at typical every capture under the least high time was right and only the bound on M and M_N failed. That bias is review case S2, and min_pulse_width_high and min_period keep a block out of it.
 - Late D: a cycle with no D leaves both outputs at the spacer, and a D that arrives 257 ps before CLK rises at typ is still taken; from 161 ps before CLK rises (typ) and 143 ps (slow) onwards the outputs stay at the spacer. No copy gave the wrong value.
-- Two flip-flops in a chain, the first one's Q and Q_N on the second one's D pins alone, the second clocked 200 ps late: the second never captures, at either corner, because the first one's outputs return 108.5 ps (typ) and 164.5 ps (slow) after CLK falls, before the second one's sampling edge. `python -m sabl.flipflop --check-liberty`, which `make` runs on each Liberty it writes, computes the hold slack from the Liberty's CLK-falling arc at the second one's pin capacitance, less 200 ps, less the hold: -123.2 and -123.7 ps at typ, -87.1 and -138.0 ps at slow, negative as the simulation says, so timing analysis with the Liberty catches this chain (review case S1). The check fails when the sign disagrees, and when a setup, hold or pulse width in the Liberty is under the bench's figure or more than 1 ps over it.
-- tests/test_flipflop.py runs the search on hand-made pass/fail lists and the Liberty check on hand-made Liberty, and repeats one setup figure in two single-copy decks: at typ with CLK low 0.3 ns the sweep gives -123.0 ps for D (first fail -136.9 ps), and decks 18.9 ps either side of it pass at -103.0 ps and fail at -141.1 ps (Q 194.1 ps against a 169.5 ps limit).
+- Two flip-flops in a chain, the first one's Q and Q_N on the second one's D pins alone, the second clocked 200 ps late: the second never captures, at either corner, because the first one's outputs return 108.5 ps (typ) and 164.5 ps (slow) after CLK falls, before the second one's sampling edge. `python -m sabl.flipflop --check-liberty`, which `make` runs on each Liberty it writes, computes the hold slack from the Liberty's CLK-falling arc at the second one's pin capacitance, less 200 ps, less the hold: -122.7 and -123.3 ps at typ, -86.9 and -88.1 ps at slow, negative as the simulation says, so timing analysis with the Liberty catches this chain (review case S1). The check fails when the sign disagrees, and when a setup, hold, pulse width or period in the Liberty is under the bench's figure or more than 1 ps over it.
+- tests/test_flipflop.py runs the search on hand-made pass/fail lists and the Liberty check on hand-made Liberty, and repeats one setup figure in two single-copy decks: at typ with CLK low 0.3 ns the sweep gives -123.0 ps for D (first fail -136.9 ps), and decks 18.9 ps either side of it pass at -103.0 ps and fail at -141.1 ps (Q 195.1 ps against a 169.6 ps limit).
 
 ## Second simulation
 
