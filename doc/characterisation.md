@@ -123,7 +123,7 @@ Against sg13g2_dfrbpq_1, read from the kit's Liberty at the same slew and load: 
 signoff does not simulate the flip-flop's setup and hold (arcs notes them as not simulated, since Q is low at the sampling edge) nor min_pulse_width (noted as not simulated), and its report names no min_period, so `python -m sabl.flipflop` measures them, in `make` before the Liberty (step `flipflop`; 123 and 125 CPU-s of ngspice at typ and slow in this issue's `make lib`, 98 s of wall time with four runs at once).
 
 - Drive: D from the most lightly loaded RZ driver we have, an extracted sabl_xor2n_1 (B held at 0) through an extracted sabl_buf_1 whose outputs carry only the flip-flop's D pins. The data offset is set by the driver's own clock, a copy of CLK shifted in time, so D arrives and returns as a block delivers it; in the high-time and period copies that clock is CLK itself, as a block's registers take their D, which puts D on the master's gates well before CLK falls. Q and Q_N carry four sg13g2_inv_1 inputs each.
-- A cycle passes when the captured value's rail rises through 90 % of VDD in the next high phase, the other stays under 10 %, and CLK to output is at most 10 % over the delay at a generous offset (173.4 ps typ, 272.8 ps slow, CLK 1.6 ns high and 0.8 ns low). Pulse-width, period and setup copies also need M and M_N under 10 % of VDD at CLK's 50 % fall and less than 10 % of VDD apart as CLK starts to fall. The second bound is the one that holds: the falling clock pulls both nodes down by about 0.3 V through the long predischarge gates, so a master still 0.3 V in favour of the last value passes the first.
+- A cycle passes when the captured value's rail rises through 90 % of VDD in the next high phase, the other stays under 10 %, and CLK to output is at most 10 % over the delay at a generous offset (173.4 ps typ, 272.8 ps slow, CLK 1.6 ns high and 0.8 ns low). Pulse-width, period and setup copies also need M and M_N under 10 % of VDD at CLK's 50 % fall and less than 10 % of VDD apart as CLK starts to fall. The second bound is the one that sets the least high time: the falling clock pulls both nodes down by about 0.3 V through the long predischarge gates, so a master still 0.3 V in favour of the last value passes the first.
 - Each sweep runs as copies in one ngspice run and is refined once in a second run of four parameters. The least low time comes first, from the setup sweep's safest copy at each low time in a 2 ns period. Setup is then taken with CLK low for that time, since a D that arrives after CLK falls is still taken while CLK is low: the figure then holds for any low time the Liberty allows. Each high time runs over the data 0, 1, 1, 0, 0, 1, in which each value follows itself and the other, once with CLK low for the rest of a 2 ns period and once with CLK low for the least low time, which leaves M and M_N a few mV further apart.
 - Both least times then run together over the same data, with the driver on CLK and with D about the falling edge. Every cycle of both passed at both corners, so min_period is the sum of the least times. Where one fails, the bench sweeps the period with one phase at its least and the other taking the rest, each way round.
 - The figures and the first failing parameter beside them:
@@ -284,3 +284,20 @@ Seconds of one ngspice thread over both corners, the run at dc99ca9: sabl_xor2n_
 
 - The flip-flop costs as much as a gate in characterisation and half as much again with its bench. Its arc runs would take about half their time at the gates' 10 ps step, which failed signoff's arcs check on the return of Q_N (above).
 - The projection, 3971 and 4186 s, passes the 60-minute limit as well as the plan's 55 minutes, and three step rows are over their allowances: characterisation by 2.4 and 2.6 times, the drawn checks and the first row by less (signoff/pending, plan:budget:characterisation and plan:budget:total). The runs themselves, five cells and no block, took 33 and 34 minutes.
+
+### The flip-flop bench's driver-on-CLK copies (issue 25)
+
+One fresh-clone .ci/run run at 8e27ac6, held to two cores with taskset, exit 0 in 19 min 33 s (make check 1173 s, 1336 tests passed). The machine ran each ngspice deck about 1.9 times faster than issue 11's (sabl_xor2n_1's characterisation 226 against 434 CPU-s), so these figures compare with each other and not with the runs above.
+
+| step | this run | allowance | nine cells, projected |
+|---|---|---|---|
+| install, tests, layouts, extraction, cross-checks | 149 s | 240 s | 154 s |
+| characterisation, two corners (with the flip-flop bench) | 666 s (558 + 108) | 900 s | 1369 s |
+| block | not built | 480 s | - |
+| signoff: drawn checks, logic, arcs, routed | 217 s | 600 s | 391 s |
+| signoff: spec benches | 97 s | 720 s | 161 s |
+| signoff: faults | 44 s | 360 s | 33 s |
+| make check | 1173 s | 3300 s | 2587 s |
+
+- The flip-flop bench took 108 and 106 CPU-s at typ and slow, of which its high-time sweep took 67 and 59; the former bench, whose high-time copies ran three cycles and one low phase each, took 53 CPU-s at slow on the same machine.
+- Characterisation still projects to 1.5 times its allowance (signoff/pending, plan:budget:characterisation). The whole projects under the plan's 55 minutes on this machine; issue 11's runs on the slower one did not, and plan:budget:total keeps their figures.
