@@ -161,8 +161,9 @@ def liberty_limits(library, cell):
     limits = {}
     for pin in liberty_cell(library, cell).find("pin"):
         name = pin.names[0]
-        for attribute, key in [(f"min_pulse_width_{level}", ("width", name, level)) for level in ("high", "low")] + \
-                [("min_period", ("period", name, "cycle"))]:
+        wanted = {f"min_pulse_width_{level}": ("width", name, level) for level in ("high", "low")}
+        wanted["min_period"] = ("period", name, "cycle")
+        for attribute, key in wanted.items():
             value = pin.attributes.get(attribute)
             if value is not None:
                 try:

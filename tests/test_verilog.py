@@ -497,6 +497,15 @@ def test_flip_flop_limit_that_is_no_number_fails(flip_flop):
         verilog.specify_limits(text.replace("1.1000", "1.1.0"))
 
 
+@pytest.mark.parametrize("limit", ["min_pulse_width_high", "min_period"])
+def test_flip_flop_liberty_limit_that_is_no_number_fails(limit):
+    _, library = flip_flop_library()
+    clock, = [pin for pin in library.find("cell", FLIP_FLOP)[0].find("pin") if pin.names[0] == "CLK"]
+    clock.attributes[limit] = "0.8x"
+    with pytest.raises(VerilogError, match=f"pin CLK: {limit} '0.8x' is not a number"):
+        verilog.liberty_limits(library, FLIP_FLOP)
+
+
 @pytest.mark.parametrize("limit", ["min_pulse_width_low", "min_period"])
 def test_flip_flop_liberty_without_a_limit_fails(limit):
     cell_function, library = flip_flop_library()
