@@ -12,7 +12,7 @@ Sense Amplifier Based Logic (SABL) cells for IHP SG13G2. Every cell is a dynamic
 | sabl_xor2p_1 | Y = A ^ B, p-type, CLK_N low evaluates, RO inputs, RZ outputs | 22 | klayout.db generator, shared p-type stage | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0124, mismatch 0.13 %) |
 | sabl_dff_1 | Q = D sampled at the falling edge of CLK, released at the next rising edge; RZ pairs in and out | 46 | klayout.db generator, both shared stages under the cell's own names | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, spec (NED 0.0098, mismatch 1.06 %); setup, hold, least pulse widths and least period from our own bench |
 
-The kit's sg13g2_xor2_1 is 8 sites (16 with sg13g2_xnor2_1 for both polarities, 9 for sg13g2_and2_1 with sg13g2_nand2_1), and under the same energy bench its NED is 1.00. The kit's sg13g2_dfrbpq_1 is 27 sites; our flip-flop releases Q 7 % sooner at typical and 2 % at slow (doc/characterisation.md, "The flip-flop"). NED and mismatch are the worse corner of the signoff run in doc/energy.md. Everything else the plan asks for stands on signoff/pending.
+The kit's sg13g2_xor2_1 is 8 sites (16 with sg13g2_xnor2_1 for both polarities, 9 for sg13g2_and2_1 with sg13g2_nand2_1), and under the same energy bench its NED is 1.00. The kit's sg13g2_dfrbpq_1 is 27 sites; our flip-flop releases Q 7 % sooner at typical and 2 % at slow (doc/characterisation.md, "The flip-flop"). NED and mismatch are the worse corner of the signoff run in doc/energy.md. The Liberty covers tt 1.2 V 25 C and ss 1.08 V 125 C only. It does not bound sabl_dff_1 at ss, 1.08 V and -40 C, where the flip-flop releases Q later than the slow Liberty says. Everything else the plan asks for stands on signoff/pending.
 
 ## Set-up
 

@@ -20,6 +20,8 @@ We characterise every cell on the netlist that `signoff extract signoff/sabl.tom
 | leakage | a second run of 60 ns per cell and corner: each state is held (n-type states are evaluated at 1 ns) and leakage is the mean power of every source over the last 5 ns, never a DC operating point |
 | pin capacitance | charge from the pin's source over a full swing, divided by VDD, with the other pairs at the spacer (n-type: CLK high) |
 
+The Liberty covers tt 1.2 V 25 C and ss 1.08 V 125 C only. It does not bound sabl_dff_1 at ss, 1.08 V and -40 C, where the flip-flop releases Q later than the slow Liberty says.
+
 The Verilog model of an n-type cell precharges both rails while CLK is low and, while CLK is high, drops the rail whose branch conducts and holds that decision until CLK falls; each output pair decides on its own. A rail whose branch may conduct because an input rail is x or z, or whose CLK is unknown while its branch may conduct or it has left the spacer, goes to x, so that an unset input shows in a block's gate-level run. The p-type model is its dual: both rails low while CLK_N is high and, while CLK_N is low, the rail whose branch conducts on the falling input rails rises and holds. tests/test_verilog.py runs the models in Icarus Verilog with x on every input rail, and the AND-NAND's review case S3 (Y holds with A_N high and B at the spacer). Its specify delays are the typical Liberty's entries at the second slew and the fourth load (0.05 ns, 11.5 fF); tests/test_verilog.py checks each of them against the committed Liberty.
 
 ## Figures
@@ -99,7 +101,7 @@ sabl_dff_1 is the paper's master-slave flip-flop (section III.B): a static inver
 
 The Liberty has `ff (IQ, IQN) { clocked_on : "!CLK"; next_state : "D"; }`, Q = `CLK & IQ` and Q_N = `CLK & IQN`. On pin D, setup_falling's rise_constraint is D's own setup and its fall_constraint D_N's (a falling D, read as one rail, is a 0 arriving on D_N); hold_falling's fall_constraint is D's hold and its rise_constraint D_N's; the mirror on D_N. The Verilog model runs both stages: while CLK is low the master decides once, as soon as D has exactly one valid rail, and at the rising edge the slave takes that decision and the master returns to its spacer. It therefore starts at the spacer and never at x, takes a D that arrives late in the low phase as the transistors do when it comes early enough, and gives x for both rails high or an unknown rail. Its specify block holds the arcs at 0.05 ns and 11.5 fF, $setuphold of each rail's edges, $width of both CLK phases and $period between falling edges, each equal to its typical Liberty entry (tests/test_verilog.py).
 
-signoff's logic check starts from a DC operating point, which with CLK low puts the master on its metastable point (M 0.56 and M_N 0.55 V at slow), where no transient leaves it; the [[cell]] entry therefore starts M and M_N at 0 V (`start`), as a predischarged master, and logic then passes at both corners. While CLK stays high the slave holds its decision only dynamically: on the cell's first extraction, with CLK held high at slow, R_N rose to 0.2 V by 5 us and Q fell to 0.6 V by 20 us, so CLK must not stop high for microseconds; no view states that limit.
+signoff's logic check starts from a DC operating point, which with CLK low puts the master on its metastable point (M 0.56 and M_N 0.55 V at slow), where no transient leaves it; the [[cell]] entry therefore starts M and M_N at 0 V (`start`), as a predischarged master, and logic then passes at both corners. While CLK stays high the slave holds its decision only dynamically: on the cell's first extraction, with CLK held high at slow, R_N rose to 0.2 V by 5 us and Q fell to 0.6 V by 20 us, so CLK must not stop, high or low, for microseconds: in either phase the flip-flop holds its value only dynamically. No view states that limit.
 
 ### Figures
 
@@ -203,7 +205,7 @@ signoff's arcs decks load the other rail with 0 or 1 fF while the timed one carr
 | 11.5 fF | 5.75 fF | right | right |
 | 20 fF | 11.5 fF | right | right |
 
-The lighter rail discharges through S_N, the always-on MN2 and the conducting branch faster than the loaded rail through its own path, and the cross-coupled pair latches on the wrong side. A rail that drives at least one gate input against a sibling of four decides right; a nearly unloaded rail beside a loaded one does not. The least load and the largest ratio are not in the views yet (signoff/pending, plan:check:rail_load_limit).
+The lighter rail discharges through S_N, the always-on MN2 and the conducting branch faster than the loaded rail through its own path, and the cross-coupled pair latches on the wrong side. A rail that drives at least one gate input against a sibling of four decides right; a nearly unloaded rail beside a loaded one does not. sabl_and2n_1 and sabl_xor2p_1 also decide wrongly with 20 fF on one rail and 1 fF on the other, at typical and slow; sabl_dff_1 has not been swept. The least load and the largest ratio are not in the views yet (signoff/pending, plan:check:rail_load_limit).
 
 ## Run time
 
