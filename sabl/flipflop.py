@@ -1066,10 +1066,9 @@ def conditions(corner, found, netlists):
                      f"50 % rise) is at most {100 * DELAY_MARGIN:g} % over the reference delay; pulse-width, "
                      "period and setup copies also need M and M_N below 10 % of VDD at CLK's 50 % fall after the "
                      "high phase, and less than 10 % of VDD apart at the start of CLK's falling ramp",
-        "reference": f"cycles 1 and 2 of the late-D copy: CLK high {LONG_HIGH:g} ns and low {LONG_LOW:g} ns, D "
-                     "arriving "
-                     f"{1e3 * min(outcome.setup for outcome in arrivals):.0f} ps before CLK falls and returning "
-                     f"{1e3 * min(outcome.hold for outcome in arrivals):.0f} ps after; Q "
+        "reference": f"cycles 1 and 2 of the late-D copy: CLK high {LONG_HIGH:g} ns and low {LONG_LOW:g} ns, "
+                     f"D arriving {1e3 * min(outcome.setup for outcome in arrivals):.0f} ps before CLK falls and "
+                     f"returning {1e3 * min(outcome.hold for outcome in arrivals):.0f} ps after; Q "
                      f"{1e3 * reference['Q']:.1f} ps, Q_N {1e3 * reference['Q_N']:.1f} ps",
         "drive": f"D pair from an extracted {DRIVER_GATE} (B held at 0) through {DRIVER_BUFFER}, whose outputs "
                  f"carry only the flip-flop's D and D_N; the XOR's clock sets the data offset and its RZ sources "
@@ -1096,8 +1095,7 @@ def conditions(corner, found, netlists):
                          else "a copy failed, so the period was swept with one phase at its least and the other "
                               "taking the rest, each way round, driver on CLK"),
         "late_d": f"CLK high {LONG_HIGH:g} ns and low {LONG_LOW:g} ns; cycle {ABSENT_CYCLE} has no D, later cycles' "
-                  "driver clock rises "
-                  f"{', '.join(f'{1e3 * ahead:.0f}' for ahead in LATE_AHEAD)} ps before CLK rises",
+                  f"driver clock rises {', '.join(f'{1e3 * ahead:.0f}' for ahead in LATE_AHEAD)} ps before CLK rises",
         "chain": f"second flip-flop's CLK {1e3 * CHAIN_SKEW:.0f} ps after the first one's, data 0, 1, 0, 1",
         "netlists": {cell: str(path) for cell, path in netlists.items()},
     }
